@@ -1,0 +1,74 @@
+* sulpipe_bias: the bias distributor. IBIAS (20 uA into the pin from a source
+* returned to VDDA) sets the unit current; the block hands four lines to every
+* stage:
+*   VBN   gate of a diode-connected nfet W=4 L=1 carrying the 10 uA unit
+*   VBNC  gate of the nfet cascode (W=4 L=0.5) that stacks on such a device
+*   VBP   gate of a diode-connected pfet W=8 L=1 carrying 10 uA
+*   VBPC  gate of the pfet cascode (W=8 L=0.5)
+* A consumer draws k x 10 uA with k parallel unit devices.
+* Power-down (EN low): VBN, VBNC pulled to VSSA, VBP, VBPC to VDDA, every
+* reference branch cut, and the IBIAS pin parked at VDDA with its diode
+* disconnected, so that the source's own mirror carries nothing (design
+* review F5). FASTCHG (from the logic, already gated by EN there) is gated
+* with EN once more here and, while high, adds three units to the branches
+* that make VBP, VBNC and VBPC, so that those lines slew onto their gate
+* loads four times faster after a wake; when it falls they settle to the
+* unit values with the lines' own time constants (~C_line/gm of the diodes).
+.subckt sulpipe_bias VDDA VSSA IBIAS EN FASTCHG VBN VBNC VBP VBPC
+* ---- EN and FASTCHG receivers (VDDD-swing inputs) ------------------------
+* First inverters use a long pfet so that a 1.6 V input under a 1.9 V VDDA
+* leaks little through it (design review F12).
+XME1P enb EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1
+XME1N enb EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XME2P ena enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
+XME2N ena enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* fcb = NAND(FASTCHG, ena); fc = its inverse: FASTCHG gated with EN.
+XMF1P fcb FASTCHG VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1
+XMF2P fcb ena VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
+XMF1N fcb FASTCHG fcn VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMF2N fcn ena VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMF3P fc fcb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
+XMF3N fc fcb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* ---- IBIAS input: park switch and diode --------------------------------
+* Park: pfet from the pin to VDDA, on while EN is low (gate ena low).
+XMPK IBIAS ena VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.25
+* Series switch to the diode, on while EN is high; W=4 keeps its drop at
+* 20 uA under 20 mV so the pin stays in the source's compliance.
+XMSW IBIAS ena VBN VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15
+* The diode: two unit devices (2 x W=4 L=1) at 20 uA = the 10 uA unit's
+* current density, so VBN is the unit gate voltage. Separate instances.
+XMD1 VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1
+XMD2 VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1
+* VBN is the diode node; while EN is low the switch is open and XMPD1
+* holds VBN at VSSA.
+* Pull-downs while EN is low.
+XMPD1 VBN enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XMPD2 VBNC enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XMPU1 VBP ena VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XMPU2 VBPC ena VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.25
+* ---- VBNC: nfet cascode gate = Vgs(unit at 10 uA) + a saturation margin.
+* A 10 uA pfet-mirror current into a diode of W=1 L=1 (a quarter of the
+* unit's W/L) gives Vgs + Vov: the cascode then leaves the unit device
+* about one overdrive (~0.1-0.15 V) above its saturation voltage.
+XMNC1 VBNC VBNC VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1
+XMPM1 VBNC VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1
+* FASTCHG: three more units into the VBNC diode while fc is high.
+XMFC1 VBNC fcb pf1 VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.25
+XMFP1 pf1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=1
+* ---- VBP: the pfet unit diode (W=8 L=1) fed 10 uA by an nfet unit from
+* VBN. The feeders of VBP, VBNC and VBPC are not cascoded: a cascoded
+* feeder biased from another derived line could hold both lines off at
+* start-up; with L=1 the VDS difference costs a few % of the unit current.
+XMPDB VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1
+XMN1 VBP VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1
+* FASTCHG: three more units into the VBP diode.
+XMFN1S VBP fc nf1 VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XMFN1 nf1 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=1
+* ---- VBPC: pfet cascode gate = VDDA - (Vsg + Vov): 10 uA from an nfet
+* unit into a pfet diode of W=2 L=1 (a quarter of the unit's W/L).
+XMPC2 VBPC VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1
+XMN2 VBPC VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1
+* FASTCHG: three more units into the VBPC diode.
+XMFN2S VBPC fc nf2 VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XMFN2 nf2 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=1
+.ends sulpipe_bias

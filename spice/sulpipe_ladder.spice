@@ -1,0 +1,47 @@
+* sulpipe_ladder: the threshold ladder between VREFP and VREFN.
+* Eight equal res_high_po segments (R) from VREFP to VREFN; taps
+*   VTFP  = VREFN + 6R  = VCM + Vref/4   flash +Vref/2 reference (differential pair VTFP/VTFN)
+*   VTHP  = VREFN + 5R  = VCM + Vref/8   stage thresholds +-Vref/4 (pair VTHP/VTHN)
+*   VTMID = VREFN + 4R  = VCM            flash 0 reference
+*   VTHN  = VREFN + 3R  = VCM - Vref/8
+*   VTFN  = VREFN + 2R  = VCM - Vref/4
+* Size (design review F1): the ladder's steady current flows through the 50 ohm
+* VREFP and VREFN sources and shrinks Vref at the pins for every stage at once,
+* 64*dVref/Vref LSB at full scale. The plan allows <= 16 uA (<= 32 kohm at the
+* low-resistance corner). Each segment is w=0.35 l=6 um of res_high_po, about
+* 6.6 kohm at tt (a 10 um piece measured 10.9 kohm at tt, 27 C), so the ladder
+* is ~53 kohm and draws ~9.4 uA at tt; the plan's 32 kohm floor leaves 40% for
+* the low corner. Segments are separate instances so that they mismatch apart.
+* EN low opens the ladder at both ends (no current in power-down). The end
+* switches are equal in resistance (~100 ohm) so that the taps shift by less
+* than 0.4% of Vref/4, well inside the RSD tolerance of Vref/4.
+* Each tap is decoupled by a 0.8 pF MIM capacitor: with the tap's ~10 kohm
+* Thevenin resistance the comparator kickback (a few fC) moves it < 5 mV and it
+* recovers in ~10 ns; after EN rises the taps settle in ~10 ns.
+.subckt sulpipe_ladder VDDA VSSA VREFP VREFN EN VTFP VTHP VTMID VTHN VTFN
+* EN arrives at VDDD swing; a VDDA inverter pair makes ENB (for the top PMOS)
+* and a clean EN. The first inverter's pfet is long (L=1) so that a 1.6 V EN
+* under a 1.9 V VDDA leaks little through it (design review F12).
+XMI1P enb EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1
+XMI1N enb EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMI2P ena enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
+XMI2N ena enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* End switches: top pfet at 1.15 V (Vsg 1.15 V), bottom nfet at 0.65 V
+* (Vgs >= 1.05 V); widths give ~100 ohm each at tt.
+XMST VREFP enb ntop VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.25
+XMSB nbot ena VREFN VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15
+XR1 ntop VTFP_7 VSSA sky130_fd_pr__res_high_po w=0.35 l=6
+XR2 VTFP_7 VTFP VSSA sky130_fd_pr__res_high_po w=0.35 l=6
+XR3 VTFP VTHP VSSA sky130_fd_pr__res_high_po w=0.35 l=6
+XR4 VTHP VTMID VSSA sky130_fd_pr__res_high_po w=0.35 l=6
+XR5 VTMID VTHN VSSA sky130_fd_pr__res_high_po w=0.35 l=6
+XR6 VTHN VTFN VSSA sky130_fd_pr__res_high_po w=0.35 l=6
+XR7 VTFN VTFN_1 VSSA sky130_fd_pr__res_high_po w=0.35 l=6
+XR8 VTFN_1 nbot VSSA sky130_fd_pr__res_high_po w=0.35 l=6
+* Tap decoupling, 20 x 20 um MIM each (~0.8 pF), to VSSA.
+XC1 VTFP VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC2 VTHP VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC3 VTMID VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC4 VTHN VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC5 VTFN VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+.ends sulpipe_ladder
