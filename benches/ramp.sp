@@ -1,0 +1,40 @@
+sulpipe ramp: the whole converter on a 128-sample full-scale ramp
+* Transistors (sulpipe_adc) with sulpipe_digital in ngspice by d_cosim (Icarus),
+* every source through the plan's impedances. Sample n is taken at the fall of
+* P1E in period N0+n, where the input is at the centre of code n; its code is
+* read at the PHI1 rising edge that starts period N0+n+4 (latency by edges, F3).
+* Prints (here): power_mw, vref_pins_v; (ramp_post.py): max_err_lsb, lag,
+* end_err_lsb, codes_checked.
+.include converter.inc
+.param T=100n N0=25 TS=45n
+.param TS0={N0*T+TS}
+.param LSB={1/128}
+* vin(t) = -0.5 + ((t - TS0)/T + 0.5)/128, from 3 samples before to 131 after
+.param TA={TS0-3*T} TB={TS0+131*T}
+.param VA={-0.5+(-3+0.5)*LSB} VB={-0.5+(131+0.5)*LSB}
+VIP vinp_s 0 pwl(0 {0.9+VA/2} {TA} {0.9+VA/2} {TB} {0.9+VB/2})
+VIN vinn_s 0 pwl(0 {0.9-VA/2} {TA} {0.9-VA/2} {TB} {0.9-VB/2})
+* EN rises at 330 ns, 30 ns into phase 1 (off the clock edges)
+VEN en 0 pwl(0 0 330n 0 330.5n {vddd})
+.control
+* compile the logic into the run folder; d_cosim opens it when the analysis starts
+* (a plain shell: ngspice lowercases the text of pre_ commands, paths included)
+shell iverilog -g2012 -o sulpipe_cosim.vvp $ROOT/benches/cosim/sulpipe_cosim.sv $ROOT/rtl/sulpipe_digital.sv
+save v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dvalid) v(oor) v(vinp_s) v(vinn_s) v(vdda) i(vdda) v(vrefp) v(vrefn) v(vrefp_s) v(vrefn_s) v(vcm_s) v(vcm) i(vrp) i(vrn) i(vcms)
+tran 0.2n 16.1u
+* power over the 128 samples: VDDA (with the IBIAS source) and the three references
+let p_all = -(v(vdda)*i(vdda) + v(vrefp_s)*i(vrp) + v(vrefn_s)*i(vrn) + v(vcm_s)*i(vcms))
+meas tran p_avg avg p_all from=2.545u to=15.345u
+let power_mw = p_avg*1e3
+echo "power_mw = $&power_mw"
+let vref_pin = v(vrefp) - v(vrefn)
+meas tran vref_pins_v avg vref_pin from=2.545u to=15.345u
+echo "vref_pins_v = $&vref_pins_v"
+* codes and input on a 10 ns grid for the post script
+linearize v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dvalid) v(oor) v(vinp_s) v(vinn_s)
+set wr_singlescale
+set wr_vecnames
+wrdata ramp_codes.txt v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dvalid) v(oor) v(vinp_s) v(vinn_s)
+echo "n0 25 period 100e-9 sample 45e-9 strobe 70e-9 count 128 latency 4" > ramp_timing.txt
+.endc
+.end

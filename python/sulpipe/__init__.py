@@ -1,0 +1,1 @@
+"""sulpipe: tables, budget, fitting and measurements of the sulpipe pipelined ADC."""
