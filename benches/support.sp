@@ -20,15 +20,15 @@ CB vdda ibias 1p
 XCK vdda 0 phi1 phi2 en p1 p1b p1e p1eb p2 p2b p2e p2eb ck1 ck2 sulpipe_clkgen
 XB vdda 0 ibias en fc vbn vbnc vbp vbpc sulpipe_bias
 XL vdda 0 vrefp vrefn en vtfp vthp vtmid vthn vtfn sulpipe_ladder
-* loads: ~0.5 pF on each switch phase, 50 fF on each comparator clock
-CL1 p1 0 0.5p
-CL2 p1b 0 0.5p
-CL3 p1e 0 0.3p
-CL4 p1eb 0 0.3p
-CL5 p2 0 0.5p
-CL6 p2b 0 0.5p
-CL7 p2e 0 0.3p
-CL8 p2eb 0 0.3p
+* loads: ~3.5 pF on each switch phase (stage 1 input gates ~2 pF), 0.5 pF on early phases, 100 fF on each comparator clock
+CL1 p1 0 3.5p
+CL2 p1b 0 3.5p
+CL3 p1e 0 0.5p
+CL4 p1eb 0 0.5p
+CL5 p2 0 3.5p
+CL6 p2b 0 3.5p
+CL7 p2e 0 0.5p
+CL8 p2eb 0 0.5p
 CL9 ck1 0 0.1p
 CL10 ck2 0 0.1p
 * bias loads: 30 nfet unit pairs' gates ~ 1.5 pF on VBN, 1 pF on VBP

@@ -18,8 +18,8 @@
 * pfet_01v8 of L=0.15 leaks ~190 nA/um against ~0.03 nA/um at L=0.25
 * (docs/failures.md), and in power-down half the pfets here are off.
 * Sizes: the unit inverter is Wn=0.42 Wp=0.84 (L=0.25) (FO4 ~50 ps at tt from
-* make tables); the output drivers Wn=4 Wp=8 drive ~0.5 pF of switch gates
-* with ~0.5 ns edges; the delay cells are L=1 inverters.
+* make tables); the phase drivers Wn=24 Wp=48 drive ~3.5 pF of switch gates
+* (P1, P1B, P2, P2B) with ~1 ns edges, the early-phase drivers Wn=8 Wp=16; the delay cells are L=1 inverters.
 .subckt sulpipe_clkgen VDDA VSSA PHI1 PHI2 EN P1 P1B P1E P1EB P2 P2B P2E P2EB CK1 CK2
 * EN receiver: long-pfet first inverter (F12), then a unit inverter.
 XMEN1N enb EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -35,29 +35,32 @@ XMG1PB g1 ena VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.0 l=0.25
 * e1 = PHI1 & EN at VDDA; it feeds the early-phase driver, the delay line and CK1.
 XME1N e1 g1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XME1P e1 g1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.25
-* early phase: taper x3 to the Wn=4/Wp=8 drivers.
+* early phase: ~0.5 pF of top-plate switch gates; taper to Wn=8/Wp=16.
 XMEA1N p1eb_i e1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
 XMEA1P p1eb_i e1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.6 l=0.25
-XMEB1N P1E p1eb_i VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15
-XMEB1P P1E p1eb_i VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25
+XMEB1N P1E p1eb_i VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15
+XMEB1P P1E p1eb_i VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.25
 XMEC1N p1e_i p1eb_i VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
 XMEC1P p1e_i p1eb_i VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.6 l=0.25
-XMED1N P1EB p1e_i VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15
-XMED1P P1EB p1e_i VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25
+XMED1N P1EB p1e_i VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15
+XMED1P P1EB p1e_i VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.25
 * delay line: two L=1 inverters so that P1 falls ~1 ns after P1E.
 XMD1AN d1a e1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1
 XMD1AP d1a e1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=1
 XMD1BN d1b d1a VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1
 XMD1BP d1b d1a VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=1
-* main phase drivers, taper x3 to Wn=4/Wp=8.
-XMPA1N p1b_i d1b VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
-XMPA1P p1b_i d1b VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.6 l=0.25
-XMPB1N P1 p1b_i VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15
-XMPB1P P1 p1b_i VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25
-XMPC1N p1_i p1b_i VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
-XMPC1P p1_i p1b_i VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.6 l=0.25
-XMPD1N P1B p1_i VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15
-XMPD1P P1B p1_i VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25
+* main phase drivers: P1 and P1B each carry ~3.5 pF of switch gate (stage 1's
+* input gates alone are ~2 pF); x4 taper to Wn=24/Wp=48 for ~1 ns edges.
+XMPA1N p1na d1b VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
+XMPA1P p1na d1b VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.25
+XMPB1N p1nb p1na VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15
+XMPB1P p1nb p1na VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.25
+XMPD1N P1B p1nb VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15
+XMPD1P P1B p1nb VDDA VDDA sky130_fd_pr__pfet_01v8 w=48 l=0.25
+XMPC1N p1nd p1nb VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15
+XMPC1P p1nd p1nb VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.25
+XMPE1N P1 p1nd VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15
+XMPE1P P1 p1nd VDDA VDDA sky130_fd_pr__pfet_01v8 w=48 l=0.25
 * CK1 = NOR(e1, ENB): low while the phase is high or EN is low; two inverters to the driver.
 XMK1NA ck1b_i e1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XMK1NB ck1b_i enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
@@ -76,29 +79,32 @@ XMG2PB g2 ena VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.0 l=0.25
 * e2 = PHI2 & EN at VDDA; it feeds the early-phase driver, the delay line and CK2.
 XME2N e2 g2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XME2P e2 g2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.25
-* early phase: taper x3 to the Wn=4/Wp=8 drivers.
+* early phase: ~0.5 pF of top-plate switch gates; taper to Wn=8/Wp=16.
 XMEA2N p2eb_i e2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
 XMEA2P p2eb_i e2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.6 l=0.25
-XMEB2N P2E p2eb_i VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15
-XMEB2P P2E p2eb_i VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25
+XMEB2N P2E p2eb_i VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15
+XMEB2P P2E p2eb_i VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.25
 XMEC2N p2e_i p2eb_i VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
 XMEC2P p2e_i p2eb_i VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.6 l=0.25
-XMED2N P2EB p2e_i VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15
-XMED2P P2EB p2e_i VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25
+XMED2N P2EB p2e_i VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15
+XMED2P P2EB p2e_i VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.25
 * delay line: two L=1 inverters so that P2 falls ~1 ns after P2E.
 XMD2AN d2a e2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1
 XMD2AP d2a e2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=1
 XMD2BN d2b d2a VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1
 XMD2BP d2b d2a VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=1
-* main phase drivers, taper x3 to Wn=4/Wp=8.
-XMPA2N p2b_i d2b VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
-XMPA2P p2b_i d2b VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.6 l=0.25
-XMPB2N P2 p2b_i VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15
-XMPB2P P2 p2b_i VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25
-XMPC2N p2_i p2b_i VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
-XMPC2P p2_i p2b_i VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.6 l=0.25
-XMPD2N P2B p2_i VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15
-XMPD2P P2B p2_i VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25
+* main phase drivers: P2 and P2B each carry ~3.5 pF of switch gate (stage 1's
+* input gates alone are ~2 pF); x4 taper to Wn=24/Wp=48 for ~1 ns edges.
+XMPA2N p2na d2b VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
+XMPA2P p2na d2b VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.25
+XMPB2N p2nb p2na VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15
+XMPB2P p2nb p2na VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.25
+XMPD2N P2B p2nb VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15
+XMPD2P P2B p2nb VDDA VDDA sky130_fd_pr__pfet_01v8 w=48 l=0.25
+XMPC2N p2nd p2nb VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15
+XMPC2P p2nd p2nb VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.25
+XMPE2N P2 p2nd VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15
+XMPE2P P2 p2nd VDDA VDDA sky130_fd_pr__pfet_01v8 w=48 l=0.25
 * CK2 = NOR(e2, ENB): low while the phase is high or EN is low; two inverters to the driver.
 XMK2NA ck2b_i e2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XMK2NB ck2b_i enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15

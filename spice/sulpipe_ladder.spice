@@ -12,25 +12,25 @@
 * 6.6 kohm at tt (a 10 um piece measured 10.9 kohm at tt, 27 C), so the ladder
 * is ~53 kohm and draws ~9.4 uA at tt; the plan's 32 kohm floor leaves 40% for
 * the low corner. Segments are separate instances so that they mismatch apart.
-* EN low opens the ladder at both ends (no current in power-down). The end
-* switches are equal in resistance (~100 ohm) so that the taps shift by less
-* than 0.4% of Vref/4, well inside the RSD tolerance of Vref/4.
-* Each tap is decoupled by a 0.8 pF MIM capacitor: with the tap's ~10 kohm
-* Thevenin resistance the comparator kickback (a few fC) moves it < 5 mV and it
-* recovers in ~10 ns; after EN rises the taps settle in ~10 ns.
+* EN low opens the ladder at its VREFN end (no current in power-down; the
+* ladder then floats up to VREFP). One nfet switch at 0.65 V (Vgs >= 1.05 V
+* at 1.7 V) of ~100 ohm adds 0.2% to the 53 kohm: the tap differences shrink
+* by 0.2% and the taps move ~1 mV, well inside the RSD tolerance of Vref/4.
+* (A pfet switch at the VREFP end, tried first, had Vsg of only 1.15 V and
+* opened the ladder at slow_cold: docs/failures.md.)
+* Each tap is decoupled by a 2 pF MIM capacitor (32 x 32 um): six comparators
+* kick VTHP and VTHN together on CK1; with 0.8 pF they dipped ~40 mV at tt
+* (docs/failures.md). After EN rises the taps settle in ~20 x 10 kohm x 2 pF.
 .subckt sulpipe_ladder VDDA VSSA VREFP VREFN EN VTFP VTHP VTMID VTHN VTFN
-* EN arrives at VDDD swing; a VDDA inverter pair makes ENB (for the top PMOS)
-* and a clean EN. The first inverter's pfet is long (L=1) so that a 1.6 V EN
+* EN arrives at VDDD swing; a VDDA inverter pair makes a clean EN at VDDA. The first inverter's pfet is long (L=1) so that a 1.6 V EN
 * under a 1.9 V VDDA leaks little through it (design review F12).
 XMI1P enb EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1
 XMI1N enb EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMI2P ena enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
 XMI2N ena enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* End switches: top pfet at 1.15 V (Vsg 1.15 V), bottom nfet at 0.65 V
-* (Vgs >= 1.05 V); widths give ~100 ohm each at tt.
-XMST VREFP enb ntop VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.25
+* End switch: nfet at VREFN, W=6 for ~100 ohm at tt.
 XMSB nbot ena VREFN VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15
-XR1 ntop VTFP_7 VSSA sky130_fd_pr__res_high_po w=0.35 l=6
+XR1 VREFP VTFP_7 VSSA sky130_fd_pr__res_high_po w=0.35 l=6
 XR2 VTFP_7 VTFP VSSA sky130_fd_pr__res_high_po w=0.35 l=6
 XR3 VTFP VTHP VSSA sky130_fd_pr__res_high_po w=0.35 l=6
 XR4 VTHP VTMID VSSA sky130_fd_pr__res_high_po w=0.35 l=6
@@ -38,10 +38,10 @@ XR5 VTMID VTHN VSSA sky130_fd_pr__res_high_po w=0.35 l=6
 XR6 VTHN VTFN VSSA sky130_fd_pr__res_high_po w=0.35 l=6
 XR7 VTFN VTFN_1 VSSA sky130_fd_pr__res_high_po w=0.35 l=6
 XR8 VTFN_1 nbot VSSA sky130_fd_pr__res_high_po w=0.35 l=6
-* Tap decoupling, 20 x 20 um MIM each (~0.8 pF), to VSSA.
-XC1 VTFP VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XC2 VTHP VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XC3 VTMID VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XC4 VTHN VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XC5 VTFN VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* Tap decoupling, 32 x 32 um MIM each (~2 pF), to VSSA.
+XC1 VTFP VSSA sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XC2 VTHP VSSA sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XC3 VTMID VSSA sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XC4 VTHN VSSA sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XC5 VTFN VSSA sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 .ends sulpipe_ladder

@@ -1,0 +1,329 @@
+ota: the three opamps, each in its stage's amplify network and load
+* Each opamp k (1, 2, 3) sits in its stage's flip-around network in the amplify phase:
+* Cf (N units of 50 fF) from OUTP to the summing node SP, Cs (N units) from SP to the DAC
+* node DP, and likewise on the N side; SP drives INN, SN drives INP (negative feedback).
+* Loads a side: the next stage's sampling capacitors (MIM units) plus an estimate for its
+* comparators, switch junctions and wiring (ideal capacitors, bench only); summing-node and
+* output wiring 20 fF each (estimates, as in the MDAC schematics).
+* DC: 1 Gohm from SP to DP, and from SP to a node at VCM + (OUTP-OUTN)/2 (an ideal VCVS; N side
+* mirrored), close the differential loop at DC with beta = 1/2, so the operating point holds
+* with mismatch, and leave the CM at DC alone (a plain resistor from OUT would close a
+* positive CM loop and admit a latched state); all are open circuits above ~1 Hz.
+* Loop gain T: Middlebrook's voltage and current injection at the opamp inputs (differential),
+*   T = (Ti Tv - 1) / (1 + Ti), Tv = -v(S)/v(IN), Ti = i(into network)/i(into opamp).
+* gain_db: |vod/vid| of the opamp in place at 10 Hz. ugf_mhz: frequency where that ratio is 1,
+*   i.e. the opamp's unity-gain frequency with its stage's network and load. fc_mhz: loop-gain
+*   crossover; pm_deg: 180 deg + phase of T there.
+* cm_pm_deg: CMFB loop: H = v(out CM)/v(VCM pin) (VCM pin driven alone), Tcm = H/(1-H).
+* settle_err_pct: DP/DN step (0.5 ns edge) that moves the output by +0.45 V differential
+*   from its reset value; error 40 ns after the step relative to the value at 295 ns, in %.
+* swing_err_pct: at 300 ns a further step takes the output to +0.6 V differential (+-0.3 V a side);
+*   the loss of closed-loop gain between the two levels, 100 (1 - (v(595n)/v(295n)) / (0.6/0.45)), in %.
+* offset_mv: input-referred offset, v(INN) - v(INP) at the operating point.
+* Bias: ideal 10 uA into diode-connected unit devices (bench only; sulpipe_bias later).
+.include ../spice/sulpipe_ota1.spice
+.include ../spice/sulpipe_ota2.spice
+.include ../spice/sulpipe_ota3.spice
+VDD vdd 0 {vdd}
+VCMB vcm 0 0.9
+* ---- bias lines (the lead's sulpipe_bias conventions) ----
+IBN vdd vbn 10u
+XDN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+IBNC vdd vbnc 10u
+XDNC vbnc vbnc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+IBP vbp 0 10u
+XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1
+IBPC vbpc 0 10u
+XDPC vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+* ================= opamp 1: Cs = Cf = 4 units, load 4 units + 0.1 pF a side
+VDDA1 vdd vdda1 0
+VCMO1 vcmo1 0 dc 0.9 ac 0
+X1 vdda1 0 ip1 in1 op1 on1 vcmo1 vbn vbnc vbp vbpc 0 vdd sulpipe_ota1
+VVP1 in1 sp1 dc 0 ac 0
+VVN1 ip1 sn1 dc 0 ac 0
+IIP1 0 in1 dc 0 ac 0
+IIN1 0 ip1 dc 0 ac 0
+XCFP1_0 sp1 op1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCFP1_1 sp1 op1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCFP1_2 sp1 op1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCFP1_3 sp1 op1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCSP1_0 sp1 dp1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCSP1_1 sp1 dp1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCSP1_2 sp1 dp1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCSP1_3 sp1 dp1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCLP1_0 vcm op1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCLP1_1 vcm op1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCLP1_2 vcm op1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCLP1_3 vcm op1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+CWSP1 sp1 0 20f
+CWOP1 op1 0 20f
+CXP1 op1 0 0.1p
+RFP1 fbP1 sp1 1G
+RSP1 sp1 dp1 1G
+XCFN1_0 sn1 on1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCFN1_1 sn1 on1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCFN1_2 sn1 on1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCFN1_3 sn1 on1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCSN1_0 sn1 dn1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCSN1_1 sn1 dn1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCSN1_2 sn1 dn1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCSN1_3 sn1 dn1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCLN1_0 vcm on1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCLN1_1 vcm on1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCLN1_2 vcm on1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCLN1_3 vcm on1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+CWSN1 sn1 0 20f
+CWON1 on1 0 20f
+CXN1 on1 0 0.1p
+RFN1 fbN1 sn1 1G
+RSN1 sn1 dn1 1G
+EFP1 fbP1 vcm op1 on1 0.5
+EFN1 fbN1 vcm on1 op1 0.5
+VDP1 dp1 0 dc 0.9 pwl(0 0.9 5n 0.9 5.5n 0.675 300n 0.675 300.5n 0.6)
+VDN1 dn1 0 dc 0.9 pwl(0 0.9 5n 0.9 5.5n 1.125 300n 1.125 300.5n 1.2)
+* ================= opamp 2: Cs = Cf = 2 units, load 2 units + 0.06 pF a side
+VDDA2 vdd vdda2 0
+VCMO2 vcmo2 0 dc 0.9 ac 0
+X2 vdda2 0 ip2 in2 op2 on2 vcmo2 vbn vbnc vbp vbpc 0 vdd sulpipe_ota2
+VVP2 in2 sp2 dc 0 ac 0
+VVN2 ip2 sn2 dc 0 ac 0
+IIP2 0 in2 dc 0 ac 0
+IIN2 0 ip2 dc 0 ac 0
+XCFP2_0 sp2 op2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCFP2_1 sp2 op2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCSP2_0 sp2 dp2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCSP2_1 sp2 dp2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCLP2_0 vcm op2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCLP2_1 vcm op2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+CWSP2 sp2 0 20f
+CWOP2 op2 0 20f
+CXP2 op2 0 0.06p
+RFP2 fbP2 sp2 1G
+RSP2 sp2 dp2 1G
+XCFN2_0 sn2 on2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCFN2_1 sn2 on2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCSN2_0 sn2 dn2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCSN2_1 sn2 dn2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCLN2_0 vcm on2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCLN2_1 vcm on2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+CWSN2 sn2 0 20f
+CWON2 on2 0 20f
+CXN2 on2 0 0.06p
+RFN2 fbN2 sn2 1G
+RSN2 sn2 dn2 1G
+EFP2 fbP2 vcm op2 on2 0.5
+EFN2 fbN2 vcm on2 op2 0.5
+VDP2 dp2 0 dc 0.9 pwl(0 0.9 5n 0.9 5.5n 0.675 300n 0.675 300.5n 0.6)
+VDN2 dn2 0 dc 0.9 pwl(0 0.9 5n 0.9 5.5n 1.125 300n 1.125 300.5n 1.2)
+* ================= opamp 3: Cs = Cf = 1 units, load 2 units + 0.05 pF a side
+VDDA3 vdd vdda3 0
+VCMO3 vcmo3 0 dc 0.9 ac 0
+X3 vdda3 0 ip3 in3 op3 on3 vcmo3 vbn vbnc vbp vbpc 0 vdd sulpipe_ota3
+VVP3 in3 sp3 dc 0 ac 0
+VVN3 ip3 sn3 dc 0 ac 0
+IIP3 0 in3 dc 0 ac 0
+IIN3 0 ip3 dc 0 ac 0
+XCFP3_0 sp3 op3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCSP3_0 sp3 dp3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCLP3_0 vcm op3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCLP3_1 vcm op3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+CWSP3 sp3 0 20f
+CWOP3 op3 0 20f
+CXP3 op3 0 0.05p
+RFP3 fbP3 sp3 1G
+RSP3 sp3 dp3 1G
+XCFN3_0 sn3 on3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCSN3_0 sn3 dn3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCLN3_0 vcm on3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCLN3_1 vcm on3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+CWSN3 sn3 0 20f
+CWON3 on3 0 20f
+CXN3 on3 0 0.05p
+RFN3 fbN3 sn3 1G
+RSN3 sn3 dn3 1G
+EFP3 fbP3 vcm op3 on3 0.5
+EFN3 fbN3 vcm on3 op3 0.5
+VDP3 dp3 0 dc 0.9 pwl(0 0.9 5n 0.9 5.5n 0.675 300n 0.675 300.5n 0.6)
+VDN3 dn3 0 dc 0.9 pwl(0 0.9 5n 0.9 5.5n 1.125 300n 1.125 300.5n 1.2)
+* start the operating point at the intended state (the DC network also admits a latched one)
+.nodeset v(op1)=0.9 v(on1)=0.9 v(sp1)=0.9 v(sn1)=0.9 v(in1)=0.9 v(ip1)=0.9 v(x1.x1)=0.75 v(x1.x2)=0.75 v(x1.tail)=0.25
+.nodeset v(op2)=0.9 v(on2)=0.9 v(sp2)=0.9 v(sn2)=0.9 v(in2)=0.9 v(ip2)=0.9 v(x2.x1)=0.75 v(x2.x2)=0.75 v(x2.tail)=0.25
+.nodeset v(op3)=0.9 v(on3)=0.9 v(sp3)=0.9 v(sn3)=0.9 v(in3)=0.9 v(ip3)=0.9 v(x3.x1)=0.75 v(x3.x2)=0.75 v(x3.tail)=0.25
+.control
+pre_set noaskquit
+save v(in1) v(ip1) v(sp1) v(sn1) v(op1) v(on1) v(vcmo1) i(vdda1) i(vvp1) i(vvn1) v(in2) v(ip2) v(sp2) v(sn2) v(op2) v(on2) v(vcmo2) i(vdda2) i(vvp2) i(vvn2) v(in3) v(ip3) v(sp3) v(sn3) v(op3) v(on3) v(vcmo3) i(vdda3) i(vvp3) i(vvn3)
+op
+let os1 = 1000*(v(in1)-v(ip1))
+let iq1 = 1e6*i(vdda1)
+let os2 = 1000*(v(in2)-v(ip2))
+let iq2 = 1e6*i(vdda2)
+let os3 = 1000*(v(in3)-v(ip3))
+let iq3 = 1e6*i(vdda3)
+echo "ota1_offset_mv = $&os1"
+echo "ota1_idd_ua = $&iq1"
+echo "ota2_offset_mv = $&os2"
+echo "ota2_idd_ua = $&iq2"
+echo "ota3_offset_mv = $&os3"
+echo "ota3_idd_ua = $&iq3"
+echo "offset_mv = $&os1"
+echo "offset_mv = $&os2"
+echo "offset_mv = $&os3"
+alter VVP1 ac=0.5
+alter VVN1 ac=-0.5
+alter VVP2 ac=0.5
+alter VVN2 ac=-0.5
+alter VVP3 ac=0.5
+alter VVN3 ac=-0.5
+ac dec 40 1 3e9
+let tv1 = -(v(sp1)-v(sn1))/(v(in1)-v(ip1))
+let am1 = mag((v(op1)-v(on1))/(v(ip1)-v(in1)))
+let a01 = db(am1[1])
+meas ac fu1 when am1=1 fall=1
+let fum1 = fu1/1e6
+echo "ota1_gain_db = $&a01"
+echo "ota1_ugf_mhz = $&fum1"
+echo "gain_db = $&a01"
+echo "ugf_mhz = $&fum1"
+let tv2 = -(v(sp2)-v(sn2))/(v(in2)-v(ip2))
+let am2 = mag((v(op2)-v(on2))/(v(ip2)-v(in2)))
+let a02 = db(am2[1])
+meas ac fu2 when am2=1 fall=1
+let fum2 = fu2/1e6
+echo "ota2_gain_db = $&a02"
+echo "ota2_ugf_mhz = $&fum2"
+echo "gain_db = $&a02"
+echo "ugf_mhz = $&fum2"
+let tv3 = -(v(sp3)-v(sn3))/(v(in3)-v(ip3))
+let am3 = mag((v(op3)-v(on3))/(v(ip3)-v(in3)))
+let a03 = db(am3[1])
+meas ac fu3 when am3=1 fall=1
+let fum3 = fu3/1e6
+echo "ota3_gain_db = $&a03"
+echo "ota3_ugf_mhz = $&fum3"
+echo "gain_db = $&a03"
+echo "ugf_mhz = $&fum3"
+alter VVP1 ac=0
+alter VVN1 ac=0
+alter IIP1 ac=0.5
+alter IIN1 ac=-0.5
+alter VVP2 ac=0
+alter VVN2 ac=0
+alter IIP2 ac=0.5
+alter IIN2 ac=-0.5
+alter VVP3 ac=0
+alter VVN3 ac=0
+alter IIP3 ac=0.5
+alter IIN3 ac=-0.5
+ac dec 40 1 3e9
+let inn1 = (i(vvp1)-i(vvn1))/2
+let ti1 = inn1/(0.5-inn1)
+let tt1 = (ti1*ac1.tv1 - 1)/(1+ti1)
+let tm1 = mag(tt1)
+let tp1 = 180/pi*cph(tt1)
+meas ac fc1 when tm1=1 fall=1
+meas ac ph1 find tp1 at=fc1
+let pm1 = 180 + ph1
+let fcmhz1 = fc1/1e6
+echo "ota1_fc_mhz = $&fcmhz1"
+echo "ota1_pm_deg = $&pm1"
+echo "pm_deg = $&pm1"
+let inn2 = (i(vvp2)-i(vvn2))/2
+let ti2 = inn2/(0.5-inn2)
+let tt2 = (ti2*ac1.tv2 - 1)/(1+ti2)
+let tm2 = mag(tt2)
+let tp2 = 180/pi*cph(tt2)
+meas ac fc2 when tm2=1 fall=1
+meas ac ph2 find tp2 at=fc2
+let pm2 = 180 + ph2
+let fcmhz2 = fc2/1e6
+echo "ota2_fc_mhz = $&fcmhz2"
+echo "ota2_pm_deg = $&pm2"
+echo "pm_deg = $&pm2"
+let inn3 = (i(vvp3)-i(vvn3))/2
+let ti3 = inn3/(0.5-inn3)
+let tt3 = (ti3*ac1.tv3 - 1)/(1+ti3)
+let tm3 = mag(tt3)
+let tp3 = 180/pi*cph(tt3)
+meas ac fc3 when tm3=1 fall=1
+meas ac ph3 find tp3 at=fc3
+let pm3 = 180 + ph3
+let fcmhz3 = fc3/1e6
+echo "ota3_fc_mhz = $&fcmhz3"
+echo "ota3_pm_deg = $&pm3"
+echo "pm_deg = $&pm3"
+alter IIP1 ac=0
+alter IIN1 ac=0
+alter VCMO1 ac=1
+alter IIP2 ac=0
+alter IIN2 ac=0
+alter VCMO2 ac=1
+alter IIP3 ac=0
+alter IIN3 ac=0
+alter VCMO3 ac=1
+ac dec 40 1 3e9
+let h1 = (v(op1)+v(on1))/2/v(vcmo1)
+let tc1 = h1/(1-h1)
+let tcm1 = mag(tc1)
+let tcp1 = 180/pi*cph(tc1)
+meas ac fcm1 when tcm1=1 fall=1
+meas ac phc1 find tcp1 at=fcm1
+let cpm1 = 180 + phc1
+let fcmm1 = fcm1/1e6
+echo "ota1_cm_fc_mhz = $&fcmm1"
+echo "ota1_cm_pm_deg = $&cpm1"
+echo "cm_pm_deg = $&cpm1"
+let h2 = (v(op2)+v(on2))/2/v(vcmo2)
+let tc2 = h2/(1-h2)
+let tcm2 = mag(tc2)
+let tcp2 = 180/pi*cph(tc2)
+meas ac fcm2 when tcm2=1 fall=1
+meas ac phc2 find tcp2 at=fcm2
+let cpm2 = 180 + phc2
+let fcmm2 = fcm2/1e6
+echo "ota2_cm_fc_mhz = $&fcmm2"
+echo "ota2_cm_pm_deg = $&cpm2"
+echo "cm_pm_deg = $&cpm2"
+let h3 = (v(op3)+v(on3))/2/v(vcmo3)
+let tc3 = h3/(1-h3)
+let tcm3 = mag(tc3)
+let tcp3 = 180/pi*cph(tc3)
+meas ac fcm3 when tcm3=1 fall=1
+meas ac phc3 find tcp3 at=fcm3
+let cpm3 = 180 + phc3
+let fcmm3 = fcm3/1e6
+echo "ota3_cm_fc_mhz = $&fcmm3"
+echo "ota3_cm_pm_deg = $&cpm3"
+echo "cm_pm_deg = $&cpm3"
+tran 0.02n 600n
+let vo1 = v(op1)-v(on1)
+meas tran vs1 find vo1 at=45n
+meas tran vf1 find vo1 at=295n
+meas tran vw1 find vo1 at=595n
+let sw1 = 100*(1 - (vw1/vf1)/(0.6/0.45))
+echo "ota1_swing_err_pct = $&sw1"
+echo "swing_err_pct = $&sw1"
+let se1 = 100*abs(vs1-vf1)/abs(vf1)
+echo "ota1_settle_err_pct = $&se1"
+echo "settle_err_pct = $&se1"
+let vo2 = v(op2)-v(on2)
+meas tran vs2 find vo2 at=45n
+meas tran vf2 find vo2 at=295n
+meas tran vw2 find vo2 at=595n
+let sw2 = 100*(1 - (vw2/vf2)/(0.6/0.45))
+echo "ota2_swing_err_pct = $&sw2"
+echo "swing_err_pct = $&sw2"
+let se2 = 100*abs(vs2-vf2)/abs(vf2)
+echo "ota2_settle_err_pct = $&se2"
+echo "settle_err_pct = $&se2"
+let vo3 = v(op3)-v(on3)
+meas tran vs3 find vo3 at=45n
+meas tran vf3 find vo3 at=295n
+meas tran vw3 find vo3 at=595n
+let sw3 = 100*(1 - (vw3/vf3)/(0.6/0.45))
+echo "ota3_swing_err_pct = $&sw3"
+echo "swing_err_pct = $&sw3"
+let se3 = 100*abs(vs3-vf3)/abs(vf3)
+echo "ota3_settle_err_pct = $&se3"
+echo "settle_err_pct = $&se3"
+.endc
+.end
