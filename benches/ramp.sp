@@ -21,7 +21,7 @@ VEN en 0 pwl(0 0 330n 0 330.5n {vddd})
 * (a plain shell: ngspice lowercases the text of pre_ commands, paths included)
 shell iverilog -g2012 -o sulpipe_cosim.vvp $ROOT/benches/cosim/sulpipe_cosim.sv $ROOT/rtl/sulpipe_digital.sv
 save v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dvalid) v(oor) v(vinp_s) v(vinn_s) v(vdda) i(vdda) v(vrefp) v(vrefn) v(vrefp_s) v(vrefn_s) v(vcm_s) v(vcm) i(vrp) i(vrn) i(vcms)
-tran 0.2n 16.1u
+tran 1n 16.1u 0 1n
 * power over the 128 samples: VDDA (with the IBIAS source) and the three references
 let p_all = -(v(vdda)*i(vdda) + v(vrefp_s)*i(vrp) + v(vrefn_s)*i(vrn) + v(vcm_s)*i(vcms))
 meas tran p_avg avg p_all from=2.545u to=15.345u

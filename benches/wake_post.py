@@ -2,7 +2,8 @@
 prints err_lsb, err_1us_lsb, dvalid_err_lsb and each wake's settled code.
 
 Codes are read mid-period, after each PHI1 rising edge. A wake's settled code
-is the median of the last 10 codes read before EN falls (or the run ends);
+is the median of the last 5 codes read before EN falls (or the run ends),
+2.5 to 3 us after EN rose;
 err_lsb is the worst |code - settled| over the codes read 2 us or more after
 EN rose (err_1us_lsb: 1 us or more), in both wakes. dvalid_err_lsb is the
 worst |code - the ideal code of the input| over every code read with DVALID
@@ -39,13 +40,13 @@ def main():
     err2, err1 = [], []
     for k, (rise, fall) in enumerate(wakes, 1):
         inside = (t_read > rise) & (t_read < fall)
-        settled = int(np.median(codes[inside][-10:]))
+        settled = int(np.median(codes[inside][-5:]))
         late2 = inside & (t_read >= rise + 2e-6)
         late1 = inside & (t_read >= rise + 1e-6)
         err2.append(np.abs(codes[late2] - settled).max())
         err1.append(np.abs(codes[late1] - settled).max())
         print(f"settled_code_{k} = {settled}")
-        print(f"ideal_code_{k} = {int(np.median(ideal[inside][-10:]))}")
+        print(f"ideal_code_{k} = {int(np.median(ideal[inside][-5:]))}")
     print(f"err_lsb = {max(err2)}")
     print(f"err_1us_lsb = {max(err1)}")
     if dvalid.any():

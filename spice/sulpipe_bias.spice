@@ -10,10 +10,14 @@
 * reference branch cut, and the IBIAS pin parked at VDDA with its diode
 * disconnected, so that the source's own mirror carries nothing (design
 * review F5). FASTCHG (from the logic, already gated by EN there) is gated
-* with EN once more here and, while high, adds three units to the branches
-* that make VBP, VBNC and VBPC, so that those lines slew onto their gate
-* loads four times faster after a wake; when it falls they settle to the
-* unit values with the lines' own time constants (~C_line/gm of the diodes).
+* with EN once more here and, while high, makes the VBP branch four times
+* stronger at the same current density: three more units of feed current
+* and three more unit diodes in parallel. VBP (the most loaded line, ~5 pF
+* of opamp pfet gates) then slews four times faster after a wake and keeps
+* its value, so the opamps' pfet loads never outweigh their input pairs.
+* (A first cut that added feed current alone set VBP at four times the unit
+* current while FASTCHG was high, and latched the opamps' common mode:
+* docs/failures.md.)
 .subckt sulpipe_bias VDDA VSSA IBIAS EN FASTCHG VBN VBNC VBP VBPC
 * ---- EN and FASTCHG receivers (VDDD-swing inputs) ------------------------
 * First inverters use a long pfet so that a 1.6 V input under a 1.9 V VDDA
@@ -52,23 +56,21 @@ XMPU2 VBPC ena VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.25
 * about one overdrive (~0.1-0.15 V) above its saturation voltage.
 XMNC1 VBNC VBNC VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1
 XMPM1 VBNC VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1
-* FASTCHG: three more units into the VBNC diode while fc is high.
-XMFC1 VBNC fcb pf1 VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.25
-XMFP1 pf1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=1
 * ---- VBP: the pfet unit diode (W=8 L=1) fed 10 uA by an nfet unit from
 * VBN. The feeders of VBP, VBNC and VBPC are not cascoded: a cascoded
 * feeder biased from another derived line could hold both lines off at
 * start-up; with L=1 the VDS difference costs a few % of the unit current.
 XMPDB VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1
 XMN1 VBP VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1
-* FASTCHG: three more units into the VBP diode.
+* FASTCHG: three more units of feed current into VBP ...
 XMFN1S VBP fc nf1 VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XMFN1 nf1 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=1
+* ... and three more unit diodes (W=24 L=1) switched in at their sources by
+* a pfet (W=8: ~10 mV at 30 uA), so VBP stays at the unit's Vsg.
+XMFD1S pfd fcb VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25
+XMFD1 VBP VBP pfd VDDA sky130_fd_pr__pfet_01v8 w=24 l=1
 * ---- VBPC: pfet cascode gate = VDDA - (Vsg + Vov): 10 uA from an nfet
 * unit into a pfet diode of W=2 L=1 (a quarter of the unit's W/L).
 XMPC2 VBPC VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1
 XMN2 VBPC VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1
-* FASTCHG: three more units into the VBPC diode.
-XMFN2S VBPC fc nf2 VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XMFN2 nf2 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=1
 .ends sulpipe_bias

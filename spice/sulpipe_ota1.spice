@@ -40,6 +40,16 @@ XM4C X2 CMFB VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=1
 *   CMFB-controlled load, 10 uA: mirrors M11 1:1 (same 8 um finger); small, so the CM loop stays slower than the CMFB-node pole
 XNRX X1 RST X2 VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPRX X1 RSTB X2 VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNRO1 X1 RST OUTP VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPRO1 X1 RSTB OUTP VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNRO2 X2 RST OUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPRO2 X2 RSTB OUTN VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+*   reset of the second stage (RST high): X1 to OUTP and X2 to OUTN make M5/M6 diodes at the
+*   M7/M8 current, so X1/X2 start every amplify at their operating level (~0.75 V) and the
+*   outputs within ~0.15 V of VCM. Without it the output CM was free while sampling; after a
+*   wake it started an amplify low, pulled the summing nodes down through Cf, the tail left
+*   saturation and the common mode latched at 0 V (docs/failures.md). Small: the node carries
+*   only the difference of the first-stage currents.
 *   reset (RST high, the MDAC's sampling phase): shorts X1 to X2, so that the first stage's
 *   outputs start every amplify from the same, balanced state. Left floating while the inputs
 *   are clamped to VCM, X1 - X2 keeps the last residue's state for ~100 ns (r_o1 x CC), and

@@ -10,3 +10,68 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   ff, 125 C, 1.9 V, against 0.03 nA/um at L = 0.25 (a one-device ngspice operating point at the ff
   corner); half of the clock generator's pfets are off in power-down.
 - Fix: every pfet of the clock generator, bias and ladder is L = 0.25 um; the same run then gave 18 nA.
+
+## Comparator: 1.25 uA in power-down at fast_hot
+- What: one comparator drew 1.25 uA with EN low at fast_hot (`cmp_speed`, a development bench), so 13 would
+  break the 10 uA power-down limit.
+- Cause: the same L = 0.15 pfet leakage as above (178 nA/um at fast_hot; 1.1 nA/um at L = 0.2, 0.036 at 0.25).
+- Fix: every logic pfet of the comparator and the DAC decoder is L = 0.25; one comparator then drew ~3 nA.
+
+## Comparator: hysteresis
+- What: the first comparator decided a 1 mV overdrive toward its previous decision.
+- Cause: the SR-latch NANDs hung directly on the StrongARM's outputs, and their input capacitance depends on
+  the latch's state.
+- Fix: two equal inverters between the StrongARM and the SR latch, in the same state during every reset.
+
+## Offset bench: an extra decision before the staircase
+- What: the offset deck's EN rose while CLK was high, so the comparator decided once before the staircase.
+- Cause: bench timing.
+- Fix: EN rises at 20 ns, inside the first reset phase.
+
+## Ladder: taps collapse at slow_cold
+- What: with the ladder switched at both ends, VTHP - VTHN was 66 mV instead of 125 mV at slow_cold (a sub-ADC
+  development bench with the real ladder).
+- Cause: the pfet switch at the VREFP end had a source at 1.15 V, so only 1.15 V of gate drive, too little
+  for a pfet_01v8 at ss, -40 C.
+- Fix: the ladder is opened at its VREFN end only (an nfet with >= 1.05 V of drive); opening one end stops
+  the current. `support` at slow_cold then gave VTHP - VTHN = 123.8 mV.
+
+## Ladder: kickback of six comparators
+- What: with 0.8 pF on each tap, the six comparators of stages 1, 3 and 5 firing together on CK1 dipped VTHP
+  by 40.6 mV and VTHN by 35.9 mV at tt, 11 mV still left when the CK2 comparators decided 50 ns later.
+- Cause: tap capacitance too small for the kick of six input pairs (the tap's Thevenin resistance is ~10 kohm).
+- Fix: 2 pF on each tap (32 x 32 um MIM).
+
+## Opamp bench: a stuck state
+- What: the `ota` bench settled with the outputs at 0 V and the inputs at 0.45 V.
+- Cause: 1 Gohm resistors from the outputs to the summing nodes (for the DC point) closed a positive
+  common-mode loop at DC.
+- Fix: the bench feeds the summing nodes only the differential output, through an ideal VCVS (bench only).
+
+## Opamp 3: the CMFB lost control of the first stage
+- What: in ota3 the common-mode loop had no current to steer.
+- Cause: narrow 2 um pfet fingers carried more current per um than the unit, more than the input pair's.
+- Fix: mirrors use the bias units' finger widths, and the fixed loads stay below the pair current.
+
+## MDAC: residue memory and unequal slopes
+- What: the residue slopes of the three DAC states were 2.008 / 1.993 / 1.992, with errors of a few mV
+  that depended on the previous residue (`residue`, tt).
+- Cause: during sampling the first stage's outputs X1 - X2 kept the last residue's state for ~100 ns, and the
+  input pair's gate-drain capacitance carried it into the next sample.
+- Fix: a reset transmission gate shorts X1 to X2 while the stage samples (opamp ports RST, RSTB).
+
+## Opamp: common-mode runaway at slow_cold
+- What: the output common mode drifted into the stuck state at slow_cold.
+- Cause: the first CMFB sense (two nfet pairs) steered fully at +-0.2 V a side and lost its gain.
+- Fix: a resistor-and-capacitor average of the outputs with a single nfet pair.
+
+## Opamp 3: CM phase margin 55 degrees
+- What: ota3's common-mode loop had 55 degrees at tt once the new sense network was in.
+- Cause: too much CMFB loop gain against the pole at the CMFB node.
+- Fix: source-degeneration resistors on the CMFB pair.
+
+## MDAC: input switch 533 ohm at slow_cold
+- What: the stage-1 input transmission gate at W = 150/300 um measured 533 ohm at slow_cold, over the plan's
+  500 ohm.
+- Cause: too narrow for the lvt nfet's drive at mid-rail, -40 C.
+- Fix: W = 170/340 um (470 ohm at its worst, near 1.02 V).
