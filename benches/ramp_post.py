@@ -15,31 +15,18 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
-from sulpipe import measure  # noqa: E402
-from sulpipe.waves import read_timing  # noqa: E402
+from sulpipe import measure, waves  # noqa: E402
 
-# the vectors that the deck writes, in its order
-NAMES = "d6 d5 d4 d3 d2 d1 d0 dvalid oor vinp_s vinn_s".split()
+MAX_LAG = 8
 
 
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    t = read_timing(run / "ramp_timing.txt")
-    time, data = measure.read_wrdata(run / "ramp_codes.txt", NAMES)
-    n0, period, sample, strobe = int(t["n0"]), t["period"], t["sample"], t["strobe"]
-    count, latency = int(t["count"]), int(t["latency"])
-    bits = {f"d{k}": data[f"d{k}"] for k in range(7)}
-    vin = data["vinp_s"] - data["vinn_s"]
-
-    t_sample = (n0 + np.arange(count)) * period + sample
-    ideal = measure.ideal_code(np.interp(t_sample, time, vin))
-    max_lag = 8
-    t_read = (n0 + np.arange(count + max_lag)) * period + strobe
-    codes = measure.codes_from_bits(time, bits, t_read)
-
-    lag = measure.best_lag(codes, ideal, max_lag=max_lag)
+    _, ideal, codes, latency = waves.ramp_codes(run, extra=MAX_LAG - 4)
+    count = len(ideal)
+    lag = measure.best_lag(codes, ideal, max_lag=MAX_LAG)
     at4 = codes[latency:latency + count]
-    err = np.abs(at4.astype(int) - ideal.astype(int))
+    err = np.abs(at4 - ideal)
     ends = (ideal <= 3) | (ideal >= 124)
     if not ends.any():
         raise SystemExit("ramp_post: no end codes in the ramp")

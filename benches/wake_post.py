@@ -3,12 +3,11 @@ prints err_lsb, err_1us_lsb, dvalid_err_lsb and each wake's settled code.
 
 Codes are read mid-period, after each PHI1 rising edge. A wake's settled code
 is the median of the last 5 codes read before EN falls (or the run ends),
-2.5 to 3 us after EN rose;
-err_lsb is the worst |code - settled| over the codes read 2 us or more after
-EN rose (err_1us_lsb: 1 us or more), in both wakes. dvalid_err_lsb is the
-worst |code - the ideal code of the input| over every code read with DVALID
-high, whenever that is (design review F8); a run in which DVALID never rises
-prints no dvalid_err_lsb, and the row fails.
+2.5 to 3 us after EN rose; err_lsb is the worst |code - settled| over the codes
+read 2 us or more after EN rose (err_1us_lsb: 1 us or more), in both wakes.
+dvalid_err_lsb is the worst |code - the ideal code of the input| over every
+code read with DVALID high, whenever that is (design review F8); a run in
+which DVALID never rises prints no dvalid_err_lsb, and the row fails.
 """
 import os
 import sys
@@ -17,44 +16,29 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
-from sulpipe import measure  # noqa: E402
-from sulpipe.waves import read_timing  # noqa: E402
-
-# the vectors that the deck writes, in its order
-NAMES = "d6 d5 d4 d3 d2 d1 d0 dvalid oor en vinp_s vinn_s".split()
+from sulpipe import waves  # noqa: E402
 
 
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    t = read_timing(run / "wake_timing.txt")
-    time, data = measure.read_wrdata(run / "wake_codes.txt", NAMES)
-    period, strobe = t["period"], t["strobe"]
-    bits = {f"d{k}": data[f"d{k}"] for k in range(7)}
-    t_read = np.arange(int(t["end"] / period) - 1) * period + strobe
-    codes = measure.codes_from_bits(time, bits, t_read).astype(int)
-    dvalid = np.interp(t_read, time, data["dvalid"]) > 0.5 * data["en"].max()
-    vin = np.interp(t_read, time, data["vinp_s"] - data["vinn_s"])
-    ideal = measure.ideal_code(vin).astype(int)
-
+    t_read, codes, dvalid, ideal, t = waves.wake_codes(run)
     wakes = [(t["en_rise1"], t["en_fall1"]), (t["en_rise2"], t["end"])]
     err2, err1 = [], []
     for k, (rise, fall) in enumerate(wakes, 1):
         inside = (t_read > rise) & (t_read < fall)
         settled = int(np.median(codes[inside][-5:]))
-        late2 = inside & (t_read >= rise + 2e-6)
-        late1 = inside & (t_read >= rise + 1e-6)
-        err2.append(np.abs(codes[late2] - settled).max())
-        err1.append(np.abs(codes[late1] - settled).max())
+        err2.append(np.abs(codes[inside & (t_read >= rise + 2e-6)] - settled).max())
+        err1.append(np.abs(codes[inside & (t_read >= rise + 1e-6)] - settled).max())
         print(f"settled_code_{k} = {settled}")
         print(f"ideal_code_{k} = {int(np.median(ideal[inside][-5:]))}")
     print(f"err_lsb = {max(err2)}")
     print(f"err_1us_lsb = {max(err1)}")
     if dvalid.any():
         print(f"dvalid_err_lsb = {np.abs(codes[dvalid] - ideal[dvalid]).max()}")
-        first = [t_read[(t_read > r) & dvalid][:1] - r for r, _ in wakes]
-        for k, f in enumerate(first, 1):
-            if len(f):
-                print(f"dvalid_after_us_{k} = {f[0] * 1e6:.2f}")
+        for k, (rise, _) in enumerate(wakes, 1):
+            first = t_read[(t_read > rise) & dvalid][:1] - rise
+            if len(first):
+                print(f"dvalid_after_us_{k} = {first[0] * 1e6:.2f}")
     else:
         print("# DVALID never rose: no dvalid_err_lsb")
 

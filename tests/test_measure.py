@@ -75,6 +75,16 @@ def test_best_lag_with_a_1_lsb_error():
     assert m.lag_errors(codes, IDEAL)[4] == 1
 
 
+def test_best_lag_one_large_error_does_not_move_it():
+    # a ramp 0..19 at lag 4 with one code 2 LSB high: lag 4 has mean 2/20 = 0.1 and worst 2;
+    # lag 3 has worst 1 but mean ~1 (every code 1 LSB off), so lag 4 fits best
+    ideal = list(range(20))
+    codes = [0] * 4 + ideal[:]
+    codes[4 + 2] += 2
+    assert m.lag_mean_errors(codes, ideal)[4] == 0.1
+    assert m.best_lag(codes, ideal) == 4
+
+
 def test_best_lag_ties_go_to_the_smallest():
     const = [5] * 12            # every lag fits with 0 error
     assert m.best_lag(const, const) == 0

@@ -38,17 +38,31 @@ def lag_errors(codes, ideal, max_lag=8):
     return worst
 
 
-def best_lag(codes, ideal, max_lag=8):
-    """Lag k in 0 .. max_lag minimising the worst |codes[i + k] - ideal[i]| over the overlap.
+def lag_mean_errors(codes, ideal, max_lag=8):
+    """Mean |codes[i + k] - ideal[i]| over the overlap, for k = 0 .. max_lag (None: no overlap)."""
+    c = np.asarray(codes, dtype=int)
+    d = np.asarray(ideal, dtype=int)
+    mean = []
+    for k in range(max_lag + 1):
+        n = min(len(c) - k, len(d))
+        mean.append(None if n <= 0 else float(np.mean(np.abs(c[k:k + n] - d[:n]))))
+    return mean
 
-    codes[i + k] is compared with ideal[i] for i = 0 .. min(len(codes) - k, len(ideal)) - 1.
-    Ties are resolved to the smallest lag. Raises ValueError when no lag has any overlap.
+
+def best_lag(codes, ideal, max_lag=8):
+    """Lag k in 0 .. max_lag that fits best: the smallest mean |codes[i + k] - ideal[i]| over the
+    overlap, then the smallest worst error, then the smallest k.
+
+    codes[i + k] is compared with ideal[i] for i = 0 .. min(len(codes) - k, len(ideal)) - 1. The mean
+    decides, so that one large error does not move the lag (on a ramp that moves 1 LSB a sample, a
+    one-sample shift costs about 1 LSB on every code). Raises ValueError when no lag has any overlap.
     """
     worst = lag_errors(codes, ideal, max_lag)
-    valid = [(w, k) for k, w in enumerate(worst) if w is not None]
+    mean = lag_mean_errors(codes, ideal, max_lag)
+    valid = [(m, w, k) for k, (m, w) in enumerate(zip(mean, worst)) if w is not None]
     if not valid:
         raise ValueError("no lag in 0..max_lag overlaps the two sequences")
-    return min(valid)[1]          # smallest worst error, then smallest k
+    return min(valid)[2]
 
 
 class DnlInl(NamedTuple):

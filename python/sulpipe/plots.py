@@ -9,32 +9,14 @@ each sample (latency 4), and their difference, from what benches/ramp.sp wrote
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from . import measure
-from .waves import read_timing
-
-RAMP_NAMES = "d6 d5 d4 d3 d2 d1 d0 dvalid oor vinp_s vinn_s".split()
-
-
-def ramp_codes(run):
-    run = Path(run)
-    t = read_timing(run / "ramp_timing.txt")
-    time, data = measure.read_wrdata(run / "ramp_codes.txt", RAMP_NAMES)
-    n0, period, count, latency = int(t["n0"]), t["period"], int(t["count"]), int(t["latency"])
-    t_sample = (n0 + np.arange(count)) * period + t["sample"]
-    vin = np.interp(t_sample, time, data["vinp_s"] - data["vinn_s"])
-    ideal = measure.ideal_code(vin)
-    t_read = (n0 + latency + np.arange(count)) * period + t["strobe"]
-    codes = measure.codes_from_bits(time, {f"d{k}": data[f"d{k}"] for k in range(7)}, t_read)
-    return vin, ideal.astype(int), codes.astype(int)
-
+from .waves import ramp_codes
 
 def plot_ramp(run, out, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    vin, ideal, codes = ramp_codes(run)
+    vin, ideal, codes, latency = ramp_codes(run)
+    codes = codes[latency:latency + len(ideal)]
     fig, (a, b) = plt.subplots(2, 1, figsize=(6, 5), sharex=True,
                                gridspec_kw={"height_ratios": [2, 1]})
     a.step(vin, ideal, where="mid", color="0.6", label="ideal code")
