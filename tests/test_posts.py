@@ -103,3 +103,22 @@ def test_wake(tmp_path):
     f = run_post("wake_post.py", tmp_path)
     assert f["settled_code_1"] == 124 and f["settled_code_2"] == 3
     assert f["err_lsb"] == 3 and f["err_1us_lsb"] == 24 and f["dvalid_err_lsb"] == 3
+    assert f["settled_err_lsb"] == 0
+
+
+def test_wake_settled_on_a_wrong_code(tmp_path):
+    # a converter that settles at 95 in the first wake (input at code 124): err_lsb 0, settled_err_lsb 29
+    time = np.arange(0, 6.9e-6, 10e-9)
+    n = int(6.9e-6 / PERIOD) + 1
+    codes = np.full(n, 95)
+    codes[int(3.33e-6 / PERIOD):] = 3
+    en = ((time > 0.33e-6) & (time < 3.33e-6)) | (time > 3.87e-6)
+    vhi, vlo = -0.5 + 124.5 / 128, -0.5 + 3.5 / 128
+    vin = np.where(time < 3.5e-6, vhi, vlo)
+    cols = bits_of(codes, time) + [np.zeros_like(time), np.zeros_like(time), en * VDDD,
+                                   0.9 + vin / 2, 0.9 - vin / 2]
+    write_table(tmp_path / "wake_codes.txt", "d6 d5 d4 d3 d2 d1 d0 dvalid oor en vinp_s vinn_s".split(), time, cols)
+    (tmp_path / "wake_timing.txt").write_text(
+        "period 100e-9 strobe 70e-9 en_rise1 330e-9 en_fall1 3330e-9 en_rise2 3870e-9 end 6900e-9\n")
+    f = run_post("wake_post.py", tmp_path)
+    assert f["err_lsb"] == 0 and f["settled_err_lsb"] == 29 and "dvalid_err_lsb" not in f

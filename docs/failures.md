@@ -75,3 +75,17 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   500 ohm.
 - Cause: too narrow for the lvt nfet's drive at mid-rail, -40 C.
 - Fix: W = 170/340 um (470 ohm at its worst, near 1.02 V).
+
+## Converter: stage 1's common mode latched at 0 V after a wake
+- What: the first ramp (`signoff sim signoff/sulpipe.toml ramp --corner tt`) gave codes 29..31 for most of the
+  ramp (max_err_lsb = 30): stage 1's outputs sat at ~0.01 V in every phase.
+- Cause: two parts. (1) FASTCHG added feed current to the VBP diode alone, so while it was high VBP stood at
+  four times the unit current and the opamps' pfet loads outweighed their input pairs; (2) the output common
+  mode was free while the stage sampled (outputs shorted only to each other), so an amplify started low, pulled
+  the summing nodes down through Cf, the tail left saturation and the common mode latched; the first stage's
+  net 10 uA could pull X1/X2 back only ~0.5 V in a 45 ns sampling phase.
+- Fix: FASTCHG now switches in three unit diodes with its three units of feed current, so VBP keeps its value;
+  each opamp's second stage is reset as a diode (X1 to OUTP, X2 to OUTN) while its stage samples, so every
+  amplify starts at the operating level. A development run at tt (converter at a DC input) then held stage 1
+  at its residue from the second period after the wake. (Tying the outputs to VCM while sampling, tried in
+  between, latched the same way through the 50 ohm VCM source: `residue` gave a gain of 0.0001.)
