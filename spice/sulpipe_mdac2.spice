@@ -11,7 +11,7 @@
 * SP (caps that sampled VINP) drives the opamp's INN, which pulls VOUTP down: negative feedback.
 * Switches are transmission gates, nfet_01v8_lvt (L=0.35) + pfet_01v8 (L=0.15); at slow_cold
 *   (1.7 V, -40 C) a gate has a weak spot near 1.0 V where neither device is far on (ngspice DC
-*   sweep of a TG alone, build/mdac_dev/tg.sp, 5 mV steps: nlvt W=170 / pfet W=340 peaks at
+*   sweep of a TG alone, a development deck not kept in the project, 5 mV steps: nlvt W=170 / pfet W=340 peaks at
 *   ~470 ohm near 1.02 V (W=150/300 gave 533 ohm there), under 200 ohm below 0.95 V and above
 *   1.1 V); the other widths scale from there.
 .include sulpipe_ota2.spice

@@ -21,7 +21,7 @@
 *   10 uA each); with VBN at VSSA and VBP at VDDA every branch is off. VBNC and VBPC are
 *   not used here (headroom at 1.7 V, -40 C: the outputs swing 0.6 to 1.2 V).
 * gm/ID and gm/gds figures: from ngspice DC sweeps of single devices (W=4 nfet, W=8 pfet)
-*   at tt / slow_hot / slow_cold / fast_hot, VDS = 0.5 V, run by hand in build/mdac_dev.
+*   at tt / slow_hot / slow_cold / fast_hot, VDS = 0.5 V, run by hand in a development deck not kept in the project (make tables gives the same kind of table at VDS = VDDA/2).
 * Currents (tt): tail 20 uA, second stage 2 x 40 uA, CMFB 20 uA: 120 uA in all.
 .subckt sulpipe_ota3 VDDA VSSA INP INN OUTP OUTN VCM VBN VBNC VBP VBPC RST RSTB
 * ---- stage 1 ----

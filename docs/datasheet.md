@@ -42,4 +42,50 @@ requirements', sections 2.2 to 2.4) and the sizes it implies.
 
 ## Results
 
-RESULTS
+All figures in this section come from one run: `.ci/run` (so `signoff run signoff/sulpipe.toml`) on a clean
+clone of commit de6049d, 2026-12-22, schematics of every block; the specification table of that run is in the
+README. Later commits of this session change comments and documents only.
+
+### Ramp (128 samples, full scale), per corner
+
+| corner | max code error (LSB) | end codes 0-3, 124-127 (LSB) | best lag | Vref at the pins (V) | power (mW) |
+|---|---|---|---|---|---|
+| tt | 0 | 0 | 4 | 0.49908 | 1.843 |
+| slow_cold | 0 | 0 | 4 | 0.49913 | 1.673 |
+| slow_hot | 0 | 0 | 4 | 0.49920 | 1.742 |
+| fast_hot | 0 | 0 | 4 | 0.49902 | 2.044 |
+
+Power is that of VDDA (with the IBIAS source) and the three reference sources, averaged over the 128
+samples. ![ramp at tt](ramp_tt.png) (drawn by `python3 -m sulpipe.plots ramp RUN docs/ramp_tt.png` from
+that run's tt ramp folder).
+
+### Wake-up and power-down, per corner
+
+| corner | worst code from 2 us (LSB) | from 1 us (LSB) | settled vs ideal (LSB) | DVALID after EN (us) | worst code with DVALID (LSB) | power-down VDDA current (uA) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 0 | 1.40 - 1.44 | 0 | 0.063 |
+| slow_cold | 0 | 0 | 0 | 1.40 - 1.44 | 0 | 0.057 |
+| slow_hot | 0 | 0 | 0 | 1.40 - 1.44 | 0 | 0.109 |
+| fast_hot | 0 | 0 | 0 | 1.40 - 1.44 | 0 | 0.150 |
+
+The wake bench reads a code every period, so "from 1 us" says that every code read 1 us or more after EN
+was right; it does not resolve the wake time more finely. DVALID_COUNT = 14 PHI1 edges: the first code it
+flags was sampled ~1.04 us after EN. At vddd = 1.6 and 1.95 V the power-down current and the wake codes
+are the same to the figures above (rows powerdown_pairing, wake_pairing).
+
+### Opamps in their stages, per corner (ota1 / ota2 / ota3)
+
+| corner | DC gain (dB) | unity gain with load (MHz) | loop crossover (MHz) | phase margin (deg) | CM phase margin (deg) | error 40 ns after a full-scale step (%) |
+|---|---|---|---|---|---|---|
+| tt | 77.7 / 76.6 / 75.6 | 143 / 139 / 131 | 74 / 71 / 62 | 82 / 78 / 73 | 86 / 84 / 84 | 0.0008 / 0.0008 / 0.0012 |
+| slow_cold | 79.8 / 78.8 / 77.9 | 160 / 149 / 133 | 78 / 74 / 64 | 89 / 84 / 76 | 95 / 92 / 93 | 0.0009 / 0.0007 / 0.0008 |
+| slow_hot | 75.7 / 74.7 / 73.8 | 105 / 102 / 95 | 54 / 52 / 46 | 83 / 79 / 74 | 91 / 89 / 91 | 0.0080 / 0.0058 / 0.0052 |
+| fast_hot | 73.9 / 72.8 / 71.7 | 127 / 127 / 122 | 67 / 65 / 57 | 77 / 74 / 71 | 81 / 78 / 77 | 0.0016 / 0.0016 / 0.0025 |
+
+Stage-1 opamp offset over 30 fixed-seed samples at tt: -2.88 to +2.50 mV (mean +- 3 sigma). First-MDAC residue
+gain over 10 samples: 1.9951 (fast_hot) to 1.9992 (slow_cold). Comparator offset over 40 samples: mean +- 3
+sigma within -22.6 .. +19.9 mV at every corner.
+
+### Not yet measured
+The real-number model, its SNDR and its match to the transistors; the drawn and extracted first-stage core;
+the logic's flow and sleep current; a short ramp at both logic-supply ends. They stand on `signoff/pending`.

@@ -89,3 +89,14 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   amplify starts at the operating level. A development run at tt (converter at a DC input) then held stage 1
   at its residue from the second period after the wake. (Tying the outputs to VCM while sampling, tried in
   between, latched the same way through the 50 ohm VCM source: `residue` gave a gain of 0.0001.)
+
+## Wake bench: a converter settled on a wrong code passed
+- What: with the deliberate-bug patch `tests/faults/slow_bias_start.patch` (300 pF on VBN) applied to a copy,
+  `signoff sim signoff/sulpipe.toml wake --corner tt` settled at code 95 for an input at the centre of code 124
+  and still printed err_lsb = 0: the locked row compares each code with the wake's own settled code, and the
+  converter, its bias still coming up, was steady on the wrong code within the 3 us wake.
+- Cause: the bench's settled code is the median of the last codes of the wake, with nothing to say that it
+  is the right one.
+- Fix: the post script also prints settled_err_lsb (settled code against the ideal code of the input), held by
+  the project row `wake_settled`; the patch is the [[fault]] `slow_bias_start`, which must fail that row.
+  The clean-clone run of commit de6049d caught it (faults: 1 of 1).

@@ -15,7 +15,7 @@ gave the figure; a state is "open" until that run shows the fault gone.
 | F6 | Unclocked SR latches at mid-rail in sleep | comparator latches forced by EN; `powerdown` converts 3 periods, drops EN, averages the last 1 us, prints every raw level and `raw_off_rail_pct` | `powerdown` raw bits within 0.000003 % of a rail at every corner, in the sign-off run named in the README (Results); the run from a latch midpoint by .ic is not built yet (the comparator bench `cmp_speed` starts its latch at mid-rail by hand): partly shown |
 | F7 | FASTCHG as a level set cannot be built | FASTCHG = EN and not done (RTL), gated by EN again in `sulpipe_bias`; RTL bench: EN rising at 8 places, FASTCHG 0 whenever EN is 0; `powerdown` prints `fastchg_v` | RTL bench: EN rising at 8 places, FASTCHG a 3-to-4-period pulse and 0 whenever EN is 0 (`logic` failures = 0); `powerdown` prints FASTCHG 0 V at every corner, in the sign-off run named in the README (Results): gone |
 | F8 | DVALID from an unjudged count; corrupt code after EN falls | DVALID cleared asynchronously by EN; RTL bench drops EN at each half-phase; project row `wake_dvalid` on `wake.dvalid_err_lsb` at every corner | row `wake_dvalid`: 0 LSB at every corner, DVALID 1.40 to 1.44 us after EN, in the sign-off run named in the README (Results); RTL bench drops EN at each half-phase: gone |
-| F9 | Wake at code 89 hides a half-awake opamp | `wake`: two wakes at the centres of codes 124 and 3, EN edges off the clock edges; project row `wake_settled` (each wake settles within 1 LSB of the ideal code); the deliberate-bug patch `tests/faults/slow_bias_start.patch` (300 pF on VBN) is a [[fault]] that must fail `wake_settled` | `wake` 0 LSB from 2 us (and from 1 us) at every corner, settled codes 124 and 3, in the sign-off run named in the README (Results); with the patch, `signoff sim signoff/sulpipe.toml wake --corner tt` on a patched copy settled at code 95 for an input at code 124 (err_lsb 0, so the locked row alone would not see it; `wake_settled` and `wake_dvalid` do): gone, the fault checked by the run |
+| F9 | Wake at code 89 hides a half-awake opamp | `wake`: two wakes at the centres of codes 124 and 3, EN edges off the clock edges; project row `wake_settled` (each wake settles within 1 LSB of the ideal code); the deliberate-bug patch `tests/faults/slow_bias_start.patch` (300 pF on VBN) is a [[fault]] that must fail `wake_settled` | `wake` 0 LSB from 2 us (and from 1 us) at every corner, settled codes 124 and 3, in the sign-off run named in the README (Results); with the patch, `signoff sim signoff/sulpipe.toml wake --corner tt` on a patched copy settled at code 95 for an input at code 124 (err_lsb 0, so the locked row alone would not see it; `wake_settled` and `wake_dvalid` do); the same run's faults check caught the patch (1 of 1): gone |
 | F10 | Residue-gain budget did not add up | budget written out (`make budget`); `ota` prints bandwidth and `settle_err_pct` 40 ns after a full-scale residue step; project row `ota_settling` (<= 0.05 %) | ladder ~53 kohm at tt (`support` bench); `ramp` at every corner: Vref at the pins 0.4990 V at fast_hot (0.4991 to 0.4992 elsewhere), end codes 0 LSB off, in the sign-off run named in the README (Results): gone on the schematic0 |
 | F11 | Layout coupling at the summing node | not built yet: the drawn core of `sulpipe_mdac1` is later work (`signoff/pending`) | not built yet |
 | F12 | VDDD/VDDA pairings never simulated | receivers with long pfets (clock generator, bias, ladder); the rows at `at = {vddd = [1.6, 1.95]}` are not built yet (`signoff/pending`) | ladder ~53 kohm at tt (`support` bench); `ramp` at every corner: Vref at the pins 0.4990 V at fast_hot (0.4991 to 0.4992 elsewhere), end codes 0 LSB off, in the sign-off run named in the README (Results): gone on the schematic2 |
