@@ -27,26 +27,25 @@ def code_error(codes, vin, vref=0.5):
     return np.asarray(codes, dtype=int) - ideal_code(vin, vref)
 
 
-def lag_errors(codes, ideal, max_lag=8):
-    """Worst |codes[i + k] - ideal[i]| over the overlap, for k = 0 .. max_lag (None: no overlap)."""
+def _per_lag(codes, ideal, max_lag, reduce):
+    """reduce(|codes[i + k] - ideal[i]|) over the overlap, for k = 0 .. max_lag (None: no overlap)."""
     c = np.asarray(codes, dtype=int)
     d = np.asarray(ideal, dtype=int)
-    worst = []
+    out = []
     for k in range(max_lag + 1):
         n = min(len(c) - k, len(d))
-        worst.append(None if n <= 0 else int(np.max(np.abs(c[k:k + n] - d[:n]))))
-    return worst
+        out.append(None if n <= 0 else reduce(np.abs(c[k:k + n] - d[:n])))
+    return out
+
+
+def lag_errors(codes, ideal, max_lag=8):
+    """Worst |codes[i + k] - ideal[i]| over the overlap, for k = 0 .. max_lag (None: no overlap)."""
+    return _per_lag(codes, ideal, max_lag, lambda e: int(np.max(e)))
 
 
 def lag_mean_errors(codes, ideal, max_lag=8):
     """Mean |codes[i + k] - ideal[i]| over the overlap, for k = 0 .. max_lag (None: no overlap)."""
-    c = np.asarray(codes, dtype=int)
-    d = np.asarray(ideal, dtype=int)
-    mean = []
-    for k in range(max_lag + 1):
-        n = min(len(c) - k, len(d))
-        mean.append(None if n <= 0 else float(np.mean(np.abs(c[k:k + n] - d[:n]))))
-    return mean
+    return _per_lag(codes, ideal, max_lag, lambda e: float(np.mean(e)))
 
 
 def best_lag(codes, ideal, max_lag=8):
