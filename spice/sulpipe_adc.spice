@@ -6,7 +6,8 @@
 * residue at the end of its amplify phase) and drives its DAC in the stage's
 * amplify phase. RAW bits leave at VDDA swing for sulpipe_digital.
 * Wiring: each stage output carries an estimated 30 fF of route to the next
-* stage and its comparators, until the core is drawn.
+* stage and its comparators, until the core is drawn; the MDACs' own 20 fF
+* estimates cover the opamp output wiring inside each stage.
 .include sulpipe_clkgen.spice
 .include sulpipe_bias.spice
 .include sulpipe_ladder.spice
