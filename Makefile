@@ -21,13 +21,13 @@ all: sim
 
 tables:                 ## gm/ID and inverter-delay tables under build/tables
 	$(PYTHON) -m sulpipe.tables --out build/tables
+	touch build/tables/.done
 
 budget: build/tables/.done  ## the error budget and the sizes it implies
 	$(PYTHON) -m sulpipe.budget --tables build/tables
 
 build/tables/.done:
-	$(PYTHON) -m sulpipe.tables --out build/tables
-	touch $@
+	$(MAKE) --no-print-directory tables
 
 sim:                    ## the ramp bench: make sim CORNER=ss TEMP=-40
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(SIM_CORNER) --at temp=$(TEMP)

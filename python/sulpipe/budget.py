@@ -156,7 +156,7 @@ def main(argv=None):
     d_vref = (2 * VREF / 2) / r_ladder * 2 * 50   # ladder current through both 50 ohm sources
     items = {"Vref shrink, ladder 32 kohm": 64 * d_vref / VREF,
              "residue gain error 0.31 % at full scale": 64 * total,
-             "opamp offset of stage 1, 1.1 x 2.7 mV": 1.1 * 2.7e-3 / LSB}
+             "opamp offset of stage 1, 1.1 x 3 mV (row ota1_offset)": 1.1 * 3e-3 / LSB}
     for k, v in items.items():
         line(k, v, "LSB")
     line("sum", sum(items.values()), "LSB", "plan: 0.75 LSB")
