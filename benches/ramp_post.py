@@ -22,7 +22,7 @@ MAX_LAG = 8
 
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    _, ideal, codes, latency = waves.ramp_codes(run, extra=MAX_LAG - 4)
+    _, ideal, codes, latency = waves.ramp_codes(run, max_lag=MAX_LAG)
     count = len(ideal)
     lag = measure.best_lag(codes, ideal, max_lag=MAX_LAG)
     at4 = codes[latency:latency + count]

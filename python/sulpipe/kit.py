@@ -35,8 +35,7 @@ def run_ngspice(deck_text, folder, name):
     out = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                          capture_output=True, text=True, timeout=900)
     (folder / f"{name}.log").write_text(out.stdout + out.stderr)
-    if out.returncode != 0 or "Error" in out.stdout + out.stderr and "error" not in name:
-        bad = [l for l in (out.stdout + out.stderr).splitlines() if "rror" in l]
-        if out.returncode != 0 or bad:
-            raise RuntimeError(f"ngspice failed on {deck}: {bad[:5]}")
+    bad = [l for l in (out.stdout + out.stderr).splitlines() if "rror" in l]
+    if out.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed on {deck}: {bad[:5]}")
     return out.stdout

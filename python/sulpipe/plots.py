@@ -11,6 +11,7 @@ from pathlib import Path
 
 from .waves import ramp_codes
 
+
 def plot_ramp(run, out, title):
     import matplotlib
     matplotlib.use("Agg")
