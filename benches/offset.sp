@@ -1,8 +1,8 @@
 offset: sulpipe_cmp threshold against a 0.5 mV staircase around +Vref/4
 * One comparator as a stage's H comparator: REFP = VTHP, REFN = VTHN from a resistor ladder
-* between VREFP and VREFN (each through 50 ohm): 8 segments of 4 kohm (32 kohm, the plan's least),
+* between VREFP and VREFN (each through 50 ohm): 8 segments of 4 kohm (32 kohm, the budget's least),
 * so VTHP (5/8) and VTHN (3/8) each see 7.5 kohm, decoupled by 1 pF (bench estimate of the
-* lead's sulpipe_ladder). Ideal threshold: INP-INN = VTHP-VTHN = 0.125 V.
+* sulpipe_ladder). Ideal threshold: INP-INN = VTHP-VTHN = 0.125 V.
 * CLK 10 MHz as CK1: low 0..44 ns of each period (reset), high 44..100 ns (evaluate).
 * EN is low until 20 ns (forces OUTP = 0), in the first reset phase.
 * Staircase: decision k (CLK rising at 144 ns + k*100 ns, k = 0..400) sees

@@ -26,7 +26,7 @@ ota: the three opamps, each in its stage's amplify network and load
 .include ../spice/sulpipe_ota3.spice
 VDD vdd 0 {vdd}
 VCMB vcm 0 0.9
-* ---- bias lines (the lead's sulpipe_bias conventions) ----
+* ---- bias lines (unit diodes at 10 uA, as sulpipe_bias makes them) ----
 IBN vdd vbn 10u
 XDN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 IBNC vdd vbnc 10u

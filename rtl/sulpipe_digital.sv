@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 // sulpipe_digital: RSD alignment and correction, out-of-range flag and wake sequencer of the
-// sulpipe 7-bit pipelined ADC (architecture.md; design review F3, F5, F7, F8).
+// sulpipe 7-bit pipelined ADC (sulpipe design description, doc/design.md; design review F3, F5, F7, F8 in doc/design_review.rst).
 //
 // Timing (period 100 ns, PHI1 high 0..45 ns, PHI2 high 50..95 ns). Sample n is taken at P1E falling,
 // ~44 ns into period n. Its decisions, each held by an SR latch for a whole period:
@@ -36,7 +36,7 @@
 //   (checked at elaboration); any larger count only moves the first valid sample later.
 //   Set it from the slowest corner's measured wake-up t_w (time after EN from which samples are
 //   good): DVALID_COUNT >= 5 + ceil((t_w - 44 ns) / 100 ns).
-//   DVALID_COUNT = 14 (~1.4 us, the plan's wake budget): first flagged sample >= 944 ns after EN.
+//   DVALID_COUNT = 14 (~1.4 us, the wake budget of the design description): first flagged sample >= 944 ns after EN.
 
 module sulpipe_digital (
   input  logic        phi1,
@@ -49,7 +49,7 @@ module sulpipe_digital (
   output logic        fastchg
 );
 
-  localparam int DVALID_COUNT = 14;             // PHI1 rising edges after EN (lead sets it, F8)
+  localparam int DVALID_COUNT = 14;             // PHI1 rising edges after EN (set from the slowest corner's wake, F8)
   localparam int FASTCHG_EDGE = 4;              // done set at this PHI1 rising edge after EN (F7)
   localparam int SYNC_EDGES   = 2;              // edges spent in the synchroniser
   localparam int WCNT_MAX     = DVALID_COUNT - SYNC_EDGES - 1;  // wcnt before the DVALID edge

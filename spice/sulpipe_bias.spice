@@ -17,7 +17,7 @@
 * its value, so the opamps' pfet loads never outweigh their input pairs.
 * (A first cut that added feed current alone set VBP at four times the unit
 * current while FASTCHG was high, and latched the opamps' common mode:
-* docs/failures.md.)
+* doc/failures.md.)
 .subckt sulpipe_bias VDDA VSSA IBIAS EN FASTCHG VBN VBNC VBP VBPC
 * ---- EN and FASTCHG receivers (VDDD-swing inputs) ------------------------
 * First inverters use a long pfet so that a 1.6 V input under a 1.9 V VDDA

@@ -10,17 +10,17 @@
 * 64*dVref/Vref LSB at full scale. The plan allows <= 16 uA (<= 32 kohm at the
 * low-resistance corner). Each segment is w=0.35 l=6 um of res_high_po, about
 * 6.6 kohm at tt (a 10 um piece measured 10.9 kohm at tt, 27 C), so the ladder
-* is ~53 kohm and draws ~9.4 uA at tt; the plan's 32 kohm floor leaves 40% for
+* is ~53 kohm and draws ~9.4 uA at tt; the budget's 32 kohm floor leaves 40% for
 * the low corner. Segments are separate instances so that they mismatch apart.
 * EN low opens the ladder at its VREFN end (no current in power-down; the
 * ladder then floats up to VREFP). One nfet switch at 0.65 V (Vgs >= 1.05 V
 * at 1.7 V) of ~100 ohm adds 0.2% to the 53 kohm: the tap differences shrink
 * by 0.2% and the taps move ~1 mV, well inside the RSD tolerance of Vref/4.
 * (A pfet switch at the VREFP end, tried first, had Vsg of only 1.15 V and
-* opened the ladder at slow_cold: docs/failures.md.)
+* opened the ladder at slow_cold: doc/failures.md.)
 * Each tap is decoupled by a 2 pF MIM capacitor (32 x 32 um): six comparators
 * kick VTHP and VTHN together on CK1; with 0.8 pF they dipped ~40 mV at tt
-* (docs/failures.md). After EN rises the taps settle in ~20 x 10 kohm x 2 pF.
+* (doc/failures.md). After EN rises the taps settle in ~20 x 10 kohm x 2 pF.
 .subckt sulpipe_ladder VDDA VSSA VREFP VREFN EN VTFP VTHP VTMID VTHN VTFN
 * EN arrives at VDDD swing; a VDDA inverter pair makes a clean EN at VDDA. The first inverter's pfet is long (L=1) so that a 1.6 V EN
 * under a 1.9 V VDDA leaks little through it (design review F12).

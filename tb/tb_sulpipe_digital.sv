@@ -1,8 +1,8 @@
 `timescale 1ns/1ps
 // Testbench of sulpipe_digital (Icarus, iverilog -g2012). Run: tb/run_logic.sh
 //
-// Clock as the plan: period 100 ns, PHI1 high 0..45 ns, PHI2 high 50..95 ns.
-// The 13 raw bits come from a behavioural model of the sub-ADCs with the plan's decision and hold
+// Clock as the design description (doc/design.md, Timing): period 100 ns, PHI1 high 0..45 ns, PHI2 high 50..95 ns.
+// The 13 raw bits come from a behavioural model of the sub-ADCs with the designed decision and hold
 // timing: sample n (taken at 44 ns of period n) is decided by stage 1 at 44 ns of n, stage 2 at
 // 94 ns of n, stage 3 at 44 ns of n+1, stage 4 at 94 ns of n+1, stage 5 at 44 ns of n+2 and the
 // flash at 94 ns of n+2; each latch output is x for 20 ns after its decision (so a capture taken
@@ -18,7 +18,7 @@
 //      fixed seed; expected = b1*32 + b2*16 + b3*8 + b4*4 + b5*2 + flash.
 //   B  ideal-pipeline ramps, vin at code centres from 2 LSB below -FS to 2 LSB above +FS, up and
 //      down, once with ideal thresholds and once with stage comparator offsets (+-50 mV, inside
-//      the RSD range); expected = clip(floor(64*vin/Vref) + 64, 0, 127), the plan's ideal code.
+//      the RSD range); expected = clip(floor(64*vin/Vref) + 64, 0, 127), the converter's ideal code.
 //   C  all 8192 raw words (bubbles included); expected = sum over stages of (H + L) weights + flash.
 //   D  eight EN cycles: EN falls at 8 places (each half of each phase and both gaps) and rises at
 //      8 places in the period, one low pulse shorter than a period.

@@ -16,7 +16,7 @@ sulpipe cosim patterns: known raw patterns through benches/cosim/dcosim.inc (d_c
 .include ../benches/cosim/dcosim.inc
 
 VDDD vddd 0 {vddd}
-* clock of the plan: PHI1 high 0..45 ns, PHI2 high 50..95 ns, 0.5 ns edges; EN rises at 130 ns
+* clock of the converter: PHI1 high 0..45 ns, PHI2 high 50..95 ns, 0.5 ns edges; EN rises at 130 ns
 VPHI1 phi1 0 PULSE(0 {vddd} 0 0.5n 0.5n 44.5n 100n)
 VPHI2 phi2 0 PULSE(0 {vddd} 50n 0.5n 0.5n 44.5n 100n)
 VEN en 0 PWL(0 0 130n 0 130.5n {vddd})

@@ -1,4 +1,4 @@
-"""The error budget of the plan and the sizes it implies.
+"""The error budget of sulpipe and the sizes it implies.
 
     python3 -m sulpipe.budget [--tables build/tables]
 
@@ -7,8 +7,9 @@ Equations from the reference paper 'Pipelined ADC design requirements'
 quarter LSB of the remaining resolution), 2.3 (opamp bandwidth from the
 settling equation, eq. 8) and 2.4 (Cs/Cf matching by unit area). Device
 sizes come from the gm/ID tables of `make tables` (sulpipe.tables), at the
-corner where each requirement is hardest. Budget shares are the plan's
-(architecture.md, Budgets); the limits are the specification's.
+corner where each requirement is hardest. Budget shares are those of the
+sulpipe design description (doc/design.md, section Budgets); the limits are
+the specification's.
 """
 import argparse
 import csv
@@ -22,18 +23,18 @@ N_BITS = 7
 VREF = 0.5                 # V; full scale is +-VREF differential
 LSB = 2 * VREF / 2**N_BITS # 7.8125 mV
 F_S = 10e6                 # samples/s
-T_AMP = 40e-9              # amplify window that must settle (plan: 40 ns of 45)
-T_SLEW = 5e-9              # share of the window left to slewing (plan)
+T_AMP = 40e-9              # amplify window that must settle (design description: 40 ns of 45)
+T_SLEW = 5e-9              # share of the window left to slewing (design description)
 
-# ---- stage 1 network (plan) --------------------------------------------
+# ---- stage 1 network (design) -------------------------------------------
 C_MIM = 2.0e-15            # F/um^2, cap_mim_m3_1 (signoff-notes: about 2 fF/um^2)
 UNIT_UM = 5.0              # unit capacitor side, um
 N_UNITS = 4                # units in Cs and in Cf, a side
 A_MISMATCH = 0.47e-2       # cap_mim_m3_1 mismatch, 0.47 %*um/sqrt(area) (kit; design review)
-C_LOAD1 = 0.35e-12         # stage 1 load a side, cap-high (plan: stage 2 sampling + comparators + wiring)
+C_LOAD1 = 0.35e-12         # stage 1 load a side, cap-high (stage 2 sampling + comparators + wiring)
 CP_RATIO = 0.2             # opamp input + summing-node wiring, as a share of Cs + Cf (estimate)
 
-# ---- budget shares of the residue gain error of stage 1 (plan) ---------
+# ---- budget shares of the residue gain error of stage 1 (budget) -------
 SHARE_GAIN = 0.11e-2
 SHARE_SETTLE = 0.05e-2
 SHARE_MISMATCH = 0.05e-2
@@ -93,16 +94,16 @@ def main(argv=None):
     a_eq7 = 4 * 2**(N_BITS - 1) / beta
     line("eq. 7: A > 4*2^(N-1)/beta", 20 * math.log10(a_eq7), "dB", "a quarter LSB of the 6 bits behind stage 1")
     a_share = 1 / (beta * SHARE_GAIN)
-    line("plan: 1/(A beta) <= 0.11 %", 20 * math.log10(a_share), "dB", "budget >= 66 dB; limit 60 dB")
+    line("budget: 1/(A beta) <= 0.11 %", 20 * math.log10(a_share), "dB", "budget >= 66 dB; limit 60 dB")
 
-    print("\n2. Bandwidth (paper 2.3, eq. 8, and the plan's settling to 2^-11)")
+    print("\n2. Bandwidth (paper 2.3, eq. 8, and settling to 2^-11)")
     n_tau = 11 * math.log(2)
     tau = (T_AMP - T_SLEW) / n_tau
     f_loop = 1 / (2 * math.pi * tau)
     f_u = f_loop / beta
     line("time constants to 2^-11", n_tau, "")
     line("closed-loop time constant", tau * 1e9, "ns", f"({T_AMP*1e9:g} - {T_SLEW*1e9:g} ns slewing)/{n_tau:.2f}")
-    line("opamp unity-gain frequency f_u", f_u / 1e6, "MHz", "plan: >= 80 MHz at slow_hot")
+    line("opamp unity-gain frequency f_u", f_u / 1e6, "MHz", "budget: >= 80 MHz at slow_hot")
     f_eq8 = (N_BITS - 1) * math.log(2) / (beta * math.pi) * F_S
     line("eq. 8 with N-n = 6 (whole period)", f_eq8 / 1e6, "MHz", "for comparison")
     line("settling error left", math.exp(-n_tau) * 100, "%", f"share {SHARE_SETTLE*100:.2f} %")
@@ -112,10 +113,10 @@ def main(argv=None):
     s_c = s_unit / math.sqrt(N_UNITS)
     s_ratio = math.sqrt(2) * s_c
     line("sigma of one unit", s_unit * 100, "%")
-    line("sigma of Cs/Cf", s_ratio * 100, "%", "plan: 0.07 %")
+    line("sigma of Cs/Cf", s_ratio * 100, "%", "budget: 0.07 %")
     line("gain error from mismatch, 3 sigma", 3 * s_ratio / 2 * 100, "%", f"share {SHARE_MISMATCH*100:.2f} % (1.5 sigma)")
     kt = math.sqrt(K_B * 300 / (cs + cf))
-    line("kT/C on Cs+Cf, a side", kt * 1e3, "mV rms", "plan: 0.15 mV")
+    line("kT/C on Cs+Cf, a side", kt * 1e3, "mV rms", "budget: 0.15 mV")
 
     print("\n4. Residue gain error of stage 1")
     total = SHARE_GAIN + SHARE_SETTLE + SHARE_MISMATCH + SHARE_EXTRACTION
@@ -140,7 +141,7 @@ def main(argv=None):
     line("gm of each second-stage device", gm2 * 1e3, "mS", "p2 = gm2/C >= 1.73 x loop crossover (60 deg)")
     line("second-stage current", i2 * 1e6, "uA", f"pfet gm/ID = {GMID_SECOND:g} at L = {L_SECOND}")
     line("second-stage pfet width", i2 / p2["id_w"], "um", f"id/W = {p2['id_w']*1e6:.3g} uA/um")
-    line("opamp current (2 x (I1 + I2))", 2 * (i1 + i2) * 1e6, "uA", "plan: 400 uA with CMFB")
+    line("opamp current (2 x (I1 + I2))", 2 * (i1 + i2) * 1e6, "uA", "budget: 400 uA with CMFB")
 
     print("\n6. Thresholds (RSD tolerance Vref/4 = 125 mV)")
     slope = 2 * math.pi * (F_S / 2) * VREF
@@ -159,12 +160,12 @@ def main(argv=None):
              "opamp offset of stage 1, 1.1 x 3 mV (row ota1_offset)": 1.1 * 3e-3 / LSB}
     for k, v in items.items():
         line(k, v, "LSB")
-    line("sum", sum(items.values()), "LSB", "plan: 0.75 LSB")
+    line("sum", sum(items.values()), "LSB", "budget: 0.75 LSB")
 
     print("\n8. Tracking (input switch, 0.25 LSB at 5 MHz)")
     tau_t = 0.25 * LSB / (2 * math.pi * (F_S / 2) * VREF)
     line("allowed tracking time constant", tau_t * 1e12, "ps")
-    line("switch + source resistance on Cs+Cf", tau_t / (cs + cf), "ohm", "plan: TG <= 500 ohm")
+    line("switch + source resistance on Cs+Cf", tau_t / (cs + cf), "ohm", "budget: TG <= 500 ohm")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 """Measurements of sulpipe's codes (numpy only).
 
-Conventions of the whole converter (architecture.md): Vref = 0.5 V, full scale +-Vref differential,
+Conventions of the whole converter (sulpipe design description, doc/design.md, section Signal levels): Vref = 0.5 V, full scale +-Vref differential,
 LSB = 2 Vref / 128; DOUT offset binary, 0 is -FS and 127 is +FS;
 ideal code = clip(floor(64 vin / Vref) + 64, 0, 127), vin at the stage-1 sampling instant.
 """
@@ -12,7 +12,7 @@ NBITS = 7
 
 
 def ideal_code(vin, vref=0.5):
-    """Ideal code of the plan: clip(floor(64 vin / vref) + 64, 0, 127), as int (array or scalar).
+    """Ideal code of the converter: clip(floor(64 vin / vref) + 64, 0, 127), as int (array or scalar).
 
     Code c spans vin from (c - 64) * vref / 64 (included) to (c - 63) * vref / 64.
     """

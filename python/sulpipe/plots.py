@@ -1,6 +1,6 @@
 """The datasheet's plots, drawn from a bench's run folder.
 
-    python3 -m sulpipe.plots ramp RUN_FOLDER docs/ramp_tt.png
+    python3 -m sulpipe.plots ramp RUN_FOLDER doc/ramp_tt.png
 
 `ramp`: the corrected codes of the 128-sample ramp against the ideal code of
 each sample (latency 4), and their difference, from what benches/ramp.sp wrote

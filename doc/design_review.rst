@@ -1,0 +1,198 @@
+sulpipe design review table
+===========================
+
+Each fault of the design review, every round (F1 to F12, R2-1 and R2-2, R3-1 to R3-5, R4-1 to R4-5): the
+failing case, its severity, the fix (or the reason for none), the test or run that shows it gone, and its
+state today. A run is named by its bench and corner in ``signoff run signoff/sulpipe.toml`` (or
+``signoff/mdac1.toml``) as ``.ci/run`` ran it; the README's results name that run's commit and date.
+Severity: *high*, a limit of the specification can fail unseen; *medium*, a figure is wrong or unjudged
+but a limit still holds; *low*, the project's own form or cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 22 22 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - State today
+   * - F1
+     - The ladder's steady current through the 50 ohm VREFP and VREFN sources shrinks Vref at the pins for
+       every stage at once: a gain error of the whole converter (4 mV a pin is 1.02 LSB at full scale).
+     - high
+     - Ladder of 8 equal res_high_po segments, >= 32 kohm at the low-resistance corner (~53 kohm at tt),
+       opened at its VREFN end in power-down; taps decoupled by 2 pF.
+     - ``ramp`` prints ``vref_pins_v`` and ``end_err_lsb`` (codes 0-3, 124-127) at every corner.
+     - @F1@
+   * - F2
+     - ``residue`` judged the gain at +-0.1 V in, D = 0 only: a stage 1% low at the edge of its range passed.
+     - high
+     - Each DAC state forced over the full residue swing (+-0.45 V), stage 2's sampling load; the figure is
+       the worst of the three slopes.
+     - ``residue`` at every corner, 10 fixed-seed samples (locked row ``residue_gain``).
+     - @F2@
+   * - F3
+     - A latency in nanoseconds, not edges: one sample of misalignment shifts every ramp error by 1 LSB.
+     - high
+     - Latency by edges: sample at P1E falling in period n, on DOUT at the PHI1 rising edge of period n + 4.
+     - RTL bench checks that edge (``logic``); ``ramp`` prints the best lag, row ``ramp_lag`` holds it at 4.
+     - @F3@
+   * - F4
+     - Verilator's port reordering in d_cosim would shift clocks or raw bits.
+     - medium
+     - One-vector wrapper ``benches/cosim/sulpipe_cosim.sv``.
+     - ``tests/test_cosim.py`` drives known raw patterns through the wrapper in d_cosim and checks DOUT.
+     - gone: ``tests/test_cosim.py`` passes in ``make test``.
+   * - F5
+     - Sleep current escaped the row: the logic clocked in sleep, and the IBIAS source's 20 uA flowed from a
+       supply the VDDA figure never saw.
+     - high
+     - Logic clocks gated by EN; IBIAS parked at VDDA in power-down; the bench's IBIAS source returns to
+       VDDA and the figure is the whole VDDA supply.
+     - ``powerdown`` at every corner prints the whole VDDA current and the IBIAS pin current.
+     - @F5@
+   * - F6
+     - Unclocked SR latches left at their midpoint draw crowbar current in sleep, and the figure depends on
+       where ngspice leaves them.
+     - medium
+     - Every comparator latch forced by EN; the bench converts for 3 periods, drops EN and averages the
+       last 1 us.
+     - ``powerdown`` prints every raw level (``raw_off_rail_pct``); ``powerdown_ic`` starts every latch at
+       its midpoint by ``.ic``.
+     - @F6@
+   * - F7
+     - FASTCHG as a level set cannot be built; the bench's EN edge fell on a PHI1 edge.
+     - medium
+     - FASTCHG = EN and not done, done cleared asynchronously while EN is low and set at the 4th PHI1
+       rising edge; gated by EN again in the bias; bench EN edges off the clock edges.
+     - RTL bench: EN rising at 8 places in the period, FASTCHG 0 whenever EN is 0; ``powerdown`` prints
+       ``fastchg_v``.
+     - @F7@
+   * - F8
+     - DVALID from a fixed, unjudged count; a corrupt code flagged valid after EN falls.
+     - high
+     - DVALID cleared asynchronously by EN low; its count set from the slowest corner's wake, with margin.
+     - Row ``wake_dvalid`` (worst code read with DVALID high) at every corner; RTL bench drops EN at each
+       half-phase.
+     - @F8@
+   * - F9
+     - The wake input at code 89 gives stage 1 a residue of 0.1 V: the wake rows passed with the opamps half
+       awake.
+     - high
+     - Two wakes at the centres of codes 124 and 3 (residue +-0.445 V); row ``wake_settled`` (each wake
+       within 1 LSB of the ideal code).
+     - Fault ``slow_bias_start`` (300 pF on VBN, a deliberate-bug patch) must fail ``wake_settled``.
+     - @F9@
+   * - F10
+     - The residue-gain budget did not add up (5.5 time constants reach 0.41%), and the bandwidth line had
+       no corner: at slow_hot a tt-sized opamp leaves ~2% error.
+     - high
+     - Settling to 2^-11 (7.6 time constants after slewing); f_u >= 80 MHz at slow_hot with the cap-high
+       load; the 0.31% split written out (``make budget`` section 4).
+     - ``ota`` at every corner prints ``settle_err_pct`` 40 ns after a full-scale residue step, row
+       ``ota_settling`` (<= 0.05%); ``residue`` at slow_hot with its samples.
+     - @F10@
+   * - F11
+     - On the extracted core 1 fF from a summing node to an output moves the gain by 0.5%; the budget gave
+       layout nothing.
+     - high
+     - A 0.10% extraction share; shielded, mirrored summing-node routes in the drawn core; the signed net
+       coupling N of R4-5.
+     - Row ``sn_coupling`` in ``signoff/mdac1.toml`` (bench ``coupling``, reads the extraction); ``residue``
+       at tt on the schematic and on the extraction.
+     - @F11@
+   * - F12
+     - PHI1, PHI2, EN and FASTCHG cross between VDDD and VDDA, and VDDA 1.9 V with 1.6 V logic or VDDA 1.7 V
+       with 1.95 V logic was never simulated.
+     - high
+     - Receivers with long pfets, EN-gated (clock generator, bias, ladder); the VDDA side works at any
+       pairing.
+     - Rows ``powerdown_pairing``, ``wake_pairing`` and ``ramp_pairing`` at VDDD 1.6 V (fast_hot) and
+       1.95 V (slow corners).
+     - @F12@
+   * - R2-1
+     - Opamp offset shifts every code, but had no share of the static error and no row.
+     - medium
+     - A share in the budget (``make budget`` section 7: 1.1 x 3 mV = 0.42 LSB); ``ota`` prints each opamp's
+       offset.
+     - Row ``ota1_offset``: mean +- 3 sigma within +-3 mV, 30 fixed-seed samples at tt.
+     - @R2-1@
+   * - R2-2
+     - The supply pairings of F12 were never simulated; power-down was judged at the kindest pairing.
+     - high
+     - As F12.
+     - As F12.
+     - @R2-2@
+   * - R3-1
+     - CK1/CK2 rose within 0.1 ns of P1E/P2E falling (-0.01 ns at tt): the comparators' kick reached the
+       stage input while the top-plate switches were still opening, and a sampled error is not removed by RSD.
+     - medium
+     - CK delayed behind the early phase in ``sulpipe_clkgen``.
+     - Bench ``clkgen`` prints the delay at every corner; row ``clk_strobe_delay`` (>= 0.5 ns).
+     - @R3-1@
+   * - R3-2
+     - The review table was in ``docs/review.md``, not where the specification keeps it, and its F10 and
+       F12 rows repeated F1's text.
+     - low
+     - This file, each row written from its own run.
+     - The table itself.
+     - fixed: this file.
+   * - R3-3
+     - Project files cited an outside plan, a lead, an issue and a session: the project did not stand alone.
+     - low
+     - The project's own design description, ``doc/design.md``, cited by title and section.
+     - A search of the tree (``git grep``) for those words.
+     - @R3-3@
+   * - R3-4
+     - ``benches/residue.sp`` held long PWL lists written by a script that was not in the project.
+     - low
+     - The generator ``benches/residue_stim.py`` is committed; it writes ``benches/residue_stim.inc``, which
+       says so in its first lines; the deck says so too.
+     - The deck's and the include file's first lines; the generated lines are identical to the old ones.
+     - fixed.
+   * - R3-5
+     - CI took 63 min; one ramp corner 26 min alone; the model and the extracted core would push CI past its
+       120 minutes.
+     - medium
+     - Cheaper transients (integration settings, shorter lead-in), the same settings in wake and
+       powerdown, pairing rows only where they bite.
+     - Minutes before and after, codes equal at every corner (README, CI run table).
+     - @R3-5@
+   * - R4-1
+     - The model bench had lost F3's lag check: a model record one sample off differs by exactly 1 LSB and
+       passes.
+     - high
+     - The model bench prints ``lag`` and ``model_lag``, held at 4 by rows; ``dev_lsb`` at latency 4.
+     - A known-answer test: a record shifted by one sample fails.
+     - not built yet (the model): ``signoff/pending``.
+   * - R4-2
+     - "OOR low inside full scale" cannot hold: at the centre of code 127 every stage decides +1.
+     - medium
+     - OOR means at or beyond an end code (``doc/design.md`` section 3).
+     - Ramp post script: OOR equal to (DOUT is 0 or 127) on every sample, high on the six beyond full scale.
+     - not built yet: ``signoff/pending``.
+   * - R4-3
+     - A schematic patch to the drawn ``sulpipe_mdac1`` breaks LVS (a crash, no catch); an opamp-gain slip
+       moves the model SNDR only at ~41 dB of gain.
+     - medium
+     - Plant the model-moving slip in ``sulpipe_mdac2`` (one Cf unit left out a side); the layout fault is
+       planted in ``layout/mdac1.py``.
+     - The faults check.
+     - @R4-3@
+   * - R4-4
+     - After the model and faults, ~690 core-minutes of transient: CI would pass 90 minutes on 8 cores.
+     - medium
+     - Ramp <= 15 min a corner (R3-5), the same levers in wake and powerdown, crossing cases out of the
+       signed-off corners, a run table in every closing report.
+     - The run table (README).
+     - @R4-4@
+   * - R4-5
+     - The two F11 allowances added to twice the 0.10% extraction share, couplings to the other side had no
+       budget, and nothing held them.
+     - high
+     - One signed net coupling N per summing node, \|N\| <= 0.4 fF, from the extraction.
+     - Row ``sn_coupling`` in ``signoff/mdac1.toml``; the planted layout fault ``sn_strap_unshielded`` (a
+       summing-node strap unshielded beside VOUTP) must fail it.
+     - @R4-5@

@@ -26,7 +26,7 @@ simulated from its schematic: the drawn first-stage core is not built yet (`sign
 that the specification takes on the extracted core stand on schematics. The verdict of that run is
 SIGNOFF OPEN: the two model rows are not built yet and stand on `signoff/pending`; every other row is met, and
 the planted fault (`tests/faults/slow_bias_start.patch`) was caught. Where names the corner of the worst value;
-Least and Greatest span every corner and sample. Per-corner figures: `docs/datasheet.md`.
+Least and Greatest span every corner and sample. Per-corner figures: `doc/datasheet.md`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ Two commands, from the repository's root:
 
 `spice/` blocks (one subcircuit a file), `benches/` ngspice decks and their post scripts, `rtl/` the logic,
 `tb/` its testbench, `python/sulpipe/` tables, budget and measurements, `tests/` known-answer tests,
-`signoff/` the configuration, the locked limits and `pending`, `docs/` datasheet, failure notes and the
+`signoff/` the configuration, the locked limits and `pending`, `doc/` datasheet, failure notes and the
 review table.
 
 ## Tools needed

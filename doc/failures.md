@@ -3,7 +3,7 @@
 Each entry: what failed, its cause, its fix. Figures name the run that showed them.
 
 ## Clock generator: 9.4 uA in power-down at fast_hot
-- What: `signoff sim signoff/dev/lead.toml support --corner fast_hot` (a development bench of the clock
+- What: the development deck `benches/support.sp` at fast_hot (the clock
   generator, bias and ladder) gave 9.4 uA from VDDA with EN low, against a 3 uA budget for the whole
   converter.
 - Cause: every pfet was L = 0.15 um. An off pfet_01v8 of L = 0.15 leaks about 190 nA per um of width at
@@ -71,7 +71,7 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
 - Fix: source-degeneration resistors on the CMFB pair.
 
 ## MDAC: input switch 533 ohm at slow_cold
-- What: the stage-1 input transmission gate at W = 150/300 um measured 533 ohm at slow_cold, over the plan's
+- What: the stage-1 input transmission gate at W = 150/300 um measured 533 ohm at slow_cold, over the budget's
   500 ohm.
 - Cause: too narrow for the lvt nfet's drive at mid-rail, -40 C.
 - Fix: W = 170/340 um (470 ohm at its worst, near 1.02 V).

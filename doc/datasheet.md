@@ -56,7 +56,7 @@ README. Later commits of this session change comments and documents only.
 | fast_hot | 0 | 0 | 4 | 0.49902 | 2.044 |
 
 Power is that of VDDA (with the IBIAS source) and the three reference sources, averaged over the 128
-samples. ![ramp at tt](ramp_tt.png) (drawn by `python3 -m sulpipe.plots ramp RUN docs/ramp_tt.png` from
+samples. ![ramp at tt](ramp_tt.png) (drawn by `python3 -m sulpipe.plots ramp RUN doc/ramp_tt.png` from
 that run's tt ramp folder).
 
 ### Wake-up and power-down, per corner

@@ -1,0 +1,174 @@
+# sulpipe design description
+
+sulpipe is a 7-bit, 10 MS/s pipelined ADC hard IP on SKY130 for a power-management chip: it digitises a
+DC-DC converter's sensed output voltage and inductor current, sleeps between bursts and gives a valid code
+within 2 us of waking. This page says how the design meets the sulpipe specification: levels, timing,
+blocks, the error budget and what checks each part. The specification's limits are binding and locked
+(`signoff/sulpipe.limits.toml`); the budgets below are the design's own targets, set with margin under them.
+Faults found by the design review are cited as F1 to F12, R2-1 to R4-5; `doc/design_review.rst` gives each
+one's test or run and its state.
+
+## 1. Signal levels
+
+- VDDA 1.7 to 1.9 V, -40 to 125 C. The logic runs on VDDD (corner parameter `vddd`, 1.6 to 1.95 V); PHI1,
+  PHI2 and EN arrive at VDDD swing, and the analog side works at any pairing of the two supplies (F12).
+- References from the bench: VREFP = 1.15 V, VREFN = 0.65 V, VCM = 0.9 V, each through 50 ohm.
+  Vref = VREFP - VREFN = 0.5 V; full scale is VINP - VINN = +-Vref (1 V peak-to-peak differential, 0.9 +- 0.25 V
+  on each input); LSB = 1 V / 128 = 7.81 mV. Steady current drawn from VREFP and VREFN shrinks Vref at the
+  pins and is a gain error of the whole converter, 64 dVref / Vref LSB at full scale (F1).
+- Input: VINP, VINN each through 100 ohm. IBIAS: 20 uA into the pin from a source returned to VDDA
+  (10 Mohm in parallel with 1 pF). While EN is low the IP parks IBIAS at VDDA with its diode disconnected,
+  so the source's mirror carries nothing (F5).
+- Ideal code = clip(floor(64 vin / Vref) + 64, 0, 127), vin the source's voltage at the stage-1 sampling
+  instant and Vref the source's 0.5 V. DOUT is offset binary: 0 is -FS, 127 is +FS.
+
+## 2. Timing
+
+- Period 100 ns. PHI1 high 0 to 45 ns, PHI2 high 50 to 95 ns, 0.5 ns edges, 5 ns gaps.
+- Odd stages sample on phase 1 and amplify on phase 2; stages 2 and 4 the other way round.
+- The sampling instant is the falling edge of the early phase (P1E, P2E), about 1 ns ahead of its phase
+  (bottom-plate sampling: the top-plate switch opens first).
+- The amplify phase settles the residue to 2^-11 (7.6 time constants after slewing) in 40 ns (F10).
+- A stage's sub-ADC comparators latch once its sampling phase has ended: CK1 rises after P1E has fallen
+  (stages 1, 3, 5), CK2 after P2E (stages 2, 4 and the flash, which resolves stage 5's residue at the end of
+  its amplify phase). CK is delayed behind the early phase in the clock generator, so that the comparators'
+  kick reaches the stage input only once the top-plate switches are open (R3-1). An SR latch holds each
+  decision for a whole period; the DAC switches close once it is decoded.
+- While EN is low every SR latch is forced to a known state (F6), every switch is open (true phases low,
+  complements high) and CK1, CK2 are low.
+- The logic registers odd-stage bits on PHI1 rising and even-stage and flash bits on PHI2 rising, each at
+  least 50 ns after the decision it takes. Latency by edges (F3): the sample taken at the P1E falling edge
+  in period n appears on DOUT at the PHI1 rising edge that starts period n + 4.
+
+## 3. Blocks and ports
+
+One block a file under `spice/`, the subcircuit named as its file. The leaf blocks are the cells of
+`signoff/sulpipe.toml`; the levels above them are included by the decks, so that a drawn leaf's extraction
+is what every converter bench simulates.
+
+| block | kind | ports (subcircuit order) | job |
+|---|---|---|---|
+| `sulpipe_mdac1` | leaf, drawn | VDDA VSSA VINP VINN VOUTP VOUTN VREFP VREFN VCM PS PSB PSE PSEB PA PAB DP DPB DZ DZB DN DNB VBN VBNC VBP VBPC | stage-1 core: opamp `sulpipe_ota1`, its switches, Cs = Cf array; flip-around, bottom-plate sampled |
+| `sulpipe_mdac2` | leaf | as mdac1 | stage 2: capacitors and currents half of stage 1 |
+| `sulpipe_mdac3` | leaf | as mdac1 | stages 3 to 5: stage 2 scaled by a half |
+| `sulpipe_cmp` | leaf | VDDA VSSA INP INN REFP REFN CLK EN OUTP OUTN | StrongARM with a reference pair; NAND SR latch holds through reset, forced while EN is low |
+| `sulpipe_dacdec` | leaf | VDDA VSSA H L PA DP DPB DZ DZB DN DNB | H, L to DAC switch drives, closed only in PA |
+| `sulpipe_clkgen` | leaf | VDDA VSSA PHI1 PHI2 EN P1 P1B P1E P1EB P2 P2B P2E P2EB CK1 CK2 | receivers, early phases, comparator clocks; all switches open while EN is low |
+| `sulpipe_bias` | leaf | VDDA VSSA IBIAS EN FASTCHG VBN VBNC VBP VBPC | mirror; EN low pulls gates to the off rail and parks IBIAS at VDDA; FASTCHG, gated by EN, drives the lines hard |
+| `sulpipe_ladder` | leaf | VDDA VSSA VREFP VREFN EN VTFP VTHP VTMID VTHN VTFN | 8 equal res_high_po segments, >= 32 kohm at the low-resistance corner, open while EN is low; taps decoupled |
+| `sulpipe_subadc` | level | VDDA VSSA INP INN VTHP VTHN CLK EN PA H L DP DPB DZ DZB DN DNB | two `sulpipe_cmp` at +-Vref/4 and one `sulpipe_dacdec` |
+| `sulpipe_flash` | level | VDDA VSSA INP INN VTFP VTFN VTMID CLK EN F2 F1 F0 | three `sulpipe_cmp` at +Vref/2, 0, -Vref/2 |
+| `sulpipe_adc` | level, top | VDDA VSSA VINP VINN VREFP VREFN VCM IBIAS PHI1 PHI2 EN FASTCHG S1H S1L ... S5H S5L F2 F1 F0 | the analog converter |
+| `sulpipe_digital` | RTL | phi1 phi2 en raw[12:0] -> dout[6:0] oor dvalid fastchg | RSD alignment and correction, OOR, wake sequencer |
+
+Each stage's digit is b = H + L (0, 1, 2); the flash gives 0 to 3; DOUT = sum of b_k 2^(6-k) over k = 1..5
+plus the flash, which spans 0 to 127 with no overflow. OOR is high when every stage and the flash saturate
+the same way, that is at or beyond an end code (R4-2: at the centre of code 127 every stage already decides
++1 and the flash gives 3).
+
+The wake sequencer (F7, F8): FASTCHG = EN and not done, where done is cleared asynchronously while EN is low
+and set at the 4th PHI1 rising edge after EN; DVALID is cleared asynchronously by EN low and rises after a
+count set from the slowest corner's measured wake-up, with margin. While EN is low the logic's clocks are
+gated off, all but the EN synchroniser (F5). For d_cosim a bench wrapper gives the logic one input vector
+{en, phi2, phi1, raw} and one output vector (F4).
+
+## 4. Error budget
+
+The budget follows the reference paper 'Pipelined ADC design requirements' (Kledrowetz), sections 2.2 to
+2.4: finite opamp gain (eq. 7, 1/(A beta) below a quarter LSB of the resolution behind the stage), opamp
+bandwidth from the settling equation (eq. 8), and Cs/Cf matching by unit area. `make budget`
+(`python/sulpipe/budget.py`, on the gm/ID tables of `make tables`) prints it with the sizes it implies;
+its sections are:
+
+1. finite opamp gain: Cs = Cf = 4 units of 50 fF a side, beta ~0.42 with 20% parasitic, eq. 7 asks
+   55.8 dB; the 0.11% share asks 66.8 dB (budget >= 66 dB, limit 60 dB);
+2. bandwidth: 7.6 time constants in 35 ns (40 ns less 5 ns of slewing), f_u >= 83 MHz at slow_hot;
+3. capacitor matching: 0.094% a unit, 0.066% on Cs/Cf, 0.10% gain error at 3 sigma; kT/C 0.10 mV rms;
+4. residue gain error of stage 1: gain 0.11 + settling 0.05 + mismatch 0.05 + extraction 0.10 = 0.31%
+   against the 0.5% limit;
+5. opamp sizes implied (the drawn opamp is larger: offset, not gm, sets its input pair);
+6. thresholds: comparator offset 40 + ladder 5 + 1 ns skew 15.7 + kickback 10 + noise 2 + opamp offset 8
+   = 80.7 mV against the RSD tolerance of Vref/4 = 125 mV;
+7. static error at the input: Vref shrink 0.2 + residue gain 0.20 + stage-1 opamp offset 0.42 = 0.82 LSB
+   (the ramp row, codes within 1 LSB, is what binds);
+8. tracking: 124 ps allowed, 311 ohm of switch and source on Cs + Cf (transmission gate <= 500 ohm).
+
+These figures are those printed by `make budget` on 2026-12-23 from tables made by `make tables` the same
+day; rerun it for the current ones.
+
+## 5. Budgets
+
+| item | budget | limit it serves |
+|---|---|---|
+| Opamp gain, every corner | >= 66 dB | 60 dB; gain error 1/(A beta) <= 0.11% with beta ~0.45 |
+| Opamp unity-gain bandwidth with its stage's load (stage 1: ~0.35 pF a side, cap-high) | >= 80 MHz at slow_hot | residue settled to 2^-11 in 40 ns (F10) |
+| Phase margin, differential loop and CMFB loop, every corner | >= 60 deg | 55 deg |
+| Output swing at slow_cold | +-0.3 V a side around 0.9 V | +-0.25 V residue |
+| Stage 1 Cs = Cf | 4 units of ~50 fF a side, 36-unit common-centroid array with dummies | ratio sigma 0.07%; kT/C 0.15 mV rms |
+| Residue gain error, stage 1: finite gain 0.11 + settling 0.05 + mismatch 0.05 + extraction 0.10 | <= 0.31% | 0.5% |
+| Summing-node coupling in the drawn core: N = C(own Cs plate) - C(own Cf plate) - C(other Cs plate) + C(other Cf plate) + 2 [C(other VOUT) - C(own VOUT)] (F11, R4-5); 1 fF of N moves the gain 0.25% | \|N\| <= 0.4 fF, 0.10% | the extraction share |
+| Transmission-gate resistance, 0.65 to 1.15 V, slow_cold | <= 500 ohm | tracking error < 0.25 LSB at 5 MHz |
+| Comparator offset, 3 sigma | <= 40 mV | 60 mV |
+| Threshold error, sum (offset + ladder + 1 ns skew + kickback + noise + opamp offset) | <= 100 mV | RSD tolerance Vref/4 = 125 mV |
+| Comparator strobe after the early phase falls (R3-1) | >= 0.5 ns at every corner | no kick sampled |
+| Static Vref shrink at the pins: ladder <= 16 uA through 2 x 50 ohm (F1) | <= 1.6 mV, 0.2 LSB at full scale | inside the INL line |
+| Static error at the input, reference shrink and opamp offset included | <= 0.75 LSB (0.82 booked, section 4) | ramp codes within 1 LSB |
+| Active power at tt | ~2.7 mW | 8 mW |
+| Power-down current at fast_hot, clocks running: the bench's whole VDDA supply (IP and IBIAS source) | <= 3 uA | 10 uA |
+| Logic's sleep current on VDDD (OpenSTA, sleep activity, fast corner) | <= 1 uA | reported beside the row |
+| Wake-up: bias lines within 1% at 0.6 us, opamps settled 0.9 us, first valid code 1.4 us | 1.4 us | 2 us (stretch 1 us) |
+| Model SNDR, -0.5 dBFS, fin = 1021/2048 x 10 MHz, 2048 points | >= 42 dB (7-bit ideal 43.4 dB) | 40 dB |
+| One corner of the full-converter ramp, extracted core, one core | <= 15 min (aim 12) | CI's 120 min for everything |
+
+## 6. Layout of the first-stage core
+
+- One cell, `sulpipe_mdac1`, drawn by `layout/mdac1.py` (gdstk; `make layout` writes
+  `build/gds/sulpipe_mdac1.gds`), with `sulpipe_ota1` flattened inside; P and N halves mirrored about one
+  axis, which the summing nodes, the input pair and the capacitor array share.
+- Capacitor array: the 16 working units (Cs_P, Cf_P, Cs_N, Cf_N, four each) in a 4 x 4 common-centroid core,
+  each group once in every row and column and its centroid at the array's centre; a ring of 20 dummy units
+  around it, plates tied. Top plates are the summing nodes; bottom plates (met3) go to the switches.
+- Summing nodes SP and SN run on met4 over the array and straight to the input pair, mirrored, shielded by
+  grounded metal from every output, clock and bottom-plate route; clock lines enter at the array's far edge.
+- Input pair interdigitated in common centroid with dummy fingers at the ends; loads and CMFB mirrors
+  likewise; Miller capacitors and nulling resistors beside their own half; CMFB sense resistors as straight
+  res_high_po segments in series. Substrate taps around the nfets, n-well taps around the pfets.
+- Checks (`signoff/mdac1.toml`): KLayout and Magic DRC, netgen LVS, C-only extraction, and the rows of that
+  block alone: its residue gain into stage 2's sampling load at every corner, and the summing-node coupling N
+  read from the extracted capacitors (F11, R4-5). Once drawn, the block has no wire-load estimates; every
+  converter bench simulates its extraction. The top level's route estimates between stages (30 fF a stage
+  output) stay.
+
+## 7. Benches and rows
+
+Plain ngspice decks under `benches/`, each printing `name = value`; Python post scripts read what a deck
+wrote in its run folder. Benches share no results and write no cache.
+
+| bench | instantiates | prints | rows |
+|---|---|---|---|
+| `ramp` | top + `sulpipe_digital` by d_cosim | max_err_lsb, power_mw, lag (F3), vref_pins_v, end_err_lsb (codes 0-3, 124-127) | ramp_codes, active_power, ramp_typical, ramp_lag |
+| `residue` | `sulpipe_mdac1`, stage 2 as its load; each DAC state over the full residue swing (F2) | gain (worst slope of the three states), offset_z_mv | residue_gain |
+| `offset` | `sulpipe_cmp`, 0.5 mV staircase | offset_mv | comparator_offset |
+| `wake` | top + logic; two wakes at the centres of codes 124 and 3 (F9); EN edges off the clock edges | err_lsb, err_1us_lsb, dvalid_err_lsb (F8), settled_err_lsb | wake_up (+ stretch), wake_dvalid, wake_settled, wake_pairing |
+| `powerdown` | top + logic; 3 active periods, then EN low with phases running; mean over the last 1 us (F6) | idd_ua, raw levels | powerdown_current, powerdown_pairing |
+| `ota` | each opamp in its stage's feedback network and load | gain_db, ugf_mhz, pm_deg, cm_pm_deg, settle_err_pct, ota1_offset_mv | ota_* rows |
+| `clkgen` | the clock generator with its loads | ck1_delay_ns, ck2_delay_ns, early_lead_ns | clk_strobe_delay (R3-1) |
+| `logic` (command, no corners) | the RTL testbench | failures | logic_failures |
+
+Supply pairings (F12, R2-2) are run where they bite: VDDD 1.6 V under VDDA 1.9 V at fast_hot (the weakest
+drive of the VDDD-level inputs against the strongest leakage), and VDDD 1.95 V over VDDA 1.7 V at the slow
+corners (VDDD inputs above VDDA).
+
+## 8. CI budget
+
+CI is bounded by core-minutes (8 cores here; 2 on a smaller machine, where the same runs take about four
+times as long). Every corner's transistor ramp runs once in `ramp`; a planted fault reruns its row's bench
+at every corner. The run table (bench x corners x samples x at -> runs x minutes) of the latest CI run is
+in the README's results.
+
+## 9. Later work
+
+The real-number SystemVerilog model (`model/`), fitted at each corner and compared with the transistors on
+the shared 128-sample ramp; the logic's OpenROAD flow on sky130hd with its slack and sleep current; more
+drawn blocks; and the specification's later modes, foreground stage-gain calibration and an eighth bit.
+They stand on `signoff/pending` until built.
