@@ -15,7 +15,7 @@ corner_of_ss := slow_cold
 corner_of_ff := fast_hot
 SIM_CORNER = $(or $(corner_of_$(CORNER)),$(CORNER))
 
-.PHONY: all tables budget sim logic test pytest signoff pending clean
+.PHONY: all tables budget sim logic test pytest signoff pending clean layout extract
 
 all: sim
 
@@ -31,6 +31,12 @@ build/tables/.done:
 
 sim:                    ## the ramp bench: make sim CORNER=ss TEMP=-40
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(SIM_CORNER) --at temp=$(TEMP)
+
+layout:                 ## the stage-1 core's GDS: build/gds/sulpipe_mdac1.gds
+	$(PYTHON) layout/mdac1.py
+
+extract: layout         ## its extraction (C only): build/extracted/sulpipe_mdac1.spice
+	$(SIGNOFF) extract signoff/mdac1.toml
 
 logic:                  ## the RTL testbench (Icarus)
 	bash tb/run_logic.sh
