@@ -68,7 +68,7 @@ def cuts(lay, x0, y0, x1, y1, size=None, space=None):
             rect(lay, cx - s / 2, cy - s / 2, cx + s / 2, cy + s / 2)
 
 
-def via(x0, y0, x1, y1, lo, hi, net=None):
+def via(x0, y0, x1, y1, lo, hi, net=None, wired=False):
     """Via stack from metal lo up to metal hi; the box holds the cuts of every level."""
     i0, i1 = METALS.index(lo), METALS.index(hi)
     for i in range(i0, i1):
@@ -83,7 +83,8 @@ def via(x0, y0, x1, y1, lo, hi, net=None):
         cuts(c, bx0, by0, bx1, by1)
         for lay, e in ((a, e0), (b, e1)):
             px0, py0, px1, py1 = bx0 - e, by0 - e, bx1 + e, by1 + e
-            ms = MINSIDE[lay]
+            # the end metals join wires; a metal between two cuts stands alone: min area
+            ms = MINSIDE[lay] if (not wired or lay not in (lo, hi)) else 0
             if px1 - px0 < ms:
                 m = (px0 + px1) / 2; px0, px1 = m - ms / 2, m + ms / 2
             if py1 - py0 < ms:
@@ -186,11 +187,11 @@ def block(kind, x0, y0, W, L, gates, cols, col_buses, gate_buses, taps=True, gat
     for k, net in enumerate(col_buses):
         yc = (y0 + W + 0.6 + 0.6 * k) if up else (y0 - 0.6 - 0.6 * k)
         ybus[net] = yc
-        buses[net] = hwire('m2', yc, x0, x1, 0.3, net)
+        buses[net] = hwire('m2', yc, x0, x1, 0.4, net)
     for k, net in enumerate(gate_buses):
         yc = (y0 - 1.0 - 0.6 * k) if up else (y0 + W + 1.0 + 0.6 * k)
         gbus[net] = yc
-        buses['g' + net if net in ybus else net] = hwire('m2', yc, x0, x1, 0.3, net)
+        buses['g' + net if net in ybus else net] = hwire('m2', yc, x0, x1, 0.4, net)
     colx = [xc0 + j * pitch for j in range(nf + 1)]
     items = list(zip(colx, cols))
     if taps:
@@ -204,7 +205,7 @@ def block(kind, x0, y0, W, L, gates, cols, col_buses, gate_buses, taps=True, gat
     return buses, x1
 
 
-def tgate(x0, y0, Wn, Wp, cols, gn, gp, nbus, pbus='VDDA'):
+def tgate(x0, y0, Wn, Wp, cols, gn, gp, nbus, pbus='VDDA', ext=0.0):
     """Transmission gate: lvt nfet (L 0.35) under a pfet (L 0.15) on one pitch, so each
     source/drain column is one met1 strip through both. The column buses (met2) run between the
     two diffusions: VSSA, the column nets, VDDA. nfet gates down, pfet gates up.
@@ -231,7 +232,7 @@ def tgate(x0, y0, Wn, Wp, cols, gn, gp, nbus, pbus='VDDA'):
     for k, net in enumerate(nets):
         yc = y0 + Wn + 0.5 + k * (2.0 / max(1, len(nets) - 1))
         ybus[net] = yc
-        buses[net] = hwire('m2', yc, x0, x1, 0.3, net)
+        buses[net] = hwire('m2', yc, x0 - ext, x1 + ext, 0.4, net)
     for j, net in enumerate(cols):
         cx = xc0 + j * pitch
         vwire('m1', cx, y0, yp + Wp, 0.26, net)
@@ -242,20 +243,19 @@ def tgate(x0, y0, Wn, Wp, cols, gn, gp, nbus, pbus='VDDA'):
         vwire('m1', tx, ybus['VDDA'] - 0.15, yp + Wp, 0.26, 'VDDA')
         via(tx - 0.075, ybus['VDDA'] - 0.075, tx + 0.075, ybus['VDDA'] + 0.075, 'm1', 'm2', 'VDDA')
     yg = y0 - 1.0
-    buses[gn] = hwire('m2', yg, x0, x1, 0.3, gn)
+    buses[gn] = hwire('m2', yg, x0 - ext, x1 + ext, 0.4, gn)
     gate_stubs(npads, {gn: yg}, None)
     ygp = yp + Wp + 1.0
-    buses[gp] = hwire('m2', ygp, x0, x1, 0.3, gp)
+    buses[gp] = hwire('m2', ygp, x0 - ext, x1 + ext, 0.4, gp)
     gate_stubs(ppads, {gp: ygp}, None)
     return buses, x1
 
 
-def mim(cx, cy, w, l, top_net, bot_net, via2_side='up'):
+def mim(cx, cy, w, l, top_net, bot_net, via2_side='up', ext=0.6):
     """MIM unit (cap_mim_m3_1): capm on a met3 bottom plate, via3 grid to met4.
     The bottom plate reaches past the capm on one side for its via2 (kept 0.25 from the capm)."""
     x0, y0, x1, y1 = cx - w / 2, cy - l / 2, cx + w / 2, cy + l / 2
     rect('capm', x0, y0, x1, y1)
-    ext = 0.6
     if via2_side == 'up':
         rect('m3', x0 - 0.14, y0 - 0.14, x1 + 0.14, y1 + ext, bot_net)
     else:
@@ -268,7 +268,7 @@ def mim(cx, cy, w, l, top_net, bot_net, via2_side='up'):
 def res_seg(cx, y0, w, lbody, net_a=None, net_b=None):
     """One straight res_high_po segment, body from y0 to y0+lbody, heads below and above
     (poly 2.16 past the body, 0.19 x 2.0 licon slots, li and met1 on each head). rpm, psdm and
-    npc are drawn over a whole resistor by res_marks. Magic reads its length as body + 0.16."""
+    npc are drawn over a whole resistor by res_marks."""
     head = 2.16
     ya, yb = y0 - head, y0 + lbody + head
     rect('poly', cx - w / 2, ya, cx + w / 2, yb)
@@ -406,6 +406,7 @@ OY_TG = -55.0      # nfet bottom of the opamp's switch row (EP, EN, RST, second-
 OY1 = -75.0        # nfet row: input pair, second stage
 OY2 = -92.0        # nfet row: tail, CMFB pairs
 OY3 = -110.0       # pfet row: loads, second-stage sources, CMFB diodes
+OY_B = -160.0      # bottom switch row: output and second-stage resets
 
 
 def draw_opamp():
@@ -416,21 +417,16 @@ def draw_opamp():
         x0 = -4.0 - w if s < 0 else 4.0
         d[name] = tgate(x0, OY_TG, 5.0, 10.0, [net, 'VCM', net, 'VCM', net], 'PSE', 'PSEB', None)[0]
         d[name + '_x'] = (x0, x0 + w)
-    # output reset (PS): W 10/20 as 2 fingers of 5/10 um
-    w = tg_width(2)
-    x0 = -24.0 - w
-    d['RST'] = tgate(x0, OY_TG, 5.0, 10.0, ['VOUTP', 'VOUTN', 'VOUTP'], 'PS', 'PSB', None)[0]
-    d['RST_x'] = (x0, x0 + w)
-    # second-stage resets: X1-X2 (W 2/2), X1-OUTP and X2-OUTN (W 1/1)
-    x0 = 14.0
-    d['RX'] = tgate(x0, OY_TG, 2.0, 2.0, ['X1', 'X2'], 'PS', 'PSB', None)[0]
-    d['RX_x'] = (x0, x0 + tg_width(1))
-    x0 = -14.0 - tg_width(1)
-    d['RO1'] = tgate(x0, OY_TG, 1.0, 1.0, ['X1', 'VOUTP'], 'PS', 'PSB', None)[0]
-    d['RO1_x'] = (x0, x0 + tg_width(1))
-    x0 = 20.0
-    d['RO2'] = tgate(x0, OY_TG, 1.0, 1.0, ['X2', 'VOUTN'], 'PS', 'PSB', None)[0]
-    d['RO2_x'] = (x0, x0 + tg_width(1))
+    # bottom row: output reset (PS, W 10/20 as 2 fingers of 5/10 um) on the axis, second-stage
+    # resets X1-X2 (W 2/2), X1-OUTP and X2-OUTN (W 1/1); buses run 1.5 um past each gate
+    for name, x0, wn, cols in (('RST', -1.63, 5.0, ['VOUTP', 'VOUTN', 'VOUTP']),
+                               ('RO1', -14.0, 1.0, ['X1', 'VOUTP']),
+                               ('RX', 10.5, 2.0, ['X1', 'X2']),
+                               ('RO2', 18.0, 1.0, ['X2', 'VOUTN'])):
+        nf = len(cols) - 1
+        d[name] = tgate(x0, OY_B, wn, 2 * wn if name == 'RST' else wn, cols, 'PS', 'PSB', None,
+                        ext=1.5)[0]
+        d[name + '_x'] = (x0, x0 + tg_width(nf))
 
     # input pair: 8 + 8 fingers of W 12 L 0.5 in finger pairs A B B A A B B A (A = XM1, gate SN;
     # B = XM2, gate SP) on one tail, two shorted dummy fingers at each end; gates face the array
@@ -447,7 +443,7 @@ def draw_opamp():
                      ['TAIL', 'SN', 'SP'], gate_side='up')[0]
     d['M12_x'] = (-wpair / 2, wpair / 2)
     # second stage nfets M5 / M6: 6 fingers of W 4 L 0.5
-    for name, s, out, x in (('M5', -1, 'OUTP', 'X1'), ('M6', 1, 'OUTN', 'X2')):
+    for name, s, out, x in (('M5', -1, 'VOUTP', 'X1'), ('M6', 1, 'VOUTN', 'X2')):
         w = 1.84 + 6 * 0.86
         x0 = -wpair / 2 - 3.0 - w if s < 0 else wpair / 2 + 3.0
         cols = ['VSSA' if j % 2 == 0 else out for j in range(7)]
@@ -477,7 +473,7 @@ def draw_opamp():
                       ['VDDA', 'CMFB', 'VBP'], gate_side='up')[0]
     d['LOAD_x'] = (-w / 2, w / 2)
     # second-stage sources M7 / M8: 12 VBP units
-    for name, s, out in (('M7', -1, 'OUTP'), ('M8', 1, 'OUTN')):
+    for name, s, out in (('M7', -1, 'VOUTP'), ('M8', 1, 'VOUTN')):
         w7 = 1.84 + 12 * 1.36
         x0 = -w / 2 - 3.0 - w7 if s < 0 else w / 2 + 3.0
         cols = ['VDDA' if j % 2 == 0 else out for j in range(13)]
@@ -495,30 +491,356 @@ def draw_opamp():
 
 def draw_passives():
     d = {}
-    # Miller caps 20 x 20 (top plate Z1/Z2, bottom OUTP/OUTN) beside their own half
-    for name, s, z, out in (('CC1', -1, 'Z1', 'OUTP'), ('CC2', 1, 'Z2', 'OUTN')):
-        cx, cy = s * 55.0, -80.0
-        d[name] = mim(cx, cy, 20.0, 20.0, z, out)
+    # Miller caps 20 x 20 (top plate Z1/Z2, bottom OUTP/OUTN) beside their own half; the
+    # bottom plate reaches 1.2 um past the capm for a via3 clear of the top plate's met4
+    for name, s, z, out in (('CC1', -1, 'Z1', 'VOUTP'), ('CC2', 1, 'Z2', 'VOUTN')):
+        d[name] = mim(s * 50.0, -82.0, 20.0, 20.0, z, out, ext=1.2)
     # CMFB sense caps 5 x 5 (top OUTP/OUTN, bottom VCMS)
-    for name, s, out in (('CS1', -1, 'OUTP'), ('CS2', 1, 'OUTN')):
-        d[name] = mim(s * 55.0, -100.0, 5.0, 5.0, out, 'VCMS')
-    # nulling resistors: res_high_po w 1.41, Magic's l = body + 0.16 = 3.5
+    for name, s, out in (('CS1', -1, 'VOUTP'), ('CS2', 1, 'VOUTN')):
+        d[name] = mim(s * 73.0, -100.0, 5.0, 5.0, out, 'VCMS', via2_side='down')
+    # nulling resistors: res_high_po w 1.41 l 3.5 (l is the body, poly under the polyres mark)
     for name, s in (('RZ1', -1), ('RZ2', 1)):
-        x0 = s * 42.0 - 0.705
-        d[name] = res_chain(x0, -70.0, 1.41, 3.34, 1, None, None)
-    # CMFB sense resistors: w 0.35 l 400 as 10 straight segments of l 40 (body 39.84)
+        d[name] = res_chain(s * 37.5 - 0.705, -90.0, 1.41, 3.5, 1, None, None)
+    # CMFB sense resistors: w 0.35 l 400 as 10 straight segments of l 40 in series
     for name, s in (('RS1', -1), ('RS2', 1)):
-        x0 = s * 75.0 - (0 if s > 0 else 10 * 1.2)
-        d[name] = res_chain(x0, -120.0, 0.35, 39.84, 10, None, None)
-    # CMFB degeneration: w 0.35 l 8.6 (body 8.44)
-    d['RDG'] = res_chain(20.0, -125.0, 0.35, 8.44, 1, None, None)
+        x0 = -90.0 if s < 0 else 78.85
+        d[name] = res_chain(x0, -120.0, 0.35, 40.0, 10, None, None)
+    # CMFB degeneration: w 0.35 l 8.6
+    d['RDG'] = res_chain(20.0, -93.0, 0.35, 8.6, 1, None, None)
     return d
+
+
+# ---------------------------------------------------------------- wiring
+def ym(b):
+    return (b[1] + b[3]) / 2
+
+
+def vstack(x, y, lo, hi, net):
+    via(x - 0.1, y - 0.1, x + 0.1, y + 0.1, lo, hi, net, wired=True)
+
+
+def m3v(x, ya, yb, net):
+    vwire('m3', x, min(ya, yb) - 0.25, max(ya, yb) + 0.25, 0.4, net)
+
+
+def trk(net, y, x0, x1, lay='m4', w=0.6):
+    hwire(lay, y, x0, x1, w, net)
+
+
+def drop(b, x, yt, net, extra=()):
+    """met2 bus b -> met3 vertical at x -> via3 onto the met4 track at yt (extra: more met2
+    buses the vertical also lands on)."""
+    yb = ym(b)
+    vstack(x, yb, 'm2', 'm3', net)
+    ys = [yb, yt]
+    for e in extra:
+        vstack(x, ym(e), 'm2', 'm3', net)
+        ys.append(ym(e))
+    m3v(x, min(ys), max(ys), net)
+    vstack(x, yt, 'm3', 'm4', net)
+
+
+def link(b1, b2, x, net):
+    """two met2 buses joined by a met3 vertical at x."""
+    vstack(x, ym(b1), 'm2', 'm3', net)
+    vstack(x, ym(b2), 'm2', 'm3', net)
+    m3v(x, ym(b1), ym(b2), net)
+
+
+# top channel: met4 tracks over the switches; the ports enter here, far from the summing nodes
+TOPY = {n: 81.0 + 1.2 * k for k, n in enumerate(
+    ['VSSA', 'VDDA', 'VIN', 'VOUT', 'VREFP', 'VREFN', 'VCM', 'PS', 'PSB', 'PA', 'PAB', 'DP',
+     'DPB', 'DN', 'DNB', 'DZ', 'DZB', 'PSE', 'PSEB'])}
+# bottom-plate tracks between the array and the switches
+BPY = {'BSP': 35.2, 'BFP': 36.4, 'BSN': 37.6, 'BFN': 38.8}
+# lines down each side to the opamp (met3), x on the P side; the N side mirrors them
+DOWN = {'VDDA': -62.0, 'VSSA': -62.8, 'VOUT': -63.6, 'VCM': -64.4, 'PS': -65.2, 'PSB': -66.0,
+        'PSE': -66.8, 'PSEB': -67.6}
+YBOT = -164.0
+
+
+def route_array(lines):
+    # bottom-plate lines (met2, from under the array) up to their tracks
+    for (r, c), (lx, vy, bn) in lines.items():
+        vwire('m2', lx, 33.9, BPY[bn] + 0.15, 0.3, bn)
+        vstack(lx, BPY[bn], 'm2', 'm4', bn)
+    for n, y in BPY.items():
+        trk(n, y, -58.0, 58.0)
+    # summing nodes: met4 trunks in the centre gap, a VSSA shield between them
+    trunk = {'SP': -1.4, 'SN': 1.4}
+    ybot = {'SP': -60.8, 'SN': -61.4}
+    for n, x in trunk.items():
+        vwire('m4', x, ybot[n] - 0.3, 17.5, 1.4, n)
+    vwire('m4', 0.0, -59.8, 25.5, 0.6, 'VSSA')
+    rect('m4', -2.5, 24.5, 2.5, 25.5, 'VSSA')                   # shield to the top dummies
+    for r in range(4):
+        cy = (1.5 - r) * P
+        for half, cs in ((-1, (0, 1)), (1, (2, 3))):
+            net = GROUP[CORE[r][cs[0]]][0]
+            xa, xb = (-17.5, -2.5) if half < 0 else (2.5, 17.5)
+            own = (net == 'SP') == (half < 0)                  # block beside its own trunk
+            if own:
+                xa, xb = (xa, -1.4) if half < 0 else (1.4, xb)
+            rect('m4', xa, cy - 2.5, xb, cy + 2.5, net)
+        if r in (1, 3):
+            # met5 bridges over the shield: SP to its right block, SN to its left block
+            # (the block's via4 sits over the gap between its two units, not over a capm)
+            for n, xt, xc, dy in (('SP', -1.4, 10.0, 1.9), ('SN', 1.4, -10.0, -1.9)):
+                vstack(xt, cy + dy, 'm4', 'm5', n)
+                vstack(xc, cy + dy, 'm4', 'm5', n)
+                rect('m5', min(xt, xc) - 1.0, cy + dy - 0.8, max(xt, xc) + 1.0, cy + dy + 0.8, n)
+
+
+def route_switches(SW):
+    for n, y in TOPY.items():
+        if n in ('VIN', 'VOUT'):
+            trk(n[:-0] + 'P' if False else {'VIN': 'VINP', 'VOUT': 'VOUTP'}[n], y, -68.2, -0.5)
+            trk({'VIN': 'VINN', 'VOUT': 'VOUTN'}[n], y, 0.5, 68.2)
+        else:
+            trk(n, y, -68.2, 68.2)
+    for name, t in SW.items():
+        x0, x1, b = t['x0'], t['x1'], t['buses']
+        # slots counted from the gate's outer edge, so that the N half mirrors the P half
+        at = (lambda o: x0 + o) if x0 < 0 else (lambda o: x1 - o)
+        far = (lambda o: x1 - o) if x0 < 0 else (lambda o: x0 + o)
+        drop(b[t['gn']], at(0.45), TOPY[t['gn']], t['gn'])
+        drop(b[t['gp']], at(1.15), TOPY[t['gp']], t['gp'])
+        sig = t['sig']
+        key = {'VINP': 'VIN', 'VINN': 'VIN', 'VOUTP': 'VOUT', 'VOUTN': 'VOUT'}.get(sig, sig)
+        drop(b[sig], at(1.85), TOPY[key], sig)
+        drop(b[t['bp']], at(2.55), BPY[t['bp']], t['bp'])
+        if x1 - x0 > 10:
+            drop(b[sig], far(1.15), TOPY[key], sig)
+            drop(b[t['bp']], far(0.45), BPY[t['bp']], t['bp'])
+    # the switch row's supply rails run through every gate, out to the side lines
+    vy = ym(SW['DZP']['buses']['VSSA'])
+    vd = ym(SW['DZP']['buses']['VDDA'])
+    for s in (-1, 1):
+        hwire('m2', vy, 0, s * 63.0, 0.3, 'VSSA')
+        hwire('m2', vd, 0, s * 62.2, 0.3, 'VDDA')
+        vstack(s * -DOWN['VSSA'], vy, 'm2', 'm3', 'VSSA')
+        vstack(s * -DOWN['VDDA'], vd, 'm2', 'm3', 'VDDA')
+    # side lines from the top tracks down to the opamp
+    for n, x in DOWN.items():
+        for s in (-1, 1):
+            net = ('VOUTP' if s < 0 else 'VOUTN') if n == 'VOUT' else n
+            m3v(s * -x, TOPY[n], YBOT, net)
+            vstack(s * -x, TOPY[n], 'm3', 'm4', net)
+
+
+def route_opamp(OP, PSV):
+    def side(n, s):
+        return ('VOUTP' if s < 0 else 'VOUTN') if n == 'VOUT' else n
+
+    def tap_down(n, y, s):
+        vstack(s * -DOWN[n], y, 'm3', 'm4', side(n, s))
+
+    # --- EP / EN row: tracks over it, each half on its own side of the trunks
+    T = {'PSEB': -38.0, 'VDDA': -39.2, 'VCM': -40.4, 'VSSA': -52.4, 'PSE': -53.6}
+    for n, y in T.items():
+        for s in (-1, 1):
+            trk(n, y, s * 68.0, s * 3.5)
+            tap_down(n, y, s)
+    for name, s, sn in (('EP', -1, 'SP'), ('EN', 1, 'SN')):
+        b = OP[name]
+        x0, x1 = OP[name + '_x']
+        pos = (lambda k: x0 + 0.45 + 0.7 * k) if s < 0 else (lambda k: x1 - 0.45 - 0.7 * k)
+        drop(b['PSE'], pos(0), T['PSE'], 'PSE')
+        drop(b['PSEB'], pos(1), T['PSEB'], 'PSEB')
+        drop(b['VSSA'], pos(2), T['VSSA'], 'VSSA')
+        drop(b['VCM'], pos(3), T['VCM'], 'VCM')
+        drop(b['VDDA'], pos(4), T['VDDA'], 'VDDA')
+        xs = pos(5)
+        vstack(xs, ym(b[sn]), 'm2', 'm3', sn)
+        hwire('m3', ym(b[sn]), xs, s * 1.4, 0.4, sn)
+        vstack(s * 1.4, ym(b[sn]), 'm3', 'm4', sn)
+    # --- summing nodes onto the input pair's gate buses
+    vstack(-1.4, ym(OP['M12']['SP']), 'm2', 'm4', 'SP')
+    vstack(1.4, ym(OP['M12']['SN']), 'm2', 'm4', 'SN')
+    M = OP['M12']
+    # --- tail: pair's tail bus to MT, and the dummies' gate bus to the tail
+    for s in (-1, 1):
+        link(M['TAIL'], OP['MT']['TAIL'], s * 5.5, 'TAIL')
+        link(M['gTAIL'], M['TAIL'], s * 9.0, 'TAIL')
+    # --- band under the first nfet row
+    C = {'VSSA': -78.2, 'X': -79.4, 'VBN': -81.8, 'S9': -84.2}
+    trk('VSSA', C['VSSA'], -39.0, 39.0)
+    trk('X1', C['X'], -37.9, -2.6)
+    trk('X2', C['X'], 2.6, 37.9)
+    trk('VBN', C['VBN'], -9.8, 9.8)
+    trk('S9', C['S9'], -13.6, 20.5)
+    D = {'CM': -94.6, 'VCM': -95.8, 'VBP': -97.0, 'VSSA': -98.2}
+    trk('CMFB', D['CM'], -12.4, -1.2)
+    trk('CMR', D['CM'], 1.2, 12.4)
+    trk('VCM', D['VCM'], 9.6, 64.8)
+    tap_down('VCM', D['VCM'], 1)
+    trk('VBP', D['VBP'], -13.4, 13.4)
+    trk('VSSA', D['VSSA'], -63.2, 63.2)
+    for s in (-1, 1):
+        tap_down('VSSA', D['VSSA'], s)
+    E0 = -112.6
+    trk('VDDA', E0, -62.4, 62.4)
+    for s in (-1, 1):
+        tap_down('VDDA', E0, s)
+    for s, xn, out in ((-1, 'X1', 'VOUTP'), (1, 'X2', 'VOUTN')):
+        m5 = OP['M5' if s < 0 else 'M6']
+        drop(M['VSSA'], s * 7.0, C['VSSA'], 'VSSA')
+        drop(m5['VSSA'], s * 16.0, C['VSSA'], 'VSSA')
+        drop(M[xn], s * 3.0, C['X'], xn)
+        drop(m5[xn], s * 13.0, C['X'], xn)
+        cm = OP['CM9' if s < 0 else 'CM10']
+        drop(OP['MT']['VSSA'], s * 4.5, C['VSSA'], 'VSSA')
+        drop(cm['VSSA'], s * 11.0, C['VSSA'], 'VSSA')
+        vstack(s * 11.0, D['VSSA'], 'm3', 'm4', 'VSSA')
+        m3v(s * 11.0, ym(cm['VSSA']), D['VSSA'], 'VSSA')
+        drop(cm['VBN'], s * 9.3, C['VBN'], 'VBN')
+        dn = 'CMFB' if s < 0 else 'CMR'
+        drop(cm[dn], s * 12.0, D['CM'], dn)
+        # load and second-stage pfets
+        L = OP['LOAD']
+        m7 = OP['M7' if s < 0 else 'M8']
+        drop(m7['VBP'], s * 13.0, D['VBP'], 'VBP')
+        drop(m7['VDDA'], s * 20.0, E0, 'VDDA')
+        # X1/X2: load bus up to the band, and on down to the bottom row's track
+        FX = -130.2 if s < 0 else -131.4
+        drop(L[xn], s * 8.5, C['X'], xn)
+        m3v(s * 8.5, ym(L[xn]), FX, xn)
+        vstack(s * 8.5, FX, 'm3', 'm4', xn)
+        # Miller branch: X -> RZ (head above) ; RZ head below -> CC top plate
+        rz = PSV['RZ1' if s < 0 else 'RZ2']
+        (xa, ya), (xb, yb) = rz
+        vstack(xa, yb, 'm1', 'm3', xn)
+        m3v(xa, yb, C['X'], xn)
+        vstack(xa, C['X'], 'm3', 'm4', xn)
+        z = 'Z1' if s < 0 else 'Z2'
+        vstack(xa, ya, 'm1', 'm4', z)
+        rect('m4', s * 40.0, ya - 0.3, xa, ya + 0.3, z)
+        # outputs: a met4 line just over the first nfet row
+        OL = -71.1
+        trk(out, OL, s * 90.0, s * 18.4)
+        tap_down('VOUT', OL, s)
+        drop(m5[out], s * 19.0 + (0.3 if s < 0 else -0.3), OL, out)
+        drop(m7[out], s * 29.7, OL, out)
+        vstack(s * 50.0, -70.7 - 0.3, 'm3', 'm4', out)          # CC bottom plate
+        csx = s * 73.0
+        rect('m4', csx - 0.3, -97.5, csx + 0.3, OL, out)          # CS top plate
+        # sense resistors: outer end to the output, inner end to VCMS
+        (ra, rb) = PSV['RS1' if s < 0 else 'RS2']
+        oe, ie = (ra, rb) if s < 0 else (rb, ra)
+        vstack(oe[0], oe[1], 'm1', 'm3', out)
+        m3v(oe[0], oe[1], OL, out)
+        vstack(oe[0], OL, 'm3', 'm4', out)
+        vstack(ie[0], ie[1], 'm1', 'm4', 'VCMS')
+        # CS bottom plate (met3, below the capm) down to the VCMS line
+        m3v(csx, -103.0, ie[1], 'VCMS')
+        vstack(csx, ie[1], 'm3', 'm4', 'VCMS')
+    trk('VCMS', PSV['RS1'][1][1], PSV['RS1'][1][0] - 0.3, PSV['RS2'][0][0] + 0.3)
+    # MT and the CMFB pair's inputs
+    drop(OP['MT']['VBN'], 0.0, C['VBN'], 'VBN')
+    drop(OP['CM9']['S9'], -13.2, C['S9'], 'S9')
+    drop(OP['CM9']['VCMS'], -10.0, PSV['RS1'][1][1], 'VCMS')
+    drop(OP['CM10']['VCM'], 10.0, D['VCM'], 'VCM')
+    # S10 bus straight on to the degeneration resistor's lower head; S9 to its upper head
+    (ga, gb) = PSV['RDG']
+    b = OP['CM10']['S10']
+    hwire('m2', ym(b), b[2] - 0.2, ga[0] + 0.2, 0.3, 'S10')
+    vstack(ga[0], ym(b), 'm1', 'm2', 'S10')
+    vstack(gb[0], C['S9'], 'm1', 'm4', 'S9')
+    # loads, CMFB diodes
+    L = OP['LOAD']
+    drop(L['VBP'], 4.0, D['VBP'], 'VBP')
+    drop(L['gVDDA'], 6.0, E0, 'VDDA', extra=[L['VDDA']])
+    G = OP['DIO']
+    drop(G['CMFB'], -1.6, D['CM'], 'CMFB', extra=[G['gCMFB'], L['CMFB']])
+    drop(G['CMR'], 1.6, D['CM'], 'CMR', extra=[G['gCMR']])
+    F = {'VDDA': -129.0, 'X1': -130.2, 'X2': -131.4, 'VOUTP': -132.6, 'VOUTN': -133.8,
+         'PSB': -135.0, 'PS': -162.4, 'VSSA': -163.6}
+    drop(G['VDDA'], 0.7, F['VDDA'], 'VDDA')
+    trk('VDDA', F['VDDA'], -62.4, 62.4)
+    trk('X1', F['X1'], -12.6, 12.6)
+    trk('X2', F['X2'], 8.2, 20.1)
+    trk('VOUTP', F['VOUTP'], -64.0, 0.45)
+    trk('VOUTN', F['VOUTN'], 0.5, 64.0)
+    trk('PSB', F['PSB'], -66.4, 66.4)
+    trk('PS', F['PS'], -65.6, 65.6)
+    trk('VSSA', F['VSSA'], -63.2, 63.2)
+    for s in (-1, 1):
+        tap_down('VDDA', F['VDDA'], s)
+        tap_down('VOUT', F['VOUTP' if s < 0 else 'VOUTN'], s)
+        tap_down('PSB', F['PSB'], s)
+        tap_down('PS', F['PS'], s)
+        tap_down('VSSA', F['VSSA'], s)
+    # bottom row of switches
+    for name in ('RST', 'RO1', 'RX', 'RO2'):
+        b = OP[name]
+        x0, x1 = OP[name + '_x']
+        x0 -= 1.5
+        nets = [n for n in b if n not in ('PS', 'PSB', 'VSSA', 'VDDA')]
+        xs = [x0 + 0.45 + 0.7 * k for k in range(7)]
+        drop(b['PS'], xs[0], F['PS'], 'PS')
+        drop(b['PSB'], xs[1], F['PSB'], 'PSB')
+        drop(b['VSSA'], xs[2], F['VSSA'], 'VSSA')
+        drop(b['VDDA'], xs[3], F['VDDA'], 'VDDA')
+        for k, n in enumerate(nets):
+            drop(b[n], xs[4 + k], F[n], n)
+
+
+def ports():
+    for n, y in TOPY.items():
+        if n in ('VIN', 'VOUT'):
+            label('m4', -60.0, y, n + 'P')
+            label('m4', 60.0, y, n + 'N')
+        else:
+            label('m4', 50.0, y, n)
+    label('m4', 0.0, -81.8, 'VBN')
+    label('m4', 0.0, -97.0, 'VBP')
+    # VBNC and VBPC: ports of the opamp that it does not use; a labelled pad each
+    for n, x in (('VBNC', -30.0), ('VBPC', 30.0)):
+        rect('m4', x - 1.0, YBOT - 3.0, x + 1.0, YBOT - 1.0, n)
+        label('m4', x, YBOT - 2.0, n)
+
+
+def check_shorts():
+    """Same-layer wiring of different nets closer than the layer's spacing: a bug here."""
+    space = {'li': 0.17, 'm1': 0.14, 'm2': 0.14, 'm3': 0.3, 'm4': 0.3, 'm5': 1.6}
+    grid = {}
+    bad = 0
+    for i, (lay, b, net) in enumerate(WIRES):
+        for gx in range(int(b[0] // 5) - 1, int(b[2] // 5) + 2):
+            for gy in range(int(b[1] // 5) - 1, int(b[3] // 5) + 2):
+                grid.setdefault((lay, gx, gy), []).append(i)
+    seen = set()
+    for key, idx in grid.items():
+        sp = space[key[0]]
+        for a in range(len(idx)):
+            for c in range(a + 1, len(idx)):
+                i, j = idx[a], idx[c]
+                if (i, j) in seen:
+                    continue
+                seen.add((i, j))
+                (la, ba, na), (lb, bb, nb) = WIRES[i], WIRES[j]
+                if na == nb:
+                    continue
+                dx = max(ba[0] - bb[2], bb[0] - ba[2])
+                dy = max(ba[1] - bb[3], bb[1] - ba[3])
+                if max(dx, dy) < sp - 1e-6:
+                    bad += 1
+                    if bad <= 40:
+                        print('short?', la, na, ba, nb, bb)
+    return bad
 
 
 if __name__ == '__main__':
     lines, ytop = draw_array()
     SW = draw_switches()
     OP = draw_opamp()
-    PS = draw_passives()
+    PSV = draw_passives()
+    route_array(lines)
+    route_switches(SW)
+    route_opamp(OP, PSV)
+    ports()
+    n = check_shorts()
+    if n:
+        print(n, 'possible shorts')
     os.makedirs('build/gds', exist_ok=True)
     lib.write_gds('build/gds/sulpipe_mdac1.gds')

@@ -85,13 +85,4 @@ XPDZP BSP DZB VCM VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd
 XNDZN BSN DZ VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=2.9 pd=20 ps=20
 XPDZN BSN DZB VCM VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=40 ps=40
 *   Cs_N to VCM
-* ---- wiring estimates (plain capacitors until the layout is drawn and extracted) ----
-CWSP SP VSSA 20f
-*   summing node SP: route from the cap array to the opamp input, estimate
-CWSN SN VSSA 20f
-*   summing node SN: estimate
-CWOP VOUTP VSSA 20f
-*   opamp output VOUTP: route to the Cf switches and the next stage, estimate
-CWON VOUTN VSSA 20f
-*   opamp output VOUTN: estimate
 .ends sulpipe_mdac1
