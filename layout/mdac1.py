@@ -118,9 +118,8 @@ def tap_column(cx, ya, yb, kind):
 def mos(kind, xc0, y0, W, L, pitch, gates, gate_side):
     """One diffusion of fingers (poly vertical). kind n, nl (lvt) or p.
     Column j (source/drain) is centred at xc0 + j*pitch; finger i lies between columns i and i+1.
-    gates: list of gate nets, one a finger (None: no contact drawn, the poly is a dummy).
-    Each finger gets its own poly pad and contact on gate_side ('down' or 'up').
-    Returns the gate contact points [(x, y_pad_edge)] a finger."""
+    gates: list of gate nets, one a finger; each finger gets its own poly pad and contact on
+    gate_side ('down' or 'up'). Returns the gate contacts [(x, y, net)], one a finger."""
     nf = len(gates)
     dx0, dx1 = xc0 - 0.18, xc0 + nf * pitch + 0.18
     rect('diff', dx0, y0, dx1, y0 + W)
@@ -151,7 +150,7 @@ def mos(kind, xc0, y0, W, L, pitch, gates, gate_side):
     return pads
 
 
-def gate_stubs(pads, ybus, net_of_bus):
+def gate_stubs(pads, ybus):
     """met1 from each gate pad to its gate bus (met2) with a via1."""
     for fx, cy, gnet in pads:
         yb = ybus[gnet]
@@ -201,15 +200,15 @@ def block(kind, x0, y0, W, L, gates, cols, col_buses, gate_buses, taps=True, gat
         lo, hi = (y0, yb + 0.15) if up else (yb - 0.15, y0 + W)
         vwire('m1', cx, lo, hi, 0.26, net)
         via(cx - 0.075, yb - 0.075, cx + 0.075, yb + 0.075, 'm1', 'm2', net)
-    gate_stubs([p for p in pads if p[2] is not None], gbus, None)
+    gate_stubs(pads, gbus)
     return buses, x1
 
 
-def tgate(x0, y0, Wn, Wp, cols, gn, gp, nbus, pbus='VDDA', ext=0.0):
+def tgate(x0, y0, Wn, Wp, cols, gn, gp, ext=0.0):
     """Transmission gate: lvt nfet (L 0.35) under a pfet (L 0.15) on one pitch, so each
     source/drain column is one met1 strip through both. The column buses (met2) run between the
-    two diffusions: VSSA, the column nets, VDDA. nfet gates down, pfet gates up.
-    Returns (buses, x1)."""
+    two diffusions: VSSA, the column nets, VDDA. nfet gates down, pfet gates up; ext runs every
+    bus past the gate for more landing room. Returns (buses, x1)."""
     pitch = 0.71
     nf = len(cols) - 1
     tapx0 = x0 + 0.17
@@ -244,10 +243,10 @@ def tgate(x0, y0, Wn, Wp, cols, gn, gp, nbus, pbus='VDDA', ext=0.0):
         via(tx - 0.075, ybus['VDDA'] - 0.075, tx + 0.075, ybus['VDDA'] + 0.075, 'm1', 'm2', 'VDDA')
     yg = y0 - 1.0
     buses[gn] = hwire('m2', yg, x0 - ext, x1 + ext, 0.4, gn)
-    gate_stubs(npads, {gn: yg}, None)
+    gate_stubs(npads, {gn: yg})
     ygp = yp + Wp + 1.0
     buses[gp] = hwire('m2', ygp, x0 - ext, x1 + ext, 0.4, gp)
-    gate_stubs(ppads, {gp: ygp}, None)
+    gate_stubs(ppads, {gp: ygp})
     return buses, x1
 
 
@@ -298,8 +297,8 @@ def res_marks(x0, y0, x1, y1):
 
 def res_chain(x0, y0, w, lbody, nseg, net_a, net_b, pitch=1.2):
     """A resistor of nseg straight segments side by side, in series by met1 jumpers that
-    alternate top and bottom. Returns (end a, end b) head centres, both at the bottom when
-    nseg is even... (a: first segment bottom; b: last segment's free head)."""
+    alternate top and bottom. Returns the head centres of its two ends: the first segment's
+    lower head, and the last segment's free head (lower for an even nseg)."""
     head = 2.16
     segs = []
     for k in range(nseg):
@@ -395,7 +394,7 @@ def draw_switches():
             w = tg_width(nf)
             x0 = -edge - w if side < 0 else edge
             cols = [bp if j % 2 == 0 else sig for j in range(nf + 1)]
-            buses, x1 = tgate(x0, TGY, 10.0, 20.0, cols, gn, gp, None)
+            buses, x1 = tgate(x0, TGY, 10.0, 20.0, cols, gn, gp)
             out[name] = dict(x0=x0, x1=x1, buses=buses, bp=bp, sig=sig, gn=gn, gp=gp)
             edge += w + 2.0
     return out
@@ -415,7 +414,7 @@ def draw_opamp():
     for name, s, net in (('EP', -1, 'SP'), ('EN', 1, 'SN')):
         w = tg_width(4)
         x0 = -4.0 - w if s < 0 else 4.0
-        d[name] = tgate(x0, OY_TG, 5.0, 10.0, [net, 'VCM', net, 'VCM', net], 'PSE', 'PSEB', None)[0]
+        d[name] = tgate(x0, OY_TG, 5.0, 10.0, [net, 'VCM', net, 'VCM', net], 'PSE', 'PSEB')[0]
         d[name + '_x'] = (x0, x0 + w)
     # bottom row: output reset (PS, W 10/20 as 2 fingers of 5/10 um) on the axis, second-stage
     # resets X1-X2 (W 2/2), X1-OUTP and X2-OUTN (W 1/1); buses run 1.5 um past each gate
@@ -424,7 +423,7 @@ def draw_opamp():
                                ('RX', 10.5, 2.0, ['X1', 'X2']),
                                ('RO2', 18.0, 1.0, ['X2', 'VOUTN'])):
         nf = len(cols) - 1
-        d[name] = tgate(x0, OY_B, wn, 2 * wn if name == 'RST' else wn, cols, 'PS', 'PSB', None,
+        d[name] = tgate(x0, OY_B, wn, 2 * wn if name == 'RST' else wn, cols, 'PS', 'PSB',
                         ext=1.5)[0]
         d[name + '_x'] = (x0, x0 + tg_width(nf))
 
@@ -594,7 +593,7 @@ def route_array(lines):
 def route_switches(SW):
     for n, y in TOPY.items():
         if n in ('VIN', 'VOUT'):
-            trk(n[:-0] + 'P' if False else {'VIN': 'VINP', 'VOUT': 'VOUTP'}[n], y, -68.2, -0.5)
+            trk({'VIN': 'VINP', 'VOUT': 'VOUTP'}[n], y, -68.2, -0.5)
             trk({'VIN': 'VINN', 'VOUT': 'VOUTN'}[n], y, 0.5, 68.2)
         else:
             trk(n, y, -68.2, 68.2)
@@ -620,6 +619,13 @@ def route_switches(SW):
         hwire('m2', vd, 0, s * 62.2, 0.3, 'VDDA')
         vstack(s * -DOWN['VSSA'], vy, 'm2', 'm3', 'VSSA')
         vstack(s * -DOWN['VDDA'], vd, 'm2', 'm3', 'VDDA')
+    # the array's met3 mesh (and through it the dummies and the trunks' shield) to the VSSA
+    # side lines, on met4 over the VDDA line
+    for s in (-1, 1):
+        for y in (-20.0, 0.0, 20.0):
+            vstack(s * 30.0, y, 'm3', 'm4', 'VSSA')
+            trk('VSSA', y, s * 30.0, s * -DOWN['VSSA'])
+            vstack(s * -DOWN['VSSA'], y, 'm3', 'm4', 'VSSA')
     # side lines from the top tracks down to the opamp
     for n, x in DOWN.items():
         for s in (-1, 1):
@@ -654,6 +660,10 @@ def route_opamp(OP, PSV):
         vstack(xs, ym(b[sn]), 'm2', 'm3', sn)
         hwire('m3', ym(b[sn]), xs, s * 1.4, 0.4, sn)
         vstack(s * 1.4, ym(b[sn]), 'm3', 'm4', sn)
+    # VSSA shields (met4) between each trunk and the PSE/PSEB gate beside it, tied to the VSSA track
+    for s in (-1, 1):
+        rect('m4', s * 3.1, -57.0, s * 2.5, -35.0, 'VSSA')
+        trk('VSSA', T['VSSA'], s * 3.5, s * 2.8)
     # --- summing nodes onto the input pair's gate buses
     vstack(-1.4, ym(OP['M12']['SP']), 'm2', 'm4', 'SP')
     vstack(1.4, ym(OP['M12']['SN']), 'm2', 'm4', 'SN')
