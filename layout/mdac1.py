@@ -9,7 +9,8 @@ Floor plan (x = 0 is the mirror axis: P half left, N half right):
   middle  6 x 6 MIM array: 4 x 4 common-centroid Cs/Cf core in a ring of 20 dummies
   bottom  opamp: input pair on the axis, loads, second stage, CMFB, Miller caps at the sides
 Layers: met1 inside devices, met2 device buses, met3 vertical and met4 horizontal wiring,
-met4/met5 for the summing nodes over the array.
+met4/met5 for the summing nodes over the array, which a VSSA met3 mesh in every gap of the
+array keeps from the bottom-plate lines (met2) under it; a VSSA met4 line runs between SP and SN.
 """
 import os
 import gdstk
@@ -401,7 +402,7 @@ def draw_switches():
 
 
 # ---------------------------------------------------------------- opamp and its switches
-OY_TG = -55.0      # nfet bottom of the opamp's switch row (EP, EN, RST, second-stage resets)
+OY_TG = -55.0      # nfet bottom of the summing-node reset switches EP, EN (under the array)
 OY1 = -75.0        # nfet row: input pair, second stage
 OY2 = -92.0        # nfet row: tail, CMFB pairs
 OY3 = -110.0       # pfet row: loads, second-stage sources, CMFB diodes
@@ -428,7 +429,8 @@ def draw_opamp():
         d[name + '_x'] = (x0, x0 + tg_width(nf))
 
     # input pair: 8 + 8 fingers of W 12 L 0.5 in finger pairs A B B A A B B A (A = XM1, gate SN;
-    # B = XM2, gate SP) on one tail, two shorted dummy fingers at each end; gates face the array
+    # B = XM2, gate SP) on one tail, two shorted dummy fingers at each end; gates face the array.
+    # 12 um fingers keep the diffusion 17 um long: every finger within 15 um of a tap (LU.2)
     pairs = 'ABBAABBA'
     cols = ['TAIL', 'TAIL', 'TAIL']
     gates = ['TAIL', 'TAIL']
@@ -457,14 +459,15 @@ def draw_opamp():
     # CMFB pairs, each stacked on its tail in one diffusion: M9 over MT9, M10 over MT10
     for name, s, dn, sn, gin in (('CM9', -1, 'CMFB', 'S9', 'VCMS'), ('CM10', 1, 'CMR', 'S10', 'VCM')):
         w = 1.84 + 2 * 1.36
-        x0 = -w / 2 - 3.0 - w if s < 0 else w / 2 + 3.0
         x0 = -9.0 - w if s < 0 else 9.0
         d[name] = block('n', x0, OY2, 4.0, 1.0, [gin, 'VBN'], [dn, sn, 'VSSA'], [dn, sn, 'VSSA'],
                         [gin, 'VBN'], gate_side='up')[0]
         d[name + '_x'] = (x0, x0 + w)
     # pfet loads M3/M4 with the CMFB mirrors M3C/M4C: X1 and X2 finger pairs in A B B A, two
-    # shorted dummies at each end; 8 um fingers, L 1, as the VBP unit
-    gates = ['VDDA', 'VDDA', 'CMFB', 'VBP', 'VBP', 'VBP', 'VBP', 'CMFB', 'VBP', 'VBP', 'VDDA', 'VDDA']
+    # shorted dummies at each end; 8 um fingers, L 1, as the VBP unit. 3 + 1 fingers a side
+    # can't be exactly centred: M3 on fingers 2, 8, 9 and M4 on 5, 6, 7 (centroids 6.3 and 6.0
+    # of 0..11), M3C on 3 and M4C on 4, beside the axis
+    gates = ['VDDA', 'VDDA', 'VBP', 'CMFB', 'CMFB', 'VBP', 'VBP', 'VBP', 'VBP', 'VBP', 'VDDA', 'VDDA']
     cols = ['VDDA', 'VDDA', 'VDDA', 'X1', 'VDDA', 'X2', 'VDDA', 'X2', 'VDDA', 'X1', 'VDDA', 'VDDA',
             'VDDA']
     w = 1.84 + 12 * 1.36
