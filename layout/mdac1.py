@@ -491,6 +491,19 @@ def draw_opamp():
     return d
 
 
+def guard_ring(x0, y0, x1, y1):
+    """ptap ring (tap, licon, li, psdm) round the opamp's transistors; VSSA through the
+    substrate and by two li-to-met4 stacks onto the VSSA line."""
+    for bx0, by0, bx1, by1 in ((x0, y0, x1, y0 + 0.34), (x0, y1 - 0.34, x1, y1),
+                               (x0, y0, x0 + 0.34, y1), (x1 - 0.34, y0, x1, y1)):
+        rect('tap', bx0, by0, bx1, by1)
+        rect('psdm', bx0 - 0.125, by0 - 0.125, bx1 + 0.125, by1 + 0.125)
+        cx0, cy0, cx1, cy1 = bx0 + 0.085, by0 + 0.085, bx1 - 0.085, by1 - 0.085
+        rect('li', cx0, cy0, cx1, cy1, 'VSSA')
+        cuts('licon', cx0 + 0.1, cy0, cx1 - 0.1, cy1) if bx1 - bx0 > by1 - by0 else \
+            cuts('licon', cx0, cy0 + 0.6, cx1, cy1 - 0.6)    # clear of the corners' cuts
+
+
 def draw_passives():
     d = {}
     # Miller caps 20 x 20 (top plate Z1/Z2, bottom OUTP/OUTN) beside their own half; the
@@ -783,6 +796,11 @@ def route_opamp(OP, PSV):
         tap_down('PSB', F['PSB'], s)
         tap_down('PS', F['PS'], s)
         tap_down('VSSA', F['VSSA'], s)
+    # one ptap guard ring round the opamp's transistors, tied to the VSSA line on both sides
+    guard_ring(-33.0, -130.0, 33.0, -58.0)
+    for s in (-1, 1):
+        vstack(s * 32.83, D['VSSA'], 'li', 'm4', 'VSSA')
+    trk('VSSA', D['VSSA'], -63.2, 63.2)
     # bottom row of switches
     for name in ('RST', 'RO1', 'RX', 'RO2'):
         b = OP[name]
