@@ -110,7 +110,7 @@ def sd_contacts(cx, ya, yb):
 
 
 def tap_column(cx, ya, yb, kind):
-    """A tap strip (ptap for nfets, ntap for pfets) with its contacts; returns its x span."""
+    """A tap strip (ptap for nfets, ntap for pfets) with its contacts."""
     rect('tap', cx - 0.17, ya, cx + 0.17, yb)
     sd_contacts(cx, ya, yb)
     rect('psdm' if kind == 'ptap' else 'nsdm', cx - 0.295, ya - 0.125, cx + 0.295, yb + 0.125)
