@@ -441,7 +441,7 @@ def draw_opamp():
     gates += ['TAIL', 'TAIL']
     wpair = 1.84 + len(gates) * 0.86
     d['M12'] = block('n', -wpair / 2, OY1, 12.0, 0.5, gates, cols, ['TAIL', 'X1', 'X2', 'VSSA'],
-                     ['TAIL', 'SN', 'SP'], gate_side='up')[0]
+                     ['SN', 'TAIL', 'SP'], gate_side='up')[0]      # SP and SN each beside the dummies' bus
     d['M12_x'] = (-wpair / 2, wpair / 2)
     # second stage nfets M5 / M6: 6 fingers of W 4 L 0.5
     for name, s, out, x in (('M5', -1, 'VOUTP', 'X1'), ('M6', 1, 'VOUTN', 'X2')):
@@ -583,7 +583,7 @@ def route_array(lines):
         trk(n, y, -58.0, 58.0)
     # summing nodes: met4 trunks in the centre gap, a VSSA shield between them
     trunk = {'SP': -1.4, 'SN': 1.4}
-    ybot = {'SP': -60.8, 'SN': -61.4}
+    ybot = {'SP': -60.8, 'SN': -62.0}
     for n, x in trunk.items():
         vwire('m4', x, ybot[n] - 0.3, 17.5, 1.4, n)
     vwire('m4', 0.0, -59.8, 25.5, 0.6, 'VSSA')
