@@ -15,7 +15,7 @@ corner_of_ss := slow_cold
 corner_of_ff := fast_hot
 SIM_CORNER = $(or $(corner_of_$(CORNER)),$(CORNER))
 
-.PHONY: all tables budget sim logic test pytest signoff pending clean layout extract
+.PHONY: all deps tables budget sim logic test pytest signoff pending clean layout extract crossings
 
 all: sim
 
@@ -29,10 +29,16 @@ budget: build/tables/.done  ## the error budget and the sizes it implies
 build/tables/.done:
 	$(MAKE) --no-print-directory tables
 
-sim:                    ## the ramp bench: make sim CORNER=ss TEMP=-40
-	$(SIGNOFF) sim $(CONFIG) ramp --corner $(SIM_CORNER) --at temp=$(TEMP)
+deps:                   ## the Python packages that the layout, the post scripts and the plots import
+	@$(PYTHON) -c "import gdstk, numpy" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check gdstk numpy
 
-layout:                 ## the stage-1 core's GDS: build/gds/sulpipe_mdac1.gds
+sim: layout             ## the ramp bench, stage 1 extracted: make sim CORNER=ss TEMP=-40
+	@echo "make sim: signoff sim $(CONFIG) ramp at $(SIM_CORNER), $(TEMP) C (one core, about 15 minutes);"
+	@echo "          its deck, log and figures are under build/signoff/sulpipe.sim.ramp/spec/ramp/"
+	$(SIGNOFF) sim $(CONFIG) ramp --corner $(SIM_CORNER) --at temp=$(TEMP) -j 1
+
+layout: deps            ## the stage-1 core's GDS: build/gds/sulpipe_mdac1.gds
 	$(PYTHON) layout/mdac1.py
 
 extract: layout         ## its extraction (C only): build/extracted/sulpipe_mdac1.spice
@@ -44,14 +50,21 @@ logic:                  ## the RTL testbench (Icarus)
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:                ## the whole sign-off run; only SIGNOFF PASS is signed off
+signoff: layout         ## both sign-off runs; only SIGNOFF PASS is signed off
+	$(SIGNOFF) run signoff/mdac1.toml
 	$(SIGNOFF) run $(CONFIG)
+
+crossings: layout       ## each block's shortest bench at the corner crossings -> doc/crossings.md (outside CI)
+	$(PYTHON) -m sulpipe.crossings --jobs 4
 
 pending:
 	@echo "== signoff/pending: open items =="; cat signoff/pending
 
-test: pytest logic      ## pytest, the RTL bench, the sign-off run, then the open items
-	$(SIGNOFF) run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+test: pytest logic layout  ## pytest, the RTL bench, the layout, both sign-off runs, then the open items
+	$(SIGNOFF) run signoff/mdac1.toml; s1=$$?; \
+	$(SIGNOFF) run $(CONFIG); s2=$$?; \
+	$(MAKE) --no-print-directory pending; \
+	[ $$s1 -eq 0 ] && [ $$s2 -eq 0 ]
 
 clean:
 	rm -rf build
