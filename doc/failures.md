@@ -100,3 +100,39 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
 - Fix: the post script also prints settled_err_lsb (settled code against the ideal code of the input), held by
   the project row `wake_settled`; the patch is the [[fault]] `slow_bias_start`, which must fail that row.
   The clean-clone run of commit de6049d caught it (faults: 1 of 1).
+
+## Stage-1 core layout: the input pair's source strips had no metal
+- What: KLayout's DRC found licon contacts not covered by met1 on the input pair (first drawing of
+  `layout/mdac1.py`).
+- Cause: the tail net was both a source/drain bus and the dummy fingers' gate bus, and one position table
+  of the script overwrote the other, so the pair's source strips got no met1.
+- Fix: separate tables for the column buses and the gate buses.
+
+## Stage-1 core layout: via pads too close
+- What: met3 spacing errors between vias on verticals at a 0.7 um pitch.
+- Cause: every via pad was grown to the least metal area, also where the pad joined a wire.
+- Fix: pads that join a wire are not grown.
+
+## Stage-1 core layout: the kit's MIM rules check met2 too
+- What: KLayout's capm.2b, capm.3 and capm.11 errors on bottom-plate lines.
+- Cause: the kit's deck checks met2 against capm as well as met3.
+- Fix: the bottom-plate met2 lines run only in the gaps of the array, never under a capm.
+
+## Stage-1 core layout: the array's shield mesh floated
+- What: listing the extraction's nets showed a net named by its location with 24 fF to SP, while LVS passed.
+- Cause: the met3 mesh, the dummy units and the SP/SN shield formed one net with no metal tie to VSSA; LVS
+  drops shorted dummies, and the mesh has no device of its own.
+- Fix: the mesh is tied to the VSSA side lines on met4.
+
+## Stage-1 core layout: resistor bodies 0.16 um short
+- What: LVS reported L = 3.34 um against the schematic's 3.5 um on the nulling resistors.
+- Cause: the body was drawn 0.16 um short, on a reading of the tech file's "l=l+0.16"; Magic takes the drawn
+  body length as l.
+- Fix: bodies drawn at their full length.
+
+## Stage-1 core layout: met4 spacing and MIM clearances
+- What: Magic and KLayout errors met4.5b (met4 wider than 3 um needs 0.4 um), "MiM cap contact width" (a
+  via4 over a capm) and capm.11 (1.34 um from a capm to unrelated met3).
+- Cause: wide met4 trunks at the least spacing; met5 bridge vias placed over the capacitor units; the
+  Miller capacitors too near the side lines.
+- Fix: trunks moved inwards, the bridge vias over the gaps, the Miller capacitors 2 um inwards.
