@@ -9,6 +9,8 @@ sulpipe clkgen: phase and comparator-clock timing of the clock generator alone
 *   ck1_delay_ns, ck2_delay_ns  CKx rising minus PxE falling (least of the periods):
 *                               the comparators strobe only after the top plates open
 *   ck_delay_max_ns             the largest of those over both phases and all periods
+*   ck_after_eb_ns              CKx rising minus PxEB rising (least, both phases): the
+*                               pfet half of the top-plate switches opens on PxEB
 *   early_lead_ns               Px falling minus PxE falling (least, both phases)
 *   nonoverlap_ns               the other phase's early phase rising minus Px falling (least)
 *   ck1_to_pa_ns, ck2_to_pa_ns  CK1 rising to P2 rising (stage 1's DAC drive may
@@ -38,7 +40,7 @@ CL8 p2eb 0 0.5p
 CL9 ck1 0 0.1p
 CL10 ck2 0 0.1p
 .control
-save v(p1) v(p1e) v(p2) v(p2e) v(ck1) v(ck2) v(vdda) i(vdda)
+save v(p1) v(p1e) v(p1eb) v(p2) v(p2e) v(p2eb) v(ck1) v(ck2) v(vdda) i(vdda)
 tran 10p 1.1u
 let half = v(vdda)[0]/2
 let v10 = v(vdda)[0]*0.1
@@ -46,6 +48,7 @@ let v90 = v(vdda)[0]*0.9
 let ck1_min = 1
 let ck2_min = 1
 let ck_max = -1
+let eb_min = 1
 let lead_min = 1
 let nov_min = 1
 let pa1_min = 1
@@ -58,11 +61,13 @@ while k < 7
   let tc = k*100e-9 + 140e-9
   meas tran t1e when v(p1e)=$&half fall=1 from=$&ta
   meas tran t1 when v(p1)=$&half fall=1 from=$&ta
+  meas tran t1b when v(p1eb)=$&half rise=1 from=$&ta
   meas tran tk1 when v(ck1)=$&half rise=1 from=$&ta
   meas tran t2er when v(p2e)=$&half rise=1 from=$&ta
   meas tran t2r when v(p2)=$&half rise=1 from=$&ta
   meas tran t2e when v(p2e)=$&half fall=1 from=$&tb
   meas tran t2 when v(p2)=$&half fall=1 from=$&tb
+  meas tran t2b when v(p2eb)=$&half rise=1 from=$&tb
   meas tran tk2 when v(ck2)=$&half rise=1 from=$&tb
   meas tran t1er when v(p1e)=$&half rise=1 from=$&tb
   meas tran t1r when v(p1)=$&half rise=1 from=$&tb
@@ -79,6 +84,14 @@ while k < 7
   end
   if d > ck_max
     let ck_max = d
+  end
+  let d = tk1 - t1b
+  if d < eb_min
+    let eb_min = d
+  end
+  let d = tk2 - t2b
+  if d < eb_min
+    let eb_min = d
   end
   let d = t1 - t1e
   if d < lead_min
@@ -109,6 +122,7 @@ end
 let ck1_delay_ns = ck1_min*1e9
 let ck2_delay_ns = ck2_min*1e9
 let ck_delay_max_ns = ck_max*1e9
+let ck_after_eb_ns = eb_min*1e9
 let early_lead_ns = lead_min*1e9
 let nonoverlap_ns = nov_min*1e9
 let ck1_to_pa_ns = pa1_min*1e9
@@ -116,6 +130,7 @@ let ck2_to_pa_ns = pa2_min*1e9
 echo "ck1_delay_ns = $&ck1_delay_ns"
 echo "ck2_delay_ns = $&ck2_delay_ns"
 echo "ck_delay_max_ns = $&ck_delay_max_ns"
+echo "ck_after_eb_ns = $&ck_after_eb_ns"
 echo "early_lead_ns = $&early_lead_ns"
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "ck1_to_pa_ns = $&ck1_to_pa_ns"

@@ -4,9 +4,18 @@
 *   P1/P1B, P2/P2B      the phases for input and feedback switches: the early
 *                       phase delayed ~1 ns, so the top plate opens first
 *                       (bottom-plate sampling)
-*   CK1, CK2            comparator clocks: high from P1E (P2E) falling until it
-*                       rises again, i.e. NOR(e1, ENB): the comparators reset
-*                       while their stage samples and evaluate as it stops
+*   CK1, CK2            comparator clocks: low from the rise of the phase (reset
+*                       while the stage samples), high from a delay after P1E
+*                       (P2E) has fallen: the comparators' kickback on the stage
+*                       input comes after the top plates have opened, so it is
+*                       not sampled. Bench clkgen (50 % points, least of 5
+*                       periods): CKx rises 1.38 ns after PxE at tt, 1.20 ns at
+*                       fast_hot, 1.76 ns at slow_cold and 1.75 ns at slow_hot,
+*                       and 5.06 to 5.28 ns before the amplify phase (P2 for CK1)
+*                       rises, against a 1 mV decision of 1.81 ns (slow_cold)
+*                       and 1.53 ns (slow_hot) in bench cmp_speed. The delay
+*                       (two L=1 inverters) matches the P1/P2 delay line, so CKx
+*                       also rises after P1 (P2) has fallen, by 0.02 to 0.26 ns.
 * While EN is low: every true phase low, every complement high (all switches
 * open), CK1 = CK2 = 0 (architecture, signal levels and timing).
 * Receivers: each VDDD input meets a NAND with the VDDA-level EN first, and
@@ -14,18 +23,25 @@
 * high under a 1.9 V VDDA (0.3 V of Vsg) leaks little (design review F12).
 * While EN is low the NANDs hold their outputs high whatever PHI1/PHI2 do,
 * so the running phases charge no VDDA node (power-down current).
-* Every pfet is L=0.25, none L=0.15: at fast_hot (ff, 125 C) an off
+* Every pfet is L>=0.25, none L=0.15: at fast_hot (ff, 125 C) an off
 * pfet_01v8 of L=0.15 leaks ~190 nA/um against ~0.03 nA/um at L=0.25
 * (docs/failures.md), and in power-down half the pfets here are off.
 * Sizes: the unit inverter is Wn=0.42 Wp=0.84 (L=0.25) (FO4 ~50 ps at tt from
 * make tables); the phase drivers Wn=24 Wp=48 drive ~3.5 pF of switch gates
 * (P1, P1B, P2, P2B) with ~1 ns edges, the early-phase drivers Wn=8 Wp=16; the delay cells are L=1 inverters.
+* EN-low current (bench clkgen, phases running): 1.0 nA at tt, 6.4 nA at fast_hot.
 .subckt sulpipe_clkgen VDDA VSSA PHI1 PHI2 EN P1 P1B P1E P1EB P2 P2B P2E P2EB CK1 CK2
 * EN receiver: long-pfet first inverter (F12), then a unit inverter.
 XMEN1N enb EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMEN1P enb EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1
 XMEN2N ena enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMEN2P ena enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
+* enbd = !ena through an L=1 inverter: ENB for the comparator-clock gates, late on both edges.
+* When EN rises in a phase, e1 (e2) must rise before enbd falls, or CKx pulses high for a few
+* gate delays (with ENB itself in the gate, CK1 pulsed to 0.72..0.94 V when EN rose in phase 1,
+* bench clkgen, every corner; now < 5 uV); when EN falls, enbd rises well before x1 (x2) falls.
+XMEN3N enbd ena VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XMEN3P enbd ena VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=1
 * ---- phase 1 ----
 * g1 = NAND(PHI1, EN): the PHI1 pfet is L=0.5 (F12 leakage), 1 um wide.
 XMG1NA g1 PHI1 g1_s VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
@@ -61,11 +77,21 @@ XMPC1N p1nd p1nb VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15
 XMPC1P p1nd p1nb VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.25
 XMPE1N P1 p1nd VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15
 XMPE1P P1 p1nd VDDA VDDA sky130_fd_pr__pfet_01v8 w=48 l=0.25
-* CK1 = NOR(e1, ENB): low while the phase is high or EN is low; two inverters to the driver.
+* CK1 = NOR3(e1, x1, enbd): low while the phase is high or EN is low, and high only once
+* the early phase has fallen and a delay after it. x1 is P1E sensed at its driver and delayed by
+* two L=1 inverters (0.42/0.84, ~0.5 ns each at tt), so the comparators strobe after the top
+* plates have opened and their kickback is not sampled. e1 still starts the reset at once.
+XMX1AN x1a P1E VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XMX1AP x1a P1E VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=1
+XMX1BN x1 x1a VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XMX1BP x1 x1a VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=1
+* NOR3: three series pfets 2.5 um wide (the late input x1 next to the output).
 XMK1NA ck1b_i e1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XMK1NB ck1b_i enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XMK1PA k1_s e1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.25
-XMK1PB ck1b_i enb k1_s VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.25
+XMK1NB ck1b_i enbd VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMK1NC ck1b_i x1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMK1PB k1_s enbd VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.5 l=0.25
+XMK1PA k1_t e1 k1_s VDDA sky130_fd_pr__pfet_01v8 w=2.5 l=0.25
+XMK1PC ck1b_i x1 k1_t VDDA sky130_fd_pr__pfet_01v8 w=2.5 l=0.25
 XMKA1N ck1_i ck1b_i VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
 XMKA1P ck1_i ck1b_i VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.6 l=0.25
 XMKC1N CK1 ck1_i VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.5 l=0.15
@@ -105,11 +131,21 @@ XMPC2N p2nd p2nb VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15
 XMPC2P p2nd p2nb VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.25
 XMPE2N P2 p2nd VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15
 XMPE2P P2 p2nd VDDA VDDA sky130_fd_pr__pfet_01v8 w=48 l=0.25
-* CK2 = NOR(e2, ENB): low while the phase is high or EN is low; two inverters to the driver.
+* CK2 = NOR3(e2, x2, enbd): low while the phase is high or EN is low, and high only once
+* the early phase has fallen and a delay after it. x2 is P2E sensed at its driver and delayed by
+* two L=1 inverters (0.42/0.84, ~0.5 ns each at tt), so the comparators strobe after the top
+* plates have opened and their kickback is not sampled. e2 still starts the reset at once.
+XMX2AN x2a P2E VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XMX2AP x2a P2E VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=1
+XMX2BN x2 x2a VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XMX2BP x2 x2a VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=1
+* NOR3: three series pfets 2.5 um wide (the late input x2 next to the output).
 XMK2NA ck2b_i e2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XMK2NB ck2b_i enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XMK2PA k2_s e2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.25
-XMK2PB ck2b_i enb k2_s VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.25
+XMK2NB ck2b_i enbd VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMK2NC ck2b_i x2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMK2PB k2_s enbd VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.5 l=0.25
+XMK2PA k2_t e2 k2_s VDDA sky130_fd_pr__pfet_01v8 w=2.5 l=0.25
+XMK2PC ck2b_i x2 k2_t VDDA sky130_fd_pr__pfet_01v8 w=2.5 l=0.25
 XMKA2N ck2_i ck2b_i VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
 XMKA2P ck2_i ck2b_i VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.6 l=0.25
 XMKC2N CK2 ck2_i VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.5 l=0.15
