@@ -7,15 +7,17 @@
 *   CK1, CK2            comparator clocks: low from the rise of the phase (reset
 *                       while the stage samples), high from a delay after P1E
 *                       (P2E) has fallen: the comparators' kickback on the stage
-*                       input comes after the top plates have opened, so it is
-*                       not sampled. Bench clkgen (50 % points, least of 5
-*                       periods): CKx rises 1.38 ns after PxE at tt, 1.20 ns at
-*                       fast_hot, 1.76 ns at slow_cold and 1.75 ns at slow_hot,
-*                       and 5.06 to 5.28 ns before the amplify phase (P2 for CK1)
-*                       rises, against a 1 mV decision of 1.81 ns (slow_cold)
-*                       and 1.53 ns (slow_hot) in bench cmp_speed. The delay
-*                       (two L=1 inverters) matches the P1/P2 delay line, so CKx
-*                       also rises after P1 (P2) has fallen, by 0.02 to 0.26 ns.
+*                       input comes after the top plates have opened. The delay
+*                       must end well before P1 (P2) falls, because the next
+*                       stage's comparators read a residue that holds only while
+*                       the stage before still amplifies: with CKx 1.38 ns after
+*                       PxE at tt (later than Px), ramp at tt gave 8 LSB. Bench
+*                       clkgen (50 % points): CKx rises 0.69 ns after PxE at tt,
+*                       0.55 fast_hot, 0.93 slow_cold, 0.84 slow_hot, and Px
+*                       falls 0.58 to 0.84 ns after that; CKx rises 5.7 to
+*                       6.1 ns before the amplify phase, against a 1 mV decision
+*                       of 1.81 ns (slow_cold) in bench cmp_speed. ramp at tt:
+*                       0 LSB, lag 4.
 * While EN is low: every true phase low, every complement high (all switches
 * open), CK1 = CK2 = 0 (architecture, signal levels and timing).
 * Receivers: each VDDD input meets a NAND with the VDDA-level EN first, and
@@ -79,12 +81,12 @@ XMPE1N P1 p1nd VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15
 XMPE1P P1 p1nd VDDA VDDA sky130_fd_pr__pfet_01v8 w=48 l=0.25
 * CK1 = NOR3(e1, x1, enbd): low while the phase is high or EN is low, and high only once
 * the early phase has fallen and a delay after it. x1 is P1E sensed at its driver and delayed by
-* two L=1 inverters (0.42/0.84, ~0.5 ns each at tt), so the comparators strobe after the top
+* two L=0.35 inverters (0.42/0.84; 0.69 ns from P1E to CK1 at tt), so the comparators strobe after the top
 * plates have opened and their kickback is not sampled. e1 still starts the reset at once.
-XMX1AN x1a P1E VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1
-XMX1AP x1a P1E VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=1
-XMX1BN x1 x1a VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1
-XMX1BP x1 x1a VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=1
+XMX1AN x1a P1E VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.35
+XMX1AP x1a P1E VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.35
+XMX1BN x1 x1a VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.35
+XMX1BP x1 x1a VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.35
 * NOR3: three series pfets 2.5 um wide (the late input x1 next to the output).
 XMK1NA ck1b_i e1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XMK1NB ck1b_i enbd VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
@@ -133,12 +135,12 @@ XMPE2N P2 p2nd VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15
 XMPE2P P2 p2nd VDDA VDDA sky130_fd_pr__pfet_01v8 w=48 l=0.25
 * CK2 = NOR3(e2, x2, enbd): low while the phase is high or EN is low, and high only once
 * the early phase has fallen and a delay after it. x2 is P2E sensed at its driver and delayed by
-* two L=1 inverters (0.42/0.84, ~0.5 ns each at tt), so the comparators strobe after the top
+* two L=0.35 inverters (0.42/0.84; 0.69 ns from P2E to CK2 at tt), so the comparators strobe after the top
 * plates have opened and their kickback is not sampled. e2 still starts the reset at once.
-XMX2AN x2a P2E VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1
-XMX2AP x2a P2E VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=1
-XMX2BN x2 x2a VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1
-XMX2BP x2 x2a VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=1
+XMX2AN x2a P2E VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.35
+XMX2AP x2a P2E VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.35
+XMX2BN x2 x2a VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.35
+XMX2BP x2 x2a VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.35
 * NOR3: three series pfets 2.5 um wide (the late input x2 next to the output).
 XMK2NA ck2b_i e2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XMK2NB ck2b_i enbd VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
