@@ -6,7 +6,9 @@ sulpipe ramp: the whole converter on a 128-sample full-scale ramp
 * Prints (here): power_mw, vref_pins_v; (ramp_post.py): max_err_lsb, lag,
 * end_err_lsb, codes_checked.
 .include converter.inc
-.param T=100n N0=25 TS=45n
+* N0 = 18: the first sample is taken 1.5 us after EN rises; DVALID rises in period 17
+* at every corner, and every wake code read 1 us or more after EN is right (wake bench)
+.param T=100n N0=18 TS=45n
 .param TS0={N0*T+TS}
 .param LSB={1/128}
 * vin(t) = -0.5 + ((t - TS0)/T + 0.5)/128, from 3 samples before to 131 after
@@ -21,20 +23,23 @@ VEN en 0 pwl(0 0 330n 0 330.5n {vddd})
 * (a plain shell: ngspice lowercases the text of pre_ commands, paths included)
 shell iverilog -g2012 -o sulpipe_cosim.vvp $ROOT/benches/cosim/sulpipe_cosim.sv $ROOT/rtl/sulpipe_digital.sv
 save v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dvalid) v(oor) v(vinp_s) v(vinn_s) v(vdda) i(vdda) v(vrefp) v(vrefn) v(vrefp_s) v(vrefn_s) v(vcm_s) v(vcm) i(vrp) i(vrn) i(vcms)
-tran 1n 16.1u 0 1n
+* ngspice cuts trtol to 1 when there are XSPICE A devices; keep its default of 7
+* (see converter.inc)
+set xtrtol=7
+tran 1n 15.4u 0 1n
 * power over the 128 samples: VDDA (with the IBIAS source) and the three references
 let p_all = -(v(vdda)*i(vdda) + v(vrefp_s)*i(vrp) + v(vrefn_s)*i(vrn) + v(vcm_s)*i(vcms))
-meas tran p_avg avg p_all from=2.545u to=15.345u
+meas tran p_avg avg p_all from=1.845u to=14.645u
 let power_mw = p_avg*1e3
 echo "power_mw = $&power_mw"
 let vref_pin = v(vrefp) - v(vrefn)
-meas tran vref_pins_v avg vref_pin from=2.545u to=15.345u
+meas tran vref_pins_v avg vref_pin from=1.845u to=14.645u
 echo "vref_pins_v = $&vref_pins_v"
 * codes and input on a 10 ns grid for the post script
 linearize v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dvalid) v(oor) v(vinp_s) v(vinn_s)
 set wr_singlescale
 set wr_vecnames
 wrdata ramp_codes.txt v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dvalid) v(oor) v(vinp_s) v(vinn_s)
-echo "n0 25 period 100e-9 sample 45e-9 strobe 70e-9 count 128 latency 4" > ramp_timing.txt
+echo "n0 18 period 100e-9 sample 45e-9 strobe 70e-9 count 128 latency 4" > ramp_timing.txt
 .endc
 .end
