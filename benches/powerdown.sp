@@ -14,6 +14,9 @@ VEN en 0 pwl(0 0 30n 0 30.5n {vddd} 330n {vddd} 330.5n 0)
 * (a plain shell: ngspice lowercases the text of pre_ commands, paths included)
 shell iverilog -g2012 -o sulpipe_cosim.vvp $ROOT/benches/cosim/sulpipe_cosim.sv $ROOT/rtl/sulpipe_digital.sv
 save i(vdda) i(vib) v(ibias) v(fastchg) v(s1h) v(s1l) v(s2h) v(s2l) v(s3h) v(s3l) v(s4h) v(s4l) v(s5h) v(s5l) v(f2) v(f1) v(f0) v(vdda)
+* ngspice cuts trtol to 1 when there are XSPICE A devices; keep its default of 7
+* (see converter.inc)
+set xtrtol=7
 tran 1n 2.4u 0 2n
 meas tran i_avg avg i(vdda) from=1.4u to=2.4u
 let idd_ua = -i_avg*1e6

@@ -3,7 +3,7 @@ prints err_lsb, err_1us_lsb, dvalid_err_lsb and each wake's settled code.
 
 Codes are read mid-period, after each PHI1 rising edge. A wake's settled code
 is the median of the last 5 codes read before EN falls (or the run ends),
-2.5 to 3 us after EN rose; err_lsb is the worst |code - settled| over the codes
+2.3 to 2.8 us after EN rose in wake.sp; err_lsb is the worst |code - settled| over the codes
 read 2 us or more after EN rose (err_1us_lsb: 1 us or more), in both wakes.
 settled_err_lsb is the worst |settled code - ideal code| of the two wakes: a
 converter that settles, but to a wrong code (one whose bias is still coming
