@@ -6,6 +6,10 @@ sulpipe powerdown: supply current with EN low and the clock phases running
 * Prints idd_ua, ibias_pin_ua (current into the IBIAS pin), fastchg_v and
 * the raw bits' levels at the end (each within 10% of a rail, F6).
 .include converter.inc
+* gear, no bypass and trtol 1 here (the converter.inc settings move this bench's figure,
+* a mean of ~0.06 uA: at tt bypass=1 gave 0.11 uA, trap 0.071 uA, trtol 7 0.062 uA at
+* vddd 1.8 and 1.6 V against 0.0628 and 0.0677 uA; and the run is 1 minute either way)
+.options method=gear bypass=0
 VIP vinp_s 0 0.9
 VIN vinn_s 0 0.9
 VEN en 0 pwl(0 0 30n 0 30.5n {vddd} 330n {vddd} 330.5n 0)
@@ -14,9 +18,6 @@ VEN en 0 pwl(0 0 30n 0 30.5n {vddd} 330n {vddd} 330.5n 0)
 * (a plain shell: ngspice lowercases the text of pre_ commands, paths included)
 shell iverilog -g2012 -o sulpipe_cosim.vvp $ROOT/benches/cosim/sulpipe_cosim.sv $ROOT/rtl/sulpipe_digital.sv
 save i(vdda) i(vib) v(ibias) v(fastchg) v(s1h) v(s1l) v(s2h) v(s2l) v(s3h) v(s3l) v(s4h) v(s4l) v(s5h) v(s5l) v(f2) v(f1) v(f0) v(vdda)
-* ngspice cuts trtol to 1 when there are XSPICE A devices; keep its default of 7
-* (see converter.inc)
-set xtrtol=7
 tran 1n 2.4u 0 2n
 meas tran i_avg avg i(vdda) from=1.4u to=2.4u
 let idd_ua = -i_avg*1e6
