@@ -57,7 +57,7 @@ Least and Greatest span every corner and sample. Per-corner figures: `docs/datas
 
 Two commands, from the repository's root:
 
-    make sim            # the converter at the typical corner: the ramp bench at tt, 27 C (8 minutes, beside three other runs)
+    make sim            # the converter at the typical corner: the ramp bench at tt, 27 C (9 minutes; 7 to 8 a corner with four corners at once)
     bash .ci/run        # installs what the tests use, then runs the tests (make test)
 
 ## Make targets
