@@ -18,6 +18,8 @@ sulpipe powerdown_ic: power-down current with every comparator latch started at 
 * after its 3 conversions (at tt the mean VDDA current of that run falls from
 * 63 nA over 1.4..2.4 us to 1.8 nA over 19.4..20.4 us, a 20 us copy).
 .include converter.inc
+* the powerdown deck's solver settings (gear, no bypass, trtol 1: see benches/powerdown.sp)
+.options method=gear bypass=0
 VIP vinp_s 0 0.9
 VIN vinn_s 0 0.9
 VEN en 0 0

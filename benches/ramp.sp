@@ -1,19 +1,31 @@
 sulpipe ramp: the whole converter on a 128-sample full-scale ramp
-* Transistors (sulpipe_adc) with sulpipe_digital in ngspice by d_cosim (Icarus),
-* every source through the plan's impedances. Sample n is taken at the fall of
-* P1E in period N0+n, where the input is at the centre of code n; its code is
-* read at the PHI1 rising edge that starts period N0+n+4 (latency by edges, F3).
-* Prints (here): power_mw, vref_pins_v; (ramp_post.py): max_err_lsb, lag,
-* end_err_lsb, codes_checked.
+* Transistors (sulpipe_adc, stage 1 extracted) with sulpipe_digital in ngspice by
+* d_cosim (Icarus), every source through its impedance (sulpipe design description,
+* section Signal levels). Sample n is taken at the fall of P1E in period N0+n, where
+* the input is at the centre of code C0 + STEP n; its code is read at the PHI1 rising
+* edge that starts period N0+n+4 (latency by edges, F3).
+* The locked rows take NS = 128 samples, one code apart (C0 = 0, STEP = 1). The short
+* ramp of the supply-pairing rows (design review F12) sets NS = 34, STEP = 4, C0 = -1
+* through signoff's `at`: codes -1, 3, ..., 131, both ends and beyond.
+* Prints (here): power_mw, vref_pins_v (over the NS samples); (ramp_post.py):
+* max_err_lsb, lag, end_err_lsb, codes_checked.
 .include converter.inc
 * N0 = 18: the first sample is taken 1.5 us after EN rises; DVALID rises in period 17
 * at every corner, and every wake code read 1 us or more after EN is right (wake bench)
 .param T=100n N0=18 TS=45n
+.param NS=128 STEP=1 C0=0
 .param TS0={N0*T+TS}
 .param LSB={1/128}
-* vin(t) = -0.5 + ((t - TS0)/T + 0.5)/128, from 3 samples before to 131 after
-.param TA={TS0-3*T} TB={TS0+131*T}
-.param VA={-0.5+(-3+0.5)*LSB} VB={-0.5+(131+0.5)*LSB}
+* vin(t) = -0.5 + (C0 + STEP (t - TS0)/T + 0.5)/128, from 3 samples before to NS+3 after
+.param TA={TS0-3*T} TB={TS0+(NS+3)*T}
+.param VA={-0.5+(C0-3*STEP+0.5)*LSB} VB={-0.5+(C0+(NS+3)*STEP+0.5)*LSB}
+* the run ends 8 periods after the last sample (latency 4 and the lag search);
+* the power window spans the NS samples
+.csparam ns={NS}
+.csparam n0={N0}
+.csparam tstop={(N0+NS+8)*T}
+.csparam tp0={TS0}
+.csparam tp1={TS0+NS*T}
 VIP vinp_s 0 pwl(0 {0.9+VA/2} {TA} {0.9+VA/2} {TB} {0.9+VB/2})
 VIN vinn_s 0 pwl(0 {0.9-VA/2} {TA} {0.9-VA/2} {TB} {0.9-VB/2})
 * EN rises at 330 ns, 30 ns into phase 1 (off the clock edges)
@@ -26,20 +38,20 @@ save v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dvalid) v(oor) v(vinp_s) v(vinn
 * ngspice cuts trtol to 1 when there are XSPICE A devices; keep its default of 7
 * (see converter.inc)
 set xtrtol=7
-tran 1n 15.4u 0 1n
-* power over the 128 samples: VDDA (with the IBIAS source) and the three references
+tran 1n $&tstop 0 1n
+* power over the samples: VDDA (with the IBIAS source) and the three references
 let p_all = -(v(vdda)*i(vdda) + v(vrefp_s)*i(vrp) + v(vrefn_s)*i(vrn) + v(vcm_s)*i(vcms))
-meas tran p_avg avg p_all from=1.845u to=14.645u
+meas tran p_avg avg p_all from=$&tp0 to=$&tp1
 let power_mw = p_avg*1e3
 echo "power_mw = $&power_mw"
 let vref_pin = v(vrefp) - v(vrefn)
-meas tran vref_pins_v avg vref_pin from=1.845u to=14.645u
+meas tran vref_pins_v avg vref_pin from=$&tp0 to=$&tp1
 echo "vref_pins_v = $&vref_pins_v"
 * codes and input on a 10 ns grid for the post script
 linearize v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dvalid) v(oor) v(vinp_s) v(vinn_s)
 set wr_singlescale
 set wr_vecnames
 wrdata ramp_codes.txt v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dvalid) v(oor) v(vinp_s) v(vinn_s)
-echo "n0 18 period 100e-9 sample 45e-9 strobe 70e-9 count 128 latency 4" > ramp_timing.txt
+echo "n0 $&n0 period 100e-9 sample 45e-9 strobe 70e-9 count $&ns latency 4" > ramp_timing.txt
 .endc
 .end
