@@ -57,7 +57,7 @@ Least and Greatest span every corner and sample. Per-corner figures: `doc/datash
 
 Two commands, from the repository's root:
 
-    make sim            # the converter at the typical corner: the ramp bench at tt, 27 C (9 minutes; 7 to 8 a corner with four corners at once)
+    make sim            # the converter at the typical corner: the stage-1 core's layout, then the ramp bench at tt, 27 C (about 13 minutes on one core)
     bash .ci/run        # installs what the tests use, then runs the tests (make test)
 
 ## Make targets
@@ -65,23 +65,29 @@ Two commands, from the repository's root:
 | target | what it does |
 |---|---|
 | `make tables` | ngspice sweeps of nfet_01v8, nfet_01v8_lvt and pfet_01v8 into gm/ID tables, and an inverter delay table, under `build/tables` |
-| `make budget` | prints the error budget of the plan and the sizes it implies, from those tables |
-| `make sim CORNER=ss TEMP=-40` | the `ramp` bench at the locked corner of that process (tt, ss: slow_cold, ff: fast_hot), at that temperature; default tt and 27 |
+| `make budget` | prints the error budget and the sizes it implies, from those tables (`doc/design.md`, section 4) |
+| `make layout` | draws the stage-1 core, `build/gds/sulpipe_mdac1.gds` (`layout/mdac1.py`, gdstk; seconds) |
+| `make extract` | its C-only extraction by `signoff extract`, `build/extracted/sulpipe_mdac1.spice` (seconds) |
+| `make sim CORNER=ss TEMP=-40` | the `ramp` bench, stage 1 extracted, at the locked corner of that process (tt, ss: slow_cold, ff: fast_hot), at that temperature; default tt and 27 |
 | `make logic` | the RTL testbench of `sulpipe_digital` (Icarus); prints `failures = N` |
-| `make pytest` | the known-answer tests of the measurements and the d_cosim pattern deck |
-| `make test` | pytest, the RTL bench, `signoff run signoff/sulpipe.toml`, then prints `signoff/pending` |
+| `make pytest` | the known-answer tests of the measurements, the coupling reader and the d_cosim pattern deck |
+| `make crossings` | each block's shortest bench at the corner crossings, outside the signed-off corners; writes `doc/crossings.md` (about 15 minutes on 4 cores) |
+| `make signoff` | `signoff run signoff/mdac1.toml` (the drawn core: DRC, LVS, extraction, its rows) and `signoff run signoff/sulpipe.toml` (the converter) |
+| `make test` | pytest, the RTL bench, the layout, both sign-off runs, then prints `signoff/pending` |
 
 ## Layout of the repository
 
-`spice/` blocks (one subcircuit a file), `benches/` ngspice decks and their post scripts, `rtl/` the logic,
-`tb/` its testbench, `python/sulpipe/` tables, budget and measurements, `tests/` known-answer tests,
-`signoff/` the configuration, the locked limits and `pending`, `doc/` datasheet, failure notes and the
-review table.
+`spice/` blocks (one subcircuit a file), `benches/` ngspice decks and their post scripts, `layout/` the
+stage-1 core's drawing script, `rtl/` the logic, `tb/` its testbench, `python/sulpipe/` tables, budget,
+measurements and the crossings run, `tests/` known-answer tests and the deliberate-bug patches, `signoff/`
+the two configurations, the locked limits and `pending`, `doc/` the design description (`design.md`), the
+datasheet, failure notes, the review table (`design_review.rst`), the crossings table and plots.
 
 ## Tools needed
 
-ngspice 45 (with XSPICE and the `ivlng` d_cosim back end), Icarus Verilog, Yosys, Python 3 with numpy
-(pytest and matplotlib for the tests and plots, installed by `.ci/run`), the SKY130 kit under `$PDK_ROOT`,
-and `signoff`, the project's sign-off command. `signoff run signoff/sulpipe.toml` judges every row of the
+ngspice 45 (with XSPICE and the `ivlng` d_cosim back end), Icarus Verilog, Yosys, Magic, Netgen, KLayout,
+Python 3 with numpy and gdstk (pytest and matplotlib for the tests and plots; `.ci/run` installs them, and
+`make layout` installs gdstk and numpy where they are missing), the SKY130 kit under `$PDK_ROOT`, and
+`signoff`, the project's sign-off command. `signoff run signoff/sulpipe.toml` judges every row of the
 specification at every corner and prints a verdict as its last line: only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands on the list `signoff/pending`, with its reason.
