@@ -4,7 +4,7 @@ $SIGNOFF_DIR and prints max_err_lsb, lag, end_err_lsb and codes_checked.
 Sample n (n = 0..127) is taken at the fall of P1E in period N0+n, at the
 centre of code n; its code is read mid-period after the PHI1 rising edge that
 starts period N0+n+4 (latency 4 by edges, design review F3). The ideal code is
-the plan's, from the source voltage at the sampling instant. max_err_lsb and
+the converter's, from the source voltage at the sampling instant. max_err_lsb and
 end_err_lsb are taken at latency 4; lag is the latency that fits best, which
 the project row requires to be 4.
 """

@@ -25,20 +25,20 @@ but a limit still holds; *low*, the project's own form or cost.
      - Ladder of 8 equal res_high_po segments, >= 32 kohm at the low-resistance corner (~53 kohm at tt),
        opened at its VREFN end in power-down; taps decoupled by 2 pF.
      - ``ramp`` prints ``vref_pins_v`` and ``end_err_lsb`` (codes 0-3, 124-127) at every corner.
-     - @F1@
+     - gone: ``ramp`` with stage 1 extracted, at every corner: Vref at the pins 0.49900 V (fast_hot) to 0.49917 V, end codes 0 LSB off (CI run of commit cbf2399).
    * - F2
      - ``residue`` judged the gain at +-0.1 V in, D = 0 only: a stage 1% low at the edge of its range passed.
      - high
      - Each DAC state forced over the full residue swing (+-0.45 V), stage 2's sampling load; the figure is
        the worst of the three slopes.
      - ``residue`` at every corner, 10 fixed-seed samples (locked row ``residue_gain``).
-     - @F2@
+     - gone: ``residue`` with stage 1 extracted, 10 samples at each corner: 1.9935 (fast_hot) to 1.9997 (CI run of commit cbf2399).
    * - F3
      - A latency in nanoseconds, not edges: one sample of misalignment shifts every ramp error by 1 LSB.
      - high
      - Latency by edges: sample at P1E falling in period n, on DOUT at the PHI1 rising edge of period n + 4.
      - RTL bench checks that edge (``logic``); ``ramp`` prints the best lag, row ``ramp_lag`` holds it at 4.
-     - @F3@
+     - gone: ``logic`` failures 0; best lag 4 at every corner, and on the short ramps (CI run of commit cbf2399).
    * - F4
      - Verilator's port reordering in d_cosim would shift clocks or raw bits.
      - medium
@@ -52,7 +52,7 @@ but a limit still holds; *low*, the project's own form or cost.
      - Logic clocks gated by EN; IBIAS parked at VDDA in power-down; the bench's IBIAS source returns to
        VDDA and the figure is the whole VDDA supply.
      - ``powerdown`` at every corner prints the whole VDDA current and the IBIAS pin current.
-     - @F5@
+     - gone on the analog side: ``powerdown`` whole VDDA current 0.066 to 0.163 uA, IBIAS pin 0.0005 uA at most (CI run of commit cbf2399); the logic's sleep current from OpenSTA is not built yet (``signoff/pending``, flow).
    * - F6
      - Unclocked SR latches left at their midpoint draw crowbar current in sleep, and the figure depends on
        where ngspice leaves them.
@@ -61,7 +61,7 @@ but a limit still holds; *low*, the project's own form or cost.
        last 1 us.
      - ``powerdown`` prints every raw level (``raw_off_rail_pct``); ``powerdown_ic`` starts every latch at
        its midpoint by ``.ic``.
-     - @F6@
+     - gone: ``powerdown`` raw bits within 3e-6 % of a rail; ``powerdown_ic`` from the latch midpoint: 0.002 to 0.072 uA, raw bits within 3e-6 % of a rail, every latch at its rail within 0.13 ns (rows ``powerdown_from_midpoint``, ``powerdown_midpoint_levels``, CI run of commit cbf2399).
    * - F7
      - FASTCHG as a level set cannot be built; the bench's EN edge fell on a PHI1 edge.
      - medium
@@ -69,14 +69,14 @@ but a limit still holds; *low*, the project's own form or cost.
        rising edge; gated by EN again in the bias; bench EN edges off the clock edges.
      - RTL bench: EN rising at 8 places in the period, FASTCHG 0 whenever EN is 0; ``powerdown`` prints
        ``fastchg_v``.
-     - @F7@
+     - gone: RTL bench failures 0; ``powerdown`` FASTCHG 0 V at every corner (CI run of commit cbf2399).
    * - F8
      - DVALID from a fixed, unjudged count; a corrupt code flagged valid after EN falls.
      - high
      - DVALID cleared asynchronously by EN low; its count set from the slowest corner's wake, with margin.
      - Row ``wake_dvalid`` (worst code read with DVALID high) at every corner; RTL bench drops EN at each
        half-phase.
-     - @F8@
+     - gone: row ``wake_dvalid`` 0 LSB at every corner and at both supply pairings; DVALID 1.40 to 1.44 us after EN (CI run of commit cbf2399).
    * - F9
      - The wake input at code 89 gives stage 1 a residue of 0.1 V: the wake rows passed with the opamps half
        awake.
@@ -84,7 +84,7 @@ but a limit still holds; *low*, the project's own form or cost.
      - Two wakes at the centres of codes 124 and 3 (residue +-0.445 V); row ``wake_settled`` (each wake
        within 1 LSB of the ideal code).
      - Fault ``slow_bias_start`` (300 pF on VBN, a deliberate-bug patch) must fail ``wake_settled``.
-     - @F9@
+     - gone: each wake settles to codes 124 and 3 at every corner; the fault ``slow_bias_start`` was caught, 1 of 1 (CI run of commit cbf2399).
    * - F10
      - The residue-gain budget did not add up (5.5 time constants reach 0.41%), and the bandwidth line had
        no corner: at slow_hot a tt-sized opamp leaves ~2% error.
@@ -93,16 +93,16 @@ but a limit still holds; *low*, the project's own form or cost.
        load; the 0.31% split written out (``make budget`` section 4).
      - ``ota`` at every corner prints ``settle_err_pct`` 40 ns after a full-scale residue step, row
        ``ota_settling`` (<= 0.05%); ``residue`` at slow_hot with its samples.
-     - @F10@
+     - gone: ``ota_settling`` at most 0.0080 % (slow_hot); ``residue`` at slow_hot 1.9948 to 1.9962 with stage 1 extracted (CI run of commit cbf2399).
    * - F11
      - On the extracted core 1 fF from a summing node to an output moves the gain by 0.5%; the budget gave
        layout nothing.
      - high
      - A 0.10% extraction share; shielded, mirrored summing-node routes in the drawn core; the signed net
        coupling N of R4-5.
-     - Row ``sn_coupling`` in ``signoff/mdac1.toml`` (bench ``coupling``, reads the extraction); ``residue``
+     - Rows ``sn_coupling_sp`` and ``sn_coupling_sn`` in ``signoff/mdac1.toml`` (bench ``coupling``, reads the extraction); ``residue``
        at tt on the schematic and on the extraction.
-     - @F11@
+     - gone: N(SP) = +0.035 fF, N(SN) = +0.023 fF (rows met, CI run of commit cbf2399); ``residue`` at tt, samples 1 and 2: 1.99747 and 1.99736 on the schematic (``signoff sim`` before the layout, 2026-12-23) against 1.99732 and 1.99756 extracted (CI run of commit cbf2399): they differ by 0.008 % and 0.010 %.
    * - F12
      - PHI1, PHI2, EN and FASTCHG cross between VDDD and VDDA, and VDDA 1.9 V with 1.6 V logic or VDDA 1.7 V
        with 1.95 V logic was never simulated.
@@ -111,27 +111,27 @@ but a limit still holds; *low*, the project's own form or cost.
        pairing.
      - Rows ``powerdown_pairing``, ``wake_pairing`` and ``ramp_pairing`` at VDDD 1.6 V (fast_hot) and
        1.95 V (slow corners).
-     - @F12@
+     - gone: ``powerdown`` 0.061 to 0.162 uA, ``wake`` 0 LSB and the short ramp 0 LSB, lag 4, at VDDD 1.6 V (fast_hot) and 1.95 V (slow corners) (CI run of commit cbf2399).
    * - R2-1
      - Opamp offset shifts every code, but had no share of the static error and no row.
      - medium
      - A share in the budget (``make budget`` section 7: 1.1 x 3 mV = 0.42 LSB); ``ota`` prints each opamp's
        offset.
      - Row ``ota1_offset``: mean +- 3 sigma within +-3 mV, 30 fixed-seed samples at tt.
-     - @R2-1@
+     - fixed: row ``ota1_offset``, -2.88 to +2.50 mV (CI run of commit cbf2399); the share is in ``make budget`` section 7.
    * - R2-2
      - The supply pairings of F12 were never simulated; power-down was judged at the kindest pairing.
      - high
      - As F12.
      - As F12.
-     - @R2-2@
+     - fixed: as F12.
    * - R3-1
      - CK1/CK2 rose within 0.1 ns of P1E/P2E falling (-0.01 ns at tt): the comparators' kick reached the
        stage input while the top-plate switches were still opening, and a sampled error is not removed by RSD.
      - medium
      - CK delayed behind the early phase in ``sulpipe_clkgen``.
      - Bench ``clkgen`` prints the delay at every corner; row ``clk_strobe_delay`` (>= 0.5 ns).
-     - @R3-1@
+     - fixed: CK after the early phase 0.55 ns (fast_hot) to 0.93 ns (slow_cold), rows ``clk_strobe_delay_1``, ``clk_strobe_delay_2`` met; CK still rises 0.58 ns or more before the phase falls, so the next stage reads a held residue; ramp 0 LSB at every corner (CI run of commit cbf2399). The kick itself was not measured with and without the delay.
    * - R3-2
      - The review table was in ``docs/review.md``, not where the specification keeps it, and its F10 and
        F12 rows repeated F1's text.
@@ -144,7 +144,7 @@ but a limit still holds; *low*, the project's own form or cost.
      - low
      - The project's own design description, ``doc/design.md``, cited by title and section.
      - A search of the tree (``git grep``) for those words.
-     - @R3-3@
+     - fixed: ``git grep`` of the tree for an outside plan, a lead, an issue or a session finds none (2026-12-23).
    * - R3-4
      - ``benches/residue.sp`` held long PWL lists written by a script that was not in the project.
      - low
@@ -159,7 +159,7 @@ but a limit still holds; *low*, the project's own form or cost.
      - Cheaper transients (integration settings, shorter lead-in), the same settings in wake and
        powerdown, pairing rows only where they bite.
      - Minutes before and after, codes equal at every corner (README, CI run table).
-     - @R3-5@
+     - fixed: a ramp corner took 40 to 45 minutes before (``signoff sim``, four corners at once, 2026-12-23) and 13.3 to 15.0 minutes in the CI run of commit cbf2399 with stage 1 extracted and up to eight runs on 8 cores; every code equal before and after at the four corners (``signoff sim`` of ``ramp``, stage 1 on its schematic, 2026-12-23); ``.ci/run`` took 30 min 47 s.
    * - R4-1
      - The model bench had lost F3's lag check: a model record one sample off differs by exactly 1 LSB and
        passes.
@@ -180,19 +180,19 @@ but a limit still holds; *low*, the project's own form or cost.
      - Plant the model-moving slip in ``sulpipe_mdac2`` (one Cf unit left out a side); the layout fault is
        planted in ``layout/mdac1.py``.
      - The faults check.
-     - @R4-3@
+     - partly: the layout fault ``sn_strap_unshielded`` is planted in ``layout/mdac1.py`` and caught (CI run of commit cbf2399); the slip in ``sulpipe_mdac2`` that moves the model is not built yet (``signoff/pending``, fault-model).
    * - R4-4
      - After the model and faults, ~690 core-minutes of transient: CI would pass 90 minutes on 8 cores.
      - medium
      - Ramp <= 15 min a corner (R3-5), the same levers in wake and powerdown, crossing cases out of the
        signed-off corners, a run table in every closing report.
      - The run table (README).
-     - @R4-4@
+     - partly: CI run of commit cbf2399: 212 core-minutes, 30 min 47 s on 8 cores, run table in the README; the model bench is not built yet.
    * - R4-5
      - The two F11 allowances added to twice the 0.10% extraction share, couplings to the other side had no
        budget, and nothing held them.
      - high
      - One signed net coupling N per summing node, \|N\| <= 0.4 fF, from the extraction.
-     - Row ``sn_coupling`` in ``signoff/mdac1.toml``; the planted layout fault ``sn_strap_unshielded`` (a
+     - Rows ``sn_coupling_sp`` and ``sn_coupling_sn`` in ``signoff/mdac1.toml``; the planted layout fault ``sn_strap_unshielded`` (a
        summing-node strap unshielded beside VOUTP) must fail it.
-     - @R4-5@
+     - fixed: rows ``sn_coupling_sp`` and ``sn_coupling_sn`` met; the planted strap gave N(SP) = -1.857 fF and was caught (CI run of commit cbf2399).

@@ -20,27 +20,30 @@ hand-written SPICE, the correction and wake logic in synthesisable SystemVerilog
 
 ## Results
 
-The specification table of `signoff run signoff/sulpipe.toml`, as run by `.ci/run` on a clean clone of commit
-de6049d on 2026-12-22 (8 cores; `.ci/run` took 63 minutes in all; one corner of `ramp` took 36 minutes beside the other runs). Every block is
-simulated from its schematic: the drawn first-stage core is not built yet (`signoff/pending`), so the rows
-that the specification takes on the extracted core stand on schematics. The verdict of that run is
+The specification table of `signoff run signoff/sulpipe.toml`, as `.ci/run` ran it on a clean clone of commit
+cbf2399 on 2026-12-23, with an empty HOME and CI=true (8 cores; `.ci/run` took 30 min 47 s in all, beside a
+crossings run at the lowest priority). The stage-1 core is drawn (`layout/mdac1.py`) and every converter bench
+simulates its C-only extraction; every other block is simulated from its schematic, so signoff's Status column
+reads "met on the schematic" wherever a bench also carries schematic blocks. The verdict of that run is
 SIGNOFF OPEN: the two model rows are not built yet and stand on `signoff/pending`; every other row is met, and
-the planted fault (`tests/faults/slow_bias_start.patch`) was caught. Where names the corner of the worst value;
-Least and Greatest span every corner and sample. Per-corner figures: `doc/datasheet.md`.
+the planted fault (`tests/faults/slow_bias_start.patch`) was caught. `signoff run signoff/mdac1.toml` (the
+drawn core: DRC in KLayout and Magic, LVS, extraction, its own rows and its planted layout fault) ended
+SIGNOFF PASS in the same run. Where names the corner of the worst value; Least and Greatest span every corner
+and sample. Per-corner figures: `doc/datasheet.md`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Transistors, first stage extracted: largest \|corrected code - ideal code\| on the 128-sample full-scale ramp | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| First MDAC residue gain, extracted, fixed-seed mismatch, every sample at every corner | at least 1.99, at most 2.01 | 1.9951 |  | fast_hot sample 6 | 1.9951 | 1.9992 | met on the schematic |
+| First MDAC residue gain, extracted, fixed-seed mismatch, every sample at every corner | at least 1.99, at most 2.01 | 1.9935 |  | fast_hot sample 3 | 1.9935 | 1.9997 | met on the schematic |
 | Comparator offset before any trim, schematic mismatch: mean +- 3 sigma | at least -60, at most 60 | -22.619 | mV | slow_hot, 3sigma of 40 samples | -22.619 | 19.919 | met on the schematic |
 | Transistors: every code from 2 us after EN rises lies within 1 LSB of the settled code | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Active power, transistors, 10 MS/s | at most 8 | 1.8429 | mW | tt | 1.8429 | 1.8429 | met on the schematic |
-| Supply current with EN low and the clock phases still running, transistors | at most 10 | 0.14989 | uA | fast_hot | 0.057045 | 0.14989 | met on the schematic |
+| Active power, transistors, 10 MS/s | at most 8 | 1.8858 | mW | tt | 1.8858 | 1.8858 | met on the schematic |
+| Supply current with EN low and the clock phases still running, transistors | at most 10 | 0.16349 | uA | fast_hot | 0.066223 | 0.16349 | met on the schematic |
 | Model SNDR at 10 MS/s, input near Nyquist, model fitted at that corner | at least 40 |  | dB |  |  |  | not measured |
 | Largest \|model code - transistor code\| on the shared 128-sample ramp | at most 1 |  | LSB |  |  |  | not measured |
 | Stretch: model SNDR near Nyquist | at least 42 |  | dB |  |  |  | not measured (stretch) |
 | Stretch: every code from 1 us after EN rises lies within 1 LSB of the settled code | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic (stretch) |
-| Transistors, schematic: largest \|corrected code - ideal code\| on the 128-sample ramp at tt | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Transistors, first stage extracted: largest \|corrected code - ideal code\| on the 128-sample ramp at tt | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Design review F3: the latency that fits the ramp best is 4 periods, by edges | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met on the schematic |
 | Each opamp's DC gain in its stage's feedback network and load (specification: at least 60 dB) | at least 60 | 71.749 | dB | fast_hot | 71.749 | 79.812 | met |
 | Each opamp's differential-loop phase margin (specification: at least 55 degrees) | at least 55 | 71.026 | deg | fast_hot | 71.026 | 88.61 | met |
@@ -49,9 +52,46 @@ Least and Greatest span every corner and sample. Per-corner figures: `doc/datash
 | Design review F8: worst \|code - ideal\| of every code read with DVALID high | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | The RTL testbench of sulpipe_digital: every digit pattern, latency by edges, EN cases | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Second review, case 1: stage-1 opamp input-referred offset, mean +- 3 sigma (budget: 1.1 x 3 mV = 0.42 LSB of the static error) | at least -3, at most 3 | -2.876 | mV | tt, 3sigma of 30 samples | -2.876 | 2.4963 | met |
-| Design review F12, second review case 2: power-down supply current with the logic supply at both ends of its range, at every corner | at most 10 | 0.14989 | uA | fast_hot vddd=1.95 | 0.055484 | 0.14989 | met on the schematic |
-| Design review F12, second review case 2: the wake bench (two wakes, codes 124 and 3, DVALID) with the logic supply at both ends of its range, at every corner: an active crossing check | at most 1 | 0 | LSB | tt vddd=1.6 | 0 | 0 | met on the schematic |
+| Design review F12, R2-2: power-down supply current with VDDD 1.6 V under VDDA 1.9 V | at most 10 | 0.16191 | uA | fast_hot vddd=1.6 | 0.16191 | 0.16191 | met on the schematic |
+| Design review F12, R2-2: power-down supply current with VDDD 1.95 V over VDDA 1.7 V | at most 10 | 0.11906 | uA | slow_hot vddd=1.95 | 0.061241 | 0.11906 | met on the schematic |
+| Design review F12, R2-2: the wake bench (two wakes, codes 124 and 3) with VDDD 1.6 V under VDDA 1.9 V: an active crossing check | at most 1 | 0 | LSB | fast_hot vddd=1.6 | 0 | 0 | met on the schematic |
+| Design review F12, R2-2: the wake bench (two wakes, codes 124 and 3) with VDDD 1.95 V over VDDA 1.7 V: an active crossing check | at most 1 | 0 | LSB | slow_cold vddd=1.95 | 0 | 0 | met on the schematic |
+| Design review F12, R2-2: the short ramp with VDDD 1.6 V under VDDA 1.9 V, every code within 1 LSB of ideal | at most 1 | 0 | LSB | fast_hot c0=-1 ns=34 step=4 vddd=1.6 | 0 | 0 | met on the schematic |
+| Design review F12, R2-2: the short ramp with VDDD 1.95 V over VDDA 1.7 V, every code within 1 LSB of ideal | at most 1 | 0 | LSB | slow_cold c0=-1 ns=34 step=4 vddd=1.95 | 0 | 0 | met on the schematic |
 | Design review F9: each wake settles to within 1 LSB of the ideal code of its input (codes 124 and 3) | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Design review R3-1: CK1 rises at least 0.5 ns after P1E falls (50% points), so the comparators' kickback is not sampled | at least 0.5 | 0.5537 | ns | fast_hot | 0.5537 | 0.9295 | met on the schematic |
+| Design review R3-1: CK2 rises at least 0.5 ns after P2E falls (50% points) | at least 0.5 | 0.5537 | ns | fast_hot | 0.5537 | 0.9295 | met on the schematic |
+| CK1 stays low (under 0.1 V) when EN rises inside phase 1: no comparator decision while the stage samples | at most 0.1 | 1.5394e-05 | V | fast_hot | 8.0593e-06 | 1.5394e-05 | met on the schematic |
+| Design review F6: power-down VDDA current with the 13 comparator latches started at VDDA/2 by .ic, EN low from t = 0 (mean at the 20 instants midway between phase edges) | at most 10 | 0.072147 | uA | fast_hot | 0.0015889 | 0.072147 | met on the schematic |
+| Design review F6: every raw bit within 10% of a rail after a start from the latch midpoint | at most 10 | 2.3481e-06 | % | fast_hot | 7.8256e-08 | 2.3481e-06 | met on the schematic |
+
+The drawn core's own rows (`signoff/mdac1.toml`, same run): residue gain into a fixed 0.35 pF a side 1.9946
+(fast_hot) to 1.9985 (slow_cold); summing-node coupling N(SP) = +0.035 fF, N(SN) = +0.023 fF (limit 0.4 fF);
+the planted unshielded strap gave N(SP) = -1.857 fF and was caught; area 48,690 um^2 (180.4 x 269.9 um).
+
+### Run table of that CI run
+
+Minutes per run are wall-clock times of each run folder (its command file to its last output), with up to
+eight runs sharing the 8 cores; core-minutes add them up.
+
+| bench | corners | samples | at | runs | minutes a run | core-minutes |
+|---|---|---|---|---|---|---|
+| ramp (128 samples) | 4 | 1 | - | 4 | 13.3 to 15.0 | 56.3 |
+| ramp (short, 34 samples) | fast_hot; slow_cold, slow_hot | 1 | vddd 1.6; 1.95 | 3 | 3.8 to 4.7 | 12.5 |
+| wake | 4 | 1 | -, and vddd 1.6 at fast_hot, 1.95 at the slow corners | 7 | 4.2 to 5.2 | 32.6 |
+| powerdown | 4 | 1 | as wake | 7 | 1.4 to 1.9 | 11.5 |
+| powerdown_ic | 4 | 1 | - | 4 | 0.7 to 0.8 | 3.0 |
+| residue | 4 | 10 | - | 40 | 0.9 to 1.3 | 45.1 |
+| offset | 4 | 40 | - | 160 | 0.1 to 0.2 | 23.1 |
+| ota | 4 | 1, and 30 at tt | - | 34 | under 0.2 | 5.8 |
+| clkgen | 4 | 1 | - | 4 | 0.6 to 0.7 | 2.6 |
+| logic (command) | none | - | - | 1 | under 0.1 | 0.1 |
+| fault slow_bias_start (wake) | 4 | 1 | - | 4 | 3.5 to 4.4 | 16.3 |
+| mdac1_residue (signoff/mdac1.toml) | 4 | 1 | - | 4 | 0.8 to 0.9 | 3.3 |
+| coupling (command, mdac1) and its fault | none | - | - | 2 | seconds | 0.1 |
+| all | | | | 274 | | 212 |
+
+On a machine with 2 cores the same 212 core-minutes would take about four times as long.
 
 ## Set-up on a fresh machine
 

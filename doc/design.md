@@ -146,14 +146,22 @@ wrote in its run folder. Benches share no results and write no cache.
 
 | bench | instantiates | prints | rows |
 |---|---|---|---|
-| `ramp` | top + `sulpipe_digital` by d_cosim | max_err_lsb, power_mw, lag (F3), vref_pins_v, end_err_lsb (codes 0-3, 124-127) | ramp_codes, active_power, ramp_typical, ramp_lag |
+| `ramp` | top + `sulpipe_digital` by d_cosim; 128 samples a code apart, or the short ramp of 34 samples 4 codes apart (parameters NS, STEP, C0) | max_err_lsb, power_mw, lag (F3), vref_pins_v, end_err_lsb (codes 0-3, 124-127) | ramp_codes, active_power, ramp_typical, ramp_lag; ramp_pairing_low, ramp_pairing_high (short ramp) |
 | `residue` | `sulpipe_mdac1`, stage 2 as its load; each DAC state over the full residue swing (F2) | gain (worst slope of the three states), offset_z_mv | residue_gain |
 | `offset` | `sulpipe_cmp`, 0.5 mV staircase | offset_mv | comparator_offset |
-| `wake` | top + logic; two wakes at the centres of codes 124 and 3 (F9); EN edges off the clock edges | err_lsb, err_1us_lsb, dvalid_err_lsb (F8), settled_err_lsb | wake_up (+ stretch), wake_dvalid, wake_settled, wake_pairing |
-| `powerdown` | top + logic; 3 active periods, then EN low with phases running; mean over the last 1 us (F6) | idd_ua, raw levels | powerdown_current, powerdown_pairing |
+| `wake` | top + logic; two wakes at the centres of codes 124 and 3 (F9); EN edges off the clock edges | err_lsb, err_1us_lsb, dvalid_err_lsb (F8), settled_err_lsb | wake_up (+ stretch), wake_dvalid, wake_settled, wake_pairing_low, wake_pairing_high |
+| `powerdown` | top + logic; 3 active periods, then EN low with phases running; mean over the last 1 us (F6) | idd_ua, raw levels | powerdown_current, powerdown_pairing_low, powerdown_pairing_high |
+| `powerdown_ic` | as powerdown, EN low from t = 0, every comparator latch at VDDA/2 by `.ic` (F6) | idd_ua, idd_quiet_ua, raw levels | powerdown_from_midpoint, powerdown_midpoint_levels |
 | `ota` | each opamp in its stage's feedback network and load | gain_db, ugf_mhz, pm_deg, cm_pm_deg, settle_err_pct, ota1_offset_mv | ota_* rows |
-| `clkgen` | the clock generator with its loads | ck1_delay_ns, ck2_delay_ns, early_lead_ns | clk_strobe_delay (R3-1) |
+| `clkgen` | the clock generator with its loads | ck1_delay_ns, ck2_delay_ns, early_lead_ns, ck_wake_peak_v | clk_strobe_delay_1, clk_strobe_delay_2 (R3-1), clk_quiet_wake |
+| `mdac1_residue`, `coupling` (command) | in `signoff/mdac1.toml`: the drawn core alone into 0.35 pF a side; the capacitors of its extraction | gain; n_sp_ff, n_sn_ff and their terms | mdac1_residue_gain, sn_coupling_sp, sn_coupling_sn |
 | `logic` (command, no corners) | the RTL testbench | failures | logic_failures |
+
+Solver settings (R3-5): the ramp and wake decks run trap integration with `bypass=1` and `set xtrtol=7`
+(ngspice otherwise cuts trtol from 7 to 1 when XSPICE devices are present), which took a ramp corner from
+40 to 45 minutes to 7 to 9 with every code unchanged at the four corners (`signoff sim signoff/sulpipe.toml
+ramp` at the four corners, four runs at once, stage 1 on its schematic, 2026-12-23); the powerdown
+decks keep gear, no bypass and trtol 1, because the faster settings move their ~0.06 uA figure.
 
 Supply pairings (F12, R2-2) are run where they bite: VDDD 1.6 V under VDDA 1.9 V at fast_hot (the weakest
 drive of the VDDD-level inputs against the strongest leakage), and VDDD 1.95 V over VDDA 1.7 V at the slow
