@@ -92,7 +92,6 @@ def main():
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     config = write_config(out)
-    corners = ",".join(c[0] for c in CROSSINGS)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
@@ -100,21 +99,19 @@ def main():
     rows = []
     failed = 0
     for bench, blocks, names, samples in BENCHES:
-        run_dir = out / bench
-        cmd = ["signoff", "sim", str(config), bench, "--corner", corners, "-j", args.jobs,
-               "--out", str(run_dir)]
-        if samples is not None:
-            cmd += ["--samples", samples]
-        print("crossings:", " ".join(cmd), flush=True)
-        res = subprocess.run(cmd, capture_output=True, text=True)
-        (out / f"{bench}.log").write_text(res.stdout + res.stderr)
-        figs = figures(run_dir / "spec" / bench)
-        judged = verdicts(run_dir / "spec" / "table.md")
-        if res.returncode != 0:
-            failed += 1
         for name, *_rest, what in CROSSINGS:
-            runs = {k: v for k, v in figs.items() if k == name or k.startswith(name + "_")}
-            if not runs:
+            # one crossing a run, so that signoff's table gives that crossing's own verdicts
+            run_dir = out / bench / name
+            cmd = ["signoff", "sim", str(config), bench, "--corner", name, "-j", args.jobs,
+                   "--out", str(run_dir)]
+            if samples is not None:
+                cmd += ["--samples", samples]
+            print("crossings:", " ".join(cmd), flush=True)
+            res = subprocess.run(cmd, capture_output=True, text=True)
+            (out / f"{bench}.{name}.log").write_text(res.stdout + res.stderr)
+            runs = figures(run_dir / "spec" / bench)
+            judged = verdicts(run_dir / "spec" / "table.md")
+            if res.returncode != 0 or not runs:
                 rows.append((blocks, bench, name, "no figures: the run failed (see its log)", "FAILED"))
                 failed += 1
                 continue
@@ -123,7 +120,7 @@ def main():
                 vals = [v[n] for v in runs.values() if n in v]
                 if vals:
                     shown.append(f"{n} {', '.join(vals)}")
-            mine = [f"{r}: {s}" for r, w, s in judged if w.startswith(name)]
+            mine = [f"{r}: {st}" for r, _where, st in judged]
             verdict = "; ".join(mine) if mine else "no row on this bench: figures only"
             rows.append((blocks, bench, name, "; ".join(shown) or "none printed", verdict))
     stamp = datetime.date.today().isoformat()

@@ -136,3 +136,44 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
 - Cause: wide met4 trunks at the least spacing; met5 bridge vias placed over the capacitor units; the
   Miller capacitors too near the side lines.
 - Fix: trunks moved inwards, the bridge vias over the gaps, the Miller capacitors 2 um inwards.
+
+## Clock generator: comparator clock delayed past the end of the residue
+- What: with CK1 and CK2 delayed 1.38 ns behind P1E and P2E (at tt), `signoff sim signoff/sulpipe.toml ramp
+  --corner tt` gave max_err_lsb = 8 (0 before): codes stuck at 16 and 111, many codes 1 off.
+- Cause: a stage's comparators read the previous stage's output, which holds only while that stage amplifies;
+  its phase falls 1.2 to 1.7 ns after the early phase, and CK then rose after it.
+- Fix: the two delay inverters are L = 0.35 instead of L = 1, so CK rises 0.55 to 0.93 ns after the early
+  phase and 0.58 ns or more before the phase falls (bench `clkgen`, every corner); the ramp at tt gave 0 LSB.
+
+## Clock generator: a CK1 pulse when EN rises in phase 1
+- What: the `clkgen` bench showed CK1 reaching 0.72 to 0.94 V at every corner when EN rose inside phase 1, so
+  the comparators briefly evaluated while the stage sampled.
+- Cause: the gate's ENB input fell one gate after EN, while e1 rose three gates after it.
+- Fix: the CK gates take an enable that lags on both edges (through an L = 1 inverter); the peak is under
+  30 uV (row `clk_quiet_wake`).
+
+## Power-down bench: the figure is a decaying tail
+- What: the run from a latch midpoint (EN low from t = 0) read 63 nA less at tt and 85 nA less at fast_hot than
+  `powerdown` (development runs of `powerdown_ic` and a 20 us copy of `powerdown` at tt).
+- Cause: after its three conversions the converter's current is still falling over 1.4 to 2.4 us (63 nA, then
+  35, 18, 8.6 nA over later 1 us windows, 1.8 nA at 20 us).
+- Fix: none needed against the 10 uA limit; `powerdown_ic` gives the settled value beside it.
+
+## Converter benches: ngspice held trtol at 1
+- What: `trtol` had no effect on the ramp's run time, and 26% of its time points were rejected.
+- Cause: ngspice cuts trtol from 7 to 1 whenever XSPICE A devices (here d_cosim and its bridges) are in the
+  circuit, which makes the step control seven times tighter.
+- Fix: `set xtrtol=7` in the ramp and wake decks, with trap integration and bypass: a ramp corner took 7 to 9
+  minutes instead of 40 to 45, every code unchanged at the four corners (`signoff sim` runs of 2026-12-23,
+  stage 1 on its schematic).
+
+## Power-down bench: its figure moved with the faster solver settings
+- What: at tt, bypass gave 0.11 to 0.12 uA against 0.0628 uA; trap alone 0.071 uA.
+- Cause: the figure is the mean of a ~0.06 uA current, sensitive to how small device currents are computed
+  when devices are bypassed or the integration rings.
+- Fix: the powerdown decks keep gear, no bypass and trtol 1; they take about a minute a run either way.
+
+## Wake bench: one unjudged code moved with trtol 7
+- What: at slow_cold the 4th code of the second wake (0.4 us after EN, DVALID low) read 122 instead of 121.
+- Cause: the step control on a conversion that has not settled after the wake.
+- Fix: kept, since no figure judges that read and every judged code and figure is unchanged; the deck says so.
