@@ -34,9 +34,10 @@ deps:                   ## the Python packages that the layout, the post scripts
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check gdstk numpy
 
 sim: layout             ## the ramp bench, stage 1 extracted: make sim CORNER=ss TEMP=-40
-	@echo "make sim: signoff sim $(CONFIG) ramp at $(SIM_CORNER), $(TEMP) C (one core, about 15 minutes);"
-	@echo "          its deck, log and figures are under build/signoff/sulpipe.sim.ramp/spec/ramp/"
-	$(SIGNOFF) sim $(CONFIG) ramp --corner $(SIM_CORNER) --at temp=$(TEMP) -j 1
+	@echo "make sim: signoff sim $(CONFIG) ramp at $(SIM_CORNER), $(TEMP) C: the 128-sample ramp (about 9 minutes"
+	@echo "          alone) and the two short ramps of the supply-pairing rows (about 4 minutes each), on 3 cores;"
+	@echo "          decks, logs and figures under build/signoff/sulpipe.sim.ramp/spec/ramp/"
+	$(SIGNOFF) sim $(CONFIG) ramp --corner $(SIM_CORNER) --at temp=$(TEMP) -j 3
 
 layout: deps            ## the stage-1 core's GDS: build/gds/sulpipe_mdac1.gds
 	$(PYTHON) layout/mdac1.py

@@ -159,7 +159,7 @@ but a limit still holds; *low*, the project's own form or cost.
      - Cheaper transients (integration settings, shorter lead-in), the same settings in wake and
        powerdown, pairing rows only where they bite.
      - Minutes before and after, codes equal at every corner (README, CI run table).
-     - fixed: a ramp corner took 40 to 45 minutes before (``signoff sim``, four corners at once, 2026-12-23) and 13.3 to 15.0 minutes in the CI run of commit cbf2399 with stage 1 extracted and up to eight runs on 8 cores; every code equal before and after at the four corners (``signoff sim`` of ``ramp``, stage 1 on its schematic, 2026-12-23); ``.ci/run`` took 30 min 47 s.
+     - fixed: a ramp corner took 40 to 45 minutes before (``signoff sim``, four corners at once, 2026-12-23) and, with stage 1 extracted, 9.0 minutes at tt in ``make sim`` on a clean clone of cbf2399 (one run on its core, a crossings run on 4 others) and 13.3 to 15.0 minutes in the CI run of commit cbf2399 with up to eight runs on 8 cores; every code equal before and after at the four corners (``signoff sim`` of ``ramp``, stage 1 on its schematic, 2026-12-23); ``.ci/run`` took 30 min 47 s.
    * - R4-1
      - The model bench had lost F3's lag check: a model record one sample off differs by exactly 1 LSB and
        passes.

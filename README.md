@@ -97,7 +97,7 @@ On a machine with 2 cores the same 212 core-minutes would take about four times 
 
 Two commands, from the repository's root:
 
-    make sim            # the converter at the typical corner: the stage-1 core's layout, then the ramp bench at tt, 27 C (about 13 minutes on one core)
+    make sim            # the converter at the typical corner: the stage-1 core's layout, then the ramp bench at tt, 27 C (about 10 minutes on 3 cores)
     bash .ci/run        # installs what the tests use, then runs the tests (make test)
 
 ## Make targets
@@ -108,7 +108,7 @@ Two commands, from the repository's root:
 | `make budget` | prints the error budget and the sizes it implies, from those tables (`doc/design.md`, section 4) |
 | `make layout` | draws the stage-1 core, `build/gds/sulpipe_mdac1.gds` (`layout/mdac1.py`, gdstk; seconds) |
 | `make extract` | its C-only extraction by `signoff extract`, `build/extracted/sulpipe_mdac1.spice` (seconds) |
-| `make sim CORNER=ss TEMP=-40` | the `ramp` bench, stage 1 extracted, at the locked corner of that process (tt, ss: slow_cold, ff: fast_hot), at that temperature; default tt and 27 |
+| `make sim CORNER=ss TEMP=-40` | the `ramp` bench, stage 1 extracted, at the locked corner of that process (tt, ss: slow_cold, ff: fast_hot), at that temperature; default tt and 27. It runs the 128-sample ramp and the two short ramps of the supply-pairing rows at that corner, on 3 cores; the 128-sample ramp at tt took 9.0 minutes in `make sim` on a clean clone of cbf2399 (2026-12-23), beside a crossings run on 4 other cores |
 | `make logic` | the RTL testbench of `sulpipe_digital` (Icarus); prints `failures = N` |
 | `make pytest` | the known-answer tests of the measurements, the coupling reader and the d_cosim pattern deck |
 | `make crossings` | each block's shortest bench at the corner crossings, outside the signed-off corners; writes `doc/crossings.md` (about 15 minutes on 4 cores) |
