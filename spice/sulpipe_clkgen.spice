@@ -19,7 +19,7 @@
 *                       of 1.81 ns (slow_cold) in bench cmp_speed. ramp at tt:
 *                       0 LSB, lag 4.
 * While EN is low: every true phase low, every complement high (all switches
-* open), CK1 = CK2 = 0 (architecture, signal levels and timing).
+* open), CK1 = CK2 = 0 (sulpipe design description, section Timing).
 * Receivers: each VDDD input meets a NAND with the VDDA-level EN first, and
 * the pfets that the VDDD inputs drive are long (L=0.5..1) so that a 1.6 V
 * high under a 1.9 V VDDA (0.3 V of Vsg) leaks little (design review F12).
@@ -27,7 +27,7 @@
 * so the running phases charge no VDDA node (power-down current).
 * Every pfet is L>=0.25, none L=0.15: at fast_hot (ff, 125 C) an off
 * pfet_01v8 of L=0.15 leaks ~190 nA/um against ~0.03 nA/um at L=0.25
-* (docs/failures.md), and in power-down half the pfets here are off.
+* (doc/failures.md), and in power-down half the pfets here are off.
 * Sizes: the unit inverter is Wn=0.42 Wp=0.84 (L=0.25) (FO4 ~50 ps at tt from
 * make tables); the phase drivers Wn=24 Wp=48 drive ~3.5 pF of switch gates
 * (P1, P1B, P2, P2B) with ~1 ns edges, the early-phase drivers Wn=8 Wp=16; the delay cells are L=1 inverters.

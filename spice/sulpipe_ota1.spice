@@ -48,7 +48,7 @@ XPRO2 X2 RSTB OUTN VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 *   M7/M8 current, so X1/X2 start every amplify at their operating level (~0.75 V) and the
 *   outputs within ~0.15 V of VCM. Without it the output CM was free while sampling; after a
 *   wake it started an amplify low, pulled the summing nodes down through Cf, the tail left
-*   saturation and the common mode latched at 0 V (docs/failures.md). Small: the node carries
+*   saturation and the common mode latched at 0 V (doc/failures.md). Small: the node carries
 *   only the difference of the first-stage currents.
 *   reset (RST high, the MDAC's sampling phase): shorts X1 to X2, so that the first stage's
 *   outputs start every amplify from the same, balanced state. Left floating while the inputs
