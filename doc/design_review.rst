@@ -159,7 +159,7 @@ but a limit still holds; *low*, the project's own form or cost.
      - Cheaper transients (integration settings, shorter lead-in), the same settings in wake and
        powerdown, pairing rows only where they bite.
      - Minutes before and after, codes equal at every corner (README, CI run table).
-     - fixed: a ramp corner took 40 to 45 minutes before (``signoff sim``, four corners at once, 2026-12-23) and, with stage 1 extracted, 9.0 minutes at tt in ``make sim`` on a clean clone of cbf2399 (one run on its core, a crossings run on 4 others) and 13.3 to 15.0 minutes in the CI run of commit cbf2399 with up to eight runs on 8 cores; every code equal before and after at the four corners (``signoff sim`` of ``ramp``, stage 1 on its schematic, 2026-12-23); ``.ci/run`` took 30 min 47 s.
+     - fixed: a ramp corner took 40 to 45 minutes before (``signoff sim``, four corners at once, 2026-12-23) and, with stage 1 extracted, 9.0 minutes at tt in ``make sim`` on a clean clone of cbf2399 (one run on its core, a crossings run on 4 others) and 13.3 to 15.0 minutes in the CI run of commit cbf2399 with up to eight runs on 8 cores; every code equal before and after at the four corners (``signoff sim`` of ``ramp``, stage 1 on its schematic, 2026-12-23); ``.ci/run`` took 30 min 47 s on cbf2399 beside a crossings run, and 23 min 54 s on c489c3c alone (8.4 to 9.8 minutes a ramp corner with eight runs at once).
    * - R4-1
      - The model bench had lost F3's lag check: a model record one sample off differs by exactly 1 LSB and
        passes.
@@ -187,7 +187,7 @@ but a limit still holds; *low*, the project's own form or cost.
      - Ramp <= 15 min a corner (R3-5), the same levers in wake and powerdown, crossing cases out of the
        signed-off corners, a run table in every closing report.
      - The run table (README).
-     - partly: CI run of commit cbf2399: 212 core-minutes, 30 min 47 s on 8 cores, run table in the README; the model bench is not built yet.
+     - partly: CI run of commit c489c3c: 165 core-minutes, 23 min 54 s on 8 cores, run table in the README; the model bench is not built yet.
    * - R4-5
      - The two F11 allowances added to twice the 0.10% extraction share, couplings to the other side had no
        budget, and nothing held them.

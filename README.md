@@ -21,15 +21,17 @@ hand-written SPICE, the correction and wake logic in synthesisable SystemVerilog
 ## Results
 
 The specification table of `signoff run signoff/sulpipe.toml`, as `.ci/run` ran it on a clean clone of commit
-cbf2399 on 2026-12-23, with an empty HOME and CI=true (8 cores; `.ci/run` took 30 min 47 s in all, beside a
-crossings run at the lowest priority). The stage-1 core is drawn (`layout/mdac1.py`) and every converter bench
-simulates its C-only extraction; every other block is simulated from its schematic, so signoff's Status column
-reads "met on the schematic" wherever a bench also carries schematic blocks. The verdict of that run is
-SIGNOFF OPEN: the two model rows are not built yet and stand on `signoff/pending`; every other row is met, and
-the planted fault (`tests/faults/slow_bias_start.patch`) was caught. `signoff run signoff/mdac1.toml` (the
-drawn core: DRC in KLayout and Magic, LVS, extraction, its own rows and its planted layout fault) ended
-SIGNOFF PASS in the same run. Where names the corner of the worst value; Least and Greatest span every corner
-and sample. Per-corner figures: `doc/datasheet.md`.
+c489c3c on 2026-12-23, with an empty HOME and CI=true, alone on 8 cores: `.ci/run` took 23 min 54 s in all.
+(An earlier clean-clone run of cbf2399, whose later commits change documents, comments and the crossings
+script, gave the same table and the same per-corner figures in 30 min 47 s beside a crossings run.) The
+stage-1 core is drawn (`layout/mdac1.py`) and every converter bench simulates its C-only extraction; every
+other block is simulated from its schematic, so signoff's Status column reads "met on the schematic"
+wherever a bench also carries schematic blocks. The verdict of that run is SIGNOFF OPEN: the two model rows
+are not built yet and stand on `signoff/pending`; every other row is met, and the planted fault
+(`tests/faults/slow_bias_start.patch`) was caught. `signoff run signoff/mdac1.toml` (the drawn core: DRC in
+KLayout and Magic, LVS, extraction, its own rows and its planted layout fault) ended SIGNOFF PASS in the same
+run. Where names the corner of the worst value; Least and Greatest span every corner and sample. Per-corner
+figures: `doc/datasheet.md`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -76,22 +78,24 @@ eight runs sharing the 8 cores; core-minutes add them up.
 
 | bench | corners | samples | at | runs | minutes a run | core-minutes |
 |---|---|---|---|---|---|---|
-| ramp (128 samples) | 4 | 1 | - | 4 | 13.3 to 15.0 | 56.3 |
-| ramp (short, 34 samples) | fast_hot; slow_cold, slow_hot | 1 | vddd 1.6; 1.95 | 3 | 3.8 to 4.7 | 12.5 |
-| wake | 4 | 1 | -, and vddd 1.6 at fast_hot, 1.95 at the slow corners | 7 | 4.2 to 5.2 | 32.6 |
-| powerdown | 4 | 1 | as wake | 7 | 1.4 to 1.9 | 11.5 |
-| powerdown_ic | 4 | 1 | - | 4 | 0.7 to 0.8 | 3.0 |
-| residue | 4 | 10 | - | 40 | 0.9 to 1.3 | 45.1 |
-| offset | 4 | 40 | - | 160 | 0.1 to 0.2 | 23.1 |
-| ota | 4 | 1, and 30 at tt | - | 34 | under 0.2 | 5.8 |
-| clkgen | 4 | 1 | - | 4 | 0.6 to 0.7 | 2.6 |
-| logic (command) | none | - | - | 1 | under 0.1 | 0.1 |
-| fault slow_bias_start (wake) | 4 | 1 | - | 4 | 3.5 to 4.4 | 16.3 |
-| mdac1_residue (signoff/mdac1.toml) | 4 | 1 | - | 4 | 0.8 to 0.9 | 3.3 |
-| coupling (command, mdac1) and its fault | none | - | - | 2 | seconds | 0.1 |
-| all | | | | 274 | | 212 |
+| ramp (128 samples) | 4 | 1 | - | 4 | 8.4 to 9.8 | 36.3 |
+| ramp (short, 34 samples) | fast_hot; slow_cold, slow_hot | 1 | vddd 1.6; 1.95 | 3 | 3.0 to 3.5 | 9.5 |
+| wake | 4 | 1 | -, and vddd 1.6 at fast_hot, 1.95 at the slow corners | 7 | 3.1 to 4.4 | 26.4 |
+| powerdown | 4 | 1 | as wake | 7 | 1.2 to 1.8 | 9.4 |
+| powerdown_ic | 4 | 1 | - | 4 | 0.6 to 0.7 | 2.6 |
+| residue | 4 | 10 | - | 40 | 0.9 to 1.0 | 35.8 |
+| offset | 4 | 40 | - | 160 | about 0.1 | 20.3 |
+| ota | 4 | 1, and 30 at tt | - | 34 | 0.1 to 0.2 | 4.9 |
+| clkgen | 4 | 1 | - | 4 | 0.6 | 2.4 |
+| logic (command, no corners) | - | - | - | 1 | seconds | 0.0 |
+| fault slow_bias_start (wake) | 4 | 1 | - | 4 | 3.2 to 3.9 | 14.2 |
+| mdac1_residue (signoff/mdac1.toml) | 4 | 1 | - | 4 | 0.7 | 2.8 |
+| coupling (command, mdac1) and its fault | - | - | - | 2 | seconds | 0.0 |
+| all | | | | 274 | | 165 |
 
-On a machine with 2 cores the same 212 core-minutes would take about four times as long.
+The rest of the 23 min 54 s is the tools' start-up, DRC, LVS and extraction of the core (under a minute),
+pytest and the RTL bench. On a machine with 2 cores the same 165 core-minutes would take about four times as
+long.
 
 ## Set-up on a fresh machine
 
