@@ -1,8 +1,9 @@
 """Post script of the ramp bench: decodes the codes that ramp.sp wrote in
 $SIGNOFF_DIR and prints max_err_lsb, lag, end_err_lsb and codes_checked.
 
-Sample n (n = 0..127) is taken at the fall of P1E in period N0+n, at the
-centre of code n; its code is read mid-period after the PHI1 rising edge that
+Sample n (n = 0..count-1, count and N0 from ramp_timing.txt: 128 samples one
+code apart, or the 34 of the short ramp 4 codes apart) is taken at the fall of
+P1E in period N0+n; its code is read mid-period after the PHI1 rising edge that
 starts period N0+n+4 (latency 4 by edges, design review F3). The ideal code is
 the converter's, from the source voltage at the sampling instant. max_err_lsb and
 end_err_lsb are taken at latency 4; lag is the latency that fits best, which
