@@ -1,25 +1,10 @@
-* sulpipe_cmp: StrongARM latch with a reference pair, NAND SR latch, EN force.
-*
-* OUTP high when INP-INN > REFP-REFN, i.e. INP+REFN > INN+REFP: side A carries the INP and REFN
-* devices, side B the INN and REFP devices, both sides on one tail.
-* CLK low = reset (all StrongARM nodes precharged to VDDA), CLK high = evaluate. The winning side's
-* output (SAN for side A) falls; the NAND SR latch takes it and holds it through the whole reset
-* phase, so OUTP/OUTN are static full-swing levels for a whole period.
-* EN low: the internal clock CKI = CLK & EN is held low (tail off, every StrongARM node at VDDA,
-* no static current) and the SR latch is forced to QN = 1, QP = 0, so OUTP = 0, OUTN = 1 whatever
-* state the latch started in (design review F6).
-* CLK comes from the clock generator at VDDA swing. EN may come straight from the pin at VDDD
-* swing (design review F12): with EN at 1.6 V and at 1.95 V, at fast_hot (VDDA 1.9 V) and
-* slow_cold (1.7 V), decisions, EN-low state and currents moved by at most 0.02 uA / 15 ps
-* (a copy of bench cmp_speed with EN at {vddd}).
-* PMOS of the static gates are L = 0.25: pfet_01v8 at L = 0.15 leaks ~180 nA/um at fast_hot
-* (Vgs = 0, Vds = 1.9 V), at L = 0.25 ~0.04 nA/um; with L = 0.15 this cell drew 1.25 uA with EN
-* low at fast_hot, now ~3 nA (bench cmp_speed). The reset PMOS stay at L = 0.15: they are on in
-* power-down.
-* Measured (bench cmp_speed, nominal devices): 1 mV overdrive decided (CLK 50 % to OUTP/OUTN 50 %)
-* in 1.25 ns at tt, 1.81 ns at slow_cold, 1.53 ns at slow_hot; supply current at 10 MHz 2.0 uA
-* (tt); offset sigma ~7 mV (bench offset, 40 samples).
-*
+* sulpipe_cmp: StrongARM comparator with reference pair, SR latch and EN force
+* OUTP high when INP-INN > REFP-REFN (INP+REFN > INN+REFP): side A carries the INP and REFN
+* devices, side B the INN and REFP devices, on one tail. CLK low resets, CLK high evaluates; the
+* NAND SR latch holds the decision through the reset, so OUTP/OUTN are static for a period.
+* EN low: tail off, every StrongARM node at VDDA, OUTP = 0, OUTN = 1 (design review F6).
+* CLK at VDDA swing; EN may come straight from the pin at VDDD swing (design review F12).
+* See sulpipe design description, section Blocks and ports, Comparator and DAC decoder.
 * Junction geometry: ad = as = 0.29*W, pd = ps = 2*(W+0.29) (single finger, no shared diffusion).
 
 .subckt sulpipe_cmp VDDA VSSA INP INN REFP REFN CLK EN OUTP OUTN
@@ -39,12 +24,8 @@ XG3N  CKI  CKN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 * Tail switch: wide, minimum length, so its Vds stays small beside the input overdrive
 * (inputs near 0.9 V, Vgs-Vt ~0.25 V at slow_cold) and the integration phase is short.
 XT    TAIL CKI  VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Input devices: four equal devices, separate instances (separate mismatch draws). The offset is
-* dVt(INP)+dVt(REFN)-dVt(INN)-dVt(REFP), i.e. 2 sigma(Vt) of one device. W*L = 4*0.5 = 2 um^2:
-* sigma(Vt) ~ 2.4 mV by the kit's vth0 slope (3.36 mV*um). Measured offset sigma 6.8 mV at tt
-* (budget 13.3 mV, i.e. 3 sigma <= 40 mV). W*L = 4*1 gave 4.7 mV but kicked a 7.5 kohm / 1 pF
-* ladder tap by 11.4 mV instead of 6.7 mV: the smaller pair halves the kickback on the shared
-* taps for offset margin that is not needed. Regular-Vt for matching (the lvt slope is 5.5 mV*um).
+* Input devices: four equal, separate instances (separate mismatch draws); W*L = 2 um^2 gives
+* ~7 mV offset sigma (budget 13.3 mV) with less kickback than 4 um^2. Regular Vt, for matching.
 XA1   DA   INP  TAIL VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XA2   DA   REFN TAIL VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB1   DB   INN  TAIL VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -66,13 +47,8 @@ XRDA  DA   CKI  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XRDB  DB   CKI  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- buffers between the StrongARM and the SR latch ----------------------------------------
-* A NAND gate's input capacitance depends on its state (channel on or off, Miller), and the SR
-* latch's two NANDs sit in opposite states: hung directly on SAN/SAP they gave a state-dependent
-* load, i.e. hysteresis (the first tt run resolved a 1 mV overdrive the wrong way, towards the
-* previous decision). Two equal inverters, both in the same state during reset, load SAN and SAP
-* identically. Wn > Wp puts their threshold low, so the common-mode droop of SAN/SAP early in
-* evaluation does not trip both: at slow_cold, 1 mV overdrive, the losing side droops to 0.79 V
-* and its inverter's output stays below 10 mV.
+* Two equal inverters, in the same state during reset, load SAN and SAP alike (the SR latch's
+* NANDs alone gave hysteresis: doc/failures.md). Wn > Wp: a low threshold, under the CM droop.
 XIAP  SANB SAN  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIAN  SANB SAN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIBP  SAPB SAP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -1,26 +1,12 @@
-* sulpipe_dacdec: a stage's comparator bits H, L to its DAC switch drives, closed only in PA.
-*
+* sulpipe_dacdec: DAC switch decoder of a 1.5-bit stage
 *   DP = PA & H          (vin > +Vref/4: D = +1, bottom plates to +Vref)
 *   DZ = PA & L & !H     (-Vref/4 < vin < +Vref/4: D = 0)
 *   DN = PA & !L         (vin < -Vref/4: D = -1)
-*   DPB, DZB, DNB their complements.
-* PA low: every true drive low, every complement high (all DAC switches open). Break-before-make
-* comes from PA itself (the clock generator opens the other switches before PA rises), so there is
-* no overlap logic here.
-*
-* Load: each drive line goes to one device type of the stage's DAC transmission gates on both
-* halves. Stage 1 is the largest: estimate ~20 fF a line (two lvt/p gates of a few um each,
-* ~2 x 6 fF, plus ~8 fF of wiring; an estimate until the MDAC switches are sized). The output
-* inverters (2 um NMOS, 4 um PMOS) were sized for it: with 20 fF on every line, PA rising (0.2 ns
-* edge) to the active drive and its complement crossing mid-rail takes at most 0.40 ns at
-* slow_hot, 0.30 ns at tt (dev bench subadc_chk, sulpipe_subadc with H, L from its comparators).
-*
+*   DPB, DZB, DNB their complements. PA low opens every DAC switch; break-before-make comes from
+*   PA itself (the clock generator opens the other switches first), so there is no overlap logic.
 * Each output: t = NAND(PA, terms) (small) -> DX = INV_big(t); u = INV_small(t) -> DXB = INV_big(u).
-* DX and DXB thus each hang on their own big inverter; DXB trails DX by one small inverter.
-* PMOS are L = 0.25 throughout: pfet_01v8 at L = 0.15 leaks ~180 nA/um at fast_hot (Vgs = 0,
-* Vds = 1.9 V), at L = 0.25 ~0.04 nA/um (single-device off-current runs at fast_hot), and the
-* power-down budget of the whole converter is 3 uA. With EN low, one sulpipe_subadc and one
-* sulpipe_flash together drew 25 nA at fast_hot.
+* Line drivers 2/4 um for ~20 fF a line; every pfet L = 0.25 (leakage in power-down).
+* See sulpipe design description, section Blocks and ports, Comparator and DAC decoder.
 * Junction geometry: ad = as = 0.29*W, pd = ps = 2*(W+0.29).
 
 .subckt sulpipe_dacdec VDDA VSSA H L PA DP DPB DZ DZB DN DNB

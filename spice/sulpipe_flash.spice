@@ -1,4 +1,4 @@
-* sulpipe_flash: the 2-bit back end, three comparators on stage 5's residue.
+* sulpipe_flash: 2-bit back-end flash, three comparators on stage 5's residue
 *   F2 = (INP-INN > VTFP-VTFN = +Vref/2): REFP = VTFP,  REFN = VTFN
 *   F1 = (INP-INN > 0):                   REFP = VTMID, REFN = VTMID
 *   F0 = (INP-INN > VTFN-VTFP = -Vref/2): REFP = VTFN,  REFN = VTFP

@@ -1,4 +1,4 @@
-* sulpipe_subadc: a stage's 1.5-bit sub-ADC: two comparators at +-Vref/4 and the DAC decoder.
+* sulpipe_subadc: 1.5-bit sub-ADC, two comparators at +-Vref/4 and the DAC decoder
 *   H = (INP-INN > VTHP-VTHN = +Vref/4): REFP = VTHP, REFN = VTHN
 *   L = (INP-INN > VTHN-VTHP = -Vref/4): REFP = VTHN, REFN = VTHP
 * The comparators latch on CLK rising (the end of the stage's sampling phase) and hold H, L for a

@@ -72,6 +72,51 @@ count set from the slowest corner's measured wake-up, with margin. While EN is l
 gated off, all but the EN synchroniser (F5). For d_cosim a bench wrapper gives the logic one input vector
 {en, phi2, phi1, raw} and one output vector (F4).
 
+### Comparator and DAC decoder
+
+`sulpipe_cmp` is a StrongARM latch with a reference pair. OUTP is high when INP - INN > REFP - REFN,
+that is INP + REFN > INN + REFP: side A carries the INP and REFN devices, side B the INN and REFP
+devices, both on one tail. CLK low resets (every StrongARM node precharged to VDDA), CLK high evaluates;
+the winning side's output (SAN for side A) falls, and a NAND SR latch takes it and holds it through the
+whole reset phase, so OUTP and OUTN are static full-swing levels for a whole period. While EN is low the
+internal clock CKI = CLK & EN is held low (tail off, every StrongARM node at VDDA, no static current) and
+the SR latch is forced to QN = 1, QP = 0, so OUTP = 0 and OUTN = 1 whatever state the latch started in
+(F6). CLK comes from the clock generator at VDDA swing; EN may come straight from the pin at VDDD swing
+(F12): with EN at 1.6 V and at 1.95 V, at fast_hot (VDDA 1.9 V) and slow_cold (1.7 V), decisions, EN-low
+state and currents moved by at most 0.02 uA / 15 ps (a copy of bench `cmp_speed` with EN at {vddd}).
+
+- Offset. The offset is dVt(INP) + dVt(REFN) - dVt(INN) - dVt(REFP), that is 2 sigma(Vt) of one input
+  device. At W x L = 4 x 0.5 = 2 um^2, sigma(Vt) is ~2.4 mV by the kit's vth0 slope (3.36 mV um); the
+  measured offset sigma is 6.8 mV at tt, against a budget of 13.3 mV
+  (3 sigma <= 40 mV). W x L = 4 x 1 gave 4.7 mV but kicked a 7.5 kohm / 1 pF ladder tap by 11.4 mV
+  instead of 6.7 mV: the smaller pair halves the kickback on the shared taps for offset margin that is not
+  needed. The devices are regular-Vt for matching (the lvt slope is 5.5 mV um). The cross-coupled pairs
+  are L = 0.3 for their Vt mismatch (~4 mV, divided by the input pair's integration gain).
+- Hysteresis. A NAND gate's input capacitance depends on its state (channel on or off, Miller), and the SR
+  latch's two NANDs sit in opposite states: hung directly on SAN and SAP they made a state-dependent load,
+  and the first tt run resolved a 1 mV overdrive towards the previous decision (doc/failures.md,
+  "Comparator: hysteresis"). Two equal inverters, both in the same state during reset, now load SAN and SAP
+  identically. Wn > Wp puts their threshold low, so the common-mode droop of SAN and SAP early in
+  evaluation does not trip both: at slow_cold, 1 mV overdrive, the losing side droops to 0.79 V and its
+  inverter's output stays below 10 mV.
+- Leakage. The static gates' pfets are L = 0.25: pfet_01v8 at L = 0.15 leaks ~180 nA/um at fast_hot
+  (Vgs = 0, Vds = 1.9 V), at L = 0.25 ~0.04 nA/um; with L = 0.15 the cell drew 1.25 uA with EN low at
+  fast_hot, now ~3 nA (bench `cmp_speed`; doc/failures.md, "Comparator: 1.25 uA in power-down at
+  fast_hot"). The reset pfets stay at L = 0.15: they are on in power-down.
+- Measured (bench `cmp_speed`, nominal devices): a 1 mV overdrive is decided (CLK 50 % to OUTP/OUTN 50 %)
+  in 1.25 ns at tt, 1.81 ns at slow_cold and 1.53 ns at slow_hot; supply current at 10 MHz 2.0 uA (tt);
+  offset sigma ~7 mV (bench `offset`, 40 samples).
+
+`sulpipe_dacdec` turns a stage's H, L into its DAC switch drives, each closed only while PA is high. Each
+drive line goes to one device type of the stage's DAC transmission gates on both halves; stage 1's are
+the largest, estimated at ~20 fF a line (two lvt/p gates of a few um each, ~2 x 6 fF, plus ~8 fF of
+wiring; an estimate from before the MDAC switches were sized). The output inverters (2 um nfet, 4 um pfet) are
+sized for it: with 20 fF on every line, PA rising (0.2 ns edge) to the active drive and its complement
+crossing mid-rail takes at most 0.40 ns at slow_hot and 0.30 ns at tt (development bench subadc_chk,
+`sulpipe_subadc` with H, L from its comparators). Its pfets are L = 0.25 throughout for the same leakage
+(single-device off-current runs at fast_hot), against the whole converter's 3 uA power-down budget; with
+EN low, one `sulpipe_subadc` and one `sulpipe_flash` together drew 25 nA at fast_hot.
+
 ## 4. Error budget
 
 The budget follows the reference paper 'Pipelined ADC design requirements' (Kledrowetz), sections 2.2 to
