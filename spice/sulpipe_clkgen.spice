@@ -1,47 +1,23 @@
-* sulpipe_clkgen: clock phases for the whole converter, at VDDA swing.
+* sulpipe_clkgen: clock generator, VDDA-swing phases and comparator clocks
 * PHI1, PHI2, EN arrive at VDDD swing (1.6..1.95 V). Outputs:
 *   P1E/P1EB, P2E/P2EB  early phases (top-plate switches): PHIx & EN, buffered
-*   P1/P1B, P2/P2B      the phases for input and feedback switches: the early
-*                       phase delayed ~1 ns, so the top plate opens first
-*                       (bottom-plate sampling)
-*   CK1, CK2            comparator clocks: low from the rise of the phase (reset
-*                       while the stage samples), high from a delay after P1E
-*                       (P2E) has fallen: the comparators' kickback on the stage
-*                       input comes after the top plates have opened. The delay
-*                       must end well before P1 (P2) falls, because the next
-*                       stage's comparators read a residue that holds only while
-*                       the stage before still amplifies: with CKx 1.38 ns after
-*                       PxE at tt (later than Px), ramp at tt gave 8 LSB. Bench
-*                       clkgen (50 % points): CKx rises 0.69 ns after PxE at tt,
-*                       0.55 fast_hot, 0.93 slow_cold, 0.84 slow_hot, and Px
-*                       falls 0.58 to 0.84 ns after that; CKx rises 5.7 to
-*                       6.1 ns before the amplify phase, against a 1 mV decision
-*                       of 1.81 ns (slow_cold) in bench cmp_speed. ramp at tt:
-*                       0 LSB, lag 4.
+*   P1/P1B, P2/P2B      input and feedback switches: the early phase delayed ~1 ns,
+*                       so the top plate opens first (bottom-plate sampling)
+*   CK1, CK2            comparator clocks: low from the rise of the phase, high from a
+*                       short delay after P1E (P2E) has fallen, well before P1 (P2) falls
 * While EN is low: every true phase low, every complement high (all switches
 * open), CK1 = CK2 = 0 (sulpipe design description, section Timing).
-* Receivers: each VDDD input meets a NAND with the VDDA-level EN first, and
-* the pfets that the VDDD inputs drive are long (L=0.5..1) so that a 1.6 V
-* high under a 1.9 V VDDA (0.3 V of Vsg) leaks little (design review F12).
-* While EN is low the NANDs hold their outputs high whatever PHI1/PHI2 do,
-* so the running phases charge no VDDA node (power-down current).
-* Every pfet is L>=0.25, none L=0.15: at fast_hot (ff, 125 C) an off
-* pfet_01v8 of L=0.15 leaks ~190 nA/um against ~0.03 nA/um at L=0.25
-* (doc/failures.md), and in power-down half the pfets here are off.
-* Sizes: the unit inverter is Wn=0.42 Wp=0.84 (L=0.25) (FO4 ~50 ps at tt from
-* make tables); the phase drivers Wn=24 Wp=48 drive ~3.5 pF of switch gates
-* (P1, P1B, P2, P2B) with ~1 ns edges, the early-phase drivers Wn=8 Wp=16; the delay cells are L=1 inverters.
-* EN-low current (bench clkgen, phases running): 1.0 nA at tt, 6.4 nA at fast_hot.
+* VDDD inputs meet a NAND with the VDDA-level EN first and drive long pfets (design review F12);
+* every pfet is L>=0.25 (leakage in power-down: doc/failures.md).
+* See sulpipe design description, section Blocks and ports, Clock generator.
 .subckt sulpipe_clkgen VDDA VSSA PHI1 PHI2 EN P1 P1B P1E P1EB P2 P2B P2E P2EB CK1 CK2
 * EN receiver: long-pfet first inverter (F12), then a unit inverter.
 XMEN1N enb EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMEN1P enb EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1
 XMEN2N ena enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMEN2P ena enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
-* enbd = !ena through an L=1 inverter: ENB for the comparator-clock gates, late on both edges.
-* When EN rises in a phase, e1 (e2) must rise before enbd falls, or CKx pulses high for a few
-* gate delays (with ENB itself in the gate, CK1 pulsed to 0.72..0.94 V when EN rose in phase 1,
-* bench clkgen, every corner; now < 5 uV); when EN falls, enbd rises well before x1 (x2) falls.
+* enbd = !ena through an L=1 inverter, late on both edges: when EN rises in a phase, e1 (e2) rises
+* before enbd falls, so CKx does not pulse (doc/failures.md); when EN falls, enbd rises first.
 XMEN3N enbd ena VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1
 XMEN3P enbd ena VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=1
 * ---- phase 1 ----

@@ -117,6 +117,39 @@ crossing mid-rail takes at most 0.40 ns at slow_hot and 0.30 ns at tt (developme
 (single-device off-current runs at fast_hot), against the whole converter's 3 uA power-down budget; with
 EN low, one `sulpipe_subadc` and one `sulpipe_flash` together drew 25 nA at fast_hot.
 
+### Clock generator
+
+`sulpipe_clkgen` makes every phase at VDDA swing from PHI1, PHI2 and EN at VDDD swing (1.6 to 1.95 V).
+
+- Early phases P1E/P1EB, P2E/P2EB drive the top-plate switches (PHIx & EN, buffered); P1/P1B, P2/P2B
+  drive the input and feedback switches and are the early phase delayed ~1 ns by two L = 1 inverters, so
+  the top plate opens first (bottom-plate sampling).
+- CK1 (CK2) is low from the rise of its phase (the comparators reset while the stage samples) and high from
+  a delay after P1E (P2E) has fallen, so the comparators' kickback on the stage input comes after the top
+  plates have opened (R3-1). The delay must end well before P1 (P2) falls, because the next stage's
+  comparators read a residue that holds only while the stage before still amplifies: with CKx 1.38 ns after
+  PxE at tt (later than Px), the ramp at tt gave 8 LSB (doc/failures.md, "Clock generator: comparator
+  clock delayed past the end of the residue"). With the delay inverters at L = 0.35, bench `clkgen`
+  (50 % points) gives CKx rising 0.69 ns after PxE at tt, 0.55 ns at fast_hot, 0.93 ns at slow_cold and
+  0.84 ns at slow_hot, and Px falling 0.58 to 0.84 ns after that; CKx rises 5.7 to 6.1 ns before the
+  amplify phase, against a 1 mV decision of 1.81 ns (slow_cold) in bench `cmp_speed`. The ramp at tt
+  then gave 0 LSB, lag 4.
+- The comparator-clock gates take an enable, enbd, that lags EN on both edges (an L = 1 inverter). With
+  ENB itself in the gate, CK1 pulsed to 0.72 to 0.94 V when EN rose in phase 1 (bench `clkgen`, every
+  corner); now the peak is < 5 uV (doc/failures.md, "Clock generator: a CK1 pulse when EN rises in
+  phase 1").
+- Receivers: each VDDD input meets a NAND with the VDDA-level EN first, and the pfets that the VDDD inputs
+  drive are long (L = 0.5 to 1), so that a 1.6 V high under a 1.9 V VDDA (0.3 V of Vsg) leaks little
+  (F12). While EN is low the NANDs hold their outputs high whatever PHI1 and PHI2 do, so the running
+  phases charge no VDDA node.
+- Every pfet is L >= 0.25, none L = 0.15: at fast_hot (ff, 125 C) an off pfet_01v8 of L = 0.15 leaks
+  ~190 nA/um against ~0.03 nA/um at L = 0.25, and in power-down half the pfets here are off
+  (doc/failures.md, "Clock generator: 9.4 uA in power-down at fast_hot").
+- Sizes: the unit inverter is Wn = 0.42, Wp = 0.84 (L = 0.25; FO4 ~50 ps at tt from `make tables`); the
+  phase drivers (Wn = 24, Wp = 48) drive ~3.5 pF of switch gates on each of P1, P1B, P2, P2B with ~1 ns
+  edges, the early-phase drivers are Wn = 8, Wp = 16; the delay cells are L = 1 inverters.
+- EN-low current (bench `clkgen`, phases running): 1.0 nA at tt, 6.4 nA at fast_hot.
+
 ## 4. Error budget
 
 The budget follows the reference paper 'Pipelined ADC design requirements' (Kledrowetz), sections 2.2 to
