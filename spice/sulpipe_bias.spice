@@ -1,23 +1,14 @@
-* sulpipe_bias: the bias distributor. IBIAS (20 uA into the pin from a source
-* returned to VDDA) sets the unit current; the block hands four lines to every
-* stage:
+* sulpipe_bias: bias distributor, four lines from the IBIAS unit
+* IBIAS: 20 uA into the pin from a source returned to VDDA. Lines, each for a 10 uA unit:
 *   VBN   gate of a diode-connected nfet W=4 L=1 carrying the 10 uA unit
 *   VBNC  gate of the nfet cascode (W=4 L=0.5) that stacks on such a device
 *   VBP   gate of a diode-connected pfet W=8 L=1 carrying 10 uA
 *   VBPC  gate of the pfet cascode (W=8 L=0.5)
 * A consumer draws k x 10 uA with k parallel unit devices.
-* Power-down (EN low): VBN, VBNC pulled to VSSA, VBP, VBPC to VDDA, every
-* reference branch cut, and the IBIAS pin parked at VDDA with its diode
-* disconnected, so that the source's own mirror carries nothing (design
-* review F5). FASTCHG (from the logic, already gated by EN there) is gated
-* with EN once more here and, while high, makes the VBP branch four times
-* stronger at the same current density: three more units of feed current
-* and three more unit diodes in parallel. VBP (the most loaded line, ~5 pF
-* of opamp pfet gates) then slews four times faster after a wake and keeps
-* its value, so the opamps' pfet loads never outweigh their input pairs.
-* (A first cut that added feed current alone set VBP at four times the unit
-* current while FASTCHG was high, and latched the opamps' common mode:
-* doc/failures.md.)
+* EN low: VBN, VBNC to VSSA, VBP, VBPC to VDDA, every reference branch cut, IBIAS parked
+* at VDDA with its diode disconnected (design review F5). FASTCHG, gated with EN here,
+* makes the VBP branch four times stronger at the same current density (doc/failures.md).
+* See sulpipe design description, section Blocks and ports, Bias and ladder.
 .subckt sulpipe_bias VDDA VSSA IBIAS EN FASTCHG VBN VBNC VBP VBPC
 * ---- EN and FASTCHG receivers (VDDD-swing inputs) ------------------------
 * First inverters use a long pfet so that a 1.6 V input under a 1.9 V VDDA

@@ -1,26 +1,13 @@
-* sulpipe_ladder: the threshold ladder between VREFP and VREFN.
+* sulpipe_ladder: threshold ladder between VREFP and VREFN
 * Eight equal res_high_po segments (R) from VREFP to VREFN; taps
 *   VTFP  = VREFN + 6R  = VCM + Vref/4   flash +Vref/2 reference (differential pair VTFP/VTFN)
 *   VTHP  = VREFN + 5R  = VCM + Vref/8   stage thresholds +-Vref/4 (pair VTHP/VTHN)
 *   VTMID = VREFN + 4R  = VCM            flash 0 reference
 *   VTHN  = VREFN + 3R  = VCM - Vref/8
 *   VTFN  = VREFN + 2R  = VCM - Vref/4
-* Size (design review F1): the ladder's steady current flows through the 50 ohm
-* VREFP and VREFN sources and shrinks Vref at the pins for every stage at once,
-* 64*dVref/Vref LSB at full scale. The plan allows <= 16 uA (<= 32 kohm at the
-* low-resistance corner). Each segment is w=0.35 l=6 um of res_high_po, about
-* 6.6 kohm at tt (a 10 um piece measured 10.9 kohm at tt, 27 C), so the ladder
-* is ~53 kohm and draws ~9.4 uA at tt; the budget's 32 kohm floor leaves 40% for
-* the low corner. Segments are separate instances so that they mismatch apart.
-* EN low opens the ladder at its VREFN end (no current in power-down; the
-* ladder then floats up to VREFP). One nfet switch at 0.65 V (Vgs >= 1.05 V
-* at 1.7 V) of ~100 ohm adds 0.2% to the 53 kohm: the tap differences shrink
-* by 0.2% and the taps move ~1 mV, well inside the RSD tolerance of Vref/4.
-* (A pfet switch at the VREFP end, tried first, had Vsg of only 1.15 V and
-* opened the ladder at slow_cold: doc/failures.md.)
-* Each tap is decoupled by a 2 pF MIM capacitor (32 x 32 um): six comparators
-* kick VTHP and VTHN together on CK1; with 0.8 pF they dipped ~40 mV at tt
-* (doc/failures.md). After EN rises the taps settle in ~20 x 10 kohm x 2 pF.
+* ~53 kohm at tt, >= 32 kohm at the low-resistance corner (design review F1); segments are
+* separate instances so that they mismatch apart. EN low opens the ladder at its VREFN end.
+* See sulpipe design description, section Blocks and ports, Bias and ladder.
 .subckt sulpipe_ladder VDDA VSSA VREFP VREFN EN VTFP VTHP VTMID VTHN VTFN
 * EN arrives at VDDD swing; a VDDA inverter pair makes a clean EN at VDDA. The first inverter's pfet is long (L=1) so that a 1.6 V EN
 * under a 1.9 V VDDA leaks little through it (design review F12).
@@ -28,7 +15,7 @@ XMI1P enb EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1
 XMI1N enb EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMI2P ena enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
 XMI2N ena enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* End switch: nfet at VREFN, W=6 for ~100 ohm at tt.
+* End switch: nfet at VREFN, W=6 for ~100 ohm at tt (a pfet at VREFP opened at slow_cold: doc/failures.md).
 XMSB nbot ena VREFN VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15
 XR1 VREFP VTFP_7 VSSA sky130_fd_pr__res_high_po w=0.35 l=6
 XR2 VTFP_7 VTFP VSSA sky130_fd_pr__res_high_po w=0.35 l=6
@@ -38,7 +25,7 @@ XR5 VTMID VTHN VSSA sky130_fd_pr__res_high_po w=0.35 l=6
 XR6 VTHN VTFN VSSA sky130_fd_pr__res_high_po w=0.35 l=6
 XR7 VTFN VTFN_1 VSSA sky130_fd_pr__res_high_po w=0.35 l=6
 XR8 VTFN_1 nbot VSSA sky130_fd_pr__res_high_po w=0.35 l=6
-* Tap decoupling, 32 x 32 um MIM each (~2 pF), to VSSA.
+* Tap decoupling, 32 x 32 um MIM each (~2 pF), to VSSA: six comparators kick VTHP, VTHN at once (doc/failures.md).
 XC1 VTFP VSSA sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XC2 VTHP VSSA sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XC3 VTMID VSSA sky130_fd_pr__cap_mim_m3_1 w=32 l=32

@@ -150,6 +150,46 @@ EN low, one `sulpipe_subadc` and one `sulpipe_flash` together drew 25 nA at fast
   edges, the early-phase drivers are Wn = 8, Wp = 16; the delay cells are L = 1 inverters.
 - EN-low current (bench `clkgen`, phases running): 1.0 nA at tt, 6.4 nA at fast_hot.
 
+### Bias and ladder
+
+`sulpipe_bias` sets the unit current from IBIAS (20 uA into the pin from a source returned to VDDA) and
+hands four lines to every stage: VBN and VBP, the gates of diode-connected unit devices (nfet W = 4 L = 1,
+pfet W = 8 L = 1) at 10 uA, and VBNC and VBPC, the gates of the cascodes (W = 4 and W = 8, L = 0.5) that
+stack on them. A consumer draws k x 10 uA with k parallel unit devices. The input diode is two unit
+devices at 20 uA, the unit's current density, behind a series switch (W = 4) whose drop at 20 uA stays
+under 20 mV, inside the source's compliance.
+
+- Power-down (EN low): VBN and VBNC are pulled to VSSA, VBP and VBPC to VDDA, every reference branch is cut,
+  and the IBIAS pin is parked at VDDA with its diode disconnected, so that the source's own mirror carries
+  nothing (F5).
+- FASTCHG (from the logic, already gated by EN there) is gated with EN once more in the block and, while
+  high, makes the VBP branch four times stronger at the same current density: three more units of feed
+  current and three more unit diodes in parallel. VBP, the most loaded line (~5 pF of opamp pfet gates),
+  then slews four times faster after a wake and keeps its value, so the opamps' pfet loads never outweigh
+  their input pairs. A first cut that added feed current alone set VBP at four times the unit current
+  while FASTCHG was high, and latched the opamps' common mode (doc/failures.md, "Converter: stage 1's
+  common mode latched at 0 V after a wake").
+- The feeders of VBP, VBNC and VBPC are not cascoded: a cascoded feeder biased from another derived line
+  could hold both lines off at start-up; with L = 1 the VDS difference costs a few % of the unit current.
+
+`sulpipe_ladder` is eight equal res_high_po segments from VREFP to VREFN, tapped for the stage thresholds
+(VTHP, VTHN: +-Vref/8 about VCM, a differential +-Vref/4) and the flash references (VTFP, VTMID, VTFN).
+
+- Size (F1): the ladder's steady current flows through the 50 ohm VREFP and VREFN sources and shrinks Vref
+  at the pins for every stage at once, 64 dVref / Vref LSB at full scale. The budget allows <= 16 uA
+  (>= 32 kohm at the low-resistance corner; section Budgets). Each segment is w = 0.35, l = 6 um of
+  res_high_po, about 6.6 kohm at tt (a 10 um piece measured 10.9 kohm at tt, 27 C), so the ladder is
+  ~53 kohm and draws ~9.4 uA at tt; the 32 kohm floor leaves 40% for the low corner. Segments are
+  separate instances so that they mismatch apart.
+- EN low opens the ladder at its VREFN end (no current in power-down; the ladder then floats up to VREFP).
+  The nfet switch at 0.65 V (Vgs >= 1.05 V at 1.7 V) of ~100 ohm adds 0.2% to the 53 kohm: the tap
+  differences shrink by 0.2% and the taps move ~1 mV, well inside the RSD tolerance of Vref/4. A pfet
+  switch at the VREFP end, tried first, had a Vsg of only 1.15 V and opened the ladder at slow_cold
+  (doc/failures.md, "Ladder: taps collapse at slow_cold").
+- Each tap is decoupled by a 2 pF MIM capacitor (32 x 32 um): six comparators kick VTHP and VTHN together
+  on CK1, and with 0.8 pF they dipped ~40 mV at tt (doc/failures.md, "Ladder: kickback of six
+  comparators"). After EN rises the taps settle in ~20 x 10 kohm x 2 pF.
+
 ## 4. Error budget
 
 The budget follows the reference paper 'Pipelined ADC design requirements' (Kledrowetz), sections 2.2 to
