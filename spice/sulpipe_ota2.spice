@@ -1,27 +1,13 @@
-* sulpipe_ota2: fully differential two-stage Miller opamp with continuous-time CMFB,
-* stage 2: half of stage 1's currents, Miller capacitor and load (mdac3 sampling + comparators).
-*
-* OUTP - OUTN = +A (INP - INN). RST/RSTB (the MDAC's PS/PSB) short the first stage's outputs
-* while the stage samples. Inputs at VCM (0.9 V), output CM held at VCM by the CMFB.
-* Stage 1: nfet pair M1/M2, tail MT (VBN units); loads: fixed pfet sources M3/M4 (VBP units)
-*   in parallel with the CMFB-controlled pfets M3C/M4C (gate CMFB).
-* Stage 2: nfet common source M5/M6 (gate X1/X2), pfet sources M7/M8 (VBP units).
-* Miller: CC1/CC2 (MIM) in series with the nulling resistors RZ1/RZ2, from X1/X2 to OUTP/OUTN.
-* CMFB: resistors (with capacitors across them) average OUTP and OUTN at VCMS; the nfet pair
-*   M9/M10 (resistor-degenerated, a tail each) compares VCMS with VCM; M9's drain is the pfet diode M11 (node CMFB), which M3C/M4C
-*   mirror. Output CM up -> I(M11) up -> CMFB down -> M3C/M4C push X1/X2 up -> M5/M6 pull
-*   OUTP/OUTN down. (An nfet difference-difference sense was tried first: at slow_cold its
-*   pairs steer fully at +-0.2 V a side, the CM loop loses its gain and the CM runs away.)
-*   10 uA a side of the stage-1 load is CMFB-controlled (the rest, if any, fixed at VBP), which
-*   keeps the CM loop crossover (~A_err gm3c / 2pi CC) below the pole at the CMFB node
-*   (gm11 / C_CMFB). Mirrors use the bias units' finger widths (pfet 8 um, nfet 4 um): narrow
-*   pfet fingers carry more current per um in this kit.
-* Currents come only from VBN and VBP (units: nfet W=4 L=1 at VBN, pfet W=8 L=1 at VBP,
-*   10 uA each); with VBN at VSSA and VBP at VDDA every branch is off. VBNC and VBPC are
-*   not used here (headroom at 1.7 V, -40 C: the outputs swing 0.6 to 1.2 V).
-* gm/ID and gm/gds figures: from ngspice DC sweeps of single devices (W=4 nfet, W=8 pfet)
-*   at tt / slow_hot / slow_cold / fast_hot, VDS = 0.5 V, run by hand in a development deck not kept in the project (make tables gives the same kind of table at VDS = VDDA/2).
+* sulpipe_ota2: two-stage Miller opamp with CMFB, stage 2
+* Half of stage 1's currents, Miller capacitor and load (mdac3 sampling + comparators).
+* OUTP - OUTN = +A (INP - INN); inputs at VCM, output CM held at VCM by the CMFB.
+* Stage 1: nfet pair M1/M2, tail MT; loads M3/M4 (VBP units) beside the CMFB-controlled M3C/M4C.
+* Stage 2: nfet common source M5/M6, pfet sources M7/M8; Miller CC1/CC2 with nulling RZ1/RZ2.
+* CMFB: RS/CS average the outputs at VCMS; the degenerated pair M9/M10 compares it with VCM.
+* RST/RSTB (the MDAC's PS/PSB) reset both stages while the stage samples.
+* Currents only from VBN and VBP units (VBNC, VBPC unused); with them off every branch is off.
 * Currents (tt): tail 40 uA, second stage 2 x 60 uA, CMFB 20 uA: 180 uA in all.
+* See sulpipe design description, section Blocks and ports, Opamps.
 .subckt sulpipe_ota2 VDDA VSSA INP INN OUTP OUTN VCM VBN VBNC VBP VBPC RST RSTB
 * ---- stage 1 ----
 XMT TAIL VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=16 ps=16
@@ -44,16 +30,8 @@ XNRO1 X1 RST OUTP VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.
 XPRO1 X1 RSTB OUTP VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNRO2 X2 RST OUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPRO2 X2 RSTB OUTN VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-*   reset of the second stage (RST high): X1 to OUTP and X2 to OUTN make M5/M6 diodes at the
-*   M7/M8 current, so X1/X2 start every amplify at their operating level (~0.75 V) and the
-*   outputs within ~0.15 V of VCM. Without it the output CM was free while sampling; after a
-*   wake it started an amplify low, pulled the summing nodes down through Cf, the tail left
-*   saturation and the common mode latched at 0 V (doc/failures.md). Small: the node carries
-*   only the difference of the first-stage currents.
-*   reset (RST high, the MDAC's sampling phase): shorts X1 to X2, so that the first stage's
-*   outputs start every amplify from the same, balanced state. Left floating while the inputs
-*   are clamped to VCM, X1 - X2 keeps the last residue's state for ~100 ns (r_o1 x CC), and
-*   M1/M2's gate-drain capacitance turns that memory into a residue error of a few mV.
+*   resets while the stage samples (RST high): X1-OUTP, X2-OUTN make M5/M6 diodes, so each amplify
+*   starts at the operating level; X1-X2 clears the last residue's state (doc/failures.md). Small.
 * ---- stage 2 ----
 XM5 OUTP X1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=3 ad=1.74 as=1.74 pd=12 ps=12
 *   common source, 60 uA: gm/ID ~12 (moderate inversion), gm/gds ~87; VGS ~0.75 V sets X1/X2, which leaves M1/M2 ~0.4 V of VDS

@@ -190,6 +190,53 @@ under 20 mV, inside the source's compliance.
   on CK1, and with 0.8 pF they dipped ~40 mV at tt (doc/failures.md, "Ladder: kickback of six
   comparators"). After EN rises the taps settle in ~20 x 10 kohm x 2 pF.
 
+### Opamps
+
+`sulpipe_ota1`, `sulpipe_ota2` and `sulpipe_ota3` are one fully differential two-stage Miller opamp with a
+continuous-time CMFB, scaled to their stage: opamp 1 (the specification's opamp) drives ~0.35 pF a side
+(stage 2's sampling network, its comparators and wiring); opamp 2 has half of opamp 1's currents, Miller
+capacitor and load (mdac3's sampling network and comparators); opamp 3 (stages 3 to 5) has half of opamp
+2's first stage, but the same load as opamp 2, so its second stage keeps 40 uA a side and its Miller
+capacitor 0.2 pF. OUTP - OUTN = +A (INP - INN); the inputs sit at VCM (0.9 V) and the CMFB holds the
+output common mode at VCM.
+
+- Stage 1: nfet pair M1/M2 on the tail MT (VBN units); loads are fixed pfet sources M3/M4 (VBP units;
+  none in opamp 3) in parallel with the CMFB-controlled pfets M3C/M4C (gate CMFB). Stage 2: nfet common
+  source M5/M6 (gates X1/X2) with pfet sources M7/M8 (VBP units). Miller: CC1/CC2 (MIM) in series with the
+  nulling resistors RZ1/RZ2, from X1/X2 to OUTP/OUTN.
+- CMFB: resistors (with capacitors across them) average OUTP and OUTN at VCMS; the nfet pair M9/M10
+  (resistor-degenerated, a tail each) compares VCMS with VCM; M9's drain is the pfet diode M11 (node
+  CMFB), which M3C/M4C mirror. Output CM up -> I(M11) up -> CMFB down -> M3C/M4C push X1/X2 up -> M5/M6
+  pull OUTP/OUTN down. An nfet difference-difference sense was tried first: at slow_cold its pairs steer
+  fully at +-0.2 V a side, the CM loop loses its gain and the CM runs away (doc/failures.md, "Opamp:
+  common-mode runaway at slow_cold"). The degeneration sets the CM loop gain, and so its phase margin
+  (doc/failures.md, "Opamp 3: CM phase margin 55 degrees").
+- 10 uA a side of the stage-1 load is CMFB-controlled (the rest, if any, fixed at VBP), which keeps the CM
+  loop crossover (~A_err gm3c / 2 pi CC) below the pole at the CMFB node (gm11 / C_CMFB). Mirrors use the
+  bias units' finger widths (pfet 8 um, nfet 4 um): narrow pfet fingers carry more current per um in this
+  kit (doc/failures.md, "Opamp 3: the CMFB lost control of the first stage").
+- Currents come only from VBN and VBP (units: nfet W = 4 L = 1 at VBN, pfet W = 8 L = 1 at VBP, 10 uA
+  each); with VBN at VSSA and VBP at VDDA every branch is off. VBNC and VBPC are not used (headroom at
+  1.7 V, -40 C: the outputs swing 0.6 to 1.2 V). Currents at tt: opamp 1 tail 80 uA, second stage
+  2 x 120 uA, CMFB 20 uA, 340 uA in all; opamp 2 40, 2 x 60, 20, 180 uA; opamp 3 20, 2 x 40, 20, 120 uA.
+- Resets, while the stage samples (RST/RSTB, the MDAC's PS/PSB). X1 to OUTP and X2 to OUTN make M5/M6
+  diodes at the M7/M8 current, so X1/X2 start every amplify at their operating level (~0.75 V) and the
+  outputs within ~0.15 V of VCM. Without it the output CM was free while sampling; after a wake it started
+  an amplify low, pulled the summing nodes down through Cf, the tail left saturation and the common mode
+  latched at 0 V (doc/failures.md, "Converter: stage 1's common mode latched at 0 V after a wake"). The
+  devices are small: the node carries only the difference of the first-stage currents. X1 to X2 makes the
+  first stage's outputs start every amplify from the same, balanced state: left floating while the inputs
+  are clamped to VCM, X1 - X2 keeps the last residue's state for ~100 ns (r_o1 x CC), and M1/M2's
+  gate-drain capacitance turns that memory into a residue error of a few mV (doc/failures.md, "MDAC:
+  residue memory and unequal slopes").
+- Offset: opamp 1's input pair (48 um^2) has a pair Avt of 6.45 mV um, from a 30-sample mismatch run of
+  a W = 8 L = 1 pair, so ~0.93 mV sigma is expected; the whole opamp measured 0.89 mV sigma in
+  `benches/ota.sp`, 30 samples at tt. Opamp 2 (24 um^2) measured 1.42 mV and opamp 3 (12 um^2) 2.0 mV
+  sigma in the same bench.
+- The gm/ID and gm/gds figures beside the devices come from ngspice DC sweeps of single devices (W = 4
+  nfet, W = 8 pfet) at tt, slow_hot, slow_cold and fast_hot, VDS = 0.5 V, run by hand in a development deck
+  not kept in the project; `make tables` gives the same kind of table at VDS = VDDA/2.
+
 ## 4. Error budget
 
 The budget follows the reference paper 'Pipelined ADC design requirements' (Kledrowetz), sections 2.2 to
