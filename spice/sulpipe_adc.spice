@@ -1,13 +1,8 @@
-* sulpipe_adc: the analog converter, the top level of the transistors.
-* Five 1.5-bit stages (mdac1, mdac2, then mdac3 three times) and a 2-bit flash.
-* Odd stages sample in phase 1 and amplify in phase 2; stages 2 and 4 the other
-* way round. Each stage's sub-ADC latches as its sampling phase ends (CK1 for
-* stages 1, 3, 5; CK2 for stages 2, 4 and the flash, which resolves stage 5's
-* residue at the end of its amplify phase) and drives its DAC in the stage's
-* amplify phase. RAW bits leave at VDDA swing for sulpipe_digital.
-* Wiring: each stage output carries an estimated 30 fF of route to the next
-* stage and its comparators, until the core is drawn; the MDACs' own 20 fF
-* estimates cover the opamp output wiring inside each stage.
+* sulpipe_adc: 7-bit pipelined converter, analog top level
+* Five 1.5-bit stages (mdac1, mdac2, then mdac3 three times) and a 2-bit flash; RAW bits
+* leave at VDDA swing for sulpipe_digital. Odd stages sample in phase 1, stages 2 and 4 in
+* phase 2; each sub-ADC latches as its stage's sampling phase ends (CK1 or CK2).
+* See sulpipe design description, sections Timing and Blocks and ports.
 .include sulpipe_clkgen.spice
 .include sulpipe_bias.spice
 .include sulpipe_ladder.spice
@@ -43,7 +38,7 @@ XM5 VDDA VSSA O4P O4N O5P O5N VREFP VREFN VCM P1 P1B P1E P1EB P2 P2B
 + D5P D5PB D5Z D5ZB D5N D5NB VBN VBNC VBP VBPC sulpipe_mdac3
 * flash on stage 5's residue, latched at the end of its amplify phase
 XFL VDDA VSSA O5P O5N VTFP VTFN VTMID CK2 EN F2 F1 F0 sulpipe_flash
-* estimated route capacitance between stages (to be replaced by extraction)
+* estimated route between stages, 30 fF a stage output (the MDACs' own 20 fF cover their opamp outputs)
 CW1P O1P VSSA 30f
 CW1N O1N VSSA 30f
 CW2P O2P VSSA 30f

@@ -1,19 +1,14 @@
-* sulpipe_mdac2: stage 2 (caps, switches and opamp currents half of stage 1): fully differential flip-around 1.5-bit MDAC,
-* bottom-plate sampled. VOUTP - VOUTN = 2 (VINP - VINN) - D Vref, D in {-1, 0, +1}.
+* sulpipe_mdac2: stage-2 MDAC, half of stage 1
+* Fully differential 1.5-bit flip-around MDAC, bottom-plate sampled:
+* VOUTP - VOUTN = 2 (VINP - VINN) - D Vref, D in {-1, 0, +1}.
 * Cs = Cf = 2 unit(s) of 100 fF a side (sky130_fd_pr__cap_mim_m3_1 w=5 l=5, ~50 fF each, separate
 * instances; top plate c0 on the summing node).
-* Sample (PS high): the bottom plates of Cs and Cf track VINP (P side) and VINN (N side);
-*   PSE (falls ~1 ns before PS) ties the summing nodes SP, SN to VCM, so the sample is taken
-*   when PSE opens; the opamp outputs are shorted together (reset), so each amplify starts at 0.
-* Amplify (PA high): Cf bottom plates to the outputs of their own side, Cs bottom plates to the
-*   DAC level: DP: Cs_P -> VREFP, Cs_N -> VREFN; DN: Cs_P -> VREFN, Cs_N -> VREFP; DZ: both to
-*   VCM (DP/DZ/DN already gated with PA by sulpipe_dacdec, at most one high).
-* SP (caps that sampled VINP) drives the opamp's INN, which pulls VOUTP down: negative feedback.
-* Switches are transmission gates, nfet_01v8_lvt (L=0.35) + pfet_01v8 (L=0.15); at slow_cold
-*   (1.7 V, -40 C) a gate has a weak spot near 1.0 V where neither device is far on (ngspice DC
-*   sweep of a TG alone, a development deck not kept in the project, 5 mV steps: nlvt W=170 / pfet W=340 peaks at
-*   ~470 ohm near 1.02 V (W=150/300 gave 533 ohm there), under 200 ohm below 0.95 V and above
-*   1.1 V); the other widths scale from there.
+* Sample (PS high): the bottom plates track VINP (P side) and VINN (N side); PSE, falling ~1 ns
+*   before PS, ties SP, SN to VCM and takes the sample; the outputs are shorted together.
+* Amplify (PA high): Cf to its own side's output, Cs to the DAC level of DP/DZ/DN (gated with PA
+*   by sulpipe_dacdec). SP (the caps that sampled VINP) drives the opamp's INN: negative feedback.
+* Switches: transmission gates, nfet_01v8_lvt (L=0.35) + pfet_01v8 (L=0.15).
+* See sulpipe design description, section Blocks and ports, MDACs.
 .include sulpipe_ota2.spice
 .subckt sulpipe_mdac2 VDDA VSSA VINP VINN VOUTP VOUTN VREFP VREFN VCM PS PSB PSE PSEB PA PAB DP DPB DZ DZB DN DNB VBN VBNC VBP VBPC
 XOTA VDDA VSSA SN SP VOUTP VOUTN VCM VBN VBNC VBP VBPC PS PSB sulpipe_ota2

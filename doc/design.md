@@ -237,6 +237,30 @@ output common mode at VCM.
   nfet, W = 8 pfet) at tt, slow_hot, slow_cold and fast_hot, VDS = 0.5 V, run by hand in a development deck
   not kept in the project; `make tables` gives the same kind of table at VDS = VDDA/2.
 
+### MDACs
+
+`sulpipe_mdac1`, `sulpipe_mdac2` and `sulpipe_mdac3` are one fully differential flip-around 1.5-bit MDAC,
+bottom-plate sampled: VOUTP - VOUTN = 2 (VINP - VINN) - D Vref, D in {-1, 0, +1}. Cs = Cf is 4 units of
+~50 fF a side in stage 1 (200 fF), 2 in stage 2 (100 fF) and 1 in stages 3 to 5 (50 fF), separate unit
+instances of `sky130_fd_pr__cap_mim_m3_1` w = 5 l = 5 with the top plate on the summing node; stage 2's
+capacitors, switches and opamp currents are half of stage 1's, and stages 3 to 5 half of stage 2's.
+
+- Sample (PS high): the bottom plates of Cs and Cf track VINP (P side) and VINN (N side); PSE (falling ~1 ns
+  before PS) ties the summing nodes SP, SN to VCM, so the sample is taken when PSE opens; the opamp
+  outputs are shorted together (reset), so each amplify starts at 0.
+- Amplify (PA high): the Cf bottom plates go to the outputs of their own side, the Cs bottom plates to the
+  DAC level: DP: Cs_P -> VREFP, Cs_N -> VREFN; DN: Cs_P -> VREFN, Cs_N -> VREFP; DZ: both to VCM
+  (DP, DZ, DN already gated with PA by `sulpipe_dacdec`, at most one high). SP, on the capacitors that
+  sampled VINP, drives the opamp's INN, which pulls VOUTP down: negative feedback.
+- Switches are transmission gates, nfet_01v8_lvt (L = 0.35) with pfet_01v8 (L = 0.15). At slow_cold
+  (1.7 V, -40 C) a gate has a weak spot near 1.0 V where neither device is far on. An ngspice DC sweep of
+  a gate alone (a development deck not kept in the project, 5 mV steps) put nlvt W = 170 / pfet W = 340 at
+  ~470 ohm at its peak near 1.02 V (W = 150/300 gave 533 ohm there: doc/failures.md, "MDAC: input switch
+  533 ohm at slow_cold"), under 200 ohm below 0.95 V and above 1.1 V; the other widths scale from there.
+- Wiring: until a stage is drawn, its schematic carries 20 fF estimates on the summing nodes and the opamp
+  outputs; the top level adds 30 fF of route on each stage output. Stage 1 is drawn (section 6) and has
+  no estimates of its own.
+
 ## 4. Error budget
 
 The budget follows the reference paper 'Pipelined ADC design requirements' (Kledrowetz), sections 2.2 to
