@@ -14,10 +14,9 @@ cmp_speed: sulpipe_cmp decision time at 1 mV overdrive, supply current at 10 MHz
 .param od = 0.001
 
 VDD  vdda 0 {vdd}
-* References: stiff (100 ohm, as the inputs), so that the 1 mV overdrive is 1 mV at the latch.
-* With a few-kohm tap the comparator's own kickback shifts REFP-REFN by ~1.5 mV at the decision
-* (first tt run of this bench, 8 kohm / 1 pF taps); that shift is a threshold error and is part of
-* what `offset` measures, through ladder-like taps.
+* References: stiff (100 ohm, as the inputs), so that the 1 mV overdrive is 1 mV at the latch;
+* the kickback on a ladder-like tap (~1.5 mV at 8 kohm / 1 pF, first tt run of this bench)
+* is part of what `offset` measures.
 VTP  tp 0 0.9625
 RTP  tp vthp 100
 VTN  tn 0 0.8375

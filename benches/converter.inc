@@ -32,11 +32,6 @@ XADC vdda 0 vinp vinn vrefp vrefn vcm ibias phi1 phi2 en fastchg
 + s1h s1l s2h s2l s3h s3l s4h s4l s5h s5l f2 f1 f0 sulpipe_adc
 XLOG en phi2 phi1 s1h s1l s2h s2l s3h s3l s4h s4l s5h s5l f2 f1 f0
 + d6 d5 d4 d3 d2 d1 d0 oor dvalid fastchg sulpipe_logic
-* trap and bypass=1 (skip devices whose terminals have not moved), with the ramp and wake
-* decks' `set xtrtol=7` (with XSPICE A devices ngspice cuts trtol from 7 to 1 unless told):
-* the ramp bench took 7 to 8 minutes a corner, four corners at once, against 40 to 45
-* before (gear, trtol 1; four at once on a busier machine); every code at all four
-* corners as before, power and the reference pins within 0.1 %. Default reltol (1e-3:
-* 0.5 mV on a 0.5 V residue, < 0.1 LSB); KLU: 1.3 times faster than the default solver
-* on the powerdown bench.
+* trap, bypass=1 and KLU, with the ramp and wake decks' `set xtrtol=7`; default reltol
+* (sulpipe design description, section Benches and rows, solver settings)
 .options method=trap bypass=1 klu

@@ -6,9 +6,8 @@ sulpipe powerdown: supply current with EN low and the clock phases running
 * Prints idd_ua, ibias_pin_ua (current into the IBIAS pin), fastchg_v and
 * the raw bits' levels at the end (each within 10% of a rail, F6).
 .include converter.inc
-* gear, no bypass and trtol 1 here (the converter.inc settings move this bench's figure,
-* a mean of ~0.06 uA: at tt bypass=1 gave 0.11 uA, trap 0.071 uA, trtol 7 0.062 uA at
-* vddd 1.8 and 1.6 V against 0.0628 and 0.0677 uA; and the run is 1 minute either way)
+* gear, no bypass and trtol 1 here: the converter.inc settings move this bench's ~0.06 uA
+* figure (doc/failures.md; sulpipe design description, section Benches and rows)
 .options method=gear bypass=0
 VIP vinp_s 0 0.9
 VIN vinn_s 0 0.9

@@ -10,13 +10,7 @@ sulpipe powerdown_ic: power-down current with every comparator latch started at 
 * 0.9 V at tt), latch_t0_off_mid_pct (the farthest of them from VDDA/2, in %
 * of VDDA) and latch_rail_ns (the last QP to fall below 10 % of VDDA or QN to
 * rise above 90 %, from t = 0).
-* Measured (signoff sim, tt and fast_hot): the 78 nodes at VDDA/2 in the initial
-* transient solution; every QP, QN at its rail within 0.1 ns; idd_ua -0.001 uA
-* (tt, idd_quiet_ua 0.002) and 0.067 uA (fast_hot), against 0.063 and 0.152 uA
-* for powerdown. A copy without the .ic gave the same currents within 0.3 nA:
-* the difference from powerdown is not the latches but the converter relaxing
-* after its 3 conversions (at tt the mean VDDA current of that run falls from
-* 63 nA over 1.4..2.4 us to 1.8 nA over 19.4..20.4 us, a 20 us copy).
+* Its figures against powerdown's: sulpipe design description, section Benches and rows.
 .include converter.inc
 * the powerdown deck's solver settings (gear, no bypass, trtol 1: see benches/powerdown.sp)
 .options method=gear bypass=0

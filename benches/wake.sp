@@ -20,10 +20,8 @@ VEN en 0 pwl(0 0 330n 0 330.5n {vddd} 3.13u {vddd} 3.1305u 0 3.67u 0 3.6705u {vd
 * (a plain shell: ngspice lowercases the text of pre_ commands, paths included)
 shell iverilog -g2012 -o sulpipe_cosim.vvp $ROOT/benches/cosim/sulpipe_cosim.sv $ROOT/rtl/sulpipe_digital.sv
 save v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dvalid) v(oor) v(en) v(vinp_s) v(vinn_s)
-* ngspice cuts trtol to 1 when there are XSPICE A devices; keep its default of 7
-* (see converter.inc): 4 minutes a run instead of 9, same figures at tt and slow_cold;
-* it moves one code read with DVALID low, 0.4 us after the second EN rise, at slow_cold
-* (121 with trtol 1, 122 with 7; input at code 3)
+* keep trtol at 7 (ngspice cuts it to 1 with XSPICE A devices; see converter.inc); it moves
+* one unjudged code read with DVALID low at slow_cold (doc/failures.md)
 set xtrtol=7
 tran 1n 6.6u 0 1n
 linearize v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dvalid) v(oor) v(en) v(vinp_s) v(vinn_s)

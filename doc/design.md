@@ -346,11 +346,30 @@ wrote in its run folder. Benches share no results and write no cache.
 | `mdac1_residue`, `coupling` (command) | in `signoff/mdac1.toml`: the drawn core alone into 0.35 pF a side; the capacitors of its extraction | gain; n_sp_ff, n_sn_ff and their terms | mdac1_residue_gain, sn_coupling_sp, sn_coupling_sn |
 | `logic` (command, no corners) | the RTL testbench | failures | logic_failures |
 
-Solver settings (R3-5): the ramp and wake decks run trap integration with `bypass=1` and `set xtrtol=7`
-(ngspice otherwise cuts trtol from 7 to 1 when XSPICE devices are present), which took a ramp corner from
-40 to 45 minutes to 7 to 9 with every code unchanged at the four corners (`signoff sim signoff/sulpipe.toml
-ramp` at the four corners, four runs at once, stage 1 on its schematic, 2026-12-23); the powerdown
-decks keep gear, no bypass and trtol 1, because the faster settings move their ~0.06 uA figure.
+Solver settings (R3-5): the ramp and wake decks run trap integration with `bypass=1` (devices whose
+terminals have not moved are skipped), KLU and `set xtrtol=7` (ngspice otherwise cuts trtol from 7 to 1
+when XSPICE devices are present: doc/failures.md, "Converter benches: ngspice held trtol at 1"), which took
+a ramp corner from 40 to 45 minutes to 7 to 9 with every code unchanged at the four corners (`signoff sim
+signoff/sulpipe.toml ramp` at the four corners, four runs at once, stage 1 on its schematic, 2026-12-23).
+The converter deck's own note of the change gave 7 to 8 minutes a corner, four corners at once, against
+40 to 45 before (gear, trtol 1; four at once on a busier machine), every code at all four corners as
+before, and power and the reference pins within 0.1 %. reltol stays at its default, 1e-3
+(0.5 mV on a 0.5 V residue, < 0.1 LSB); KLU ran 1.3 times faster than the default solver on the
+powerdown bench. The wake bench takes 4 minutes a run instead of 9, with the same figures at tt and
+slow_cold; trtol 7 moves one code that no figure judges, read with DVALID low 0.4 us after the second EN
+rise at slow_cold (121 with trtol 1, 122 with 7; input at code 3; doc/failures.md, "Wake bench: one
+unjudged code moved with trtol 7"). The powerdown decks keep gear, no bypass and trtol 1, because the
+faster settings move their ~0.06 uA figure: at tt bypass=1 gave 0.11 uA, trap 0.071 uA and trtol 7
+0.062 uA at vddd 1.8 and 1.6 V, against 0.0628 and 0.0677 uA; the run takes 1 minute either way
+(doc/failures.md, "Power-down bench: its figure moved with the faster solver settings").
+
+The `powerdown_ic` bench (signoff sim, tt and fast_hot) put the 78 latch and StrongARM nodes at VDDA/2 in
+the initial transient solution and every QP, QN at its rail within 0.1 ns; idd_ua was -0.001 uA (tt,
+idd_quiet_ua 0.002) and 0.067 uA (fast_hot), against 0.063 and 0.152 uA for `powerdown`. A copy without
+the `.ic` gave the same currents within 0.3 nA: the difference from `powerdown` is not the latches but the
+converter relaxing after its 3 conversions (at tt the mean VDDA current of that run falls from 63 nA over
+1.4 to 2.4 us to 1.8 nA over 19.4 to 20.4 us, a 20 us copy; doc/failures.md, "Power-down bench: the
+figure is a decaying tail").
 
 Supply pairings (F12, R2-2) are run where they bite: VDDD 1.6 V under VDDA 1.9 V at fast_hot (the weakest
 drive of the VDDD-level inputs against the strongest leakage), and VDDD 1.95 V over VDDA 1.7 V at the slow
