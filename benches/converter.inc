@@ -1,8 +1,8 @@
-* The converter on its bench: sulpipe_adc (transistors) and sulpipe_digital
-* (RTL by d_cosim), fed as the sulpipe design description (section Signal levels) says. The including deck defines the
-* sources of the nodes vinp_s, vinn_s (input, before 100 ohm) and en (EN, at
-* VDDD swing), and compiles the logic into its run folder with a plain `shell`
-* line ahead of the analysis.
+* converter.inc: the converter on its bench
+* sulpipe_adc (transistors) and sulpipe_digital (RTL by d_cosim), fed as the sulpipe design
+* description (section Signal levels) says. The including deck defines the sources of the
+* nodes vinp_s, vinn_s (input, before 100 ohm) and en (EN, at VDDD swing), and compiles the
+* logic into its run folder with a plain `shell` line ahead of the analysis.
 .include ../spice/sulpipe_adc.spice
 .include cosim/dcosim.inc
 VDDA vdda 0 {vdd}

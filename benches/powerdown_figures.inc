@@ -1,3 +1,4 @@
+* powerdown_figures.inc: figures of the power-down benches
 * The figures of the power-down benches (powerdown, powerdown_ic), read from a
 * run of 2.4 us that ends with EN low and the phases running; included inside
 * the deck's .control block after its tran line.

@@ -1,3 +1,4 @@
+* residue_bench.inc: surroundings of the residue benches
 * Residue bench surroundings, shared by benches/residue.sp and benches/mdac1_residue.sp:
 * supply, references through 50 ohm, the input through 100 ohm, the generated stimulus and ideal bias lines.
 VDD vdd 0 {vdd}

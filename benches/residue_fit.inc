@@ -1,3 +1,4 @@
+* residue_fit.inc: residue slopes and offset of the stage under test
 * Residue fit, shared by benches/residue.sp and benches/mdac1_residue.sp: the stage under test drives
 * o1p/o1n; its residue is read at 94.5 ns of periods 1..21 (just before PA falls) and fitted against
 * the differential input of each period (benches/residue_stim.py), one slope per DAC state.

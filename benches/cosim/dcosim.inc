@@ -1,4 +1,4 @@
-* sulpipe_logic: sulpipe_digital in ngspice through d_cosim (Icarus back end "ivlng"), with its bridges.
+* sulpipe_logic: sulpipe_digital by d_cosim (Icarus, "ivlng"), with its bridges
 *
 * Ports are analog nodes:
 *   in : EN PHI2 PHI1 (VDDD swing), S1H S1L ... S5H S5L F2 F1 F0 (VDDA swing)
