@@ -8,6 +8,12 @@ starts period N0+n+4 (latency 4 by edges, design review F3). The ideal code is
 the converter's, from the source voltage at the sampling instant. max_err_lsb and
 end_err_lsb are taken at latency 4; lag is the latency that fits best, which
 the project row requires to be 4.
+
+OOR (design review R4-2): OOR means at or beyond an end code. The ramp runs 3 samples beyond each
+end (from 3 sample steps before sample 0 to 3 after the last); over all of them OOR, read with the
+code, must equal (DOUT is 0 or 127): oor_mismatch counts the samples where it does not. The
+samples whose input lies beyond full scale (vin < -Vref or vin >= +Vref: six on the 128-sample
+ramp) must show OOR high: oor_beyond_checked counts them, oor_beyond_missed those with OOR low.
 """
 import os
 import sys
@@ -19,6 +25,28 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 from sulpipe import measure, waves  # noqa: E402
 
 MAX_LAG = 8
+
+
+def oor_figures(run):
+    """OOR against the code over every sample of the ramp, the 3 beyond each end included."""
+    t = waves.read_timing(run / "ramp_timing.txt")
+    time, data = measure.read_wrdata(run / "ramp_codes.txt", waves.RAMP_NAMES)
+    n0, period, count = int(t["n0"]), t["period"], int(t["count"])
+    latency = int(t["latency"])
+    s = np.arange(-3, count + 3)
+    vin = np.interp((n0 + s) * period + t["sample"], time, data["vinp_s"] - data["vinn_s"])
+    t_read = (n0 + s + latency) * period + t["strobe"]
+    codes = measure.codes_from_bits(time, {f"d{k}": data[f"d{k}"] for k in range(7)}, t_read)
+    high = max(data[f"d{k}"].max() for k in range(7))
+    oor = np.interp(t_read, time, data["oor"]) > high / 2
+    ends = (codes == 0) | (codes == 127)
+    beyond = (vin < -0.5) | (vin >= 0.5)
+    print(f"oor_samples = {len(s)}")
+    print(f"oor_mismatch = {int(np.sum(oor != ends))}")
+    print(f"oor_beyond_checked = {int(np.sum(beyond))}")
+    print(f"oor_beyond_missed = {int(np.sum(beyond & ~oor))}")
+    for i in np.nonzero(oor != ends)[0][:5]:
+        print(f"# OOR {int(oor[i])} with code {codes[i]} at sample {s[i]}")
 
 
 def main():
@@ -35,6 +63,7 @@ def main():
     print(f"max_err_lsb = {err.max()}")
     print(f"end_err_lsb = {err[ends].max()}")
     print(f"lag = {lag}")
+    oor_figures(run)
     worst = int(np.argmax(err))
     print(f"# worst sample {worst}: code {at4[worst]} ideal {ideal[worst]}")
 
