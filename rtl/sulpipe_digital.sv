@@ -21,8 +21,9 @@
 // Only the EN synchroniser, two flops on raw PHI1, keeps clocking. The synchroniser is a reset
 // synchroniser: EN low clears both flops at once, EN high is shifted in on PHI1, so that even an
 // EN-low pulse shorter than a period restarts the whole wake sequence.
-// The sequencer's flops (async clear by EN) never see EN rise next to a gated PHI1 edge: a gated
-// edge needs en_s2 high through the whole PHI1-low phase before it, hence EN high since then.
+// The sequencer's flops and the pipe's (async clear by EN) never see EN rise next to a gated PHI1 or
+// PHI2 edge: a gated edge needs en_s2 high through the whole low phase before it, hence EN high since
+// then. EN low clears the pipe and DOUT at once (DOUT 0, OOR 1), so no output is unknown after power-up.
 //
 // Wake (F7, F8): edge k below is the k-th PHI1 rising edge after EN rises. The synchroniser
 // output rises at edge 2; the gated PHI1 first rises at edge 3 (gated PHI2 from the PHI2 rise
@@ -100,20 +101,36 @@ module sulpipe_digital (
   logic [5:0] acc5;   // 2*acc4 + b5 (0..62)      PHI1, n+3
   logic [6:0] acc6;   // 2*acc5 + flash (0..127)  PHI2, n+3
 
-  always_ff @(posedge gclk1) begin
-    acc1 <= b1;
-    acc3 <= {acc2, 1'b0} + {2'b00, b3};
-    acc5 <= {acc4, 1'b0} + {4'b0000, b5};
-    dout <= acc6;                                   // DOUT(n) at the PHI1 rise starting n+4
-    // 127 is reached only with every b_k = 2 and flash = 3, and 0 only with every digit 0,
-    // so "every stage and the flash saturate the same way" is exactly acc6 at an end code.
-    oor  <= (acc6 == 7'd127) || (acc6 == 7'd0);
+  // EN low clears the pipe and DOUT at once (DOUT 0 with OOR 1, so OOR = (DOUT is 0 or 127) holds
+  // throughout): no register of the pipe is ever unknown after power-up with EN low.
+  always_ff @(posedge gclk1 or negedge en) begin
+    if (!en) begin
+      acc1 <= '0;
+      acc3 <= '0;
+      acc5 <= '0;
+      dout <= '0;
+      oor  <= 1'b1;
+    end else begin
+      acc1 <= b1;
+      acc3 <= {acc2, 1'b0} + {2'b00, b3};
+      acc5 <= {acc4, 1'b0} + {4'b0000, b5};
+      dout <= acc6;                                 // DOUT(n) at the PHI1 rise starting n+4
+      // 127 is reached only with every b_k = 2 and flash = 3, and 0 only with every digit 0,
+      // so "every stage and the flash saturate the same way" is exactly acc6 at an end code.
+      oor  <= (acc6 == 7'd127) || (acc6 == 7'd0);
+    end
   end
 
-  always_ff @(posedge gclk2) begin
-    acc2 <= {acc1, 1'b0} + {1'b0, b2};
-    acc4 <= {acc3, 1'b0} + {3'b000, b4};
-    acc6 <= {acc5, 1'b0} + {5'b00000, fl};
+  always_ff @(posedge gclk2 or negedge en) begin
+    if (!en) begin
+      acc2 <= '0;
+      acc4 <= '0;
+      acc6 <= '0;
+    end else begin
+      acc2 <= {acc1, 1'b0} + {1'b0, b2};
+      acc4 <= {acc3, 1'b0} + {3'b000, b4};
+      acc6 <= {acc5, 1'b0} + {5'b00000, fl};
+    end
   end
 
   // ---------------- wake sequencer ----------------

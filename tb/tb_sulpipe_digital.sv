@@ -24,7 +24,8 @@
 //      8 places in the period, one low pulse shorter than a period.
 // Checks: the code just after each PHI1 rise m is sample m-4's (so the latency is 4 by edges; the
 // number of checks where samples m-3, m-4, m-5 all differ is counted and must be large), DOUT and
-// OOR change only at PHI1 rising edges, OOR = (code is 0 or 127), DVALID rises exactly at the
+// OOR change only at PHI1 rising edges or, cleared to 0 and 1, at once when EN falls,
+// OOR = (code is 0 or 127), DVALID rises exactly at the
 // DVALID_COUNT-th PHI1 rise after EN and drops at once when EN falls, no code from a sample that is
 // not good is ever flagged valid, FASTCHG is 0 whenever EN is 0 and is high from EN rising to the 4th
 // PHI1 rise (a 300..400 ns pulse), and no gated clock rises while EN is low.
@@ -196,6 +197,7 @@ module tb_sulpipe_digital;
     #0.001;
     if (dvalid !== 1'b0) fail("dvalid not low at once after EN fell");
     if (fastchg !== 1'b0) fail("fastchg not low at once after EN fell");
+    if (dout !== 7'd0 || oor !== 1'b1) fail($sformatf("dout=%b oor=%b just after EN fell, want 0 and 1", dout, oor));
   end
   always @(posedge phi1) edges_since_rise++;
 
@@ -301,7 +303,10 @@ module tb_sulpipe_digital;
     ph = $realtime - T * $floor($realtime / T);
     return (ph < 0.0005) || (ph > T - 0.0005);
   endfunction
-  always @(dout or oor) if ($realtime > 0 && !on_phi1_edge()) fail("dout/oor changed off a PHI1 rise");
+  // EN low clears DOUT to 0 with OOR 1 at once, off the edges: the one other change allowed.
+  always @(dout or oor)
+    if ($realtime > 0 && !on_phi1_edge() && !(en === 1'b0 && dout === 7'd0 && oor === 1'b1))
+      fail("dout/oor changed off a PHI1 rise");
   always @(posedge dvalid) if (!on_phi1_edge()) fail("dvalid rose off a PHI1 rise");
 
   // FASTCHG: 0 whenever EN is 0; a 300..400 ns pulse from EN rising.
