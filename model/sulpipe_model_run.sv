@@ -3,9 +3,10 @@
 // 0..45 ns, PHI2 high 50..95 ns; sulpipe design description, section Timing), EN rising at +en_rise=NS ns,
 // the differential input of period p (line p of +vin=FILE, one value a line, V) set 1 ns into period p, and
 // the outputs read at 70 ns of period p, written to +out=FILE as "p dout oor dvalid fastchg" with DOUT in
-// binary (so that an X or Z shows). +n=N periods are run; the last line is "end N".
+// binary (so that an X or Z shows). +n=N periods are run; the last line is "end N". EN is unknown at t = 0
+// and low from 0.1 ns, so that its fall clears the logic as at power-up.
 module sulpipe_model_run;
-  logic phi1 = 1'b0, phi2 = 1'b0, en = 1'b0;
+  logic phi1 = 1'b0, phi2 = 1'b0, en = 1'bx;   // EN unknown at t = 0, driven low at 0.1 ns (power-up)
   real  vin = 0.0;
   logic [6:0] dout;
   logic oor, dvalid, fastchg;
@@ -44,7 +45,8 @@ module sulpipe_model_run;
   end
 
   initial begin : enable
-    #0.25;                                 // after the set-up block above has read t_en
+    #0.1 en = 1'b0;
+    #0.15;                                 // after the set-up block above has read t_en
     if (t_en < 0.25) $fatal(1, "sulpipe_model_run: +en_rise must be >= 0.25 ns");
     #(t_en - 0.25) en = 1'b1;
   end
