@@ -199,3 +199,125 @@ def test_read_wrdata_both_layouts(tmp_path):
         t, bits = m.read_wrdata(path, names)
         assert np.allclose(t, T)
         assert list(m.codes_from_bits(t, bits, [5e-9, 15e-9], vddd=1.8)) == [9, 98]
+
+
+# ---------------- coherent_sine ----------------
+def test_coherent_sine_points():
+    # n = 8, one cycle, 0 dBFS: 0.5 sin(pi k / 4) = 0, 0.5/sqrt(2), 0.5, 0.5/sqrt(2), 0, ...
+    h = 0.5 / np.sqrt(2.0)
+    want = [0.0, h, 0.5, h, 0.0, -h, -0.5, -h]
+    assert np.allclose(m.coherent_sine(8, 1, 0.0), want, atol=1e-15)
+    # -20 dBFS: amplitude 0.5 * 0.1 = 0.05; vref 0.4 at 0 dBFS: amplitude 0.4 (k = 2: sin(pi/2) = 1)
+    assert m.coherent_sine(8, 1, -20.0)[2] == pytest.approx(0.05, rel=1e-12)
+    assert m.coherent_sine(8, 1, 0.0, vref=0.4)[2] == pytest.approx(0.4, rel=1e-12)
+    # the bench's record: 2048 points, 1021 cycles, -0.5 dBFS: peak 0.5 * 10^(-0.025) = 0.47197 V
+    x = m.coherent_sine(2048, 1021, -0.5)
+    assert len(x) == 2048
+    assert np.max(np.abs(x)) == pytest.approx(0.5 * 10 ** (-0.025), rel=1e-5)
+
+
+# ---------------- sndr ----------------
+N_FFT, BIN = 2048, 1021
+K = np.arange(N_FFT)
+
+
+def test_sndr_ideal_7bit_quantised_sine():
+    # Closed form: a full-scale sine of amplitude A_fs = 2^N LSB / 2 has power A_fs^2 / 2; the uniform
+    # quantisation noise has LSB^2 / 12, so SNR_fs = 10 log10(1.5 * 2^(2N)) = 6.02 N + 1.76 dB. At
+    # -0.5 dBFS the signal power is 0.5 dB lower and the noise the same:
+    # SNDR = 6.02 * 7 + 1.76 - 0.5 = 43.40 dB; ENOB = (43.40 - 1.76) / 6.02 = 6.917.
+    want = 6.02 * 7 + 1.76 - 0.5
+    x = 0.5 * 10 ** (-0.5 / 20) * np.sin(2 * np.pi * BIN * K / N_FFT)   # peak 0.472 V, inside FS
+    codes = np.floor(64 * x / 0.5) + 64                                  # ideal code, written here
+    got, enob = m.sndr(codes, 10e6, BIN)
+    assert abs(got - want) < 0.3
+    assert enob == pytest.approx((got - 1.76) / 6.02)
+    assert abs(enob - (want - 1.76) / 6.02) < 0.3 / 6.02
+
+
+def test_sndr_sine_plus_one_tone():
+    # signal of amplitude 1 in bin 1021, one tone of amplitude 0.01 in bin 300, nothing else:
+    # SNDR = 10 log10((1^2 / 2) / (0.01^2 / 2)) = 40 dB exactly; ENOB = (40 - 1.76) / 6.02 = 6.35216
+    x = np.sin(2 * np.pi * BIN * K / N_FFT) + 0.01 * np.cos(2 * np.pi * 300 * K / N_FFT + 0.3)
+    got, enob = m.sndr(x, 10e6, BIN)
+    assert got == pytest.approx(40.0, abs=1e-9)
+    assert enob == pytest.approx(38.24 / 6.02, abs=1e-9)
+    # a tone of amplitude 0.1 at bin 2 (near DC) and an offset of 7 (removed): 20 dB
+    x = 7 + np.sin(2 * np.pi * BIN * K / N_FFT) + 0.1 * np.sin(2 * np.pi * 2 * K / N_FFT)
+    assert m.sndr(x, 10e6, BIN)[0] == pytest.approx(20.0, abs=1e-9)
+
+
+def test_sndr_refuses_a_non_coherent_record():
+    # 1021.3 cycles: the signal leaks, the two bins beside it hold -6 dBc
+    x = np.sin(2 * np.pi * 1021.3 * K / N_FFT)
+    with pytest.raises(ValueError, match="not coherent"):
+        m.sndr(np.floor(64 * 0.9 * x) + 64, 10e6, BIN)
+    # 0.01 cycle off: -37 dBc beside the signal, still refused
+    x = np.sin(2 * np.pi * 1021.01 * K / N_FFT)
+    with pytest.raises(ValueError, match="not coherent"):
+        m.sndr(x, 10e6, BIN)
+
+
+def test_sndr_refuses_bad_records():
+    with pytest.raises(ValueError, match="empty"):
+        m.sndr([], 10e6, BIN)
+    with pytest.raises(ValueError, match="power of two"):
+        m.sndr(np.sin(2 * np.pi * 999 * np.arange(2000) / 2000), 10e6, 999)
+    with pytest.raises(ValueError, match="shares a factor"):           # 1020 cycles: even, gcd 4
+        m.sndr(np.sin(2 * np.pi * 1020 * K / N_FFT), 10e6, 1020)
+    with pytest.raises(ValueError, match="outside"):
+        m.sndr(np.sin(2 * np.pi * BIN * K / N_FFT), 10e6, 1025)
+    with pytest.raises(ValueError, match="not the largest"):          # the signal is in bin 1019
+        m.sndr(np.sin(2 * np.pi * 1019 * K / N_FFT), 10e6, BIN)
+
+
+# ---------------- pair_by_edges, dev_lsb (design review R4-1) ----------------
+# Records by period from the period n0 of sample 0: sample n's code at index n + 4 (latency 4 by edges).
+RAMP = [0, 0, 0, 0] + list(range(128)) + [127, 127]
+
+
+def test_dev_lsb_same_records():
+    assert m.dev_lsb(RAMP, RAMP, 4, 128) == 0
+    a, b = m.pair_by_edges(RAMP, RAMP, 4, 128)
+    assert list(a) == list(range(128)) and list(b) == list(range(128))
+
+
+def test_dev_lsb_one_error():
+    b = list(RAMP)
+    b[4 + 50] += 2                     # sample 50 read as 52
+    assert m.dev_lsb(RAMP, b, 4, 128) == 2
+
+
+def test_pairing_refuses_a_record_one_sample_off():
+    # b one period late: b[i] = RAMP[i - 1]. Compared at the same period every code differs by exactly
+    # 1 LSB (|n - (n - 1)|, 0 at sample 0), which a 1 LSB limit would pass; the lag check finds that b fits a shifted by
+    # one period (mean |a - b| 0 against 1) and refuses the pairing.
+    late = [0] + RAMP[:-1]
+    assert max(abs(x - y) for x, y in zip(RAMP[4:132], late[4:132])) == 1
+    with pytest.raises(ValueError, match="shifted by"):
+        m.pair_by_edges(RAMP, late, 4, 128)
+    with pytest.raises(ValueError, match="shifted by"):
+        m.dev_lsb(RAMP, late, 4, 128)
+    early = RAMP[1:] + [127]           # one period early
+    with pytest.raises(ValueError, match="shifted by"):
+        m.dev_lsb(RAMP, early, 4, 128)
+
+
+def test_pairing_refuses_records_that_cannot_show_their_alignment():
+    const = [64] * 140                 # every lag fits as well as lag 0
+    with pytest.raises(ValueError, match="shifted by"):
+        m.dev_lsb(const, const, 4, 128)
+    with pytest.raises(ValueError, match="at least"):
+        m.dev_lsb(RAMP[:100], RAMP, 4, 128)
+
+
+# ---------------- dnl_inl with one missing code, as the model's long ramp reads it ----------------
+def test_dnl_inl_long_ramp_one_missing_code():
+    # 16 hits a code, code 77 missing (its 16 hits go to code 78): mean of the inner codes
+    # (126 * 16 - 16 + 16) / 126 = 16, DNL(77) = -1, DNL(78) = +1, INL(77) = -1, 0 elsewhere
+    counts = np.full(128, 16)
+    counts[77], counts[78] = 0, 32
+    r = m.dnl_inl(np.repeat(np.arange(128), counts))
+    assert r.dnl[77] == -1.0 and r.dnl[78] == 1.0
+    assert r.inl[77] == -1.0 and r.inl[78] == 0.0
+    assert r.missing == [77]
