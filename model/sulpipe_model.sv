@@ -49,7 +49,7 @@ package sulpipe_model_pkg;
 
 endpackage
 
-// ---------------- one 1.5-bit MDAC stage with its sub-ADC ----------------
+// ---------------- one 1.5-bit MDAC stage with its sub-ADC (sulpipe design description, section Model) ----------------
 // At the falling edge of its sampling phase:
 //   D = +1 if vin > th_hi, 0 if th_lo < vin <= th_hi, -1 otherwise   (raw bits H = vin > th_hi, L = vin > th_lo)
 //   v_inf = G_D (vin + n - vos) - D Vref_D,   n ~ N(0, sigma^2) drawn from a fixed seed,
@@ -136,7 +136,7 @@ module sulpipe_model_stage #(
   end
 endmodule
 
-// ---------------- the 2-bit flash ----------------
+// ---------------- the 2-bit flash (sulpipe design description, section Model) ----------------
 // value = (v > th_hi) + (v > th_mid) + (v > th_lo), as the thermometer bits F2 F1 F0, at the falling edge of
 // its sampling phase; the bits change 1 ns later and are 0 while EN is low.
 module sulpipe_model_flash (
@@ -168,7 +168,7 @@ module sulpipe_model_flash (
   always @(negedge en) {f2, f1, f0} = 3'b000;
 endmodule
 
-// ---------------- the converter ----------------
+// ---------------- the converter (sulpipe design description, section Model) ----------------
 // Stages 1, 3, 5 on PHI1, stages 2, 4 and the flash on PHI2; the raw bits go to the product's correction
 // logic, so the model's codes are corrected exactly as the converter's.
 module sulpipe_model (

@@ -81,9 +81,13 @@ def read_params(path):
         if k in params:
             raise ValueError(f"{path} line {i}: {k} given twice")
         try:
-            params[k] = int(v) if k == "seed" else float(v)
+            params[k] = float(v)
         except ValueError:
             raise ValueError(f"{path} line {i}: {v!r} is not a number") from None
+        if k == "seed":
+            if params[k] != int(params[k]):
+                raise ValueError(f"{path} line {i}: seed {v!r} is not an integer")
+            params[k] = int(params[k])
     _check_keys(params, str(path))
     return params
 
