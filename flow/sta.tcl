@@ -88,6 +88,8 @@ if {$corner eq "typ"} {
     report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -digits 3
     report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout} -digits 3
     report_tns
+    # For the log: slew, capacitance and fanout limits, and the clocks' pulse widths.
+    report_check_types -max_slew -max_capacitance -max_fanout -min_pulse_width -violators
     # Setup side: the least slack over every endpoint of every group (setup, recovery, clock
     # gating, path delays, outputs). A latch whose data arrives while it is transparent borrows
     # time and OpenSTA gives its D check a slack of exactly 0; the borrowed time is carried on to

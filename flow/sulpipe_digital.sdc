@@ -38,6 +38,7 @@ set data_out [get_ports {dout[*] oor dvalid}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {raw[*] en}]
 # The user's logic: a few gate inputs and a short wire, 20 fF on every output.
 set_load 0.02 [all_outputs]
+# The cells' own limit (default_max_transition of the sky130_fd_sc_hd Liberty), stated for the flow.
 set_max_transition 1.5 [current_design]
 
 source /opt/signoff/sdc.tcl
