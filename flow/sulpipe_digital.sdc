@@ -75,7 +75,7 @@ set_output_delay {*}[at_mean_arrival PHI1] -min 0.0  $data_out
 # most), and the sequencer's gated clock is stopped whenever EN rises (header of
 # rtl/sulpipe_digital.sv, Sleep).
 set_input_delay 0.0 -clock PHI1 [get_ports en]
-# Exception: the bound replaces EN's clocked checks; matches EN to the five clear pins and FASTCHG.
+# Exception: the bound replaces EN's clocked checks; matches EN to the eight clear pins (en_s1, en_s2, wcnt, done, dvalid) and FASTCHG.
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports en]
 # Exception: EN's removal and hold checks are false (asynchronous input, reasons above).
 set_false_path -hold -from [get_ports en]
