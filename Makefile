@@ -15,7 +15,9 @@ corner_of_ss := slow_cold
 corner_of_ff := fast_hot
 SIM_CORNER = $(or $(corner_of_$(CORNER)),$(CORNER))
 
-.PHONY: all deps tables budget sim logic test pytest signoff pending clean layout extract crossings
+MODEL_RUN = build/model/$(SIM_CORNER)_$(TEMP)
+
+.PHONY: all deps tables budget sim model sndr logic test pytest signoff pending clean layout extract crossings
 
 all: sim
 
@@ -37,7 +39,20 @@ sim: layout             ## the ramp bench, stage 1 extracted: make sim CORNER=ss
 	@echo "make sim: signoff sim $(CONFIG) ramp at $(SIM_CORNER), $(TEMP) C: the 128-sample ramp (about 9 minutes"
 	@echo "          alone) and the two short ramps of the supply-pairing rows (about 4 minutes each), on 3 cores;"
 	@echo "          decks, logs and figures under build/signoff/sulpipe.sim.ramp/spec/ramp/"
-	$(SIGNOFF) sim $(CONFIG) ramp --corner $(SIM_CORNER) --at temp=$(TEMP) -j 3
+	@$(SIGNOFF) sim $(CONFIG) ramp --corner $(SIM_CORNER) --at temp=$(TEMP) -j 3 & pid=$$!; \
+	  $(PYTHON) -m sulpipe.progress build/signoff/sulpipe.sim.ramp $$pid; wait $$pid
+
+model: layout           ## fits the model at CORNER, TEMP: the fit decks of benches/fit -> $(MODEL_RUN)
+	@echo "make model: signoff sim $(CONFIG) model at $(SIM_CORNER), $(TEMP) C, fit only (about 3 minutes on one core):"
+	@echo "            each stage's residue, step response and noise, the comparator thresholds;"
+	@echo "            parameters in $(MODEL_RUN)/spec/model/*/model_params.txt, logs beside them"
+	@rm -rf $(MODEL_RUN)
+	@$(SIGNOFF) sim $(CONFIG) model --corner $(SIM_CORNER) --at temp=$(TEMP) --at fit_only=1 -j 1 --out $(MODEL_RUN) & pid=$$!; \
+	  $(PYTHON) -m sulpipe.progress $(MODEL_RUN) $$pid --every 30; wait $$pid
+
+sndr:                   ## the model's SNDR at CORNER, TEMP from make model's fit, recorded in doc/model_sndr.csv
+	@echo "make sndr: the model (Icarus) on the 2048-point coherent sine with the parameters of make model"
+	$(PYTHON) -m sulpipe.sndr --run $(MODEL_RUN) --corner $(SIM_CORNER) --temp $(TEMP) --csv doc/model_sndr.csv
 
 layout: deps            ## the stage-1 core's GDS: build/gds/sulpipe_mdac1.gds
 	$(PYTHON) layout/mdac1.py

@@ -375,14 +375,63 @@ Supply pairings (F12, R2-2) are run where they bite: VDDD 1.6 V under VDDA 1.9 V
 drive of the VDDD-level inputs against the strongest leakage), and VDDD 1.95 V over VDDA 1.7 V at the slow
 corners (VDDD inputs above VDDA).
 
-## 8. CI budget
+## 8. Model
+
+`model/sulpipe_model.sv` is the real-number SystemVerilog model of the analog converter, one module a
+stage, run by Icarus. Stage k, at its sampling edge (odd stages on PHI1 falling, even stages and the
+flash on PHI2 falling, as the transistors), decides D from its two thresholds and computes
+
+    v_inf = G_D (v_in + n - v_os) - D Vref_D,    D in {-1, 0, +1}
+    v_out = v_inf - sign(v_inf) e_settle
+
+- G_D is the residue slope in DAC state D (G = 2 (1 - eps) with the gain error eps of that state);
+  Vref_D the DAC step of that state, scaled to the converter's Vref at the pins; v_os the stage's
+  input-referred offset.
+- e_settle is the error left after t_amp = 44 ns of amplify phase from the opamp's reset (output 0):
+  one pole of time constant tau behind a slew limit SR. With |v_inf| <= SR tau, e = |v_inf| exp(-t_amp/tau);
+  otherwise the output slews for t_sl = (|v_inf| - SR tau)/SR and then e = SR tau exp(-(t_amp - t_sl)/tau).
+- n is a normal draw (fixed seed) of the sampled noise referred to the stage input: the kT/C noise of the
+  sampling network (switches and Cs, Cf) and the opamp's noise while amplifying, divided by the stage gain.
+  Its variance is an estimate from `.noise` of the two states at that corner, integrated from 1 MHz to
+  100 GHz; it is not a transient noise simulation.
+- The thresholds are each comparator's trip point on its ladder tap: the tap (scaled with Vref at the
+  pins) plus the comparator's own offset at nominal devices.
+- The flash compares stage 5's residue with its three thresholds; the raw bits go to the product's own
+  `sulpipe_digital`, so the model's codes use the product's correction, latency and OOR.
+
+The fit (`python/sulpipe/fit.py`) reads only the simulations that the `model` bench runs at that corner,
+through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so stage 1 is its extraction:
+
+| deck (`benches/fit/`) | runs | gives |
+|---|---|---|
+| `stage1.sp`, `stage2.sp`, `stage3.sp` | the stage cell into the next one, 7 inputs in each DAC state, residue at 94.5 ns; the amplify waveform of a 0.45 V step every 0.25 ns | G_D and v_os, Vref_D (the three straight lines); SR (the steepest step) and tau (the one pole with that slew limit that reaches 1% of the step when the waveform does) |
+| `noise1.sp`, `noise2.sp`, `noise3.sp` | `.noise` of the stage held sampling (the charge that Cs and Cf keep) and held amplifying into the next stage | sigma |
+| `thresholds.sp` | the ladder and the five comparator connections, each on a 0.5 mV-a-period ramp through its threshold | the five thresholds, the taps, Vref at that run's pins |
+| `benches/ramp.sp` | the transistor converter on the shared 128-sample ramp | Vref at the pins, the transistor record |
+
+The residue is read 44.5 ns into the amplify phase, so its lines hold that much settling already; the fit
+divides them by 1 - exp(-44.5 ns / tau) so that the model does not settle them twice (the small-signal
+part; the slewing part is left in the lines). Stages 3, 4 and 5 are one cell (`sulpipe_mdac3`) at nominal
+devices and share one fit; stage 5 drives the flash rather than another `sulpipe_mdac3`.
+
+The bench then runs the model on the transistors' own ramp input, read at the same PHI1 edges: `dev_lsb` is
+the largest |model code - transistor code| over the 128 samples at latency 4 by edges, and `lag`,
+`model_lag` the latency that fits each record best, both held at 4 by project rows (R4-1; a model record one
+sample off differs by 1 LSB everywhere and would pass dev_lsb alone). It runs the model on a 2048-point
+coherent sine (fin = 1021/2048 x 10 MHz, -0.5 dBFS: `sndr_db`, `enob` from the FFT of
+`python/sulpipe/measure.py`, no window) and on a long ramp of 64 samples a code from 3 codes below -FS to 3
+above +FS (ramp-histogram `dnl_max_lsb`, `inl_max_lsb`, `missing_codes`). `make model` runs the fit alone
+(`--at fit_only=1`: the fit decks' own reference pins, no transistor ramp) and `make sndr` the sine on
+its parameters, recorded in `doc/model_sndr.csv`.
+
+## 9. CI budget
 
 CI is bounded by core-minutes (8 cores here; 2 on a smaller machine, where the same runs take about four
 times as long). Every corner's transistor ramp runs once in `ramp`; a planted fault reruns its row's bench
 at every corner. The run table (bench x corners x samples x at -> runs x minutes) of the latest CI run is
 in the README's results.
 
-## 9. Later work
+## 10. Later work
 
 The real-number SystemVerilog model (`model/`), fitted at each corner and compared with the transistors on
 the shared 128-sample ramp; the logic's OpenROAD flow on sky130hd with its slack and sleep current; more
