@@ -17,7 +17,7 @@ SIM_CORNER = $(or $(corner_of_$(CORNER)),$(CORNER))
 
 MODEL_RUN = build/model/$(SIM_CORNER)_$(TEMP)
 
-.PHONY: all deps tables budget sim model sndr logic test pytest signoff pending clean layout extract crossings
+.PHONY: all deps tables budget sim model sndr flow logic test pytest signoff pending clean layout extract crossings
 
 all: sim
 
@@ -46,9 +46,12 @@ model: layout           ## fits the model at CORNER, TEMP: the fit decks of benc
 	@echo "make model: signoff sim $(CONFIG) model at $(SIM_CORNER), $(TEMP) C, fit only (about 3 minutes on one core):"
 	@echo "            each stage's residue, step response and noise, the comparator thresholds;"
 	@echo "            parameters in $(MODEL_RUN)/spec/model/*/model_params.txt, logs beside them"
+	@echo "            (a fit-only run prints no sndr_db or dev_lsb, so signoff reports the model rows as not"
+	@echo "            measured; the fit stands or falls by its parameter file: make sndr, or the model bench)"
 	@rm -rf $(MODEL_RUN)
 	@$(SIGNOFF) sim $(CONFIG) model --corner $(SIM_CORNER) --at temp=$(TEMP) --at fit_only=1 -j 1 --out $(MODEL_RUN) & pid=$$!; \
-	  $(PYTHON) -m sulpipe.progress $(MODEL_RUN) $$pid --every 30; wait $$pid
+	  $(PYTHON) -m sulpipe.progress $(MODEL_RUN) $$pid --every 30; wait $$pid || true
+	@ls $(MODEL_RUN)/spec/model/*/model_params.txt || { echo "make model: the fit failed: see $(MODEL_RUN)/spec/model/*/command.log"; exit 1; }
 
 sndr:                   ## the model's SNDR at CORNER, TEMP from make model's fit, recorded in doc/model_sndr.csv
 	@echo "make sndr: the model (Icarus) on the 2048-point coherent sine with the parameters of make model"
@@ -60,7 +63,12 @@ layout: deps            ## the stage-1 core's GDS: build/gds/sulpipe_mdac1.gds
 extract: layout         ## its extraction (C only): build/extracted/sulpipe_mdac1.spice
 	$(SIGNOFF) extract signoff/mdac1.toml
 
-logic:                  ## the RTL testbench (Icarus)
+flow:                   ## the logic's stock OpenROAD flow on sky130hd, timed at its slow and fast corners
+	@echo "make flow: flow/run.sh: OpenROAD-flow-scripts on rtl/sulpipe_digital.sv into build/flow (about 70 s on"
+	@echo "           2 cores), then OpenSTA one corner a session; logs build/flow/flow.log, build/flow/sta_*.log"
+	bash flow/run.sh
+
+logic:                  ## the RTL testbenches (Icarus): sulpipe_digital, and the model around it
 	bash tb/run_logic.sh
 
 pytest:

@@ -67,15 +67,15 @@ set_output_delay {*}[at_mean_arrival PHI1] -max 50.0 $data_out
 set_output_delay {*}[at_mean_arrival PHI1] -min 0.0  $data_out
 
 # ---- asynchronous EN and FASTCHG -----------------------------------------------------------------
-# EN is asynchronous to both phases. It clears the EN synchroniser and the wake sequencer's flops
-# (their only asynchronous clear), and gates FASTCHG. It is given to PHI1, the synchroniser's clock,
-# with a zero delay so that every endpoint has a clock, and then bounded: 5 ns (the gap between
-# the phases) from the pin to every clear pin (their recovery checks) and to FASTCHG. Removal and
-# hold are not checked: the synchroniser takes a rise of EN at any instant (one more period at
-# most), and the sequencer's gated clock is stopped whenever EN rises (header of
-# rtl/sulpipe_digital.sv, Sleep).
+# EN is asynchronous to both phases. It clears the EN synchroniser, the wake sequencer's flops and
+# the correction pipe with DOUT and OOR (their only asynchronous clear or set), and gates FASTCHG.
+# It is given to PHI1, the synchroniser's clock, with a zero delay so that every endpoint has a
+# clock, and then bounded: 5 ns (the gap between the phases) from the pin to every clear pin (their
+# recovery checks) and to FASTCHG. Removal and hold are not checked: the synchroniser takes a rise
+# of EN at any instant (one more period at most), and the gated clocks of the sequencer and the pipe
+# are stopped whenever EN rises (header of rtl/sulpipe_digital.sv, Sleep).
 set_input_delay 0.0 -clock PHI1 [get_ports en]
-# Exception: the bound replaces EN's clocked checks; matches EN to the eight clear pins (en_s1, en_s2, wcnt, done, dvalid) and FASTCHG.
+# Exception: the bound replaces EN's clocked checks; matches EN to every clear and set pin (synchroniser, sequencer, correction pipe, DOUT, OOR) and FASTCHG.
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports en]
 # Exception: EN's removal and hold checks are false (asynchronous input, reasons above).
 set_false_path -hold -from [get_ports en]

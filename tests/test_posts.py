@@ -43,7 +43,9 @@ def run_post(script, folder):
     return figs
 
 
-def ramp_folder(tmp_path, latency, error_at=None):
+def ramp_folder(tmp_path, latency, error_at=None, oor="ends"):
+    """oor: "ends" drives OOR high with code 0 or 127 (as the logic does), "low" never,
+    "zero" only with code 0."""
     n0, count = 25, 128
     time = np.arange(0, (n0 + count + 12) * PERIOD, 10e-9)
     # the bench's input: code n at the sampling instant of period n0+n (45 ns in)
@@ -56,7 +58,11 @@ def ramp_folder(tmp_path, latency, error_at=None):
         codes[n0 + n + latency] = n
     if error_at is not None:
         codes[n0 + error_at + latency] += 2
-    cols = bits_of(codes, time) + [np.full_like(time, VDDD), np.zeros_like(time),
+    k = np.clip(((time - 10e-9) // PERIOD).astype(int), 0, len(codes) - 1)
+    code_t = codes[k]
+    oor_t = {"ends": (code_t == 0) | (code_t == 127), "low": np.zeros_like(time, dtype=bool),
+             "zero": code_t == 0}[oor] * VDDD
+    cols = bits_of(codes, time) + [np.full_like(time, VDDD), oor_t,
                                    0.9 + vin / 2, 0.9 - vin / 2]
     write_table(tmp_path / "ramp_codes.txt", "d6 d5 d4 d3 d2 d1 d0 dvalid oor vinp_s vinn_s".split(), time, cols)
     (tmp_path / "ramp_timing.txt").write_text(
@@ -66,7 +72,22 @@ def ramp_folder(tmp_path, latency, error_at=None):
 
 def test_ramp_ideal_converter(tmp_path):
     f = run_post("ramp_post.py", ramp_folder(tmp_path, latency=4))
-    assert f == {"codes_checked": 128, "max_err_lsb": 0, "end_err_lsb": 0, "lag": 4}
+    assert f == {"codes_checked": 128, "max_err_lsb": 0, "end_err_lsb": 0, "lag": 4,
+                 "oor_samples": 134, "oor_mismatch": 0, "oor_beyond_checked": 6, "oor_beyond_missed": 0}
+
+
+# OOR (design review R4-2), samples -3 .. 130 at latency 4. The codes read are 0 for samples -3 .. 0
+# (the fixture's input is below -FS before the ramp and at code 0's centre at sample 0) and 127 for
+# samples 127 .. 130: 8 end-code samples, of which 6 (-3, -2, -1 and 128, 129, 130) lie beyond full scale.
+def test_ramp_oor_stuck_low(tmp_path):
+    f = run_post("ramp_post.py", ramp_folder(tmp_path, latency=4, oor="low"))
+    assert f["oor_mismatch"] == 8 and f["oor_beyond_checked"] == 6 and f["oor_beyond_missed"] == 6
+
+
+def test_ramp_oor_at_code_0_only(tmp_path):
+    # OOR misses the 4 samples read as 127, 3 of them beyond +FS
+    f = run_post("ramp_post.py", ramp_folder(tmp_path, latency=4, oor="zero"))
+    assert f["oor_mismatch"] == 4 and f["oor_beyond_missed"] == 3 and f["max_err_lsb"] == 0
 
 
 def test_ramp_one_period_early(tmp_path):

@@ -1,0 +1,123 @@
+"""The datasheet's results tables, from one finished sign-off run.
+
+    python3 -m sulpipe.results build/signoff/sulpipe build/signoff/mdac1 > build/results.md
+
+Reads the figures ("name = value" lines) that each bench printed in its run folders
+(SPEC/BENCH/CORNER[_...]/run.log for decks, command.log for command benches) and prints one markdown
+table a subject, a row a corner. Several samples, or a name printed more than once in a run (one for
+each opamp, say), give the range of the values. A figure
+that a run did not print is an error: nothing is filled in.
+"""
+import re
+import sys
+from pathlib import Path
+
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
+NUM = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+
+
+def figures(folder):
+    """Every value printed under each name in a run's log (a name may be printed more than once)."""
+    for name in ("run.log", "command.log"):
+        p = Path(folder) / name
+        if p.exists():
+            out = {}
+            for m in NUM.finditer(p.read_text(errors="replace")):
+                out.setdefault(m.group(1), []).append(float(m.group(2)))
+            return out
+    raise SystemExit(f"results: no log in {folder}")
+
+
+def runs(spec, bench, corner, suffix=""):
+    """Run folders of a bench at a corner: the plain one, or its samples."""
+    base = Path(spec) / bench
+    plain = base / (corner + suffix)
+    if plain.is_dir():
+        return [plain]
+    found = sorted(base.glob(f"{corner}{suffix}_sample_*"))
+    if not found:
+        raise SystemExit(f"results: no run of {bench} at {corner}{suffix} under {base}")
+    return found
+
+
+def value(spec, bench, corner, name, fmt, suffix=""):
+    vals = []
+    for r in runs(spec, bench, corner, suffix):
+        f = figures(r)
+        if name not in f:
+            raise SystemExit(f"results: {r} printed no {name}")
+        vals += f[name]
+    lo, hi = min(vals), max(vals)
+    return fmt.format(lo) if lo == hi else f"{fmt.format(lo)} to {fmt.format(hi)}"
+
+
+def table(spec, title, cols, suffix=""):
+    out = [f"**{title}**", "", "| corner | " + " | ".join(h for h, *_ in cols) + " |",
+           "|---|" + "---|" * len(cols)]
+    for c in CORNERS:
+        cells = [value(spec, b, c, n, f, suffix) for _, b, n, f in cols]
+        out.append(f"| {c} | " + " | ".join(cells) + " |")
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        raise SystemExit(__doc__)
+    conv, core = Path(argv[0]) / "spec", Path(argv[1]) / "spec"
+    t = []
+    t.append(table(conv, "Converter on the 128-sample ramp (transistors, stage 1 extracted; bench ramp)", [
+        ("max code error (LSB)", "ramp", "max_err_lsb", "{:.0f}"),
+        ("end codes (LSB)", "ramp", "end_err_lsb", "{:.0f}"),
+        ("best lag", "ramp", "lag", "{:.0f}"),
+        ("OOR mismatches", "ramp", "oor_mismatch", "{:.0f}"),
+        ("OOR low beyond FS (of 6)", "ramp", "oor_beyond_missed", "{:.0f}"),
+        ("Vref at the pins (V)", "ramp", "vref_pins_v", "{:.5f}"),
+        ("power (mW)", "ramp", "power_mw", "{:.3f}")]))
+    t.append(table(conv, "Model against transistors (model fitted at the corner; bench model)", [
+        ("SNDR (dB)", "model", "sndr_db", "{:.2f}"),
+        ("ENOB", "model", "enob", "{:.2f}"),
+        ("dev_lsb", "model", "dev_lsb", "{:.0f}"),
+        ("lag", "model", "lag", "{:.0f}"),
+        ("model_lag", "model", "model_lag", "{:.0f}"),
+        ("DNL max (LSB)", "model", "dnl_max_lsb", "{:.3f}"),
+        ("INL max (LSB)", "model", "inl_max_lsb", "{:.3f}"),
+        ("missing codes", "model", "missing_codes", "{:.0f}")]))
+    t.append(table(conv, "Fitted stage parameters (bench model; stage 1 extracted)", [
+        ("stage 1 gain, D = 0", "model", "s1_gain_z", "{:.4f}"),
+        ("stage 2 gain", "model", "s2_gain_z", "{:.4f}"),
+        ("stages 3-5 gain", "model", "s345_gain_z", "{:.4f}"),
+        ("stage 1 tau (ns)", "model", "s1_tau_ns", "{:.2f}"),
+        ("stage 1 slew (V/ns)", "model", "s1_slew_v_per_ns", "{:.2f}"),
+        ("stage 1 noise (uV rms)", "model", "s1_sigma_uv", "{:.0f}"),
+        ("stage threshold (mV)", "model", "th_s_hi_mv", "{:.2f}"),
+        ("flash threshold (mV)", "model", "th_f_hi_mv", "{:.2f}")]))
+    t.append(table(conv, "First stage (bench residue: stage 1 extracted, 10 fixed-seed mismatch samples)", [
+        ("residue gain", "residue", "gain", "{:.4f}"),
+        ("input-referred offset, D = 0 (mV)", "residue", "offset_z_mv", "{:.2f}")]))
+    t.append(table(core, "Drawn stage-1 core alone into 0.35 pF a side (signoff/mdac1.toml, bench mdac1_residue)", [
+        ("residue gain", "mdac1_residue", "gain", "{:.4f}")]))
+    t.append(table(conv, "Wake-up and power-down (transistors, stage 1 extracted; benches wake, powerdown, powerdown_ic)", [
+        ("worst code from 2 us (LSB)", "wake", "err_lsb", "{:.0f}"),
+        ("from 1 us (LSB)", "wake", "err_1us_lsb", "{:.0f}"),
+        ("settled vs ideal (LSB)", "wake", "settled_err_lsb", "{:.0f}"),
+        ("DVALID after EN (us)", "wake", "dvalid_after_us_1", "{:.2f}"),
+        ("worst code with DVALID (LSB)", "wake", "dvalid_err_lsb", "{:.0f}"),
+        ("power-down VDDA current (uA)", "powerdown", "idd_ua", "{:.3f}"),
+        ("from a latch midpoint (uA)", "powerdown_ic", "idd_quiet_ua", "{:.3f}")]))
+    t.append(table(conv, "Clock generator (bench clkgen, schematic)", [
+        ("CK1 after P1E falls (ns)", "clkgen", "ck1_delay_ns", "{:.2f}"),
+        ("CK2 after P2E falls (ns)", "clkgen", "ck2_delay_ns", "{:.2f}"),
+        ("CK1 peak when EN rises in phase 1 (V)", "clkgen", "ck_wake_peak_v", "{:.1e}")]))
+    t.append(table(conv, "Opamps in their stages, ota1 / ota2 / ota3 (bench ota, schematics)", [
+        ("DC gain ota1 (dB)", "ota", "ota1_gain_db", "{:.1f}"),
+        ("ota2", "ota", "ota2_gain_db", "{:.1f}"),
+        ("ota3", "ota", "ota3_gain_db", "{:.1f}"),
+        ("phase margin, three opamps (deg)", "ota", "pm_deg", "{:.1f}"),
+        ("CM phase margin (deg)", "ota", "cm_pm_deg", "{:.1f}"),
+        ("error 40 ns after a full step (%)", "ota", "settle_err_pct", "{:.4f}")]))
+    print("\n".join(t))
+
+
+if __name__ == "__main__":
+    main()

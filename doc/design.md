@@ -335,7 +335,7 @@ wrote in its run folder. Benches share no results and write no cache.
 
 | bench | instantiates | prints | rows |
 |---|---|---|---|
-| `ramp` | top + `sulpipe_digital` by d_cosim; 128 samples a code apart, or the short ramp of 34 samples 4 codes apart (parameters NS, STEP, C0) | max_err_lsb, power_mw, lag (F3), vref_pins_v, end_err_lsb (codes 0-3, 124-127) | ramp_codes, active_power, ramp_typical, ramp_lag; ramp_pairing_low, ramp_pairing_high (short ramp) |
+| `ramp` | top + `sulpipe_digital` by d_cosim; 128 samples a code apart, or the short ramp of 34 samples 4 codes apart (parameters NS, STEP, C0) | max_err_lsb, power_mw, lag (F3), vref_pins_v, end_err_lsb (codes 0-3, 124-127); oor_mismatch, oor_beyond_checked, oor_beyond_missed over the 3 samples beyond each end too (R4-2) | ramp_codes, active_power, ramp_typical, ramp_lag, ramp_oor_end_codes, ramp_oor_beyond_fs, ramp_oor_beyond_checked; ramp_pairing_low, ramp_pairing_high (short ramp) |
 | `residue` | `sulpipe_mdac1`, stage 2 as its load; each DAC state over the full residue swing (F2) | gain (worst slope of the three states), offset_z_mv | residue_gain |
 | `offset` | `sulpipe_cmp`, 0.5 mV staircase | offset_mv | comparator_offset |
 | `wake` | top + logic; two wakes at the centres of codes 124 and 3 (F9); EN edges off the clock edges | err_lsb, err_1us_lsb, dvalid_err_lsb (F8), settled_err_lsb | wake_up (+ stretch), wake_dvalid, wake_settled, wake_pairing_low, wake_pairing_high |
@@ -344,7 +344,9 @@ wrote in its run folder. Benches share no results and write no cache.
 | `ota` | each opamp in its stage's feedback network and load | gain_db, ugf_mhz, pm_deg, cm_pm_deg, settle_err_pct, ota1_offset_mv | ota_* rows |
 | `clkgen` | the clock generator with its loads | ck1_delay_ns, ck2_delay_ns, early_lead_ns, ck_wake_peak_v | clk_strobe_delay_1, clk_strobe_delay_2 (R3-1), clk_quiet_wake |
 | `mdac1_residue`, `coupling` (command) | in `signoff/mdac1.toml`: the drawn core alone into 0.35 pF a side; the capacitors of its extraction | gain; n_sp_ff, n_sn_ff and their terms | mdac1_residue_gain, sn_coupling_sp, sn_coupling_sn |
-| `logic` (command, no corners) | the RTL testbench | failures | logic_failures |
+| `logic` (command, no corners) | the RTL testbenches: `sulpipe_digital`, and the model around it (section 9) | failures | logic_failures |
+| `model` (command) | the fit decks of `benches/fit/`, the transistor ramp, the model (section 8) | sndr_db, enob, dev_lsb, lag, model_lag, dnl_max_lsb, inl_max_lsb, missing_codes, the fitted parameters | model_sndr (+ stretch), model_matches_transistors, model_transistor_lag, model_lag, model_missing_codes |
+| `flow` (command, no corners) | the stock OpenROAD flow of `sulpipe_digital` (section 9) | setup and hold slack at the slow and fast corners, route_drc_violations, antenna_violations, cells, area_um2, sleep_current_ua | flow_setup_slack_slow, _fast, flow_hold_slack_slow, _fast, flow_route_violations, flow_antenna_violations |
 
 Solver settings (R3-5): the ramp and wake decks run trap integration with `bypass=1` (devices whose
 terminals have not moved are skipped), KLU and `set xtrtol=7` (ngspice otherwise cuts trtol from 7 to 1
@@ -424,16 +426,40 @@ above +FS (ramp-histogram `dnl_max_lsb`, `inl_max_lsb`, `missing_codes`). `make 
 (`--at fit_only=1`: the fit decks' own reference pins, no transistor ramp) and `make sndr` the sine on
 its parameters, recorded in `doc/model_sndr.csv`.
 
-## 9. CI budget
+## 9. Logic and its flow
+
+`rtl/sulpipe_digital.sv` is timed by the kit's stock OpenROAD flow on sky130hd (`flow/run.sh`, `make flow`),
+with the slow (ss_n40C_1v60, max RC) and fast (ff_100C_1v95, min RC) Liberty corners repaired together
+and 5% derates, early and late, on cells and nets (`flow/sulpipe_digital.sdc`). The SDC gives PHI1 and
+PHI2 as two clocks of one 100 ns period (waveforms {0 45} and {50 95}); the raw bits are inputs of the
+phase whose falling edge launches them (max 10 ns, min -1 ns); DOUT, OOR and DVALID must settle 50 ns
+before the next PHI1 rise; EN is asynchronous, bounded at 5 ns to every clear and set pin and to FASTCHG,
+with its removal and hold checks false (the gated clocks are stopped whenever EN rises). The two clock
+gates are timed by OpenSTA's clock-gating checks on their AND gates and the latches' own setup checks.
+Only the two gated clocks get a clock tree, of small buffers: the raw phases run on in sleep, so whatever
+they drive sets the sleep current. OpenSTA then times the routed block one corner a session, and gives its
+sleep current at tt_025C_1v80 with EN low and both phases at 10 MHz (total power / 1.8 V: the
+synchroniser's and the gate latches' clock pins and every cell's leakage; the phase nets themselves are
+the clock generator's load). The command bench `flow` prints setup and hold slack at each corner, the
+router's and the antenna checker's violations and the sleep current; project rows hold the slacks at 0 or
+more and the violations at 0.
+
+EN low clears the correction pipe, DOUT (to 0) and OOR (to 1) at once, as it clears the wake sequencer, so
+no output is unknown after power-up (doc/failures.md, "Logic: DOUT and OOR unknown after power-up"). The
+RTL bench (`tb/run_logic.sh`) runs `sulpipe_digital` alone on every digit pattern and EN case, and the
+model around it with ideal parameters (`tb/ideal_params.txt`) on ramps of code centres from 3 codes below
+-FS to 3 above +FS after power-up and after each of three sleeps: every code at latency 4, OOR equal to
+(DOUT is 0 or 127) and high beyond full scale (R4-2), and no X or Z on any output.
+
+## 10. CI budget
 
 CI is bounded by core-minutes (8 cores here; 2 on a smaller machine, where the same runs take about four
-times as long). Every corner's transistor ramp runs once in `ramp`; a planted fault reruns its row's bench
-at every corner. The run table (bench x corners x samples x at -> runs x minutes) of the latest CI run is
-in the README's results.
+times as long). Every corner's transistor ramp runs twice, once in `ramp` and once in `model` (the shared
+ramp); a planted fault reruns its row's bench at every corner, so `mdac2_cf_unit_missing` runs the model
+bench four times more. The run table (bench x corners x samples x at -> runs x minutes) of the latest CI
+run is in the README's results.
 
-## 10. Later work
+## 11. Later work
 
-The real-number SystemVerilog model (`model/`), fitted at each corner and compared with the transistors on
-the shared 128-sample ramp; the logic's OpenROAD flow on sky130hd with its slack and sleep current; more
-drawn blocks; and the specification's later modes, foreground stage-gain calibration and an eighth bit.
-They stand on `signoff/pending` until built.
+More drawn blocks (the stage-2 and stage-3 cores, the comparators, the ladder), and the specification's
+later modes, foreground stage-gain calibration and an eighth bit.

@@ -177,3 +177,67 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
 - What: at slow_cold the 4th code of the second wake (0.4 us after EN, DVALID low) read 122 instead of 121.
 - Cause: the step control on a conversion that has not settled after the wake.
 - Fix: kept, since no figure judges that read and every judged code and figure is unchanged; the deck says so.
+
+## Logic: DOUT and OOR unknown after power-up
+- What: the reset test of the RTL bench around the model saw X on DOUT and OOR at every phase edge from the
+  first PHI1 rise after EN rose (400 ns) to 795 ns.
+- Cause: the correction registers, DOUT and OOR had no reset; they fill only once the gated clocks have run.
+- Fix: EN low clears them at once (DOUT 0, OOR 1, so OOR = (DOUT is 0 or 127) holds), as it clears the wake
+  sequencer's flops; the flow times the added clears (recovery against the EN bound).
+
+## RTL bench: Icarus flagged known bits as unknown
+- What: the X check reported an unknown on {dvalid, fastchg} = 00.
+- Cause: Icarus 13 returns 1 for `$isunknown` of a concatenation of known bits.
+- Fix: the bench tests with a reduction XOR, `(^{...}) === 1'bx`.
+
+## RTL bench: no power-up clear without an EN event
+- What: a bench that starts EN at 0 in its declaration produced no EN fall, so the asynchronous clear at
+  power-up depended on an X edge of a gated clock.
+- Cause: declaration initialisers raise no event.
+- Fix: the model harness and the bench start EN unknown and drive it low at 0.1 ns and 1 ns.
+
+## Pairing test: a 3 LSB step at the first sample
+- What: the one-period-shift known-answer test showed 3 LSB at sample 0 where the design gave 1 LSB.
+- Cause: the padding before the test ramp (code 3) differed from its first code (0).
+- Fix: the test pads with the ramp's first code.
+
+## Flow: check_setup found unconstrained EN and FASTCHG
+- What: OpenSTA's `check_setup` was not clean on the first flow run.
+- Cause: EN had no input delay and FASTCHG no output delay; a max-delay bound alone does not count.
+- Fix: EN gets input delay 0 on PHI1 with its 5 ns max delay and the hold false path; FASTCHG output delay 0
+  with its own max delay.
+
+## Flow: setup slack read 0.000 ns
+- What: the worst setup slack at both corners was exactly 0.
+- Cause: the transparent clock-gate latch on PHI2 borrows time, and OpenSTA reports a borrowing latch check
+  as exactly 0.
+- Fix: latch checks at exactly 0 are left out of the figure (the borrowed time is carried to the clock-gating
+  check, which is counted); a latch borrowing more than it may goes negative and still counts.
+
+## Flow: sleep current of 19 uA
+- What: the first routed block drew about 19 uA with EN low.
+- Cause: the clock tree builder put clkbuf_16 trees and balancing buffers on the raw phases, which run in
+  sleep: 17 clkbuf_16 at 1.7 to 2.2 uW each.
+- Fix: trees only on the two gated clocks, with small buffers; the phases drive their few pins straight from
+  the ports. The figure is now 0.77 uA.
+
+## Flow: report_power crashed
+- What: SIGSEGV in `Power::findActivity` (OpenROAD 26Q2 and OpenSTA 3.1.0).
+- Cause: a case analysis that stops a clock feeding flops.
+- Fix: the sleep state is set as zero activities, with the clocks stopped at the gates' outputs
+  (`set_sense -stop_propagation`).
+
+## Flow: four flow runs at once in one folder
+- What: the first `signoff sim` of the flow bench ran it four times at once; three failed.
+- Cause: the rows had no corners, so each row ran at every corner, and every run writes `build/flow`.
+- Fix: `corners = ["tt"]` with a reason on each flow row; the logic row got the same.
+
+## Model fit: .noise without an AC source
+- What: the noise fit deck stopped with "ac input not found".
+- Cause: `.noise` needs an AC value on its input source, even when only the output noise is read.
+- Fix: `ac 1` on the VCM source of the noise decks.
+
+## Model fit: gmin stepping warning taken for a failure
+- What: the fit stopped at slow_cold and slow_hot on "Dynamic gmin stepping failed".
+- Cause: ngspice tries dynamic gmin stepping first, then true gmin stepping, which found the operating point.
+- Fix: the fit's log check passes that warning only when a later stepping method says it completed.
