@@ -1,3 +1,4 @@
+// sulpipe_model: real-number model of the converter
 `timescale 1ns/1ps
 // Real-number model of the sulpipe 7-bit pipelined ADC: five 1.5-bit MDAC stages, the 2-bit flash and the
 // product's own correction logic (rtl/sulpipe_digital.sv). sulpipe design description, section Model.

@@ -1,3 +1,4 @@
+// sulpipe_model_run: harness of the model for its Python runner
 `timescale 1ns/1ps
 // Harness of the model for python/sulpipe/model_run.py: clocks as the converter's (period 100 ns, PHI1 high
 // 0..45 ns, PHI2 high 50..95 ns; sulpipe design description, section Timing), EN rising at +en_rise=NS ns,

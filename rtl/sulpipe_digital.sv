@@ -1,3 +1,4 @@
+// sulpipe_digital: RSD correction, out-of-range flag and wake sequencer
 `timescale 1ns/1ps
 // sulpipe_digital: RSD alignment and correction, out-of-range flag and wake sequencer of the
 // sulpipe 7-bit pipelined ADC (sulpipe design description, doc/design.md; design review F3, F5, F7, F8 in doc/design_review.rst).

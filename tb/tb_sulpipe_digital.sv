@@ -1,3 +1,4 @@
+// tb_sulpipe_digital: self-checking bench of sulpipe_digital
 `timescale 1ns/1ps
 // Testbench of sulpipe_digital (Icarus, iverilog -g2012). Run: tb/run_logic.sh
 //

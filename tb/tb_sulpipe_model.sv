@@ -1,3 +1,4 @@
+// tb_sulpipe_model: self-checking bench of the model with the product logic
 `timescale 1ns/1ps
 // Testbench of the real-number model with the product's correction logic (Icarus, iverilog -g2012).
 // Run: tb/run_logic.sh, which passes +params=tb/ideal_params.txt (ideal stages and flash).

@@ -1,3 +1,4 @@
+// sulpipe_cosim: d_cosim wrapper of sulpipe_digital
 `timescale 1ns/1ps
 // d_cosim bench wrapper of sulpipe_digital (design review F4): one input vector and one output
 // vector, so that no simulator back end can reorder the clocks, EN or the raw bits.
