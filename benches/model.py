@@ -109,9 +109,7 @@ def main():
 
     say("model on the coherent sine")
     x = measure.coherent_sine(N_SINE, FIN_BIN, AMP_DBFS)
-    vin_s = np.concatenate([np.zeros(n0), x, np.zeros(MAX_LAG)])
-    ms = model_run.run(params, vin_s, run / "model_sine", en_rise_ns=EN_RISE_NS)
-    codes_s = np.asarray(ms["code"][n0 + LATENCY:n0 + LATENCY + N_SINE], dtype=int)
+    codes_s, _, _ = model_run.run_record(params, x, run / "model_sine")
     np.savetxt(run / "model_sine_codes.txt", codes_s, fmt="%d",
                header=f"model codes of the {N_SINE}-point sine, bin {FIN_BIN}, {AMP_DBFS} dBFS")
     sndr_db, enob = measure.sndr(codes_s, 10e6, FIN_BIN)
@@ -119,14 +117,10 @@ def main():
     print(f"enob = {enob:.3f}")
 
     say("model on the long ramp")
-    lsb = 1.0 / 128
-    n_long = 134 * HITS
-    vin_l = -0.5 + (-3 + (np.arange(n_long) + 0.5) / HITS) * lsb
-    vin_lp = np.concatenate([np.full(n0, vin_l[0]), vin_l, np.full(MAX_LAG, vin_l[-1])])
-    ml = model_run.run(params, vin_lp, run / "model_long_ramp", en_rise_ns=EN_RISE_NS)
-    codes_l = np.asarray(ml["code"][n0 + LATENCY:n0 + LATENCY + n_long], dtype=int)
+    codes_l, _, _ = model_run.run_record(params, model_run.long_ramp(steps=HITS, over=3),
+                                         run / "model_long_ramp")
     np.savetxt(run / "model_long_ramp_codes.txt", codes_l, fmt="%d",
-               header=f"model codes of the long ramp, {HITS} samples a code, codes -3 to 130")
+               header=f"model codes of the long ramp, {HITS} samples a code, 3 codes beyond each end")
     h = measure.dnl_inl(codes_l)
     inner = slice(1, 127)
     print(f"dnl_max_lsb = {np.nanmax(np.abs(h.dnl[inner])):.4f}")

@@ -14,11 +14,9 @@ import subprocess
 import time
 from pathlib import Path
 
-import numpy as np
-
 from . import measure, model_run
 
-N_SINE, FIN_BIN, AMP_DBFS, N0, LATENCY = 2048, 1021, -0.5, 18, 4
+N_SINE, FIN_BIN, AMP_DBFS = 2048, 1021, -0.5
 FIELDS = ["corner", "temp_c", "sndr_db", "enob", "date", "commit", "params", "note"]
 
 
@@ -41,9 +39,7 @@ def main():
         raise SystemExit(f"sndr: {len(found)} parameter files under {a.run}; run make model first")
     params = model_run.read_params(found[0])
     x = measure.coherent_sine(N_SINE, FIN_BIN, AMP_DBFS)
-    vin = np.concatenate([np.zeros(N0), x, np.zeros(8)])
-    out = model_run.run(params, vin, Path(a.run) / "sndr", en_rise_ns=330.0)
-    codes = np.asarray(out["code"][N0 + LATENCY:N0 + LATENCY + N_SINE], dtype=int)
+    codes, _, _ = model_run.run_record(params, x, Path(a.run) / "sndr")
     sndr_db, enob = measure.sndr(codes, 10e6, FIN_BIN)
     print(f"sndr_db = {sndr_db:.3f}")
     print(f"enob = {enob:.3f}")
