@@ -75,16 +75,23 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout         ## both sign-off runs; only SIGNOFF PASS is signed off
+	@echo "make signoff: signoff run signoff/mdac1.toml (the drawn core: about 3 minutes), then signoff run $(CONFIG)"
+	@echo "              (every bench at every corner, the model and flow benches and the four faults: about 45 minutes"
+	@echo "              on 8 cores, 300 core-minutes); signoff prints each check as it ends; reports in build/signoff/"
 	$(SIGNOFF) run signoff/mdac1.toml
 	$(SIGNOFF) run $(CONFIG)
 
 crossings: layout       ## each block's shortest bench at the corner crossings -> doc/crossings.md (outside CI)
+	@echo "make crossings: one signoff sim a crossing of ota, residue, cmp_speed, clkgen and support (about 15 minutes"
+	@echo "                on 4 cores); it prints each command as it starts; runs under build/crossings/"
 	$(PYTHON) -m sulpipe.crossings --jobs 4
 
 pending:
 	@echo "== signoff/pending: open items =="; cat signoff/pending
 
-test: pytest logic layout  ## pytest, the RTL bench, the layout, both sign-off runs, then the open items
+test: pytest logic layout  ## pytest, the RTL benches, the layout, both sign-off runs, then the open items
+	@echo "make test: signoff run signoff/mdac1.toml, then signoff run $(CONFIG) (about 45 minutes on 8 cores in all);"
+	@echo "           signoff prints each check as it ends; reports in build/signoff/"
 	$(SIGNOFF) run signoff/mdac1.toml; s1=$$?; \
 	$(SIGNOFF) run $(CONFIG); s2=$$?; \
 	$(MAKE) --no-print-directory pending; \

@@ -113,23 +113,30 @@ Two commands, from the repository's root:
 | `make layout` | draws the stage-1 core, `build/gds/sulpipe_mdac1.gds` (`layout/mdac1.py`, gdstk; seconds) |
 | `make extract` | its C-only extraction by `signoff extract`, `build/extracted/sulpipe_mdac1.spice` (seconds) |
 | `make sim CORNER=ss TEMP=-40` | the `ramp` bench, stage 1 extracted, at the locked corner of that process (tt, ss: slow_cold, ff: fast_hot), at that temperature; default tt and 27. It runs the 128-sample ramp and the two short ramps of the supply-pairing rows at that corner, on 3 cores; the 128-sample ramp at tt took 9.0 minutes in `make sim` on a clean clone of cbf2399 (2026-12-23), beside a crossings run on 4 other cores |
-| `make logic` | the RTL testbench of `sulpipe_digital` (Icarus); prints `failures = N` |
-| `make pytest` | the known-answer tests of the measurements, the coupling reader and the d_cosim pattern deck |
+| `make model CORNER=ss TEMP=-40` | fits the real-number model (`model/sulpipe_model.sv`) at that corner: the fit decks of `benches/fit/` (each stage's residue per DAC state, step response and `.noise`, the comparator thresholds on the ladder) through `signoff sim` of the `model` bench with `fit_only`; parameters under `build/model/CORNER_TEMP/` (about 3 minutes on one core; it prints its progress every 30 s) |
+| `make sndr CORNER=ss TEMP=-40` | the model with those parameters on the 2048-point coherent sine (fin = 1021/2048 x 10 MHz, -0.5 dBFS); prints SNDR and ENOB and records them in `doc/model_sndr.csv` (seconds) |
+| `make flow` | the kit's stock OpenROAD flow on `sulpipe_digital` (sky130hd, slow and fast corners, 5% derates), then OpenSTA one corner a session: slacks, violations, sleep current (about 70 s on 2 cores) |
+| `make logic` | the RTL testbenches (Icarus): `sulpipe_digital` on every digit pattern and EN case, and the model around it; prints `failures = N` |
+| `make pytest` | the known-answer tests of the measurements (histogram, FFT SNDR, pairing by edges), the model, the post scripts, the coupling reader and the d_cosim pattern deck |
 | `make crossings` | each block's shortest bench at the corner crossings, outside the signed-off corners; writes `doc/crossings.md` (about 15 minutes on 4 cores) |
 | `make signoff` | `signoff run signoff/mdac1.toml` (the drawn core: DRC, LVS, extraction, its rows) and `signoff run signoff/sulpipe.toml` (the converter) |
-| `make test` | pytest, the RTL bench, the layout, both sign-off runs, then prints `signoff/pending` |
+| `make test` | pytest, the RTL benches, the layout, both sign-off runs (the `model` and `flow` benches included), then prints `signoff/pending` |
 
 ## Layout of the repository
 
-`spice/` blocks (one subcircuit a file), `benches/` ngspice decks and their post scripts, `layout/` the
-stage-1 core's drawing script, `rtl/` the logic, `tb/` its testbench, `python/sulpipe/` tables, budget,
-measurements and the crossings run, `tests/` known-answer tests and the deliberate-bug patches, `signoff/`
-the two configurations, the locked limits and `pending`, `doc/` the design description (`design.md`), the
-datasheet, failure notes, the review table (`design_review.rst`), the crossings table and plots.
+`spice/` blocks (one subcircuit a file), `benches/` ngspice decks and their post scripts (`benches/fit/`
+the model's fit decks, `benches/model.py` the model bench), `layout/` the stage-1 core's drawing script,
+`rtl/` the logic, `tb/` its testbenches, `model/` the real-number SystemVerilog model, `flow/` the logic's
+OpenROAD flow, `python/sulpipe/` tables, budget, fitting, the model's runner, measurements, plots and the
+crossings run, `tests/` known-answer tests and the deliberate-bug patches, `signoff/` the two
+configurations, the locked limits and `pending`, `doc/` the design description (`design.md`), the
+datasheet, failure notes, the review table (`design_review.rst`), the crossings table, the model's SNDR
+record and plots.
 
 ## Tools needed
 
-ngspice 45 (with XSPICE and the `ivlng` d_cosim back end), Icarus Verilog, Yosys, Magic, Netgen, KLayout,
+ngspice 45 (with XSPICE and the `ivlng` d_cosim back end), Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Netgen, KLayout,
 Python 3 with numpy and gdstk (pytest and matplotlib for the tests and plots; `.ci/run` installs them, and
 `make layout` installs gdstk and numpy where they are missing), the SKY130 kit under `$PDK_ROOT`, and
 `signoff`, the project's sign-off command. `signoff run signoff/sulpipe.toml` judges every row of the
