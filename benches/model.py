@@ -9,7 +9,8 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the extracted stage-1 core included) it ru
      ramp, on a 2048-point coherent sine (fin = 1021/2048 x 10 MHz, -0.5 dBFS) and on a long ramp
      (64 samples a code, 3 codes beyond each end).
 Prints dev_lsb (largest |model code - transistor code| over the 128 samples, both records read at
-the same PHI1 edges, latency 4), lag and model_lag (the best-fit latency of each record, design
+the same PHI1 edges, latency 4; none when a shift of 1 or 2 periods pairs them better, so that
+the row fails as not measured), lag and model_lag (the best-fit latency of each record, design
 review R4-1), sndr_db and enob, dnl_max_lsb, inl_max_lsb and missing_codes (long ramp), and the
 fitted parameters. With SIGNOFF_FIT_ONLY=1 (`--at fit_only=1`, as `make model` runs it) it stops
 after the fit and writes the parameters alone, with the fits' own references.
@@ -94,7 +95,13 @@ def main():
     codes_m = np.asarray(m["code"][n0:n0 + count + MAX_LAG], dtype=int)
     lag_t = measure.best_lag(codes_t, ideal, max_lag=MAX_LAG)
     lag_m = measure.best_lag(codes_m, ideal, max_lag=MAX_LAG)
-    dev = measure.dev_lsb(codes_m, codes_t, LATENCY, count)
+    try:
+        dev = measure.dev_lsb(codes_m, codes_t, LATENCY, count)
+    except ValueError as e:
+        # the records do not line up at the same edges (design review R4-1): no dev_lsb is printed,
+        # so the row model_matches_transistors fails as not measured; the bench goes on to the sine
+        print(f"# pairing refused: {e}")
+        dev = None
     at_t = codes_t[LATENCY:LATENCY + count]
     at_m = codes_m[LATENCY:LATENCY + count]
     np.savetxt(run / "model_vs_transistors.txt",
@@ -105,7 +112,8 @@ def main():
     print(f"model_max_err_lsb = {int(np.max(np.abs(at_m - ideal)))}")
     print(f"lag = {lag_t}")
     print(f"model_lag = {lag_m}")
-    print(f"dev_lsb = {dev}")
+    if dev is not None:
+        print(f"dev_lsb = {dev}")
 
     say("model on the coherent sine")
     x = measure.coherent_sine(N_SINE, FIN_BIN, AMP_DBFS)
