@@ -2,7 +2,8 @@
 
     python3 -m sulpipe.runtable build/signoff/sulpipe [build/signoff/mdac1]
 
-A run is one folder under SPEC/BENCH/ (and under the faults' folders, where signoff keeps them). Its
+A run is one folder under SPEC/BENCH/ (and under the faults' folders, where signoff keeps them),
+the extraction and checks of a drawn cell included (CELLS/NAME). Its
 minutes are wall-clock: from its command file (run.log.cmd or command.log.cmd) to the newest file in
 it, so runs that shared the cores count their shared time. Prints one line a bench and kind of run
 (plain, samples, `at` values) with runs, the span of minutes a run and core-minutes (their sum).
@@ -31,16 +32,20 @@ def kind(name):
 
 
 def table(root):
+    """Minutes of every run folder, grouped by (bench, kind). A folder that holds other run folders
+    (a fault's own folder around its reruns) is not a run itself; each folder counts once, whatever
+    number of command files (deck, post script) it holds."""
+    root = Path(root)
+    folders = sorted({c.parent for c in root.rglob("*.cmd")})
+    nested = {f for f in folders for g in folders if g != f and f in g.parents}
     groups = defaultdict(list)
-    for cmdfile in sorted(Path(root).rglob("*.cmd")):
-        folder = cmdfile.parent
+    for folder in folders:
         rel = folder.relative_to(root).parts
-        if len(rel) < 2:
+        if folder in nested or len(rel) < 2:
             continue
-        bench = "/".join(rel[:-1])
         m = minutes(folder)
         if m is not None:
-            groups[(bench, kind(rel[-1]))].append(m)
+            groups[("/".join(rel[:-1]), kind(rel[-1]))].append(m)
     return groups
 
 
