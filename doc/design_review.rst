@@ -52,7 +52,7 @@ but a limit still holds; *low*, the project's own form or cost.
      - Logic clocks gated by EN; IBIAS parked at VDDA in power-down; the bench's IBIAS source returns to
        VDDA and the figure is the whole VDDA supply.
      - ``powerdown`` at every corner prints the whole VDDA current and the IBIAS pin current.
-     - gone on the analog side: ``powerdown`` whole VDDA current 0.066 to 0.163 uA, IBIAS pin 0.0005 uA at most (CI run of commit cbf2399); the logic's sleep current from OpenSTA is not built yet (``signoff/pending``, flow).
+     - gone: ``powerdown`` whole VDDA current 0.066 to 0.163 uA, IBIAS pin 0.0005 uA at most; the logic's sleep current on VDDD from OpenSTA (bench ``flow``, tt Liberty, EN low, phases at 10 MHz): 0.77 uA (CI run of commit ab5add7).
    * - F6
      - Unclocked SR latches left at their midpoint draw crowbar current in sleep, and the figure depends on
        where ngspice leaves them.
@@ -166,13 +166,13 @@ but a limit still holds; *low*, the project's own form or cost.
      - high
      - The model bench prints ``lag`` and ``model_lag``, held at 4 by rows; ``dev_lsb`` at latency 4.
      - A known-answer test: a record shifted by one sample fails.
-     - not built yet (the model): ``signoff/pending``.
+     - fixed: the model bench prints ``lag`` and ``model_lag`` (rows ``model_transistor_lag``, ``model_lag``: 4 at every corner) and ``dev_lsb`` by ``measure.dev_lsb``, which pairs the records at the same PHI1 edges and refuses a pairing that a shift of 1 or 2 periods would fit better (``tests/test_measure.py``: a record shifted by one period fails); dev_lsb 0 at every corner (CI run of commit ab5add7).
    * - R4-2
      - "OOR low inside full scale" cannot hold: at the centre of code 127 every stage decides +1.
      - medium
      - OOR means at or beyond an end code (``doc/design.md`` section 3).
      - Ramp post script: OOR equal to (DOUT is 0 or 127) on every sample, high on the six beyond full scale.
-     - not built yet: ``signoff/pending``.
+     - fixed: rows ``ramp_oor_end_codes``, ``ramp_oor_beyond_fs``, ``ramp_oor_beyond_checked`` at every corner: 0 mismatches over 134 samples, OOR high on all 6 samples beyond full scale (CI run of commit ab5add7); the RTL bench around the model checks the same on ideal ramps (``tb/tb_sulpipe_model.sv``); ``tests/test_posts.py`` holds known answers for OOR stuck low and high at code 0 only.
    * - R4-3
      - A schematic patch to the drawn ``sulpipe_mdac1`` breaks LVS (a crash, no catch); an opamp-gain slip
        moves the model SNDR only at ~41 dB of gain.
@@ -180,14 +180,14 @@ but a limit still holds; *low*, the project's own form or cost.
      - Plant the model-moving slip in ``sulpipe_mdac2`` (one Cf unit left out a side); the layout fault is
        planted in ``layout/mdac1.py``.
      - The faults check.
-     - partly: the layout fault ``sn_strap_unshielded`` is planted in ``layout/mdac1.py`` and caught (CI run of commit cbf2399); the slip in ``sulpipe_mdac2`` that moves the model is not built yet (``signoff/pending``, fault-model).
+     - fixed: ``mdac2_cf_unit_missing`` (``tests/faults/mdac2_cf_unit_missing.patch``) gives a stage-2 gain of 2.989 to 2.991 in the fit and a model SNDR of 17.94 dB at every corner, and fails ``model_sndr`` at every corner; the layout fault ``sn_strap_unshielded`` is caught; the logic fault ``logic_stage4_weight`` fails ``logic_failures`` (CI run of commit ab5add7).
    * - R4-4
      - After the model and faults, ~690 core-minutes of transient: CI would pass 90 minutes on 8 cores.
      - medium
      - Ramp <= 15 min a corner (R3-5), the same levers in wake and powerdown, crossing cases out of the
        signed-off corners, a run table in every closing report.
      - The run table (README).
-     - partly: CI run of commit c489c3c: 165 core-minutes, 23 min 54 s on 8 cores, run table in the README; the model bench is not built yet.
+     - fixed: CI run of commit ab5add7: 270.8 core-minutes, 49 min 35 s on 8 cores, run table in the README (the model bench 4 corners and its fault 4 more).
    * - R4-5
      - The two F11 allowances added to twice the 0.10% extraction share, couplings to the other side had no
        budget, and nothing held them.

@@ -3,7 +3,7 @@
     python3 -m sulpipe.results build/signoff/sulpipe build/signoff/mdac1 > build/results.md
 
 Reads the figures ("name = value" lines) that each bench printed in its run folders
-(SPEC/BENCH/CORNER[_...]/run.log for decks, command.log for command benches) and prints one markdown
+(SPEC/BENCH/CORNER[_...]/run.log and post.log for decks, command.log for command benches) and prints one markdown
 table a subject, a row a corner. Several samples, or a name printed more than once in a run (one for
 each opamp, say), give the range of the values. A figure
 that a run did not print is an error: nothing is filled in.
@@ -17,15 +17,18 @@ NUM = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$"
 
 
 def figures(folder):
-    """Every value printed under each name in a run's log (a name may be printed more than once)."""
-    for name in ("run.log", "command.log"):
+    """Every value printed under each name in a run's logs (run.log of the deck, post.log of its post
+    script, command.log of a command bench); a name may be printed more than once."""
+    out, found = {}, False
+    for name in ("run.log", "post.log", "command.log"):
         p = Path(folder) / name
         if p.exists():
-            out = {}
+            found = True
             for m in NUM.finditer(p.read_text(errors="replace")):
                 out.setdefault(m.group(1), []).append(float(m.group(2)))
-            return out
-    raise SystemExit(f"results: no log in {folder}")
+    if not found:
+        raise SystemExit(f"results: no log in {folder}")
+    return out
 
 
 def runs(spec, bench, corner, suffix=""):

@@ -1,125 +1,236 @@
 # sulpipe datasheet
 
-7-bit, 10 MS/s pipelined ADC hard IP on SKY130 (sky130A, `sky130_fd_pr` devices). Every block is transistors
-from hand-written SPICE; the stage-1 core (`sulpipe_mdac1`, its opamp inside) is drawn and every converter
-figure below is simulated with its C-only extraction, the other blocks from their schematics. The logic is
-synthesisable SystemVerilog run in ngspice by d_cosim. Every figure below names the run that made it.
+sulpipe is a 7-bit, 10 MS/s pipelined analog-to-digital converter, delivered as hard IP on SKY130 (sky130A).
+It is made for a power-management chip: it digitises a DC-DC converter's sensed output voltage and inductor
+current for a digital control loop, sleeps between bursts, and gives a valid code within 2 us of waking.
+
+- 7 bits, offset binary, 10 MS/s; latency 4 clock periods, counted in PHI1 edges.
+- Differential input, full scale +-0.5 V (1 V peak-to-peak), on a 0.9 V common mode.
+- Active power 1.9 mW at 1.8 V (typical corner); power-down current under 0.2 uA at every corner.
+- Wake-up: codes are within 1 LSB of their settled value 1 us after EN rises; DVALID rises 1.4 us after EN.
+- Supplies: VDDA 1.7 to 1.9 V for the analog part, VDDD 1.6 to 1.95 V for the logic, in any pairing.
+- Temperature: -40 to 125 C.
+
+Inside are five 1.5-bit MDAC stages and a 2-bit flash. Redundant signed digit (RSD) correction absorbs
+comparator offsets of up to Vref/4. The analog blocks are transistors, from hand-written SPICE. The
+stage-1 core is drawn and its extraction is what every converter figure simulates. The correction, the
+out-of-range flag and the wake sequencer are synthesisable SystemVerilog (`rtl/sulpipe_digital.sv`), taken
+through the kit's OpenROAD flow on sky130hd.
 
 ## Pins
 
-| pin | dir | level | what |
+| pin | direction | level | function |
 |---|---|---|---|
-| VDDA, VSSA | supply | 1.7 .. 1.9 V | analog supply and ground |
-| VINP, VINN | in | 0.9 +- 0.25 V | differential input, full scale +-Vref = +-0.5 V |
-| VREFP, VREFN, VCM | in | 1.15, 0.65, 0.9 V | references (Vref = VREFP - VREFN = 0.5 V) |
-| IBIAS | in | 20 uA | bias current into the pin from a source returned to VDDA; parked at VDDA while EN is low |
-| PHI1, PHI2 | in | VDDD | two non-overlapping phases, 10 MHz (PHI1 high 0..45 ns, PHI2 50..95 ns) |
-| EN | in | VDDD | high: convert; low: power-down |
-| DOUT[6:0] | out | VDDD | corrected code, offset binary (0 = -FS, 127 = +FS), 4 periods after the sample, by edges |
-| OOR | out | VDDD | every stage and the flash saturated the same way |
-| DVALID | out | VDDD | DOUT is valid (cleared at once by EN low, set 14 PHI1 edges after EN rises) |
-| FASTCHG | out (to the bias) | VDDD | EN and not yet 4 PHI1 edges after EN: bias lines driven hard |
+| VDDA, VSSA | supply | 1.7 to 1.9 V | analog supply and ground |
+| VDDD | supply (logic) | 1.6 to 1.95 V | supply of `sulpipe_digital` and swing of PHI1, PHI2, EN and the outputs |
+| VINP, VINN | input | 0.9 +- 0.25 V each | differential input; full scale VINP - VINN = +-Vref = +-0.5 V |
+| VREFP, VREFN, VCM | input | 1.15, 0.65, 0.9 V | references: Vref = VREFP - VREFN = 0.5 V; characterised with 50 ohm source impedance each |
+| IBIAS | input | 20 uA | bias current into the pin, from a source returned to VDDA; parked at VDDA while EN is low |
+| PHI1, PHI2 | input | VDDD swing | two non-overlapping phases of one 10 MHz clock: PHI1 high 0 to 45 ns, PHI2 high 50 to 95 ns of each 100 ns period |
+| EN | input | VDDD swing | high: convert; low: power-down (asynchronous, may change at any instant) |
+| DOUT[6:0] | output | VDDD swing | corrected code, offset binary: 0 is -FS, 127 is +FS |
+| OOR | output | VDDD swing | out of range: high when DOUT is 0 or 127, that is at or beyond an end of full scale |
+| DVALID | output | VDDD swing | DOUT is a valid sample: low at once when EN falls, high 14 PHI1 rising edges after EN rises |
+| FASTCHG | internal | VDDD swing | from the logic to the bias block: fast charge of the bias lines for 3 to 4 periods after EN rises |
 
-## Architecture
+## Timing
 
-Five 1.5-bit flip-around MDAC stages (residue 2 vin - D Vref, thresholds +-Vref/4) and a 2-bit flash; RSD
-correction DOUT = 32 b1 + 16 b2 + 8 b3 + 4 b4 + 2 b5 + flash. Stage 1: Cs = Cf = 4 x 50 fF a side; stage 2
-half; stages 3 to 5 a quarter. Odd stages sample in phase 1, even stages in phase 2; each stage's comparators
-latch as it stops sampling. `make budget` prints the error budget (reference paper 'Pipelined ADC design
-requirements', sections 2.2 to 2.4) and the sizes it implies.
+- A sample is taken about 44 ns into a period (the falling edge of the early phase 1, about 1 ns before
+  PHI1 falls). The code of the sample taken in period n appears on DOUT at the PHI1 rising edge that starts
+  period n + 4, and holds until the next PHI1 rising edge. Read DOUT, OOR and DVALID in the middle of the
+  period, 50 ns or more after PHI1 rises (the outputs' constraint in the logic's flow).
+- PHI1 and PHI2 must not overlap: keep at least 5 ns between one phase's fall and the other's rise, with
+  edges of 0.5 ns or faster.
+- The analog blocks take VDDA and the logic VDDD; PHI1, PHI2 and EN may come at VDDD swing into the analog
+  side, at any pairing of the two supplies (1.6 V under 1.9 V, 1.95 V over 1.7 V).
 
-## Blocks
+## Use
 
-| block | file | first cut |
-|---|---|---|
-| opamps | `spice/sulpipe_ota1..3.spice` | two-stage Miller, nfet input pair (stage 1: W = 96 um, L = 0.5 um, for offset), nfet common-source second stage, resistor-averaged CMFB with one degenerated pair; both stages reset while the stage samples; 331 / 174 / 116 uA at tt |
-| MDACs | `spice/sulpipe_mdac1..3.spice` | bottom-plate sampled, transmission gates of nfet_01v8_lvt and pfet_01v8 (stage-1 input gate 470 ohm at worst, slow_cold); stage 1 drawn by `layout/mdac1.py`, 180.4 x 269.9 um |
-| comparator | `spice/sulpipe_cmp.spice` | StrongARM with a reference pair, NAND SR latch, forced by EN |
-| sub-ADC, flash, DAC decoder | `spice/sulpipe_subadc.spice`, `sulpipe_flash.spice`, `sulpipe_dacdec.spice` | two / three comparators; DAC drives gated by the amplify phase |
-| clock generator | `spice/sulpipe_clkgen.spice` | EN-gated receivers with long pfets (VDDD inputs), early phases 1.2 to 1.7 ns ahead, comparator clocks 0.55 to 0.93 ns after the early phase falls, phase drivers for ~3.5 pF |
-| bias | `spice/sulpipe_bias.spice` | IBIAS diode (VBN), VBP/VBNC/VBPC branches, power-down gating, IBIAS parked at VDDA, FASTCHG that makes VBP four times stronger at its own value |
-| ladder | `spice/sulpipe_ladder.spice` | 8 x ~6.6 kohm res_high_po (~53 kohm at tt), opened at its VREFN end by EN, taps decoupled by 2 pF |
-| logic | `rtl/sulpipe_digital.sv` | RSD alignment and correction, OOR, wake sequencer, clocks gated by a synchronised EN |
+**Converting.** With EN high and both phases running, sulpipe takes one sample a period. A code read with
+DVALID high is the sample four periods earlier; the latency is counted in PHI1 rising edges, not in time, so a
+controller that counts edges stays aligned at any clock rate up to 10 MHz.
 
+**Out of range.** OOR is high exactly when DOUT is 0 or 127. Every stage and the flash saturate the same way
+there, so the converter cannot tell an input at the centre of code 127 from one beyond full scale: OOR
+means "at or beyond an end code", and a control loop that needs to know it has lost range should treat
+OOR as that.
+
+**Sleeping and waking.** Pull EN low to sleep. Every switch opens, the bias and the threshold ladder turn
+off, every comparator latch is forced to a known state, the logic's clocks stop (only the two-flop EN
+synchroniser keeps clocking) and DOUT reads 0 with OOR high. Leave PHI1 and PHI2 running. On EN rising, the
+logic drives FASTCHG for 3 to 4 periods so the bias lines charge quickly, and raises DVALID at the 14th PHI1
+rising edge, about 1.4 us after EN. Codes read with DVALID high are valid; the wake bench finds every code
+within 1 LSB of its settled value 1 us after EN at every corner. An EN-low pulse of any length, even
+shorter than a period, restarts the whole wake sequence.
+
+**References and input.** Drive VREFP, VREFN and VCM from low-impedance sources (characterised with 50 ohm
+each). The converter's gain follows Vref at its pins: a steady drop of dVref there is a gain error of
+64 dVref / Vref LSB at full scale. Drive VINP, VINN through 100 ohm or less (characterised with 100 ohm a
+side); the stage-1 sampling network is 2 x 400 fF a side, bottom-plate sampled.
+
+**Bias.** Give IBIAS 20 uA from a current source returned to VDDA (a mirror output). While EN is low the
+IP parks the pin at VDDA, so the source's current falls to zero.
+
+RESULTS
 ## Results
 
-All figures in this section come from one run unless they say otherwise: `.ci/run` (so `signoff run
-signoff/mdac1.toml` and `signoff run signoff/sulpipe.toml`) on a clean clone of commit cbf2399, 2026-12-23,
-with the stage-1 core extracted (C only) and every other block from its schematic. The specification table of
-that run is in the README.
+Every figure below comes from one run unless it says otherwise: `.ci/run` (`signoff run
+signoff/mdac1.toml`, then `signoff run signoff/sulpipe.toml`) on a clean clone of commit ab5add7,
+2026-12-23, with an empty HOME, alone on 8 cores. Each table says where its figures come from:
 
-### Ramp (128 samples, full scale), per corner
+- **extracted**: transistors, the stage-1 core (`sulpipe_mdac1` with its opamp) from the C-only extraction of
+  its layout, every other block from its schematic, the logic by d_cosim;
+- **schematic**: a block alone from its schematic;
+- **model**: the real-number SystemVerilog model (`model/sulpipe_model.sv`) with the product's logic, fitted at
+  that corner by the `model` bench from its own block simulations (stage 1 extracted);
+- **flow**: `sulpipe_digital` through the kit's OpenROAD flow, timed by OpenSTA.
 
-| corner | max code error (LSB) | end codes 0-3, 124-127 (LSB) | best lag | Vref at the pins (V) | power (mW) |
-|---|---|---|---|---|---|
-| tt | 0 | 0 | 4 | 0.49906 | 1.886 |
-| slow_cold | 0 | 0 | 4 | 0.49910 | 1.707 |
-| slow_hot | 0 | 0 | 4 | 0.49917 | 1.777 |
-| fast_hot | 0 | 0 | 4 | 0.49900 | 2.095 |
+The specification's table of that run, row by row, is in the README. The tables below were printed by
+`python3 -m sulpipe.results build/signoff/sulpipe build/signoff/mdac1` from that run's folders.
 
-Power is that of VDDA (with the IBIAS source) and the three references, averaged over the 128 samples. The
-short ramp (34 samples, 4 codes apart, both ends and beyond) at VDDD 1.6 V under VDDA 1.9 V (fast_hot) and at
-VDDD 1.95 V over VDDA 1.7 V (slow_cold, slow_hot): 0 LSB, lag 4. The plot ![ramp at tt](ramp_tt.png) was drawn
-from an earlier run (commit de6049d, stage 1 on its schematic; its codes were the same, 0 LSB off).
+**Converter on the 128-sample ramp (transistors, stage 1 extracted; bench ramp)**
 
-### First stage
+| corner | max code error (LSB) | end codes (LSB) | best lag | OOR mismatches | OOR low beyond FS (of 6) | Vref at the pins (V) | power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 4 | 0 | 0 | 0.49906 | 1.886 |
+| slow_cold | 0 | 0 | 4 | 0 | 0 | 0.49910 | 1.707 |
+| slow_hot | 0 | 0 | 4 | 0 | 0 | 0.49917 | 1.777 |
+| fast_hot | 0 | 0 | 4 | 0 | 0 | 0.49900 | 2.095 |
 
-| corner | residue gain, converter bench, 10 samples | residue gain, drawn core alone into 0.35 pF | input-referred offset, 10 samples (mV) |
-|---|---|---|---|
-| tt | 1.9967 to 1.9981 | 1.9965 | -1.67 to +2.88 (mean 0.46, sigma 1.57) |
-| slow_cold | 1.9978 to 1.9997 | 1.9985 | -1.74 to +2.77 |
-| slow_hot | 1.9948 to 1.9962 | 1.9963 | -1.63 to +2.66 |
-| fast_hot | 1.9935 to 1.9950 | 1.9946 | -1.66 to +3.03 |
+**Model against transistors (model fitted at the corner; bench model)**
 
-The offset is that of the residue bench's D = 0 fit, divided by 2 (the extracted core with fixed-seed
-mismatch). Summing-node coupling of the drawn core, from its extraction: N(SP) = +0.035 fF, N(SN) = +0.023 fF
-(budget 0.4 fF); SP couples 10.73 fF to its own Cs plate and 10.72 fF to its own Cf plate, and nothing to the
-outputs. Layout: ![stage-1 core](mdac1_layout.png) (drawn by `python3 layout/mdac1_png.py` from
-`build/gds/sulpipe_mdac1.gds`); 48,690 um^2, DRC clean in KLayout and Magic, LVS clean (78 devices, 25 ports).
+| corner | SNDR (dB) | ENOB | dev_lsb | lag | model_lag | DNL max (LSB) | INL max (LSB) | missing codes |
+|---|---|---|---|---|---|---|---|---|
+| tt | 43.48 | 6.93 | 0 | 4 | 4 | 0.063 | 0.123 | 0 |
+| slow_cold | 43.51 | 6.93 | 0 | 4 | 4 | 0.078 | 0.081 | 0 |
+| slow_hot | 43.34 | 6.91 | 0 | 4 | 4 | 0.049 | 0.144 | 0 |
+| fast_hot | 43.32 | 6.90 | 0 | 4 | 4 | 0.062 | 0.128 | 0 |
 
-### Wake-up and power-down, per corner
+**Fitted stage parameters (bench model; stage 1 extracted)**
+
+| corner | stage 1 gain, D = 0 | stage 2 gain | stages 3-5 gain | stage 1 tau (ns) | stage 1 slew (V/ns) | stage 1 noise (uV rms) | stage threshold (mV) | flash threshold (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.9981 | 1.9969 | 1.9972 | 5.48 | 1.09 | 176 | 125.25 | 250.25 |
+| slow_cold | 1.9993 | 1.9974 | 1.9970 | 5.10 | 0.80 | 147 | 125.75 | 251.25 |
+| slow_hot | 1.9982 | 1.9973 | 1.9942 | 6.84 | 0.98 | 192 | 125.25 | 249.75 |
+| fast_hot | 1.9965 | 1.9958 | 1.9948 | 6.35 | 1.14 | 215 | 125.25 | 250.25 |
+
+**First stage (bench residue: stage 1 extracted, 10 fixed-seed mismatch samples)**
+
+| corner | residue gain | input-referred offset, D = 0 (mV) |
+|---|---|---|
+| tt | 1.9967 to 1.9981 | -1.67 to 2.88 |
+| slow_cold | 1.9978 to 1.9997 | -1.74 to 2.77 |
+| slow_hot | 1.9948 to 1.9962 | -1.63 to 2.66 |
+| fast_hot | 1.9935 to 1.9950 | -1.66 to 3.03 |
+
+**Drawn stage-1 core alone into 0.35 pF a side (signoff/mdac1.toml, bench mdac1_residue)**
+
+| corner | residue gain |
+|---|---|
+| tt | 1.9965 |
+| slow_cold | 1.9985 |
+| slow_hot | 1.9963 |
+| fast_hot | 1.9946 |
+
+**Wake-up and power-down (transistors, stage 1 extracted; benches wake, powerdown, powerdown_ic)**
 
 | corner | worst code from 2 us (LSB) | from 1 us (LSB) | settled vs ideal (LSB) | DVALID after EN (us) | worst code with DVALID (LSB) | power-down VDDA current (uA) | from a latch midpoint (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 1.40 - 1.44 | 0 | 0.071 | 0.002 |
-| slow_cold | 0 | 0 | 0 | 1.40 - 1.44 | 0 | 0.066 | 0.002 |
-| slow_hot | 0 | 0 | 0 | 1.40 - 1.44 | 0 | 0.117 | 0.033 |
-| fast_hot | 0 | 0 | 0 | 1.40 - 1.44 | 0 | 0.163 | 0.072 |
+| tt | 0 | 0 | 0 | 1.44 | 0 | 0.071 | 0.002 |
+| slow_cold | 0 | 0 | 0 | 1.44 | 0 | 0.066 | 0.002 |
+| slow_hot | 0 | 0 | 0 | 1.44 | 0 | 0.117 | 0.033 |
+| fast_hot | 0 | 0 | 0 | 1.44 | 0 | 0.163 | 0.072 |
 
-The wake bench reads a code every period, so "from 1 us" says that every code read 1 us or more after EN
-was right; it does not resolve the wake time more finely. DVALID_COUNT = 14 PHI1 edges. At VDDD 1.6 V
-(fast_hot) and 1.95 V (slow corners) the wake codes are the same and the power-down current is 0.061 to
-0.162 uA. The power-down figure is the mean over 1.4 to 2.4 us, while the converter's current is still
-falling after its three conversions; the run from a latch midpoint (EN low from t = 0, every comparator latch
-at VDDA/2 by `.ic`) gives the settled value, the mean at 20 instants between phase edges.
+**Clock generator (bench clkgen, schematic)**
 
-### Clock generator, per corner
+| corner | CK1 after P1E falls (ns) | CK2 after P2E falls (ns) | CK1 peak when EN rises in phase 1 (V) |
+|---|---|---|---|
+| tt | 0.69 | 0.69 | 1.1e-05 |
+| slow_cold | 0.93 | 0.93 | 8.1e-06 |
+| slow_hot | 0.84 | 0.84 | 1.1e-05 |
+| fast_hot | 0.55 | 0.55 | 1.5e-05 |
 
-| corner | CK after the early phase falls (ns) | early phase ahead of its phase (ns) | non-overlap (ns) | active current (uA) |
-|---|---|---|---|---|
-| tt | 0.69 | 1.27 | 3.65 | 314 |
-| slow_cold | 0.93 | 1.50 | 3.50 | 295 |
-| slow_hot | 0.84 | 1.68 | 3.28 | 297 |
-| fast_hot | 0.55 | 1.18 | 3.70 | 334 |
+**Opamps in their stages, ota1 / ota2 / ota3 (bench ota, schematics)**
 
-### Opamps in their stages, per corner (ota1 / ota2 / ota3)
-
-These come from the `ota` bench of the same run; the opamps are simulated from their schematics in their
-stages' feedback networks and loads, so the figures equal those of the run of commit de6049d.
-
-| corner | DC gain (dB) | unity gain with load (MHz) | loop crossover (MHz) | phase margin (deg) | CM phase margin (deg) | error 40 ns after a full-scale step (%) |
+| corner | DC gain ota1 (dB) | ota2 | ota3 | phase margin, three opamps (deg) | CM phase margin (deg) | error 40 ns after a full step (%) |
 |---|---|---|---|---|---|---|
-| tt | 77.7 / 76.6 / 75.6 | 143 / 139 / 131 | 74 / 71 / 62 | 82 / 78 / 73 | 86 / 84 / 84 | 0.0008 / 0.0008 / 0.0012 |
-| slow_cold | 79.8 / 78.8 / 77.9 | 160 / 149 / 133 | 78 / 74 / 64 | 89 / 84 / 76 | 95 / 92 / 93 | 0.0009 / 0.0007 / 0.0008 |
-| slow_hot | 75.7 / 74.7 / 73.8 | 105 / 102 / 95 | 54 / 52 / 46 | 83 / 79 / 74 | 91 / 89 / 91 | 0.0080 / 0.0058 / 0.0052 |
-| fast_hot | 73.9 / 72.8 / 71.7 | 127 / 127 / 122 | 67 / 65 / 57 | 77 / 74 / 71 | 81 / 78 / 77 | 0.0016 / 0.0016 / 0.0025 |
+| tt | 77.7 | 76.6 | 75.6 | 72.8 to 82.2 | 83.6 to 86.2 | 0.0008 to 0.0012 |
+| slow_cold | 79.8 | 78.8 | 77.9 | 75.8 to 88.6 | 92.2 to 94.6 | 0.0007 to 0.0009 |
+| slow_hot | 75.7 | 74.7 | 73.8 | 73.8 to 82.9 | 89.2 to 91.1 | 0.0052 to 0.0080 |
+| fast_hot | 73.9 | 72.8 | 71.7 | 71.0 to 77.1 | 77.1 to 81.1 | 0.0016 to 0.0025 |
 
-Stage-1 opamp offset over 30 fixed-seed samples at tt: -2.88 to +2.50 mV (mean +- 3 sigma). Comparator offset
-over 40 samples: mean +- 3 sigma within -22.6 .. +19.9 mV at every corner.
+### Plots
 
-### Corner crossings
-Outside the signed-off corners: `doc/crossings.md` (generated by `make crossings`, with its run).
+![ramp at tt](ramp_tt.png)
 
-### Not yet measured
-The real-number model, its SNDR and its match to the transistors; the logic's flow and sleep current; the
-ramp row on OOR. They stand on `signoff/pending`.
+The 128-sample ramp at tt: corrected codes against the ideal code of each sample at latency 4, and their
+difference. Extracted, same run.
+
+![model DNL and INL at tt](model_dnl_inl_tt.png)
+
+The model's long ramp at tt (64 samples a code, 3 codes beyond each end): DNL and INL from the ramp
+histogram (end-point fit, the two end codes left out). Model, same run.
+
+![model spectrum at tt](model_fft_tt.png)
+
+The model's 2048-point coherent sine at tt (fin = 1021/2048 x 10 MHz = 4.985 MHz, -0.5 dBFS, no window).
+The spectrum is that of a 7-bit quantiser: the noise floor holds the quantisation noise, and the fitted
+gain errors, offsets, settling and sampled noise add little to it. Model, same run.
+
+![wake-up at slow_cold](wake_slow_cold.png)
+
+Codes read every period after EN rises, at slow_cold (two wakes, inputs at the centres of codes 124 and
+3); circles mark DVALID high; the red line is the 2 us of the specification. Extracted, same run.
+
+![stage-1 core](mdac1_layout.png)
+
+The drawn stage-1 core (`layout/mdac1.py`; the picture by `python3 layout/mdac1_png.py`): 180.4 x 269.9 um,
+48,690 um^2; DRC clean in KLayout and Magic, LVS clean (78 devices, 25 ports). Summing-node coupling from
+its extraction: N(SP) = +0.035 fF, N(SN) = +0.023 fF, limit 0.4 fF (rows `sn_coupling_sp`, `sn_coupling_sn`).
+
+### The logic
+
+`sulpipe_digital` through the kit's stock OpenROAD flow on sky130hd (`make flow`, bench `flow`), timed by
+OpenSTA on the routed block one corner a session, with 5% derates early and late on cells and nets
+(flow, same run):
+
+| figure | value |
+|---|---|
+| setup slack, slow corner (ss_n40C_1v60, max RC) | 3.343 ns |
+| setup slack, fast corner (ff_100C_1v95, min RC) | 4.507 ns |
+| hold slack, slow corner | 0.703 ns |
+| hold slack, fast corner | 0.193 ns |
+| detailed-route DRC violations | 0 |
+| antenna violations | 0 |
+| cells (logic cells, no taps or fillers) | 133 |
+| die area | 4900 um^2 (70 x 70 um) |
+| sleep current on VDDD (tt_025C_1v80, EN low, PHI1 and PHI2 at 10 MHz) | 0.7741 uA |
+
+The sleep current is OpenSTA's total power over 1.8 V: the clock pins of the EN synchroniser's two flops
+and of the two clock-gate latches, and every cell's leakage; the phase nets are the clock generator's load.
+The worst setup path at the slow corner is EN to FASTCHG against its 5 ns bound; the worst hold check at
+the fast corner is the wake sequencer's DONE flop on itself.
+
+### Model SNDR by `make sndr`
+
+`doc/model_sndr.csv` (generated by `make model` then `make sndr` at each corner; the row `slow_cold,125`
+is the slow corner at 125 C, the settings of slow_hot) holds 43.23 to 43.41 dB. Those fits keep the fit decks'
+own reference pins, where the `model` bench scales Vref to the converter's pins from its transistor ramp,
+so they differ from the table above by up to 0.1 dB.
+
+### Noise and settling in the model
+
+The sampled noise of each stage is an estimate from `.noise`: the kT/C noise of the sampling network (the
+charge that Cs and Cf keep when the top-plate switch opens) and the opamp's noise while amplifying,
+referred to the stage input and drawn from a fixed seed. It is not a transient noise simulation. Settling
+is one pole with a slew limit, fitted to the stage's own step response: the time constant that, behind
+the measured slew rate, reaches 1% of a 0.45 V step when the transistor waveform does.
+
+### Where the converter stands
+
+Every row of the specification is met at every corner; the sign-off verdict of the run is in the README.
+What is not characterised: corners outside the signed-off four (see `doc/crossings.md`, made by
+`make crossings`, for the crossings of process, temperature, supply and RC), mismatch in the model (the
+model is fitted at nominal devices; the stage-1 residue and offset rows carry fixed-seed mismatch), and
+the blocks other than the stage-1 core are not drawn.
