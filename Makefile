@@ -14,6 +14,9 @@ corner_of_tt := tt
 corner_of_ss := slow_cold
 corner_of_ff := fast_hot
 SIM_CORNER = $(or $(corner_of_$(CORNER)),$(CORNER))
+# TEMP given on make's command line would reach every tool's environment, where iverilog (the d_cosim
+# compile of the converter benches, the model's runner) takes TEMP for its temporary folder.
+unexport TEMP
 
 MODEL_RUN = build/model/$(SIM_CORNER)_$(TEMP)
 

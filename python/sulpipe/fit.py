@@ -241,9 +241,7 @@ def model_params(stages, noise, th, vref_pins=None, seed=1):
     return p
 
 
-FIT_DECKS = [("stage1", "stage"), ("stage2", "stage"), ("stage3", "stage"),
-             ("noise1", "noise"), ("noise2", "noise"), ("noise3", "noise"),
-             ("thresholds", "thresholds")]
+FIT_DECKS = ("stage1", "stage2", "stage3", "noise1", "noise2", "noise3", "thresholds")
 
 
 def run_fits(root, header, netlist, work, log=print):
@@ -252,7 +250,7 @@ def run_fits(root, header, netlist, work, log=print):
     root, work = Path(root), Path(work)
     work.mkdir(parents=True, exist_ok=True)
     texts = {}
-    for name, _ in FIT_DECKS:
+    for name in FIT_DECKS:
         deck = assemble(root / "benches" / "fit" / f"{name}.sp", header, netlist,
                         work / f"{name}.sp", root)
         log(f"# fit: ngspice {name}.sp")

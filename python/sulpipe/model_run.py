@@ -14,7 +14,6 @@ Command line (prints "name = value" lines, writes codes.txt and result.txt in --
 """
 import argparse
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -93,12 +92,6 @@ def read_params(path):
     return params
 
 
-def _tool_env():
-    """The environment for iverilog and vvp: TEMP or TMP that is not a folder (make's TEMP=27, the
-    temperature of `make sndr`) would be taken for their temporary folder, so it is left out."""
-    return {k: v for k, v in os.environ.items() if not (k in ("TEMP", "TMP") and not os.path.isdir(v))}
-
-
 def run(params, vin, workdir, en_rise_ns=330.0):
     """Simulate the model on vin (V, one value a period); returns numpy arrays code, oor, dvalid and
     fastchg indexed by period p = 0 .. len(vin) - 1, read at 70 ns of period p."""
@@ -114,12 +107,12 @@ def run(params, vin, workdir, en_rise_ns=330.0):
     fvin.write_text("".join(f"{v!r}\n" for v in vin.tolist()))
     if fout.exists():
         fout.unlink()
-    comp = subprocess.run(env=_tool_env(), args=["iverilog", "-g2012", "-Wall", "-o", str(vvp)] + [str(s) for s in SOURCES],
+    comp = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(vvp)] + [str(s) for s in SOURCES],
                           capture_output=True, text=True)
     (work / "compile.log").write_text(comp.stdout + comp.stderr)
     if comp.returncode != 0:
         raise RuntimeError(f"iverilog failed ({comp.returncode}):\n{comp.stdout}{comp.stderr}")
-    sim = subprocess.run(env=_tool_env(), args=["vvp", "-n", str(vvp), f"+params={fpar}", f"+vin={fvin}", f"+out={fout}",
+    sim = subprocess.run(["vvp", "-n", str(vvp), f"+params={fpar}", f"+vin={fvin}", f"+out={fout}",
                           f"+n={vin.size}", f"+en_rise={float(en_rise_ns)!r}"],
                          capture_output=True, text=True)
     (work / "vvp.log").write_text(sim.stdout + sim.stderr)
