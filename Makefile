@@ -60,8 +60,14 @@ sndr:                   ## the model's SNDR at CORNER, TEMP from make model's fi
 	@echo "make sndr: the model (Icarus) on the 2048-point coherent sine with the parameters of make model"
 	$(PYTHON) -m sulpipe.sndr --run $(MODEL_RUN) --corner $(SIM_CORNER) --temp $(TEMP) --csv doc/model_sndr.csv
 
-layout: deps            ## the stage-1 core's GDS: build/gds/sulpipe_mdac1.gds
-	$(PYTHON) layout/mdac1.py
+# The drawn leaves: one gdstk script each under layout/ (BLOCK.py draws sulpipe_BLOCK), sharing
+# layout/prims.py; `make layout-BLOCK` draws one of them.
+LAYOUTS := mdac1
+
+layout: $(addprefix layout-,$(LAYOUTS))  ## every drawn leaf's GDS: build/gds/sulpipe_BLOCK.gds
+
+layout-%: deps
+	$(PYTHON) layout/$*.py
 
 extract: layout         ## its extraction (C only): build/extracted/sulpipe_mdac1.spice
 	$(SIGNOFF) extract signoff/mdac1.toml
