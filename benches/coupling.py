@@ -1,6 +1,8 @@
-"""Summing-node coupling of the drawn stage-1 core, read from its extraction (no simulation).
+"""Summing-node coupling of a drawn MDAC, read from its extraction (no simulation).
 
     SIGNOFF_NETLIST=build/extracted/sulpipe_mdac1.spice python3 benches/coupling.py
+
+The three MDACs share their port and inner net names, so one reader serves each of them.
 
 Design review F11 and R4-5 (sulpipe design description, section Budgets): each summing node's signed
 net coupling, from the capacitors of the C-only extraction (the MIM devices themselves excluded),
@@ -11,8 +13,20 @@ net coupling, from the capacitors of the C-only extraction (the MIM devices them
 SP carries the charge of the units that sampled VINP (Cs_P with bottom plate BSP, Cf_P with BFP) and
 its Cf closes on VOUTP. A capacitance from SP to its own Cs plate adds to Cs, to its own Cf plate to Cf,
 to the other side's plates and outputs the other way round; 1 fF of N moves the stage gain by 0.25%.
-Prints every term and n_sp_ff, n_sn_ff in fF. Exits non-zero when the netlist is missing or lacks
-one of the nets (a check that can't run fails).
+Prints every term and n_sp_ff, n_sn_ff in fF.
+
+Switching imbalance (design review R5-5, same section): a capacitance C from a switching net onto one
+summing node alone leaves C * VDDA on Cf at each of its edges (1 fF is about 0.58 LSB at the input at
+any stage). A net and its complement have opposite edges, so for each pair X, XB
+
+    imb_x = [C(X,SP) - C(X,SN)] - [C(XB,SP) - C(XB,SN)]
+
+is the charge that the pair leaves on one side and not the other, per volt. The DAC pairs (DP, DZ,
+DN) switch by the code, a step at the stage's transitions that RSD does not absorb; the phase pairs
+(PS, PSE, PA) switch the same way every sample, a constant offset. Prints every C(X,SP) and C(X,SN),
+the signed imb_dp_ff ... imb_pa_ff, and the largest magnitude of each kind, imb_dac_ff and
+imb_phase_ff. Exits non-zero when the netlist is missing or lacks one of the nets (a check that
+can't run fails).
 """
 import os
 import re
@@ -20,6 +34,8 @@ import sys
 from collections import defaultdict
 
 NETS = ("SP", "SN", "BSP", "BFP", "BSN", "BFN", "VOUTP", "VOUTN")
+DAC_PAIRS = ("DP", "DZ", "DN")
+PHASE_PAIRS = ("PS", "PSE", "PA")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 
 
@@ -72,7 +88,8 @@ def main():
         print(f"coupling: no extracted netlist at SIGNOFF_NETLIST={path!r}", file=sys.stderr)
         return 2
     pair, seen = couplings(path)
-    missing = [n for n in NETS if n not in seen]
+    switching = [n for x in DAC_PAIRS + PHASE_PAIRS for n in (x, x + "B")]
+    missing = [n for n in NETS + tuple(switching) if n not in seen]
     if missing:
         print(f"coupling: nets {missing} are not in {path}", file=sys.stderr)
         return 2
@@ -91,6 +108,17 @@ def main():
         n = (terms[f"BS{own}"] - terms[f"BF{own}"] - terms[f"BS{other}"] + terms[f"BF{other}"]
              + 2 * (terms[f"VOUT{other}"] - terms[f"VOUT{own}"]))
         print(f"n_{node.lower()}_ff = {n:.5f}")
+
+    worst = {}
+    for kind, pairs in (("dac", DAC_PAIRS), ("phase", PHASE_PAIRS)):
+        for x in pairs:
+            for net in (x, x + "B"):
+                print(f"c_{net.lower()}_sp_ff = {c(net, 'SP'):.5f}")
+                print(f"c_{net.lower()}_sn_ff = {c(net, 'SN'):.5f}")
+            imb = (c(x, "SP") - c(x, "SN")) - (c(x + "B", "SP") - c(x + "B", "SN"))
+            print(f"imb_{x.lower()}_ff = {imb:.5f}")
+            worst[kind] = max(worst.get(kind, 0.0), abs(imb))
+        print(f"imb_{kind}_ff = {worst[kind]:.5f}")
     return 0
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "coupling.py"
 
 NETLIST = """* a made-up extraction of sulpipe_mdac1 (only the lines the reader needs)
-.subckt sulpipe_mdac1 VDDA VSSA VINP VINN VOUTP VOUTN
+.subckt sulpipe_mdac1 VDDA VSSA VINP VINN VOUTP VOUTN PS PSB PSE PSEB PA PAB DP DPB DZ DZB DN DNB
 X0 SP BSP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 X1 SP BFP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 X2 SN BSN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -20,6 +20,14 @@ C4 SP VOUTN 0.01f
 C5 SP VOUTP 0.2f
 C6 SP BSP 1e-16
 C7 SN VSSA 5.0f
+C8 DP SP 0.08f
+C9 SN DPB 0.05f
+C10 DZ SP 0.02f
+C11 DZB SP 0.02f
+C12 PSE SP 0.7f
+C13 PSE SN 0.6f
+C14 PSEB SP 0.55f
+C15 SN PSEB 0.6f
 +
 .ends
 """
@@ -42,6 +50,24 @@ def test_signed_net_coupling(tmp_path):
     assert abs(f["n_sp_ff"] - (-0.11)) < 1e-9
     # SN has no coupling to the listed nets: N(SN) = 0
     assert f["n_sn_ff"] == 0.0
+
+
+def test_switching_imbalance(tmp_path):
+    rc, f = run(tmp_path, NETLIST)
+    assert rc == 0
+    # DP: (0.08 - 0) - (0 - 0.05) = 0.13 fF; DZ and its complement couple alike: 0; DN: none
+    assert abs(f["imb_dp_ff"] - 0.13) < 1e-9
+    assert abs(f["imb_dz_ff"]) < 1e-9
+    assert f["imb_dn_ff"] == 0.0
+    assert abs(f["imb_dac_ff"] - 0.13) < 1e-9
+    # PSE: (0.7 - 0.6) - (0.55 - 0.6) = 0.15 fF; PS and PA: none
+    assert abs(f["imb_pse_ff"] - 0.15) < 1e-9
+    assert abs(f["imb_phase_ff"] - 0.15) < 1e-9
+
+
+def test_missing_switching_net_fails(tmp_path):
+    rc, _ = run(tmp_path, NETLIST.replace(" PAB", ""))
+    assert rc != 0
 
 
 def test_missing_net_fails(tmp_path):
