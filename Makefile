@@ -62,7 +62,7 @@ sndr:                   ## the model's SNDR at CORNER, TEMP from make model's fi
 
 # The drawn leaves: one gdstk script each under layout/ (BLOCK.py draws sulpipe_BLOCK), sharing
 # layout/prims.py; `make layout-BLOCK` draws one of them.
-LAYOUTS := mdac1
+LAYOUTS := mdac1 mdac2 cmp ladder bias
 
 layout: $(addprefix layout-,$(LAYOUTS))  ## every drawn leaf's GDS: build/gds/sulpipe_BLOCK.gds
 
@@ -83,11 +83,14 @@ logic:                  ## the RTL testbenches (Icarus): sulpipe_digital, and th
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout         ## both sign-off runs; only SIGNOFF PASS is signed off
-	@echo "make signoff: signoff run signoff/mdac1.toml (the drawn core: about 3 minutes), then signoff run $(CONFIG)"
-	@echo "              (every bench at every corner, the model and flow benches and the four faults: about 45 minutes"
-	@echo "              on 8 cores, 300 core-minutes); signoff prints each check as it ends; reports in build/signoff/"
-	$(SIGNOFF) run signoff/mdac1.toml
+# Each drawn leaf's own configuration (DRC, LVS, extraction and its rows on that block alone).
+BLOCKS := $(LAYOUTS)
+
+signoff: layout         ## every sign-off run; only SIGNOFF PASS is signed off
+	@echo "make signoff: signoff run signoff/BLOCK.toml for $(BLOCKS) (each drawn leaf: a few minutes each), then"
+	@echo "              signoff run $(CONFIG) (every bench at every corner, the model and flow benches and the faults:"
+	@echo "              about an hour on 8 cores); signoff prints each check as it ends; reports in build/signoff/"
+	for b in $(BLOCKS); do $(SIGNOFF) run signoff/$$b.toml || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
 
 crossings: layout       ## each block's shortest bench at the corner crossings -> doc/crossings.md (outside CI)
@@ -98,13 +101,13 @@ crossings: layout       ## each block's shortest bench at the corner crossings -
 pending:
 	@echo "== signoff/pending: open items =="; cat signoff/pending
 
-test: pytest logic layout  ## pytest, the RTL benches, the layout, both sign-off runs, then the open items
-	@echo "make test: signoff run signoff/mdac1.toml, then signoff run $(CONFIG) (about 45 minutes on 8 cores in all);"
-	@echo "           signoff prints each check as it ends; reports in build/signoff/"
-	$(SIGNOFF) run signoff/mdac1.toml; s1=$$?; \
-	$(SIGNOFF) run $(CONFIG); s2=$$?; \
+test: pytest logic layout  ## pytest, the RTL benches, the layouts, every sign-off run, then the open items
+	@echo "make test: signoff run signoff/BLOCK.toml for $(BLOCKS), then signoff run $(CONFIG) (about an hour on"
+	@echo "           8 cores in all); signoff prints each check as it ends; reports in build/signoff/"
+	s=0; for b in $(BLOCKS); do $(SIGNOFF) run signoff/$$b.toml || s=1; done; \
+	$(SIGNOFF) run $(CONFIG) || s=1; \
 	$(MAKE) --no-print-directory pending; \
-	[ $$s1 -eq 0 ] && [ $$s2 -eq 0 ]
+	[ $$s -eq 0 ]
 
 clean:
 	rm -rf build

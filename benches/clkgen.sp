@@ -13,6 +13,10 @@ sulpipe clkgen: phase and comparator-clock timing of the clock generator alone
 *                               pfet half of the top-plate switches opens on PxEB
 *   early_lead_ns               Px falling minus PxE falling (least, both phases)
 *   nonoverlap_ns               the other phase's early phase rising minus Px falling (least)
+*   ck1_to_p1_ns, ck2_to_p2_ns  CKx rising (50 %) to the first opening of Px's switches (least):
+*                               the earlier of Px falling to 90 % of VDDA (the lvt nfets
+*                               start to open near there) and PxB rising to 10 %; the
+*                               comparators must have decided by then (design review R5-1)
 *   ck1_to_pa_ns, ck2_to_pa_ns  CK1 rising to P2 rising (stage 1's DAC drive may
 *                               start), CK2 rising to P1 rising (least): the time the
 *                               comparator decision, its SR latch and the DAC decoder
@@ -40,7 +44,7 @@ CL8 p2eb 0 0.5p
 CL9 ck1 0 0.1p
 CL10 ck2 0 0.1p
 .control
-save v(p1) v(p1e) v(p1eb) v(p2) v(p2e) v(p2eb) v(ck1) v(ck2) v(vdda) i(vdda)
+save v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(ck1) v(ck2) v(vdda) i(vdda)
 tran 10p 1.1u
 let half = v(vdda)[0]/2
 let v10 = v(vdda)[0]*0.1
@@ -53,6 +57,8 @@ let lead_min = 1
 let nov_min = 1
 let pa1_min = 1
 let pa2_min = 1
+let w1_min = 1
+let w2_min = 1
 let k = 2
 while k < 7
   * phase 1 ends near k*100 + 45 ns, phase 2 near k*100 + 95 ns
@@ -60,12 +66,16 @@ while k < 7
   let tb = k*100e-9 + 90e-9
   let tc = k*100e-9 + 140e-9
   meas tran t1e when v(p1e)=$&half fall=1 from=$&ta
+  meas tran t1o when v(p1)=$&v90 fall=1 from=$&ta
+  meas tran t1bo when v(p1b)=$&v10 rise=1 from=$&ta
   meas tran t1 when v(p1)=$&half fall=1 from=$&ta
   meas tran t1b when v(p1eb)=$&half rise=1 from=$&ta
   meas tran tk1 when v(ck1)=$&half rise=1 from=$&ta
   meas tran t2er when v(p2e)=$&half rise=1 from=$&ta
   meas tran t2r when v(p2)=$&half rise=1 from=$&ta
   meas tran t2e when v(p2e)=$&half fall=1 from=$&tb
+  meas tran t2o when v(p2)=$&v90 fall=1 from=$&tb
+  meas tran t2bo when v(p2b)=$&v10 rise=1 from=$&tb
   meas tran t2 when v(p2)=$&half fall=1 from=$&tb
   meas tran t2b when v(p2eb)=$&half rise=1 from=$&tb
   meas tran tk2 when v(ck2)=$&half rise=1 from=$&tb
@@ -117,6 +127,22 @@ while k < 7
   if d < pa2_min
     let pa2_min = d
   end
+  let d = t1o - tk1
+  if d < w1_min
+    let w1_min = d
+  end
+  let d = t1bo - tk1
+  if d < w1_min
+    let w1_min = d
+  end
+  let d = t2o - tk2
+  if d < w2_min
+    let w2_min = d
+  end
+  let d = t2bo - tk2
+  if d < w2_min
+    let w2_min = d
+  end
   let k = k + 1
 end
 let ck1_delay_ns = ck1_min*1e9
@@ -135,6 +161,10 @@ echo "early_lead_ns = $&early_lead_ns"
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "ck1_to_pa_ns = $&ck1_to_pa_ns"
 echo "ck2_to_pa_ns = $&ck2_to_pa_ns"
+let ck1_to_p1_ns = w1_min*1e9
+let ck2_to_p2_ns = w2_min*1e9
+echo "ck1_to_p1_ns = $&ck1_to_p1_ns"
+echo "ck2_to_p2_ns = $&ck2_to_p2_ns"
 * EN rises at 130 ns in phase 1: CK1 must stay low until phase 1 ends
 * (CK2 rises with EN: phase 2's comparators evaluate through phase 1)
 meas tran w1 max v(ck1) from=130n to=140n

@@ -3,13 +3,15 @@ mdac1_residue: the stage-1 core alone, residue gain into a fixed load
 * 0.35 pF a side, the stage-1 load of the error budget (stage 2's sampling network, its two
 * comparators and the route between the stages; sulpipe design description, section Budgets).
 * Stimulus, references, bias and the fit as in benches/residue.sp: each DAC state over the full
-* residue swing; prints gain (the worst of the three slopes) and offset_z_mv.
+* residue swing; prints gain (the worst of the three slopes) and offset_z_mv, and from the same
+* transient overshoot_pct of the full-scale residue steps (benches/residue_step.inc).
 .include ../spice/sulpipe_mdac1.spice
 * supply, references, input, stimulus and bias lines
 .include residue_bench.inc
 X1 vdd 0 vinp vinn o1p o1n vrefp vrefn vcm ps1 ps1b pse1 pse1b pa1 pa1b dp1 dp1b dz1 dz1b dn1 dn1b vbn vbnc vbp vbpc sulpipe_mdac1
 CLP o1p 0 0.35p
 CLN o1n 0 0.35p
-* the fit: residue against input, per DAC state
+* the fit: residue against input, per DAC state; then the steps' overshoot
 .include residue_fit.inc
+.include residue_step.inc
 .end

@@ -24,14 +24,16 @@ def _bits(data):
     return {f"d{k}": data[f"d{k}"] for k in range(7)}
 
 
-def ramp_codes(run, max_lag=0):
+def ramp_codes(run, max_lag=0, stem="ramp"):
     """Sample n (n = 0..count-1) is taken at the fall of P1E in period n0+n.
     Returns (vin at each sampling instant, its ideal code, the codes read
     mid-period after the PHI1 rises that start periods n0+n for n = 0 ..
-    count-1+max(latency, max_lag), and the latency)."""
+    count-1+max(latency, max_lag), and the latency). stem names the files,
+    STEM_timing.txt and STEM_codes.txt: ramp (benches/ramp.sp) or sine
+    (benches/sine.sp, which writes the same vectors)."""
     run = Path(run)
-    t = read_timing(run / "ramp_timing.txt")
-    time, data = measure.read_wrdata(run / "ramp_codes.txt", RAMP_NAMES)
+    t = read_timing(run / f"{stem}_timing.txt")
+    time, data = measure.read_wrdata(run / f"{stem}_codes.txt", RAMP_NAMES)
     n0, period, count = int(t["n0"]), t["period"], int(t["count"])
     t_sample = (n0 + np.arange(count)) * period + t["sample"]
     vin = np.interp(t_sample, time, data["vinp_s"] - data["vinn_s"])
