@@ -62,7 +62,7 @@ sndr:                   ## the model's SNDR at CORNER, TEMP from make model's fi
 
 # The drawn leaves: one gdstk script each under layout/ (BLOCK.py draws sulpipe_BLOCK), sharing
 # layout/prims.py; `make layout-BLOCK` draws one of them.
-LAYOUTS := mdac1 mdac2 cmp ladder bias
+LAYOUTS := mdac1 mdac2 mdac3 cmp ladder bias
 
 layout: $(addprefix layout-,$(LAYOUTS))  ## every drawn leaf's GDS: build/gds/sulpipe_BLOCK.gds
 

@@ -7,7 +7,9 @@ sulpipe ramp: the whole converter on a 128-sample full-scale ramp
 * The locked rows take NS = 128 samples, one code apart (C0 = 0, STEP = 1). The short
 * ramp of the supply-pairing rows (design review F12) sets NS = 34, STEP = 4, C0 = -1
 * through signoff's `at`: codes -1, 3, ..., 131, both ends and beyond.
-* Prints (here): power_mw, vref_pins_v (over the NS samples); (ramp_post.py):
+* Prints (here): power_mw, vref_pins_v, q_vrefp_pc, q_vrefn_pc (the mean charge that each reference
+* source delivers per conversion, over the NS samples: for sizing the references' decoupling);
+* (ramp_post.py):
 * max_err_lsb, lag, end_err_lsb, codes_checked.
 .include converter.inc
 * N0 = 18: the first sample is taken 1.5 us after EN rises; DVALID rises in period 17
@@ -47,6 +49,12 @@ echo "power_mw = $&power_mw"
 let vref_pin = v(vrefp) - v(vrefn)
 meas tran vref_pins_v avg vref_pin from=$&tp0 to=$&tp1
 echo "vref_pins_v = $&vref_pins_v"
+meas tran i_vrp avg i(vrp) from=$&tp0 to=$&tp1
+meas tran i_vrn avg i(vrn) from=$&tp0 to=$&tp1
+let q_vrefp_pc = -i_vrp*100e-9*1e12
+let q_vrefn_pc = -i_vrn*100e-9*1e12
+echo "q_vrefp_pc = $&q_vrefp_pc"
+echo "q_vrefn_pc = $&q_vrefn_pc"
 * codes and input on a 10 ns grid for the post script
 linearize v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dvalid) v(oor) v(vinp_s) v(vinn_s)
 set wr_singlescale

@@ -10,7 +10,7 @@ strobe: how long a comparator needs its input held after the strobe (design revi
 * Collapse: the input moves from one side of the threshold to the other (thr + od to thr - od, and
 * back), in 0.3 ns, a time tc after CLK's 50 % point; that is worse than the stage-1 core's own
 * residue at slow_hot (about 18 % of its value within 0.3 ns of Px falling).
-* Block j (periods 2j and 2j+1, j = 0..30) has tc = j x 0.05 ns (0 to 1.5 ns):
+* Block j (periods 2j and 2j+1, j = 0..20) has tc = j x 0.05 ns (0 to 1.0 ns):
 *   period 2j:   vin = thr + od, collapsing to thr - od at tc: the right decision is OUTP high;
 *   period 2j+1: vin = thr - od, collapsing to thr + od at tc: the right decision is OUTP low;
 * so every decision flips the latch (EN low until 20 ns leaves OUTP low before the first).
@@ -23,7 +23,7 @@ strobe: how long a comparator needs its input held after the strobe (design revi
 * as stage 1's residue does: the input is held at thr + od or thr - od, alternately, while P2 is
 * high, and moves to the other one as P2 falls from 90 % to 80 % of VDDA (the first opening of the
 * switches, as benches/clkgen.sp reads it). Its H decision of period p is read 140 ns into the
-* period; subadc_wrong counts the wrong ones over periods 2 to 59.
+* period; subadc_wrong counts the wrong ones over periods 2 to 39.
 .include ../spice/sulpipe_cmp.spice
 .include ../spice/sulpipe_clkgen.spice
 .include ../spice/sulpipe_subadc.spice
@@ -95,13 +95,13 @@ CSL sl 0 20f
 .control
 pre_set noaskquit
 save outp vdda sh
-tran 20p 6.2u 0 20p
+tran 20p 4.2u 0 20p
 let half = v(vdda)[0] / 2
 let need = -1
 let done = 0
 let wrong = 0
 let right0 = 0
-let j = 30
+let j = 20
 while j ge 0
   let ta = j * 200e-9 + 90e-9
   let tb = j * 200e-9 + 190e-9
@@ -123,7 +123,7 @@ end
 echo "wrong_count = $&wrong"
 let swrong = 0
 let p = 2
-while p lt 60
+while p lt 40
   let tr = p * 100e-9 + 140e-9
   meas tran hv find v(sh) at=$&tr
   let even = 1 - 2 * (p / 2 - floor(p / 2))

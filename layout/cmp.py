@@ -2,22 +2,25 @@
 """sulpipe_cmp layout: StrongARM comparator with reference pair, buffers and NAND SR latch (SKY130).
 
 Writes build/gds/sulpipe_cmp.gds, top cell sulpipe_cmp, flat.
-Floor plan, bottom to top; x = 0 is the mirror axis, side A (DA, SAN) left, side B (DB, SAP) right:
-  input quad   two nfet rows over one shared band of buses: INP/INN (XA1/XB1) below, REFN/REFP
-               (XA2/XB2) above, each device as four 1 um fingers, A B B A (DA outer, DB inner)
-               with a shorted dummy finger at each end; the upper row is the lower flipped about
-               the band, and each drain column runs through the band from row to row
-  latch row    XLA | tail XT on the axis | XLB, gates up to the bus they share with the pfets above
-  pfet rows    XPA | XPB, then the reset pfets XRDA, XRA | XRB, XRDB, then the first and second
-               buffer pfets; one n-well
-  nfet row     buffer nfets XIAN, XJAN | XJBN, XIBN
-  logic rows   NAND2 and OUTN buffer (left), clock gate (centre, CKI on the axis), NAND3 and OUTP
-               buffer (right); output pfets on top
-Everything from the quad to the buffers is drawn once for side B and mirrored for side A.
+Floor plan; x = 0 is the mirror axis, side A (DA, SAN) left, side B (DB, SAP) right.
+  input quad   (bottom) two nfet rows over one shared band of buses: INP/INN (XA1/XB1) below,
+               REFN/REFP (XA2/XB2) above, each device as four 1 um fingers, A B B A (DA outer,
+               DB inner) with a shorted dummy finger at each end; the upper row is the lower
+               flipped about the band, and each drain column runs through the band
+  core         one nfet row over one pfet row, every column sharing one gate level (YG) between
+               the rows; from the axis outwards, side B:
+                 nfet row   XT (tail, on the axis) | XLB         | XIBN | XJBN
+                 pfet row   XRB, XRDB (reset)      | XPB         | XIBP | XJBP
+               so SAP (XLB, XPB, XRB drains and the XIB gates) and DB (quad, XLB source, XRDB)
+               are each one short met3 line; side A is side B mirrored, polygon for polygon
+  logic        (top) one nfet row under one pfet row on one gate level, as the core; from the
+               left: OUTN buffer, NAND2, clock gate (centred, CKI on the axis), NAND3, OUTP buffer
 Layers: met1 inside devices, met2 device buses, met3 vertical and met4 horizontal wiring; VSSA and
-VDDA on met3 lines at both edges, every supply bus tied to both. The cross-coupling (SAN to XLB/XPB,
-SAP to XLA/XPA) runs on two met4 tracks that swap at the axis, SAN bridging on met3 and SAP on met4
-in the same shape.
+VDDA on met3 lines at both edges, every supply bus tied to both. The core's buses are cut to the
+columns they join, so that SAN, SAP, DA and DB carry only the metal they need. CKI runs on one met2
+bus along the gate level, from the tail's gates to both sides' reset pfets, fed on the axis. The
+cross-coupling (SAN to XLB/XPB, SAP to XLA/XPA) runs on two met4 tracks under the gate level that
+swap at the axis, SAN bridging on met3 and SAP on met4 in the same shape.
 """
 import os
 import sys
@@ -30,6 +33,7 @@ start('sulpipe_cmp')
 # side A (s = -1, left) and side B (s = +1, right): generic net names of one side
 SIDE = {-1: {'D': 'DA', 'S': 'SAN', 'SX': 'SAP', 'B': 'SANB', 'X': 'SANX'},
         1: {'D': 'DB', 'S': 'SAP', 'SX': 'SAN', 'B': 'SAPB', 'X': 'SAPX'}}
+SUPPLY = ('VSSA', 'VDDA')
 
 
 def nm(s, n):
@@ -37,9 +41,11 @@ def nm(s, n):
 
 
 def dev(kind, x0, y0, W, L, gates, cols, col_buses, gate_buses, taps=True, gate_side='down',
-        pitch=None):
+        pitch=None, trim=()):
     """prims.block with internal columns: a column whose net has no bus (the node between two
-    series devices) is left as shared diffusion. Returns (buses, x1)."""
+    series devices) is left as shared diffusion. A bus whose net is in trim spans only its own
+    columns (trim True: every bus but a supply's, gate buses cut to their fingers), and is
+    carried on by down() to whatever lands on it. Returns (buses, x1)."""
     pitch = pitch or (L + 0.36)
     nf = len(gates)
     tapx0 = x0 + 0.17
@@ -57,11 +63,19 @@ def dev(kind, x0, y0, W, L, gates, cols, col_buses, gate_buses, taps=True, gate_
     for k, net in enumerate(col_buses):
         yc = (y0 + W + 0.6 + 0.6 * k) if up else (y0 - 0.6 - 0.6 * k)
         ybus[net] = yc
-        buses[net] = hwire('m2', yc, x0, x1, 0.4, net)
+        xa, xb = x0, x1
+        if (trim is True and net not in SUPPLY) or (trim is not True and net in trim):
+            xs = [xc0 + j * pitch for j, n in enumerate(cols) if n == net]
+            xa, xb = min(xs) - 0.2, max(xs) + 0.2
+        buses[net] = hwire('m2', yc, xa, xb, 0.4, net)
     for k, net in enumerate(gate_buses):
         yc = (y0 - 1.0 - 0.6 * k) if up else (y0 + W + 1.0 + 0.6 * k)
         gbus[net] = yc
-        buses['g' + net if net in ybus else net] = hwire('m2', yc, x0, x1, 0.4, net)
+        xa, xb = x0, x1
+        if trim is True:
+            xs = [xc0 + (i + 0.5) * pitch for i, n in enumerate(gates) if n == net]
+            xa, xb = min(xs) - 0.2, max(xs) + 0.2
+        buses['g' + net if net in ybus else net] = hwire('m2', yc, xa, xb, 0.4, net)
     items = [(xc0 + j * pitch, n) for j, n in enumerate(cols) if n in ybus]
     for j, n in enumerate(cols):
         if n not in ybus:                       # met1 over the column's contacts only
@@ -87,17 +101,48 @@ def width(nf, pitch):
     return 1.84 + nf * pitch
 
 
-def mdev(s, kind, u0, y0, W, L, gates, cols, col_buses, gate_buses, gate_side='down', pitch=None):
-    """dev() on side s, its inner edge u0 from the axis; gates and columns listed from the axis
-    outwards in generic nets. Side A is side B mirrored, polygon for polygon."""
+def cdev(s, kind, u0, y0, W, L, gates, cols, ybus, ygate, pitch=None):
+    """A core device on side s, its inner edge u0 from the axis, gates and columns listed from the
+    axis outwards in generic nets; side A is side B mirrored, polygon for polygon.
+    Each column net in ybus gets a met2 bus at ybus[net] (on the far side of the diffusion from ygate),
+    cut to its own columns (a supply bus spans the device, taps included); every gate goes to
+    ygate, on a met2 piece cut to the fingers of its net. Returns {net: bus box}, gate buses under
+    'g' + net."""
     pitch = pitch or (L + 0.36)
-    w = width(len(gates), pitch)
-    g, c = [nm(s, n) for n in gates], [nm(s, n) for n in cols]
+    nf = len(gates)
+    w = width(nf, pitch)
     x0 = u0 if s > 0 else -(u0 + w)
+    tapx0 = x0 + 0.17
+    xc0 = tapx0 + 0.17 + 0.4 + 0.18
+    tapx1 = xc0 + nf * pitch + 0.18 + 0.4 + 0.17
+    x1 = tapx1 + 0.17
+    g, c = [nm(s, n) for n in gates], [nm(s, n) for n in cols]
     if s < 0:
         g, c = g[::-1], c[::-1]
-    return dev(kind, x0, y0, W, L, g, c, [nm(s, n) for n in col_buses],
-               [nm(s, n) for n in gate_buses], True, gate_side, pitch)[0]
+    sup = 'VDDA' if kind == 'p' else 'VSSA'
+    pads = mos(kind, xc0, y0, W, L, pitch, g, 'down' if ygate < y0 else 'up')
+    for tx in (tapx0, tapx1):
+        tap_column(tx, y0, y0 + W, 'ntap' if kind == 'p' else 'ptap')
+    yb = {nm(s, n): y for n, y in ybus.items()}
+    for j, n in enumerate(c):
+        if n not in yb:                         # between series devices: met1 on its contacts
+            vwire('m1', xc0 + j * pitch, y0, y0 + W, 0.26, n)
+    items = [(xc0 + j * pitch, n) for j, n in enumerate(c) if n in yb]
+    items += [(tapx0, sup), (tapx1, sup)]
+    buses = {}
+    for net in dict.fromkeys(n for _, n in items):
+        xs = [x for x, n in items if n == net]
+        xa, xb = (x0, x1) if net in SUPPLY else (min(xs) - 0.2, max(xs) + 0.2)
+        buses[net] = hwire('m2', yb[net], xa, xb, 0.4, net)
+    for cx, net in items:
+        y = yb[net]
+        vwire('m1', cx, min(y0, y - 0.15), max(y0 + W, y + 0.15), 0.26, net)
+        via(cx - 0.075, y - 0.075, cx + 0.075, y + 0.075, 'm1', 'm2', net)
+    for net in dict.fromkeys(n for _, _, n in pads):
+        xs = [fx for fx, _, n in pads if n == net]
+        buses['g' + net] = hwire('m2', ygate, min(xs) - 0.2, max(xs) + 0.2, 0.4, net)
+    gate_stubs(pads, {n: ygate for _, _, n in pads})
+    return buses
 
 
 def ym(b):
@@ -112,8 +157,15 @@ def m4h(y, xa, xb, net):
     hwire('m4', y, min(xa, xb) - 0.25, max(xa, xb) + 0.25, 0.4, net)
 
 
+def reach(b, x, net):
+    """Carry met2 bus b on along its own line to cover x."""
+    if x - 0.25 < b[0] or x + 0.25 > b[2]:
+        hwire('m2', ym(b), min(b[0], x - 0.25), max(b[2], x + 0.25), 0.4, net)
+
+
 def down(x, b, net):
-    """met2 bus b up to met3 at x."""
+    """met2 bus b (carried on to x if need be) up to met3 at x."""
+    reach(b, x, net)
     vstack(x, ym(b), 'm2', 'm3', net)
     return ym(b)
 
@@ -134,30 +186,35 @@ def track(net, y, pins):
 
 
 # ---------------------------------------------------------------- geometry
-US = 6.2            # VSSA met3 lines at x = +-US
-UD = 6.9            # VDDA met3 lines at x = +-UD
-U_S, U_G, U_D = 2.42, 3.12, 3.82    # met3 verticals of S, the cross-coupled gate and D (side B):
-                                    # D outermost, so that the cross tracks and their swap at the
-                                    # axis pass no D line; in the quad it runs between two TAIL
-                                    # columns on either side
-U_B, U_X = 1.72, 1.02               # met3 verticals of the buffers' B and X nodes
+US = 14.3           # VSSA met3 lines at x = +-US
+UD = 15.0           # VDDA met3 lines at x = +-UD
 
 Y1 = 2.6            # lower input row
 Y2 = Y1 + 1.0 + 1.2 + 0.6 * 4      # upper input row: its buses are the lower row's, in reverse
-YL = 12.8           # latch row: XLA, XT, XLB (W 2)
-YGB = YL + 3.0      # gate bus shared by the latch nfets and the cross-coupled pfets
-YP1 = YGB + 1.0     # XPA, XPB
-YP2 = 21.6          # reset pfets
-YP3 = 26.0          # first buffer pfets (W 0.5)
-YP4 = 29.3          # second buffer pfets
-YN2 = 33.7          # buffer nfets
-YN3 = 39.6          # logic nfets
-YP5 = 44.8          # logic pfets
-YP6 = YP5 + 4.8     # output pfets
-YN4 = YP6 + 3.8     # output nfets
-YC1, YCM, YC2 = 13.1, 13.95, 14.8  # cross-coupling tracks and the swap's middle
+YL = 12.8           # core nfet row (W 2: XT, XL; the W 1 buffer nfets top-aligned with them)
+YG = YL + 3.0       # core gate level: one met2 line of gate pieces between the rows
+YP = YL + 4.0       # core pfet row
+YSN = YL - 1.2      # core VSSA bus (under the nfet row, the full width)
+YSP = YP + 3.2      # core VDDA bus (over the pfet row, the full width; 0.6 clear of S)
+# core columns, inner edges from the axis (side B); met3 verticals between them
+U_R = 0.2           # reset pfets XRB, XRDB (2.86 wide)
+U_L = 4.3           # XLB over XPB (2.5 wide)
+U_I = 7.8           # first buffer XIBN, XIBP
+U_J = 11.25         # second buffer XJBN, XJBP
+U_D = 3.87          # D vertical: in the quad midway between two TAIL columns (3.44, 4.3), so DA
+                    # and DB see the same quad metal; in the core between the reset pfets and XL
+U_G = 5.55          # the cross-coupled gate's landing (XL/XP finger)
+U_S = 7.3           # S vertical, between XL/XP and the first buffer
+U_B = 10.75         # B vertical, between the buffers
+U_X = 12.17         # X vertical, on the second buffer's drain column
+YC1, YCM, YC2 = 13.2, 14.05, 14.9  # cross-coupling tracks (under YG) and the swap's middle
 SW = 0.6            # the swap's half width
-SUP = {}            # supply buses to tie to the edge lines: [(net, y, x extent)]
+YXT = 20.6          # met4 tracks of SANX / SAPX from the core to the latch
+
+YN3 = 22.4          # logic nfet row
+YGL = YN3 + 2.0     # logic gate level
+YP5 = YN3 + 3.0     # logic pfet row
+SUP = {}            # supply buses to tie to the edge lines
 
 
 def supply(net, y):
@@ -170,7 +227,8 @@ def draw_quad():
     # B = XB2 (REFP, DB); each letter two 1 um fingers about its drain, A B B A, a dummy finger
     # (all TAIL) at each end. Columns from the left, both rows: T T DA T DB T DB T DA T T, so each
     # drain column runs straight through the band from one row to the other; the upper row is
-    # the lower flipped about the band (gates up).
+    # the lower flipped about the band (gates up). The DA and DB buses span their own columns
+    # only, and are carried on to their verticals in route_core (mirror images of each other).
     def row(y0, pa, pb, side):
         cols = ['TAIL', 'TAIL', 'DA', 'TAIL', 'DB', 'TAIL', 'DB', 'TAIL', 'DA', 'TAIL', 'TAIL']
         gates = ['TAIL', pa, pa, pb, pb, pb, pb, pa, pa, 'TAIL']
@@ -179,7 +237,7 @@ def draw_quad():
         band = ['DA', 'VSSA', 'TAIL', 'VSSA', 'DB'] if side == 'down' else \
                ['DB', 'VSSA', 'TAIL', 'VSSA', 'DA']
         return dev('n', -w / 2, y0, 1.0, 0.5, gates, cols, band, ['TAIL', pa, pb],
-                   gate_side=side)[0]
+                   gate_side=side, trim=('DA', 'DB'))[0]
     lo = row(Y1, 'INP', 'INN', 'down')
     hi = row(Y2, 'REFN', 'REFP', 'up')
     supply('VSSA', Y1 + 1.0 + 0.6 + 0.6 * 1)
@@ -187,168 +245,173 @@ def draw_quad():
     return lo, hi
 
 
-# ---------------------------------------------------------------- latch row and pfets
+# ---------------------------------------------------------------- the core
 def draw_core():
     d = {}
     for s in (-1, 1):
-        # XLA / XLB: W 2 L 0.3 one finger, source D, drain S, gate SX; gates up
-        d[('L', s)] = mdev(s, 'n', 2.1, YL, 2.0, 0.3, ['SX'], ['D', 'S'], ['S', 'VSSA', 'D'], ['SX'],
-                           gate_side='up')
-        # XPA / XPB: W 2 L 0.3 one finger over the latch nfet, gates down onto the shared bus
-        d[('P', s)] = mdev(s, 'p', 2.1, YP1, 2.0, 0.3, ['SX'], ['S', 'VDDA'], ['S', 'VDDA'], ['SX'])
-        # reset pfets XRDA (D) and XRA (S) on one VDDA column, W 1 L 0.15, gates CKI
-        d[('R', s)] = mdev(s, 'p', 0.2, YP2, 1.0, 0.15, ['CKI', 'CKI'], ['D', 'VDDA', 'S'],
-                           ['D', 'S', 'VDDA'], ['CKI'])
-        # first buffer pfet (XIAP: W 0.5 L 0.25), second (XJAP: W 1 L 0.25)
-        d[('I', s)] = mdev(s, 'p', 0.6, YP3, 0.5, 0.25, ['S'], ['B', 'VDDA'], ['B', 'VDDA'], ['S'])
-        d[('J', s)] = mdev(s, 'p', 0.6, YP4, 1.0, 0.25, ['B'], ['X', 'VDDA'], ['X', 'VDDA'], ['B'])
-        # buffer nfets XIAN, XJAN (W 1 L 0.15) on one VSSA column
-        d[('N', s)] = mdev(s, 'n', 0.2, YN2, 1.0, 0.15, ['S', 'B'], ['B', 'VSSA', 'X'],
-                           ['B', 'X', 'VSSA'], ['S', 'B'])
-    implant_bridge('ntap', -0.2, 0.2, YP2, 1.0)
-    implant_bridge('ptap', -0.2, 0.2, YN2, 1.0)
+        # XLB: W 2 L 0.3 one finger, source D (inner), drain S (outer), gate SX up to YG
+        d[('L', s)] = cdev(s, 'n', U_L, YL, 2.0, 0.3, ['SX'], ['D', 'S'],
+                           {'D': YL - 1.8, 'S': YL - 0.6, 'VSSA': YSN}, YG)
+        # XPB: W 2 L 0.3 over XLB, gate SX down to the same YG piece
+        d[('P', s)] = cdev(s, 'p', U_L, YP, 2.0, 0.3, ['SX'], ['S', 'VDDA'],
+                           {'S': YP + 2.2, 'VDDA': YSP}, YG)
+        # reset pfets XRB (S, inner) and XRDB (D, outer) on one VDDA column, W 1 L 0.15, CKI
+        d[('R', s)] = cdev(s, 'p', U_R, YP, 1.0, 0.15, ['CKI', 'CKI'], ['S', 'VDDA', 'D'],
+                           {'S': YP + 2.2, 'D': YP + 1.6, 'VDDA': YSP}, YG)
+        # first buffer: XIBN W 1 L 0.15 (top-aligned with XL), XIBP W 0.5 L 0.25; gates S
+        d[('IN', s)] = cdev(s, 'n', U_I, YL + 1.0, 1.0, 0.15, ['S'], ['B', 'VSSA'],
+                            {'B': YL + 0.4, 'VSSA': YSN}, YG)
+        # (each pfet 0.05 nearer the axis than its nfet, so that both gate stubs land on one cut)
+        d[('IP', s)] = cdev(s, 'p', U_I - 0.05, YP, 0.5, 0.25, ['S'], ['B', 'VDDA'],
+                            {'B': YP + 1.6, 'VDDA': YSP}, YG)
+        # second buffer: XJBN W 1 L 0.15, XJBP W 1 L 0.25; gates B
+        d[('JN', s)] = cdev(s, 'n', U_J, YL + 1.0, 1.0, 0.15, ['B'], ['X', 'VSSA'],
+                            {'X': YL + 0.4, 'VSSA': YSN}, YG)
+        d[('JP', s)] = cdev(s, 'p', U_J - 0.05, YP, 1.0, 0.25, ['B'], ['X', 'VDDA'],
+                            {'X': YP + 1.6, 'VDDA': YSP}, YG)
+    implant_bridge('ntap', -U_R, U_R, YP, 1.0)
     # tail XT: W 4 L 0.15 as two fingers of 2 on the axis, drain TAIL in the middle; gates up
     w = width(2, 0.51)
     d['T'] = dev('n', -w / 2, YL, 2.0, 0.15, ['CKI', 'CKI'], ['VSSA', 'TAIL', 'VSSA'],
-                 ['TAIL', 'VSSA'], ['CKI'], gate_side='up')[0]
-    supply('VSSA', YL - 1.2)
-    supply('VDDA', YP1 + 2.0 + 1.2)
-    supply('VDDA', YP2 + 1.0 + 1.8)
-    supply('VDDA', YP3 + 0.5 + 1.2)
-    supply('VDDA', YP4 + 1.0 + 1.2)
-    supply('VSSA', YN2 + 1.0 + 1.8)
-    # one n-well over the pfet rows
-    rect('nwell', -UD - 0.4, YGB, UD + 0.4, YP4 + 2.0)
+                 ['TAIL', 'VSSA'], ['CKI'], gate_side='up', trim=('TAIL',))[0]
+    supply('VSSA', YSN)
+    supply('VDDA', YSP)
+    # one n-well over the pfet row
+    rect('nwell', -UD - 0.4, YG, UD + 0.4, YSP + 0.6)
     return d
 
 
 def route_core(Q, C):
     lo, hi = Q
     for s in (-1, 1):
+        D, S, B, X = (nm(s, n) for n in ('D', 'S', 'B', 'X'))
+        # D: from the lower band bus (both sides, so that DA and DB cross the same quad buses)
+        # to XL's source bus and the reset pfet's bus; the band buses are carried out to it
+        # as mirror images (DA spans -4.12 .. +2.78, DB -2.78 .. +4.12)
         x = s * U_D
-        D = nm(s, 'D')
-        # D: the band's own bus, up through the latch row to the reset pfet; the vertical of each
-        # side starts at the lower of the two band buses, so DA and DB cross the same buses
         own = lo[D]
-        yb = down(x, own, D)
+        reach(own, x, D)
+        reach(own, -s * 2.53, D)
         m3v(x, ym(lo['DA']), ym(C[('R', s)][D]), D)
+        vstack(x, ym(own), 'm2', 'm3', D)
         down(x, C[('L', s)][D], D)
         down(x, C[('R', s)][D], D)
-        # the reset pfets' D bus reaches out to the vertical
-        b = C[('R', s)][D]
-        hwire('m2', ym(b), s * 3.0, s * (U_D + 0.2), 0.4, D)
-        # S: latch nfet, pfet, reset pfet, first buffer gates (pfet and nfet)
-        S = nm(s, 'S')
-        column(s * U_S, S, C[('L', s)][S], C[('P', s)][S], C[('R', s)][S], C[('I', s)][S],
-               C[('N', s)][S])
-        # B: first buffer drains (p, n), second buffer gates (p, n)
-        B = nm(s, 'B')
-        column(s * U_B, B, C[('I', s)][B], C[('J', s)][B], C[('N', s)]['g' + B],
-               C[('N', s)][B])
-        # X: second buffer drains (p up to n); carried on to the latch from the nfet row
-        X = nm(s, 'X')
-        column(s * U_X, X, C[('J', s)][X], C[('N', s)][X])
+        # S: XL's drain bus (under the nfet row), the first buffer's gates (YG), XP's and the
+        # reset pfet's drains (one bus over the pfet row)
+        hwire('m2', ym(C[('P', s)][S]), s * 0.92, s * (U_L + 1.1), 0.4, S)
+        column(s * U_S, S, C[('L', s)][S], C[('IN', s)]['g' + S], C[('P', s)][S])
+        # B: first buffer drains (n, p) and the second buffer's gates
+        column(s * U_B, B, C[('IN', s)][B], C[('JN', s)]['g' + B], C[('IP', s)][B])
+        hwire('m2', YG, s * (U_B + 0.25), s * (U_J + 1.2), 0.4, B)
+        # X: second buffer drains (n, p), on up to the latch's track
+        column(s * U_X, X, C[('JN', s)][X], C[('JP', s)][X])
     # TAIL on the axis: lower row's dummy gates, the band, upper row's dummy gates, XT's drain
     column(0.0, 'TAIL', lo['gTAIL'], lo['TAIL'], hi['gTAIL'], C['T']['TAIL'])
-    # the VSSA bus under the latch row runs through XLA, XT and XLB
-    hwire('m2', YL - 1.2, -2.1, 2.1, 0.4, 'VSSA')
-    # reset pfets' CKI buses and VDDA buses join over the axis
-    hwire('m2', YP2 - 1.0, -0.3, 0.3, 0.4, 'CKI')
-    # cross-coupling: S of each side on a met4 track to the other side's gate column (U_G).
-    # Side B: SAP leaves its drain column at YC1, swaps at the axis on met4 (Z: up at +SW to
-    # YCM, across, up at -SW to YC2) and reaches SAP's gate column on side A at YC2.
+    # CKI: one met2 piece at YG from side A's reset pfets over the tail's gates to side B's
+    xr = C[('R', 1)]['gCKI']
+    C['CKI'] = hwire('m2', YG, -xr[2], xr[2], 0.4, 'CKI')
+    # cross-coupling: S of each side on a met4 track to the other side's gate piece (U_G).
+    # Side B: SAP leaves its vertical at YC1, swaps at the axis on met4 (Z: up at +SW to
+    # YCM, across, up at -SW to YC2) and reaches side A's gate piece at YC2.
     # Side A: SAN leaves at YC1, swaps on met3 in the mirror shape, reaches side B at YC2.
     for s, lay in ((1, 'm4'), (-1, 'm3')):
         S = nm(s, 'S')
-        # leave the drain column
         vstack(s * U_S, YC1, 'm3', 'm4', S)
         m4h(YC1, s * U_S, s * SW, S)
         if lay == 'm3':
             vstack(s * SW, YC1, 'm3', 'm4', S)
             vstack(-s * SW, YC2, 'm3', 'm4', S)
-        # Z from (s*SW, YC1) to (-s*SW, YC2)
         vwire(lay, s * SW, YC1 - 0.2, YCM + 0.2, 0.4, S)
         hwire(lay, YCM, -SW - 0.2, SW + 0.2, 0.4, S)
         vwire(lay, -s * SW, YCM - 0.2, YC2 + 0.2, 0.4, S)
-        # on to the other side's gate column, up to the shared gate bus there
         m4h(YC2, -s * SW, -s * U_G, S)
         vstack(-s * U_G, YC2, 'm3', 'm4', S)
-        m3v(-s * U_G, YC2, YGB, S)
-        vstack(-s * U_G, YGB, 'm2', 'm3', S)
+        m3v(-s * U_G, YC2, YG, S)
+        vstack(-s * U_G, YG, 'm2', 'm3', S)
 
 
 # ---------------------------------------------------------------- logic
+# One nfet row over one pfet row, as the core: nfets gates up, pfets gates down, both onto one gate
+# level (YGL), on one 0.61 um finger pitch, so that the nfet and pfet fingers of one input stand
+# over each other on one met2 piece. From the left: OUTN buffer, NAND2, clock gate (centred,
+# CKI's drain column on the axis), NAND3, OUTP buffer.
+LP = 0.61           # logic finger pitch (the pfets' L 0.25 + 0.36)
+LG = 0.8            # gap between logic devices (implants clear without a bridge)
+
+
 def draw_logic():
     g = {}
-    # nfets (W 1 L 0.15, gates down): NAND2 (XQ1N, XQ2N) left; clock NAND (XG1N, XG2N) and the
-    # CKI inverter nfet XG3N (W 2 as two fingers) in the centre; NAND3 (XN1N..XN3N) right
-    g['nL'] = dev('n', -6.0, YN3, 1.0, 0.15, ['SANX', 'QN'], ['QP', 'Q1', 'VSSA'],
-                  ['VSSA', 'QP'], ['SANX', 'QN'])[0]
-    g['nC'] = dev('n', -1.94, YN3, 1.0, 0.15, ['CLK', 'EN', 'CKN', 'CKN'],
-                  ['CKN', 'G1', 'VSSA', 'CKI', 'VSSA'], ['VSSA', 'CKN', 'CKI'],
-                  ['CLK', 'EN', 'CKN'])[0]
-    g['nR'] = dev('n', 2.24, YN3, 1.0, 0.15, ['SAPX', 'QP', 'EN'], ['QN', 'N1', 'N2', 'VSSA'],
-                  ['VSSA', 'QN'], ['SAPX', 'QP', 'EN'])[0]
-    # pfets (W 1 L 0.25, gates up): NAND2 pfets left; clock NAND pfets and XG3P (W 4 as four
-    # fingers) in the centre; NAND3 pfets right
-    g['pL'] = dev('p', -6.42, YP5, 1.0, 0.25, ['SANX', 'QN'], ['VDDA', 'QP', 'VDDA'],
-                  ['VDDA', 'QP'], ['SANX', 'QN'], gate_side='up')[0]
-    g['pC'] = dev('p', -3.06, YP5, 1.0, 0.25, ['CLK', 'EN', 'CKN', 'CKN', 'CKN', 'CKN'],
-                  ['VDDA', 'CKN', 'VDDA', 'CKI', 'VDDA', 'CKI', 'VDDA'], ['VDDA', 'CKN', 'CKI'],
-                  ['CLK', 'EN', 'CKN'], gate_side='up')[0]
-    g['pR'] = dev('p', 2.74, YP5, 1.0, 0.25, ['SAPX', 'QP', 'EN'], ['QN', 'VDDA', 'QN', 'VDDA'],
-                  ['VDDA', 'QN'], ['SAPX', 'QP', 'EN'], gate_side='up')[0]
-    # output pfets (W 2 as two fingers of 1, L 0.25): XONP (OUTN) left, XOPP (OUTP) right
-    g['oL'] = dev('p', -4.4, YP6, 1.0, 0.25, ['QP', 'QP'], ['OUTN', 'VDDA', 'OUTN'],
-                  ['VDDA', 'OUTN'], ['QP'])[0]
-    g['oR'] = dev('p', 2.8, YP6, 1.0, 0.25, ['QN', 'QN'], ['OUTP', 'VDDA', 'OUTP'],
-                  ['VDDA', 'OUTP'], ['QN'])[0]
-    # output nfets (W 1 L 0.15): XONN left, XOPN right
-    g['mL'] = dev('n', -4.4, YN4, 1.0, 0.15, ['QP'], ['OUTN', 'VSSA'], ['VSSA', 'OUTN'], ['QP'])[0]
-    g['mR'] = dev('n', 3.5, YN4, 1.0, 0.15, ['QN'], ['VSSA', 'OUTP'], ['VSSA', 'OUTP'], ['QN'])[0]
-    implant_bridge('ptap', -3.14, -1.94, YN3, 1.0)
-    implant_bridge('ptap', 1.94, 2.24, YN3, 1.0)
-    implant_bridge('ntap', -3.36, -3.06, YP5, 1.0)
-    implant_bridge('ntap', 2.44, 2.74, YP5, 1.0)
-    rect('nwell', -UD - 0.4, YP5 - 2.2, UD + 0.4, YP6 + 2.0)
-    supply('VSSA', YN3 + 1.6)
-    supply('VDDA', YP5 - 0.6)
-    supply('VDDA', YP6 + 1.6)
-    supply('VSSA', YN4 + 1.6)
+    yn, yp = YN3, YP5
+    nb = {'VSSA': yn - 0.6}
+    pb = {'VDDA': yp + 2.8}
+
+    def pair(key, x0, ng, nc, nbus, pg, pc, pbus):
+        g['n' + key] = cdev(1, 'n', x0, yn, 1.0, 0.15, ng, nc, dict(nb, **nbus), YGL, LP)
+        g['p' + key] = cdev(1, 'p', x0, yp, 1.0, 0.25, pg, pc, dict(pb, **pbus), YGL, LP)
+    # clock gate: NAND2 (XG1, XG2) and the CKI inverter, XG3N W 2 as two fingers, XG3P W 4 as four
+    xc = -(0.92 + 3 * LP)
+    pair('C', xc, ['CLK', 'EN', 'CKN', 'CKN'], ['CKN', 'G1', 'VSSA', 'CKI', 'VSSA'],
+         {'CKN': yn - 1.2, 'CKI': yn - 1.8},
+         ['CLK', 'EN', 'CKN', 'CKN', 'CKN', 'CKN'],
+         ['VDDA', 'CKN', 'VDDA', 'CKI', 'VDDA', 'CKI', 'VDDA'],
+         {'CKN': yp + 1.6, 'CKI': yp + 2.2})
+    # NAND2 (XQ1, XQ2): QP = !(SANX & QN)
+    xl = xc - LG - width(2, LP)
+    pair('L', xl, ['SANX', 'QN'], ['QP', 'Q1', 'VSSA'], {'QP': yn - 1.2},
+         ['SANX', 'QN'], ['VDDA', 'QP', 'VDDA'], {'QP': yp + 1.6})
+    # OUTN buffer: XONN W 1, XONP W 2 as two fingers
+    xo = xl - LG - width(2, LP)
+    pair('O', xo, ['QP'], ['OUTN', 'VSSA'], {'OUTN': yn - 1.2},
+         ['QP', 'QP'], ['OUTN', 'VDDA', 'OUTN'], {'OUTN': yp + 1.6})
+    # NAND3 (XN1..XN3): QN = !(SAPX & QP & EN)
+    xr = -xc + LG
+    pair('R', xr, ['SAPX', 'QP', 'EN'], ['QN', 'N1', 'N2', 'VSSA'], {'QN': yn - 1.2},
+         ['SAPX', 'QP', 'EN'], ['QN', 'VDDA', 'QN', 'VDDA'], {'QN': yp + 1.6})
+    # OUTP buffer: XOPN W 1, XOPP W 2 as two fingers
+    xq = xr + width(3, LP) + LG
+    pair('Q', xq, ['QN'], ['OUTP', 'VSSA'], {'OUTP': yn - 1.2},
+         ['QN', 'QN'], ['OUTP', 'VDDA', 'OUTP'], {'OUTP': yp + 1.6})
+    g['x'] = {'C': xc, 'L': xl, 'O': xo, 'R': xr, 'Q': xq}
+    rect('nwell', -UD - 0.4, YGL, UD + 0.4, yp + 3.4)
+    supply('VSSA', yn - 0.6)
+    supply('VDDA', yp + 2.8)
     return g
 
 
 def route_logic(C, g):
-    nL, nC, nR, pL, pC, pR, oL, oR, mL, mR = (g[k] for k in (
-        'nL', 'nC', 'nR', 'pL', 'pC', 'pR', 'oL', 'oR', 'mL', 'mR'))
-    # SANX / SAPX: from the buffer nfet row on a met4 track to the NAND's nfet and pfet gates
-    for s, X, bn, bp in ((-1, 'SANX', nL, pL), (1, 'SAPX', nR, pR)):
-        u = 5.3 if s < 0 else 3.1
-        column(s * u, X, bn[X], bp[X])
-        track(X, YN2 + 2.3, [(C[('N', s)][X], s * U_X), (bn[X], s * u)])
-    # left: NAND2 gates QN (n, p); NAND2 drains QP (n, p) on up to the OUTN buffer gates
-    column(-4.6, 'QN', nL['QN'], pL['QN'])
-    column(-3.9, 'QP', nL['QP'], pL['QP'], oL['QP'], mL['QP'])
-    # right: NAND3 gates QP and EN (n, p); NAND3 drains QN (n, p) on up to the OUTP buffer gates
-    column(3.8, 'QP', nR['QP'], pR['QP'])
-    column(4.5, 'EN', nR['EN'], pR['EN'])
-    column(5.2, 'QN', nR['QN'], pR['QN'], oR['QN'], mR['QN'])
-    # centre: clock NAND gates CLK and EN, its output CKN to the inverter gates
-    column(-1.4, 'CLK', nC['CLK'], pC['CLK'])
-    column(-0.7, 'EN', nC['EN'], pC['EN'])
-    column(0.7, 'CKN', nC['CKN'], pC['CKN'], nC['gCKN'], pC['gCKN'])
-    # cross tracks between the sides (met4)
-    m4h(YN3 + 3.0, -3.9, 3.8, 'QP')
-    m4h(YN3 + 3.7, -4.6, 5.2, 'QN')
-    m4h(YN3 + 4.4, -0.7, 4.5, 'EN')
-    for x, n, y in ((-3.9, 'QP', YN3 + 3.0), (3.8, 'QP', YN3 + 3.0), (-4.6, 'QN', YN3 + 3.7),
-                    (5.2, 'QN', YN3 + 3.7), (-0.7, 'EN', YN3 + 4.4), (4.5, 'EN', YN3 + 4.4)):
-        vstack(x, y, 'm3', 'm4', n)
-    # CKI: inverter drains (p, n) and down the axis to the reset pfets and the tail
-    column(0.0, 'CKI', pC['CKI'], nC['CKI'], C[('R', 1)]['CKI'], C['T']['CKI'])
-    # OUTN / OUTP: buffer drains
-    column(-3.2, 'OUTN', oL['OUTN'], mL['OUTN'])
-    column(4.5, 'OUTP', oR['OUTP'], mR['OUTP'])
+    x = g['x']
+    # SANX / SAPX: from the second buffers on a met4 track under the logic to the NAND's first
+    # gate piece, carried out beside its device so that the via clears the next gate's
+    track('SANX', YXT, [(C[('JP', -1)]['SANX'], -U_X), (g['nL']['gSANX'], x['L'] + 0.5)])
+    track('SAPX', YXT, [(C[('JP', 1)]['SAPX'], U_X), (g['nR']['gSAPX'], x['R'] + 0.65)])
+    # QP: NAND2 drains (n, p) and the OUTN buffer's gates, in the gap between them; on to NAND3
+    xqp = x['L'] - LG / 2
+    column(xqp, 'QP', g['nL']['QP'], g['pL']['QP'], g['nO']['gQP'])
+    # QN: NAND3 drains and the OUTP buffer's gates, in the gap between them; on to NAND2
+    xqn = x['Q'] - LG / 2
+    column(xqn, 'QN', g['nR']['QN'], g['pR']['QN'], g['nQ']['gQN'])
+    # outputs
+    column(x['O'] + 0.92, 'OUTN', g['nO']['OUTN'], g['pO']['OUTN'])
+    column(x['Q'] + 0.92, 'OUTP', g['nQ']['OUTP'], g['pQ']['OUTP'])
+    # CKN: clock NAND drains (n, p) and the inverter's gate piece
+    column(1.0, 'CKN', g['nC']['CKN'], g['pC']['CKN'], g['nC']['gCKN'])
+    # CKI: inverter drains (n, p) and down the axis to the core's CKI piece
+    column(0.0, 'CKI', g['pC']['CKI'], g['nC']['CKI'], C['CKI'])
+
+    # met4 tracks over the logic: EN (clock gate to NAND3), QP (to NAND3), QN (to NAND2)
+    def fin(k, i):
+        return x[k] + 0.92 + (i + 0.5) * LP
+    for net, y, xa, ba, xb, bb in (
+            ('EN', YGL + 0.8, fin('C', 1), g['nC']['gEN'], x['R'] + width(3, LP) - 0.5,
+             g['nR']['gEN']),
+            ('QP', YGL + 1.6, xqp, None, fin('R', 1), g['nR']['gQP']),
+            ('QN', YGL + 2.4, fin('L', 1), g['nL']['gQN'], xqn, None)):
+        for xx, b in ((xa, ba), (xb, bb)):
+            if b is not None:
+                down(xx, b, net)
+                m3v(xx, YGL, y, net)
+            vstack(xx, y, 'm3', 'm4', net)
+        m4h(y, xa, xb, net)
 
 
 def supplies(ytop):
@@ -367,10 +430,11 @@ def ports(Q, g):
     label('m2', 4.0, ym(lo['INN']), 'INN')
     label('m2', -4.0, ym(hi['REFN']), 'REFN')
     label('m2', 4.0, ym(hi['REFP']), 'REFP')
-    label('m2', -1.0, ym(g['nC']['CLK']), 'CLK')
-    label('m2', 1.0, ym(g['nC']['EN']), 'EN')
-    label('m2', 4.5, ym(g['mR']['OUTP']), 'OUTP')
-    label('m2', -3.2, ym(g['mL']['OUTN']), 'OUTN')
+    for net, k in (('CLK', 'gCLK'), ('EN', 'gEN')):
+        b = g['nC'][k]
+        label('m2', (b[0] + b[2]) / 2, ym(b), net)
+    label('m2', g['x']['O'] + 0.92, ym(g['nO']['OUTN']), 'OUTN')
+    label('m2', g['x']['Q'] + 0.92, ym(g['nQ']['OUTP']), 'OUTP')
     label('m3', -US, 1.0, 'VSSA')
     label('m3', -UD, 1.0, 'VDDA')
 
@@ -381,6 +445,6 @@ if __name__ == '__main__':
     route_core(Q, C)
     g = draw_logic()
     route_logic(C, g)
-    supplies(YN4 + 2.0)
+    supplies(YP5 + 3.0)
     ports(Q, g)
     write('build/gds/sulpipe_cmp.gds')

@@ -51,16 +51,16 @@ STAGE = dict(
     op=dict(
         pair_w=12.0,         # input pair: A B B A finger pairs of W 12 = 4 fingers of 12 a side (48)
         pairs='ABBA',
-        n5=3,                # M5/M6: 3 fingers of W 4 (12)
+        n5=4,                # M5/M6: 4 fingers of W 4 (16), 80 uA
         nt=4,                # tail: 4 VBN units
-        n7=6,                # M7/M8: 6 VBP units
+        n7=8,                # M7/M8: 8 VBP units (80 uA, for stage 3's ~0.92 pF input)
         # loads: M3 (X1, VBP) M4C (X2, CMFB) M3C (X1, CMFB) M4 (X2, VBP): each pair mirrored,
         # two shorted dummies at each end
         load=(['VDDA', 'VDDA', 'VBP', 'CMFB', 'CMFB', 'VBP', 'VDDA', 'VDDA'],
               ['VDDA', 'VDDA', 'VDDA', 'X1', 'VDDA', 'X2', 'VDDA', 'VDDA', 'VDDA']),
         cc=14.0,             # Miller 14 x 14
         cs=4.0,              # CMFB sense 4 x 4
-        rz=7.0,              # nulling resistor l (w 1.41)
+        rz=12.0,             # nulling resistor l (w 1.41), one straight segment
         rdg=(17.0, 1),       # degeneration: l of a segment, segments
         # met3 drop x (magnitudes, mirrored) of each bus, chosen inside its device and clear of
         # the other verticals: pair X, MT VSSA, pair/MT TAIL, pair VSSA, dummies' TAIL gate,

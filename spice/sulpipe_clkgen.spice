@@ -4,7 +4,7 @@
 *   P1/P1B, P2/P2B      input and feedback switches: the early phase delayed ~1 ns,
 *                       so the top plate opens first (bottom-plate sampling)
 *   CK1, CK2            comparator clocks: low from the rise of the phase, high from a
-*                       short delay after P1E (P2E) has fallen, and at least 0.75 ns before
+*                       short delay after P1E (P2E) has fallen, and at least 0.9 ns before
 *                       P1 (P2) starts to fall (design review R5-1: the stage before opens its
 *                       amplify switches then and the comparators' input collapses)
 * While EN is low: every true phase low, every complement high (all switches
@@ -48,9 +48,9 @@ XMD1BP d1b d1a VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=1
 * main phase drivers: P1 and P1B each carry ~3.5 pF of switch gate (stage 1's
 * input gates alone are ~2 pF); x4 taper to Wn=24/Wp=48 for ~1 ns edges.
 XMPA1N p1na d1b VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-* weak pfet (0.42/0.3): p1na rises slowly, so P1 falls ~0.7 ns later while its rise is kept (R5-1):
-* the comparators get >= 0.83 ns from CK1 to the first opening of P1's switches at every corner
-XMPA1P p1na d1b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
+* weak pfet (0.42/0.34): p1na rises slowly, so P1 falls ~0.7 ns later while its rise is kept (R5-1):
+* the comparators get >= 0.9 ns from CK1 to the first opening of P1's switches at every corner
+XMPA1P p1na d1b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.34
 XMPB1N p1nb p1na VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15
 XMPB1P p1nb p1na VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.25
 XMPD1N P1B p1nb VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15
@@ -104,9 +104,9 @@ XMD2BP d2b d2a VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=1
 * main phase drivers: P2 and P2B each carry ~3.5 pF of switch gate (stage 1's
 * input gates alone are ~2 pF); x4 taper to Wn=24/Wp=48 for ~1 ns edges.
 XMPA2N p2na d2b VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-* weak pfet (0.42/0.3): p2na rises slowly, so P2 falls ~0.7 ns later while its rise is kept (R5-1):
-* the comparators get >= 0.83 ns from CK2 to the first opening of P2's switches at every corner
-XMPA2P p2na d2b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
+* weak pfet (0.42/0.34): p2na rises slowly, so P2 falls ~0.7 ns later while its rise is kept (R5-1):
+* the comparators get >= 0.9 ns from CK2 to the first opening of P2's switches at every corner
+XMPA2P p2na d2b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.34
 XMPB2N p2nb p2na VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15
 XMPB2P p2nb p2na VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.25
 XMPD2N P2B p2nb VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15

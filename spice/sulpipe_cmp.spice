@@ -16,7 +16,8 @@ XG2P  CKN  EN   VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=
 XG1N  CKN  CLK  G1   VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XG2N  G1   EN   VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Inverter driving CKI: the tail (4 um) and the four reset PMOS (4 x 1 um); CKI crosses mid-rail
-* 0.18 ns after CLK at slow_cold, small beside the 3 ns decision budget.
+* 0.18 ns after CLK at slow_cold. The drawn cell decides a 1 mV overdrive in 3.2 ns at slow_cold (2.1 ns
+* at tt; the schematic 1.8 ns), inside the 5.4 ns from CK to the amplify phase that needs the DAC.
 XG3P  CKI  CKN  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XG3N  CKI  CKN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

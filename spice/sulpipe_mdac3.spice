@@ -9,6 +9,7 @@
 *   by sulpipe_dacdec). SP (the caps that sampled VINP) drives the opamp's INN: negative feedback.
 * Switches: transmission gates, nfet_01v8_lvt (L=0.35) + pfet_01v8 (L=0.15).
 * See sulpipe design description, section Blocks and ports, MDACs.
+* Drawn by layout/mdac3.py: the extraction carries the wiring, so the schematic has no wire-load estimates.
 .include sulpipe_ota3.spice
 .subckt sulpipe_mdac3 VDDA VSSA VINP VINN VOUTP VOUTN VREFP VREFN VCM PS PSB PSE PSEB PA PAB DP DPB DZ DZB DN DNB VBN VBNC VBP VBPC
 XOTA VDDA VSSA SN SP VOUTP VOUTN VCM VBN VBNC VBP VBPC PS PSB sulpipe_ota3
@@ -68,13 +69,4 @@ XPDZP BSP DZB VCM VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 
 XNDZN BSN DZ VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPDZN BSN DZB VCM VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 *   Cs_N to VCM
-* ---- wiring estimates (plain capacitors until the layout is drawn and extracted) ----
-CWSP SP VSSA 20f
-*   summing node SP: route from the cap array to the opamp input, estimate
-CWSN SN VSSA 20f
-*   summing node SN: estimate
-CWOP VOUTP VSSA 20f
-*   opamp output VOUTP: route to the Cf switches and the next stage, estimate
-CWON VOUTN VSSA 20f
-*   opamp output VOUTN: estimate
 .ends sulpipe_mdac3

@@ -1,6 +1,9 @@
 """The datasheet's results tables, from one finished sign-off run.
 
-    python3 -m sulpipe.results build/signoff/sulpipe build/signoff/mdac1 > build/results.md
+    python3 -m sulpipe.results build/signoff/sulpipe build/signoff > build/results.md
+
+The first folder is the converter's run (signoff/sulpipe.toml); the second holds the drawn blocks' runs
+(signoff/BLOCK.toml for mdac1, mdac2, mdac3, cmp, ladder, bias), one folder a block.
 
 Reads the figures ("name = value" lines) that each bench printed in its run folders
 (SPEC/BENCH/CORNER[_...]/run.log and post.log for decks, command.log for command benches) and prints one markdown
@@ -8,6 +11,7 @@ table a subject, a row a corner. Several samples, or a name printed more than on
 each opamp, say), give the range of the values. A figure
 that a run did not print is an error: nothing is filled in.
 """
+import json
 import re
 import sys
 from pathlib import Path
@@ -63,13 +67,31 @@ def table(spec, title, cols, suffix=""):
     return "\n".join(out) + "\n"
 
 
+def areas(blocks):
+    """Each drawn block's area and size from its run's report.json (signoff's CELL.area_um2)."""
+    out = ["**Drawn leaves (signoff/BLOCK.toml, lvs: area of the layout)**", "",
+           "| block | area (um^2) | extracted wiring (fF) |", "|---|---|---|"]
+    for b in BLOCKS:
+        f = json.loads((blocks / b / "report.json").read_text())["figures"]
+        try:
+            out.append(f"| sulpipe_{b} | {f[f'sulpipe_{b}.area_um2']:,.0f} | {f[f'sulpipe_{b}.wiring_fF']:.0f} |")
+        except KeyError as e:
+            raise SystemExit(f"results: {blocks / b / 'report.json'} has no {e}")
+    return "\n".join(out) + "\n"
+
+
+BLOCKS = ["mdac1", "mdac2", "mdac3", "cmp", "ladder", "bias"]
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
         raise SystemExit(__doc__)
-    conv, core = Path(argv[0]) / "spec", Path(argv[1]) / "spec"
+    conv, blocks = Path(argv[0]) / "spec", Path(argv[1])
+    core = blocks / "mdac1" / "spec"
     t = []
-    t.append(table(conv, "Converter on the 128-sample ramp (transistors, stage 1 extracted; bench ramp)", [
+    t.append(areas(blocks))
+    t.append(table(conv, "Converter on the 128-sample ramp (transistors, every drawn leaf extracted; bench ramp)", [
         ("max code error (LSB)", "ramp", "max_err_lsb", "{:.0f}"),
         ("end codes (LSB)", "ramp", "end_err_lsb", "{:.0f}"),
         ("best lag", "ramp", "lag", "{:.0f}"),
@@ -86,7 +108,7 @@ def main(argv=None):
         ("DNL max (LSB)", "model", "dnl_max_lsb", "{:.3f}"),
         ("INL max (LSB)", "model", "inl_max_lsb", "{:.3f}"),
         ("missing codes", "model", "missing_codes", "{:.0f}")]))
-    t.append(table(conv, "Fitted stage parameters (bench model; stage 1 extracted)", [
+    t.append(table(conv, "Fitted stage parameters (bench model; every drawn leaf extracted)", [
         ("stage 1 gain, D = 0", "model", "s1_gain_z", "{:.4f}"),
         ("stage 2 gain", "model", "s2_gain_z", "{:.4f}"),
         ("stages 3-5 gain", "model", "s345_gain_z", "{:.4f}"),
@@ -95,12 +117,29 @@ def main(argv=None):
         ("stage 1 noise (uV rms)", "model", "s1_sigma_uv", "{:.0f}"),
         ("stage threshold (mV)", "model", "th_s_hi_mv", "{:.2f}"),
         ("flash threshold (mV)", "model", "th_f_hi_mv", "{:.2f}")]))
-    t.append(table(conv, "First stage (bench residue: stage 1 extracted, 10 fixed-seed mismatch samples)", [
+    t.append(table(conv, "First stage (bench residue: stages 1 and 2 extracted, 10 fixed-seed mismatch samples)", [
         ("residue gain", "residue", "gain", "{:.4f}"),
         ("input-referred offset, D = 0 (mV)", "residue", "offset_z_mv", "{:.2f}")]))
-    t.append(table(core, "Drawn stage-1 core alone into 0.35 pF a side (signoff/mdac1.toml, bench mdac1_residue)", [
-        ("residue gain", "mdac1_residue", "gain", "{:.4f}")]))
-    t.append(table(conv, "Wake-up and power-down (transistors, stage 1 extracted; benches wake, powerdown, powerdown_ic)", [
+    t.append(table(conv, "Converter on a coherent sine near Nyquist, transistors, beside the model (benches sine and model)", [
+        ("transistors: SNDR (dB), 128 points, 63/128 x 10 MHz", "sine", "sndr_db", "{:.2f}"),
+        ("ENOB", "sine", "enob", "{:.2f}"),
+        ("model: SNDR (dB), 2048 points, 1021/2048 x 10 MHz", "model", "sndr_db", "{:.2f}")]))
+    t.append(table(conv, "Interfaces: input capacitance at VINP (VINN alike) and reference charge (benches input_cap, ramp)", [
+        ("C at VINP, sampling (fF)", "input_cap", "cin_sample_ff", "{:.0f}"),
+        ("C at VINP, amplify (fF)", "input_cap", "cin_amplify_ff", "{:.0f}"),
+        ("charge from VREFP per conversion (pC)", "ramp", "q_vrefp_pc", "{:.3f}"),
+        ("charge from VREFN per conversion (pC)", "ramp", "q_vrefn_pc", "{:.3f}")]))
+    for b, load in (("mdac1", "1.71"), ("mdac2", "0.92"), ("mdac3", "0.92")):
+        t.append(table(blocks / b / "spec", f"Drawn sulpipe_{b} alone into {load} pF a side, its next stage's input (signoff/{b}.toml)", [
+            ("residue gain", f"{b}_residue", "gain", "{:.4f}"),
+            ("overshoot of a full-scale step (%)", f"{b}_residue", "overshoot_pct", "{:.2f}"),
+            ("N(SP) (fF)", "coupling", "n_sp_ff", "{:.3f}"),
+            ("N(SN) (fF)", "coupling", "n_sn_ff", "{:.3f}"),
+            ("imbalance, DAC pairs (fF)", "coupling", "imb_dac_ff", "{:.3f}"),
+            ("imbalance, phase pairs (fF)", "coupling", "imb_phase_ff", "{:.3f}")]))
+    t.append(table(blocks / "cmp" / "spec", "Drawn comparator alone, no mismatch (signoff/cmp.toml, bench cmp_vos)", [
+        ("systematic offset (mV)", "cmp_vos", "vos_mv", "{:.2f}")]))
+    t.append(table(conv, "Wake-up and power-down (transistors, every drawn leaf extracted; benches wake, powerdown, powerdown_ic)", [
         ("worst code from 2 us (LSB)", "wake", "err_lsb", "{:.0f}"),
         ("from 1 us (LSB)", "wake", "err_1us_lsb", "{:.0f}"),
         ("settled vs ideal (LSB)", "wake", "settled_err_lsb", "{:.0f}"),
@@ -108,9 +147,14 @@ def main(argv=None):
         ("worst code with DVALID (LSB)", "wake", "dvalid_err_lsb", "{:.0f}"),
         ("power-down VDDA current (uA)", "powerdown", "idd_ua", "{:.3f}"),
         ("from a latch midpoint (uA)", "powerdown_ic", "idd_quiet_ua", "{:.3f}")]))
-    t.append(table(conv, "Clock generator (bench clkgen, schematic)", [
+    t.append(table(conv, "Clock generator and strobe window (benches clkgen, schematic, and strobe, comparator extracted)", [
         ("CK1 after P1E falls (ns)", "clkgen", "ck1_delay_ns", "{:.2f}"),
         ("CK2 after P2E falls (ns)", "clkgen", "ck2_delay_ns", "{:.2f}"),
+        ("CK1 to P1's first opening (ns)", "clkgen", "ck1_to_p1_ns", "{:.2f}"),
+        ("CK2 to P2's first opening (ns)", "clkgen", "ck2_to_p2_ns", "{:.2f}"),
+        ("non-overlap (ns)", "clkgen", "nonoverlap_ns", "{:.2f}"),
+        ("comparator's need (ns)", "strobe", "t_need_ns", "{:.2f}"),
+        ("sub-ADC wrong decisions", "strobe", "subadc_wrong", "{:.0f}"),
         ("CK1 peak when EN rises in phase 1 (V)", "clkgen", "ck_wake_peak_v", "{:.1e}")]))
     t.append(table(conv, "Opamps in their stages, ota1 / ota2 / ota3 (bench ota, schematics)", [
         ("DC gain ota1 (dB)", "ota", "ota1_gain_db", "{:.1f}"),

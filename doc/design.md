@@ -34,6 +34,20 @@ one's test or run and its state.
   its amplify phase). CK is delayed behind the early phase in the clock generator, so that the comparators'
   kick reaches the stage input only once the top-plate switches are open (R3-1). An SR latch holds each
   decision for a whole period; the DAC switches close once it is decoded.
+- The strobe has a window (R5-1). Its first side is the R3-1 delay above (rows `clk_strobe_delay_1`, `_2`:
+  at least 0.5 ns after P*E falls). Its second side: the comparators of stage k+1 must have decided before
+  P(k+1) falls, because stage k then opens its amplify switches and its residue, their input, collapses (in
+  the stage-1 core at slow_hot it jumps about 18 % within 0.3 ns). The clock generator delays P's falling
+  edge alone (a weak pfet in the first inverter of each phase driver's taper: P rises as before), so the
+  amplify phase keeps its length and the other phase's early phase still rises at least 2 ns after P falls
+  (row `clk_nonoverlap`). The second side is set from a measured need: `strobe` finds the least time between
+  a comparator's clock and its input crossing from 25 mV past the threshold to 25 mV the other side (RSD
+  absorbs 125 mV of threshold error, of which the threshold budget books 100 mV) that still decides right,
+  `t_need_ns`, held at 0.25 ns or less (row `strobe_need`); the clock generator must then give at least
+  0.75 ns from CK rising to the first opening of P's switches (P at 90 % falling or PB at 10 % rising: rows
+  `clk_strobe_hold_1`, `_2`), the need and 0.5 ns for the skew between CK and P along the clock spine, which
+  the macro draws. The same bench runs a sub-ADC on the clock generator's own CK2 with its input collapsing
+  as P2 falls, and counts its wrong decisions (row `strobe_subadc_wrong`: none in 58 periods).
 - While EN is low every SR latch is forced to a known state (F6), every switch is open (true phases low,
   complements high) and CK1, CK2 are low.
 - The logic registers odd-stage bits on PHI1 rising and even-stage and flash bits on PHI2 rising, each at
@@ -218,7 +232,10 @@ output common mode at VCM.
 - Currents come only from VBN and VBP (units: nfet W = 4 L = 1 at VBN, pfet W = 8 L = 1 at VBP, 10 uA
   each); with VBN at VSSA and VBP at VDDA every branch is off. VBNC and VBPC are not used (headroom at
   1.7 V, -40 C: the outputs swing 0.6 to 1.2 V). Currents at tt: opamp 1 tail 80 uA, second stage
-  2 x 120 uA, CMFB 20 uA, 340 uA in all; opamp 2 40, 2 x 60, 20, 180 uA; opamp 3 20, 2 x 40, 20, 120 uA.
+  2 x 120 uA, CMFB 20 uA, 340 uA in all; opamp 2 40, 2 x 80, 20, 220 uA; opamp 3 20, 2 x 80, 20, 200 uA.
+  Opamps 2 and 3 got their second stages at 80 uA a side and longer nulling resistors (RZ l 12 and 20) once
+  their loads were measured on the drawn blocks (section Budgets; doc/failures.md, "Stage loads: the sampling
+  switches' channels"): the phase margin of opamp 2 into stage 3's real input had been 52 degrees at fast_hot.
 - Resets, while the stage samples (RST/RSTB, the MDAC's PS/PSB). X1 to OUTP and X2 to OUTN make M5/M6
   diodes at the M7/M8 current, so X1/X2 start every amplify at their operating level (~0.75 V) and the
   outputs within ~0.15 V of VCM. Without it the output CM was free while sampling; after a wake it started
@@ -290,7 +307,7 @@ day; rerun it for the current ones.
 | item | budget | limit it serves |
 |---|---|---|
 | Opamp gain, every corner | >= 66 dB | 60 dB; gain error 1/(A beta) <= 0.11% with beta ~0.45 |
-| Opamp unity-gain bandwidth with its stage's load (stage 1: ~0.35 pF a side, cap-high) | >= 80 MHz at slow_hot | residue settled to 2^-11 in 40 ns (F10) |
+| Opamp unity-gain bandwidth with its stage's load (stage 1: 1.71 pF a side measured, cap-high) | >= 80 MHz at slow_hot | residue settled to 2^-11 in 40 ns (F10) |
 | Phase margin, differential loop and CMFB loop, every corner | >= 60 deg | 55 deg |
 | Output swing at slow_cold | +-0.3 V a side around 0.9 V | +-0.25 V residue |
 | Stage 1 Cs = Cf | 4 units of ~50 fF a side, 36-unit common-centroid array with dummies | ratio sigma 0.07%; kT/C 0.15 mV rms |
@@ -300,6 +317,15 @@ day; rerun it for the current ones.
 | Comparator offset, 3 sigma | <= 40 mV | 60 mV |
 | Threshold error, sum (offset + ladder + 1 ns skew + kickback + noise + opamp offset) | <= 100 mV | RSD tolerance Vref/4 = 125 mV |
 | Comparator strobe after the early phase falls (R3-1) | >= 0.5 ns at every corner | no kick sampled |
+| Comparator's need before its input may collapse, 25 mV overdrive (R5-1) | <= 0.25 ns at every corner | decisions on a held residue |
+| CK rising to the first opening of P's switches (R5-1) | >= 0.75 ns at every corner: the need and 0.5 ns of CK-to-P skew | decisions on a held residue |
+| Non-overlap, P falling to the other early phase rising | >= 2 ns at every corner | no charge shared between phases |
+| Each stage's load: the next stage's input while it samples (capacitors, the channels of its on sampling switches, wiring), two comparators, 30 fF of route (R5-6) | 1.71 pF a side after stage 1, 0.92 pF after stages 2 to 4, measured on the extractions | the stage rows and the opamp bench |
+| Residue gain of the drawn stage 2, stage 3 alone into its load (R5-6) | within 1% (stage 2), 2% (stage 3) of 2 | 0.32 LSB at the input each |
+| Switching imbalance of each MDAC, a net and its complement paired (R5-5) | DAC pairs <= 0.1 fF (0.06 LSB), phase pairs <= 0.3 fF (0.17 LSB) | a code-dependent step RSD cannot absorb; a constant offset |
+| Comparator systematic offset, extracted, no mismatch | \|Vos\| <= 2 mV at every corner (a tenth of the random 3 sigma) | the threshold sum |
+| Ladder: each tap's coupling to EN and its copies; the two taps of a pair apart (R5-4) | <= 1 fF a tap (~1 mV on 2 pF), <= 0.5 fF a pair | the ladder's 5 mV share of the threshold sum |
+| Bias: EN, FASTCHG and copies onto each line (R5-4) | VBN <= 0.25 fF, VBP <= 1 fF (0.5 mV, 1 % of the unit current), VBNC, VBPC <= 0.15 fF (20 mV of cascode margin) | wake-up, lines within 1 % at 0.6 us |
 | Static Vref shrink at the pins: ladder <= 16 uA through 2 x 50 ohm (F1) | <= 1.6 mV, 0.2 LSB at full scale | inside the INL line |
 | Static error at the input, reference shrink and opamp offset included | <= 0.75 LSB (0.82 booked, section 4) | ramp codes within 1 LSB |
 | Active power at tt | ~2.7 mW | 8 mW |
@@ -309,24 +335,54 @@ day; rerun it for the current ones.
 | Model SNDR, -0.5 dBFS, fin = 1021/2048 x 10 MHz, 2048 points | >= 42 dB (7-bit ideal 43.4 dB) | 40 dB |
 | One corner of the full-converter ramp, extracted core, one core | <= 15 min (aim 12) | CI's 120 min for everything |
 
-## 6. Layout of the first-stage core
+## 6. Layout of the drawn leaves
 
-- One cell, `sulpipe_mdac1`, drawn by `layout/mdac1.py` (gdstk; `make layout` writes
-  `build/gds/sulpipe_mdac1.gds`), with `sulpipe_ota1` flattened inside; P and N halves mirrored about one
-  axis, which the summing nodes, the input pair and the capacitor array share.
-- Capacitor array: the 16 working units (Cs_P, Cf_P, Cs_N, Cf_N, four each) in a 4 x 4 common-centroid core,
-  each group once in every row and column and its centroid at the array's centre; a ring of 20 dummy units
-  around it, plates tied. Top plates are the summing nodes; bottom plates (met3) go to the switches.
-- Summing nodes SP and SN run on met4 over the array and straight to the input pair, mirrored, shielded by
-  grounded metal from every output, clock and bottom-plate route; clock lines enter at the array's far edge.
-- Input pair interdigitated in common centroid with dummy fingers at the ends; loads and CMFB mirrors
-  likewise; Miller capacitors and nulling resistors beside their own half; CMFB sense resistors as straight
-  res_high_po segments in series. Substrate taps around the nfets, n-well taps around the pfets.
-- Checks (`signoff/mdac1.toml`): KLayout and Magic DRC, netgen LVS, C-only extraction, and the rows of that
-  block alone: its residue gain into stage 2's sampling load at every corner, and the summing-node coupling N
-  read from the extracted capacitors (F11, R4-5). Once drawn, the block has no wire-load estimates; every
-  converter bench simulates its extraction. The top level's route estimates between stages (30 fF a stage
-  output) stay.
+Six leaves are drawn, each by a short gdstk script of its own under `layout/` (`make layout` draws them all
+into `build/gds/sulpipe_BLOCK.gds`, `make layout-BLOCK` one), on the shared drawing primitives of
+`layout/prims.py` (rectangles, cut fills and via stacks, a diffusion of fingers with its contacts and buses,
+a transmission gate, a MIM unit, res_high_po segments, a ptap ring, a same-layer short check). Placement and
+wiring stay in each block's script. Every port is labelled on metal in the top cell with the subcircuit's
+port name. Each block has its own configuration `signoff/BLOCK.toml` (kind analog): KLayout and Magic DRC,
+netgen LVS, C-only extraction, and the rows of that block alone at every corner. In `signoff/sulpipe.toml`
+each has its layout key, so every converter bench simulates its extraction, and no wire-load estimate of its
+own; the top level's route estimates between blocks (30 fF a stage output) stay until the macro is drawn.
+The pictures are in `doc/layouts.png` (`python3 layout/layouts_png.py`).
+
+A C-only extraction adds capacitance and no resistance, so a drawn block's own rows judge what its layout
+can get wrong: coupling and symmetry read from the extraction, or a figure that the extracted capacitance
+moves. The rule for planted faults (R5-2): a circuit fault lives only in a file that is not drawn (today
+`sulpipe_adc`, the top level: `slow_bias_start`, `adc_stage3_input_crossed`); in a drawn block a planted
+fault is an LVS-clean layout slip in its script, aimed at that block's own row (`build = "make
+layout-BLOCK"`). A schematic patch to a drawn block would change nothing that is simulated and break LVS.
+
+| block | floor plan and matching | its own rows |
+|---|---|---|
+| `sulpipe_mdac1` (`layout/mdac1.py`) | opamp `sulpipe_ota1` flattened inside; P and N halves mirrored about one axis; 16 working units in a 4 x 4 common-centroid core in a ring of 20 dummies; SP, SN on met4 over the array, shielded; input pair ABBA with dummies | residue gain into stage 2's measured input (1.71 pF a side), N(SP), N(SN) within 0.4 fF, switching imbalance (DAC pairs 0.1 fF, phase pairs 0.3 fF) |
+| `sulpipe_mdac2` (`layout/mdac2.py`) | stage 1's floor plan at its sizes (the script's `build()` takes them): 8 working units in a common-centroid core with a dummy ring | residue gain into stage 3's input (0.92 pF) within 1 % of 2; N; imbalance |
+| `sulpipe_mdac3` (`layout/mdac3.py`) | the same floor plan with one unit a side: the four units side by side in a dummy ring, P and N mirrored (matched by adjacency) | residue gain into stage 4's input (0.92 pF) within 2 % of 2; N; imbalance |
+| `sulpipe_cmp` (`layout/cmp.py`) | input devices as two ABBA rows (INP/INN, REFN/REFP) with dummy fingers at the ends over a shared tail; the latch, reset and buffer devices and their wiring drawn once and mirrored about one axis; CLK and CKI on the axis; the latch and output logic in one row above the core | systematic input-referred offset of the extracted cell with no mismatch, \|Vos\| <= 2 mV |
+| `sulpipe_ladder` (`layout/ladder.py`) | the eight segments side by side, same orientation, a dummy at each end; each 2 pF MIM beside its tap; the EN inverters and the end switch at the VREFN end, away from the taps | coupling of EN and its copies onto each tap (1 fF), the two taps of each pair apart (0.5 fF) |
+| `sulpipe_bias` (`layout/bias.py`) | the unit devices of each mirror in one row with dummies; the EN and FASTCHG receivers apart from the lines | coupling of EN, FASTCHG and their copies onto VBN (0.25 fF), VBP (1 fF), VBNC, VBPC (0.15 fF) |
+
+How the ladder's and bias's limits follow from the budget (R5-4). A net that switches by VDDA (up to
+1.9 V) and couples C onto a line of total capacitance Ct moves it by C / Ct x VDDA at each edge; the rows
+take no credit for the line's recovery.
+
+- Ladder. EN and its copies switch only at wake and sleep. At wake the kick lands with EN's rising edge, as
+  the end switch closes and the taps start from near VREFP towards their values; it decays with that step
+  in about 0.4 us, before the first valid code at 1.4 us. With 2 pF a tap (1.8 pF at the cap-low corner),
+  1 fF is about 1 mV. A tap: the sum of the couplings <= 1 fF, a fifth of the ladder's 5 mV share of the
+  100 mV threshold sum. A kick common to both taps of a pair cancels in the comparators' differential
+  reference, a difference does not: the sum of |C(X,P) - C(X,N)| <= 0.5 fF, a tenth of that share.
+- Bias. EN and FASTCHG rise together at wake while the lines start from their rails; FASTCHG falls at the
+  4th PHI1 rising edge after EN (about 0.35 us), onto lines near their values that must be within 1 % at
+  0.6 us. VBP carries about 5 pF of pfet gates, VBN about 1 pF; 1 % of the unit current is about 0.5 mV of
+  gate voltage (gm/ID about 20 /V): VBN <= 0.5 mV x 1 pF / 1.9 V = 0.26 fF (0.25), VBP <= 1.3 fF (1.0).
+  VBNC and VBPC carry at least 15 fF of their own; a kick within a fifth of a cascode's 0.1 V margin,
+  20 mV, is 0.15 fF.
+- The ladder's extraction uses the kit's fixed-width res_high_po_0p35 model, with its end terms: the drawn
+  ladder simulates at 59.7 kohm at tt (8.4 uA), the schematic at 54.6 kohm; the tap ratios are unchanged and
+  F1 only gains.
 
 ## 7. Benches and rows
 
@@ -342,8 +398,13 @@ wrote in its run folder. Benches share no results and write no cache.
 | `powerdown` | top + logic; 3 active periods, then EN low with phases running; mean over the last 1 us (F6) | idd_ua, raw levels | powerdown_current, powerdown_pairing_low, powerdown_pairing_high |
 | `powerdown_ic` | as powerdown, EN low from t = 0, every comparator latch at VDDA/2 by `.ic` (F6) | idd_ua, idd_quiet_ua, raw levels | powerdown_from_midpoint, powerdown_midpoint_levels |
 | `ota` | each opamp in its stage's feedback network and load | gain_db, ugf_mhz, pm_deg, cm_pm_deg, settle_err_pct, ota1_offset_mv | ota_* rows |
-| `clkgen` | the clock generator with its loads | ck1_delay_ns, ck2_delay_ns, early_lead_ns, ck_wake_peak_v | clk_strobe_delay_1, clk_strobe_delay_2 (R3-1), clk_quiet_wake |
-| `mdac1_residue`, `coupling` (command) | in `signoff/mdac1.toml`: the drawn core alone into 0.35 pF a side; the capacitors of its extraction | gain; n_sp_ff, n_sn_ff and their terms | mdac1_residue_gain, sn_coupling_sp, sn_coupling_sn |
+| `clkgen` | the clock generator with its loads | ck1_delay_ns, ck2_delay_ns, ck1_to_p1_ns, ck2_to_p2_ns (CK rising to P's first opening, R5-1), nonoverlap_ns, early_lead_ns, ck_wake_peak_v | clk_strobe_delay_1, clk_strobe_delay_2 (R3-1), clk_strobe_hold_1, clk_strobe_hold_2, clk_nonoverlap (R5-1), clk_quiet_wake |
+| `strobe` | one `sulpipe_cmp` on an ideal 10 MHz clock, its input crossing the threshold (25 mV each side) at 31 times from 0 to 1.5 ns after the clock; a `sulpipe_subadc` on the clock generator, its input collapsing as P2 falls (R5-1) | t_need_ns, wrong_count, subadc_wrong | strobe_need, strobe_subadc_wrong |
+| `sine` | top + logic, a coherent 128-point sine near Nyquist (63/128 x 10 MHz, -0.5 dBFS); parameter SOLVER picks the solver settings (R5-7) | sndr_db, enob, the codes | sine_sndr |
+| `input_cap` | stage 1 and its sub-ADC at the pins, the phases held at DC, an AC source on VINP | cin_sample_ff, cin_amplify_ff (for the datasheet) | - |
+| `mdacN_residue`, `coupling` (command) | in `signoff/mdacN.toml`: each drawn MDAC alone into its next stage's measured input (1.71 pF after stage 1, 0.92 pF after stages 2 and 3); the capacitors of its extraction | gain, overshoot_pct; n_sp_ff, n_sn_ff, the switching imbalance imb_dac_ff, imb_phase_ff and every term | mdacN_residue_gain, sn_coupling_sp, sn_coupling_sn, imb_dac, imb_phase |
+| `cmp_vos` | in `signoff/cmp.toml`: the drawn comparator alone, no mismatch, a 0.1 mV staircase up and down | vos_mv (the trip point farther from zero) | cmp_systematic_offset |
+| `line_coupling` (command) | in `signoff/ladder.toml`, `signoff/bias.toml`: the capacitors of each extraction | each switching net's coupling onto each tap or line, the pair differences | ladder_kick_*, ladder_pair_*, bias_kick_* |
 | `logic` (command, no corners) | the RTL testbenches: `sulpipe_digital`, and the model around it (section 9) | failures | logic_failures |
 | `model` (command) | the fit decks of `benches/fit/`, the transistor ramp, the model (section 8) | sndr_db, enob, dev_lsb, lag, model_lag, dnl_max_lsb, inl_max_lsb, missing_codes, the fitted parameters | model_sndr (+ stretch), model_matches_transistors, model_transistor_lag, model_lag, model_missing_codes |
 | `flow` (command, no corners) | the stock OpenROAD flow of `sulpipe_digital` (section 9) | setup and hold slack at the slow and fast corners, route_drc_violations, antenna_violations, cells, area_um2, sleep_current_ua | flow_setup_slack_slow, _fast, flow_hold_slack_slow, _fast, flow_route_violations, flow_antenna_violations |

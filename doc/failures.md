@@ -241,3 +241,53 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
 - What: the fit stopped at slow_cold and slow_hot on "Dynamic gmin stepping failed".
 - Cause: ngspice tries dynamic gmin stepping first, then true gmin stepping, which found the operating point.
 - Fix: the fit's log check passes that warning only when a later stepping method says it completed.
+
+## Strobe window: the comparators decided on a collapsing residue
+- What: CK rose 0.55 to 0.93 ns after P*E fell, and the phase P* began to open its switches only 0.27 to 0.46 ns
+  after CK (P at 90 % falling; `clkgen` at the four corners, schematic); a comparator 25 mV past its threshold
+  needs 0.1 to 0.2 ns (schematic) and 0.3 to 0.45 ns (first drawn comparator) before its input may move.
+- Cause: P fell about 1.2 ns after P*E by the delay line alone; nothing held the second side of the window.
+- Fix: the first inverter of each phase driver's taper has a weak pfet (0.42/0.3 instead of 3/0.25), so P falls
+  about 0.7 ns later while it rises as before (0.3 ns earlier, in fact); rows hold CK to P's first opening at
+  0.75 ns and the non-overlap at 2 ns (design review R5-1).
+
+## Strobe bench: the first tc loop kept its result in the wrong plot
+- What: the first strobe deck ran one transient per tc with `alterparam` and `reset`, and printed no figure.
+- Cause: the control language's `let` after a transient writes into that run's plot, and `<` and `>` in a `let`
+  are redirections.
+- Fix: one transient that tests every tc in turn (a block of two periods per tc), `lt`/`gt` in expressions.
+
+## Stage loads: the sampling switches' channels
+- What: the drawn stage-3 MDAC missed its residue row into its next stage's input (1.935 at fast_hot, 18 to 29 %
+  overshoot), and opamp 2 kept only 52 degrees of phase margin at fast_hot once the opamp bench carried the
+  real load.
+- Cause: the budget took a stage's load as its next stage's capacitors and an allowance (stage 1: 0.35 pF). While a
+  stage samples, its input also sees the channels of its on sampling switches to their gates: an AC analysis of the
+  extracted blocks gives 1.67 pF at stage 2's input (1.38 pF on the schematic) and 0.88 pF at stage 3's (0.71 pF).
+  The opamp bench's loads (0.3, 0.16, 0.17 pF) hid the low phase margin.
+- Fix: every MDAC's own row and the opamp bench take the measured loads (1.71 pF after stage 1, 0.92 pF after stages
+  2 to 4, with two comparators and the route); opamp 3's second stage was doubled (80 uA) and its nulling resistor
+  lengthened (l 8 to 20), and opamp 2 likewise.
+
+## Drawn ladder: capm spacing to a VSSA line
+- What: KLayout DRC capm.11 (MIM to unrelated met3 under 1.34 um), 108 marks along one tap capacitor.
+- Cause: the VSSA met3 line to the switch corner ran 1.0 um from that capacitor.
+- Fix: the line moved 1.7 um clear.
+
+## Drawn comparator: implant spacing, contacts without met1, drain columns
+- What: DRC nsdm.1/psdm.1 and met1.4 failures, and the short check found DA and DB sharing columns in the input quad.
+- Cause: facing tap columns too close; mcon on internal series columns without met1; the upper ABBA row drawn as the
+  lower one flipped, which put the other drain on each column.
+- Fix: one implant over both taps; met1 over those columns; the same drain on the same column in both rows.
+
+## Drawn comparator: systematic offset from one-sided coupling
+- What: the first extraction gave -1.1 mV, a second attempt -5 mV.
+- Cause: SAN's met3 crossing ran beside the D lines; in the second, SAP's beside the CKI lines (0.23 fF; CKI onto one
+  regenerating node moves the offset about 25 mV/fF).
+- Fix: the D lines moved outermost so no crossing passes them (+1.0 mV at tt); the second attempt was reverted.
+
+## Drawn stage-2 MDAC: met3 spacing and rails
+- What: a met3 spacing error between two VSSA drops 0.5 um apart, possible shorts between PA/PAB drops and a side
+  line, and switch-row buses that one rail height would cross.
+- Cause: drops placed for each device apart; side lines inside the switch row's reach; gates of different widths.
+- Fix: one drop column; side lines from 46 um; the nfet tops aligned.
