@@ -39,8 +39,8 @@ deps:                   ## the Python packages that the layout, the post scripts
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check gdstk numpy
 
 sim: layout             ## the ramp bench, stage 1 extracted: make sim CORNER=ss TEMP=-40
-	@echo "make sim: signoff sim $(CONFIG) ramp at $(SIM_CORNER), $(TEMP) C: the 128-sample ramp (about 9 minutes"
-	@echo "          alone) and the two short ramps of the supply-pairing rows (about 4 minutes each), on 3 cores;"
+	@echo "make sim: signoff sim $(CONFIG) ramp at $(SIM_CORNER), $(TEMP) C: the 128-sample ramp (18 to 20 minutes"
+	@echo "          in CI beside seven other runs) and the two short ramps of the supply-pairing rows, on 3 cores;"
 	@echo "          decks, logs and figures under build/signoff/sulpipe.sim.ramp/spec/ramp/"
 	@$(SIGNOFF) sim $(CONFIG) ramp --corner $(SIM_CORNER) --at temp=$(TEMP) -j 3 & pid=$$!; \
 	  $(PYTHON) -m sulpipe.progress build/signoff/sulpipe.sim.ramp $$pid; wait $$pid

@@ -1,10 +1,10 @@
 sulpipe design review table
 ===========================
 
-Each fault of the design review, every round (F1 to F12, R2-1 and R2-2, R3-1 to R3-5, R4-1 to R4-5): the
+Each fault of the design review, every round (F1 to F12, R2-1 and R2-2, R3-1 to R3-5, R4-1 to R4-5, R5-1 to R5-7): the
 failing case, its severity, the fix (or the reason for none), the test or run that shows it gone, and its
-state today. A run is named by its bench and corner in ``signoff run signoff/sulpipe.toml`` (or
-``signoff/mdac1.toml``) as ``.ci/run`` ran it; the README's results name that run's commit and date.
+state today. A run is named by its bench and corner in ``signoff run signoff/sulpipe.toml`` (or a drawn
+block's ``signoff/BLOCK.toml``) as ``.ci/run`` ran it; the README's results name that run's commit and date.
 Severity: *high*, a limit of the specification can fail unseen; *medium*, a figure is wrong or unjudged
 but a limit still holds; *low*, the project's own form or cost.
 
@@ -180,7 +180,7 @@ but a limit still holds; *low*, the project's own form or cost.
      - Plant the model-moving slip in ``sulpipe_mdac2`` (one Cf unit left out a side); the layout fault is
        planted in ``layout/mdac1.py``.
      - The faults check.
-     - fixed: ``mdac2_cf_unit_missing`` (``tests/faults/mdac2_cf_unit_missing.patch``) gives a stage-2 gain of 2.989 to 2.991 in the fit and a model SNDR of 17.94 dB at every corner, and fails ``model_sndr`` at every corner; the layout fault ``sn_strap_unshielded`` is caught; the logic fault ``logic_stage4_weight`` fails ``logic_failures`` (CI run of commit ab5add7).
+     - fixed, then moved (R5-2): ``mdac2_cf_unit_missing`` gave a stage-2 gain of 2.989 to 2.991 in the fit and a model SNDR of 17.94 dB and failed ``model_sndr`` at every corner (CI run of commit ab5add7); with stage 2 drawn it is replaced by ``adc_stage3_input_crossed`` in the top level, aimed at ``model_matches_transistors``; the layout fault ``sn_strap_unshielded`` is caught; the logic fault ``logic_stage4_weight`` fails ``logic_failures`` (CI run of commit ab5add7).
    * - R4-4
      - After the model and faults, ~690 core-minutes of transient: CI would pass 90 minutes on 8 cores.
      - medium
@@ -196,3 +196,68 @@ but a limit still holds; *low*, the project's own form or cost.
      - Rows ``sn_coupling_sp`` and ``sn_coupling_sn`` in ``signoff/mdac1.toml``; the planted layout fault ``sn_strap_unshielded`` (a
        summing-node strap unshielded beside VOUTP) must fail it.
      - fixed: rows ``sn_coupling_sp`` and ``sn_coupling_sn`` met; the planted strap gave N(SP) = -1.857 fF and was caught (CI run of commit cbf2399).
+   * - R5-1
+     - The comparators of stage k+1 must strobe after P(k+1)E falls and before P(k+1) falls, when stage k opens its
+       amplify switches and its residue collapses; P began to open its switches only 0.27 to 0.46 ns after CK, held by
+       no row.
+     - high
+     - P's falling edge alone moves later (a weak pfet in the first inverter of each phase driver's taper), the
+       amplify phase keeps its length and the non-overlap stays >= 2 ns; the second side is set from the drawn
+       comparator's measured need with 25 mV of overdrive (RSD's 125 mV less the 100 mV threshold budget) plus
+       0.5 ns for the clock spine.
+     - ``clkgen`` rows ``clk_strobe_hold_1``, ``_2`` (>= 0.9 ns to P's first opening), ``clk_nonoverlap`` (>= 2 ns) and
+       R3-1's ``clk_strobe_delay_1``, ``_2``; ``strobe`` in ``signoff/cmp.toml``: ``strobe_need`` (<= 0.4 ns) and
+       ``strobe_subadc_wrong`` (a sub-ADC on the clock generator, its input collapsing at P2's fall, no wrong
+       decision); ``ramp`` codes unchanged.
+     - fixed: CK to P's first opening 0.915 ns (fast_hot) to 1.526 ns (slow_cold), limit 0.9 ns; CK after P*E 0.554 to 0.929 ns (limit 0.5); non-overlap 2.25 ns (slow_cold) to 3.12 ns (limit 2); the drawn comparator's need 0.20 (fast_hot) to 0.35 ns (slow_cold, slow_hot), limit 0.4 ns, and the sub-ADC on the clock generator decided right in all 38 periods at every corner; every ramp code 0 LSB off at every corner (CI run of commit 3aa8900). The spine's 0.5 ns is an allowance until the macro draws it.
+   * - R5-2
+     - ``slow_bias_start`` patched ``sulpipe_bias`` and ``mdac2_cf_unit_missing`` ``sulpipe_mdac2``, both drawn now: a
+       schematic patch changes nothing simulated and breaks LVS.
+     - medium
+     - Circuit faults live in the top level ``sulpipe_adc``, which is not drawn: ``slow_bias_start`` (300 pF on VBN) and
+       ``adc_stage3_input_crossed`` (stage 3 takes stage 2's residue crossed; the fit decks never instantiate that level,
+       so ``model_matches_transistors`` fails). In a drawn block a fault is an LVS-clean layout slip aimed at its own
+       row. The rule is in ``doc/design.md``, section 6.
+     - The faults check of every configuration.
+     - fixed: the three circuit and logic faults (``slow_bias_start`` on ``wake_settled``, ``adc_stage3_input_crossed`` on ``model_matches_transistors``, ``logic_stage4_weight``) and the five layout slips (``sn_strap_unshielded``, ``mdac2_dp_strap_beside_sp``, ``cmp_san_stub``, ``ladder_ena_over_vthp``, ``bias_fc_over_vbp``) each caught in its configuration: the faults of ``signoff/sulpipe.toml`` as the README's results say, and each block's slip in its own configuration (CI run of commit 3aa8900).
+   * - R5-3
+     - A macro extraction cannot replace the leaves' in the ramp (a listed parent hides its children's layouts; the
+       routed logic would run as transistors; two grounds short through the substrate).
+     - medium
+     - The leaves stay the only cells of ``signoff/sulpipe.toml``; the macro gets its own configuration.
+     - The macro's configuration, when the macro is drawn.
+     - open: the macro is not drawn yet (the next step); the leaves are the only cells listed.
+   * - R5-4
+     - The ladder's and bias's proposed rows (recovery after EN) judged their devices, which a C-only extraction
+       cannot move.
+     - medium
+     - Rows read the extraction: EN and its copies onto each tap and the pair differences; EN, FASTCHG and their
+       copies onto the four bias lines; limits from the budget (``doc/design.md``, section 6).
+     - ``signoff/ladder.toml``, ``signoff/bias.toml``; planted slips ``ladder_ena_over_vthp``, ``bias_fc_over_vbp``.
+     - fixed: every tap's coupling 0 fF and both pair differences 0 fF (limits 1 and 0.5 fF); bias lines VBN 0.144, VBP 0.156, VBNC 0.074, VBPC 0.083 fF (limits 0.25, 1, 0.15, 0.15 fF); the planted slips gave 7.98 fF on the VTHP-VTHN pair and 5.46 fF onto VBP and were caught (CI run of commit 3aa8900).
+   * - R5-5
+     - A switching net coupled to one summing node alone leaves C x VDDA on Cf at each edge; neither N nor the
+       residue row sees it.
+     - high
+     - ``benches/coupling.py`` prints the switching imbalance of each pair (a net and its complement); rows on every
+       drawn MDAC: 0.1 fF on the DAC pairs, 0.3 fF on the phase pairs.
+     - Rows ``imb_dac``, ``imb_phase`` in ``signoff/mdac1.toml``, ``mdac2.toml``, ``mdac3.toml``; planted slip
+       ``mdac2_dp_strap_beside_sp``; known answers in ``tests/test_coupling.py``.
+     - fixed: imbalance of the DAC pairs 0 fF on all three MDACs; of the phase pairs 0.104 (mdac1, PSE), 0.072 (mdac2, PSE) and 0 fF (mdac3); the planted DP strap gave 1.357 fF and was caught (CI run of commit 3aa8900).
+   * - R5-6
+     - N's 0.4 fF is 0.2 % of stage 2's gain and 0.4 % of stage 3's; the CI budget was in wall minutes; mdac3 cannot be
+       common-centroid; its fixed load was not stage 4's.
+     - medium
+     - Residue rows within 1 % (stage 2) and 2 % (stage 3) of 2 into the next stage's input, measured on the extraction
+       (the on switches' channels included: 1.71 pF after stage 1, 0.92 pF after stages 2 and 3); mdac3's units side by
+       side in a dummy ring; the run table in core-minutes.
+     - ``mdac2_residue_gain``, ``mdac3_residue_gain``; the run table.
+     - fixed: residue gain into the measured loads, every corner: mdac1 1.9921 to 1.9986, mdac2 1.9933 to 1.9968, mdac3 1.9895 to 1.9931; N within 0.036 fF (mdac1, mdac2) and -0.195 fF (mdac3); opamps 2 and 3 resized once their loads were measured (doc/failures.md, "Stage loads: the sampling switches' channels") (CI run of commit 3aa8900). The run table is in the README.
+   * - R5-7
+     - The converter decks' solver levers were accepted on the ramp, which samples code centres; no bench drove the
+       transistors with a fast input.
+     - high
+     - The ``sine`` bench (coherent 128-point sine near Nyquist) runs the levers and, by its parameter SOLVER, gear with
+       trtol 1 and a tight reference; the validity of each setting is written in ``doc/design.md``, section 7.
+     - Row ``sine_sndr`` (>= 40 dB) at every corner; the validation table.
+     - partly: ``sine_sndr`` met at every corner, 42.63 dB (slow_hot) to 43.36 dB (slow_cold) beside the model's 43.28 to 43.49 dB (CI run of commit 3aa8900); against gear with trtol 1 at tt the levers moved 5 of 128 codes by 1 LSB and cost 0.32 dB (``doc/design.md``, section 7); the tight-reference run on 128 points did not finish and stands on ``signoff/pending``.

@@ -91,7 +91,7 @@ def main(argv=None):
     core = blocks / "mdac1" / "spec"
     t = []
     t.append(areas(blocks))
-    t.append(table(conv, "Converter on the 128-sample ramp (transistors, every drawn leaf extracted; bench ramp)", [
+    t.append(table(conv, "Converter on the 128-sample ramp (transistors, stages 1 and 2, ladder and bias extracted; bench ramp)", [
         ("max code error (LSB)", "ramp", "max_err_lsb", "{:.0f}"),
         ("end codes (LSB)", "ramp", "end_err_lsb", "{:.0f}"),
         ("best lag", "ramp", "lag", "{:.0f}"),
@@ -108,7 +108,7 @@ def main(argv=None):
         ("DNL max (LSB)", "model", "dnl_max_lsb", "{:.3f}"),
         ("INL max (LSB)", "model", "inl_max_lsb", "{:.3f}"),
         ("missing codes", "model", "missing_codes", "{:.0f}")]))
-    t.append(table(conv, "Fitted stage parameters (bench model; every drawn leaf extracted)", [
+    t.append(table(conv, "Fitted stage parameters (bench model; stages 1 and 2, ladder and bias extracted)", [
         ("stage 1 gain, D = 0", "model", "s1_gain_z", "{:.4f}"),
         ("stage 2 gain", "model", "s2_gain_z", "{:.4f}"),
         ("stages 3-5 gain", "model", "s345_gain_z", "{:.4f}"),
@@ -124,11 +124,9 @@ def main(argv=None):
         ("transistors: SNDR (dB), 128 points, 63/128 x 10 MHz", "sine", "sndr_db", "{:.2f}"),
         ("ENOB", "sine", "enob", "{:.2f}"),
         ("model: SNDR (dB), 2048 points, 1021/2048 x 10 MHz", "model", "sndr_db", "{:.2f}")]))
-    t.append(table(conv, "Interfaces: input capacitance at VINP (VINN alike) and reference charge (benches input_cap, ramp)", [
-        ("C at VINP, sampling (fF)", "input_cap", "cin_sample_ff", "{:.0f}"),
-        ("C at VINP, amplify (fF)", "input_cap", "cin_amplify_ff", "{:.0f}"),
-        ("charge from VREFP per conversion (pC)", "ramp", "q_vrefp_pc", "{:.3f}"),
-        ("charge from VREFN per conversion (pC)", "ramp", "q_vrefn_pc", "{:.3f}")]))
+    t.append(table(conv, "Interfaces: mean charge each reference source gives per conversion, on the ramp (bench ramp; negative: the converter returns charge into the source)", [
+        ("VREFP (pC)", "ramp", "q_vrefp_pc", "{:.3f}"),
+        ("VREFN (pC)", "ramp", "q_vrefn_pc", "{:.3f}")]))
     for b, load in (("mdac1", "1.71"), ("mdac2", "0.92"), ("mdac3", "0.92")):
         t.append(table(blocks / b / "spec", f"Drawn sulpipe_{b} alone into {load} pF a side, its next stage's input (signoff/{b}.toml)", [
             ("residue gain", f"{b}_residue", "gain", "{:.4f}"),
@@ -137,9 +135,11 @@ def main(argv=None):
             ("N(SN) (fF)", "coupling", "n_sn_ff", "{:.3f}"),
             ("imbalance, DAC pairs (fF)", "coupling", "imb_dac_ff", "{:.3f}"),
             ("imbalance, phase pairs (fF)", "coupling", "imb_phase_ff", "{:.3f}")]))
-    t.append(table(blocks / "cmp" / "spec", "Drawn comparator alone, no mismatch (signoff/cmp.toml, bench cmp_vos)", [
-        ("systematic offset (mV)", "cmp_vos", "vos_mv", "{:.2f}")]))
-    t.append(table(conv, "Wake-up and power-down (transistors, every drawn leaf extracted; benches wake, powerdown, powerdown_ic)", [
+    t.append(table(blocks / "cmp" / "spec", "Drawn comparator alone, no mismatch (signoff/cmp.toml, benches cmp_vos and strobe)", [
+        ("systematic offset (mV)", "cmp_vos", "vos_mv", "{:.2f}"),
+        ("need before its input may collapse, 25 mV overdrive (ns)", "strobe", "t_need_ns", "{:.2f}"),
+        ("sub-ADC on the clock generator: wrong decisions", "strobe", "subadc_wrong", "{:.0f}")]))
+    t.append(table(conv, "Wake-up and power-down (transistors, stages 1 and 2, ladder and bias extracted; benches wake, powerdown, powerdown_ic)", [
         ("worst code from 2 us (LSB)", "wake", "err_lsb", "{:.0f}"),
         ("from 1 us (LSB)", "wake", "err_1us_lsb", "{:.0f}"),
         ("settled vs ideal (LSB)", "wake", "settled_err_lsb", "{:.0f}"),
@@ -147,14 +147,12 @@ def main(argv=None):
         ("worst code with DVALID (LSB)", "wake", "dvalid_err_lsb", "{:.0f}"),
         ("power-down VDDA current (uA)", "powerdown", "idd_ua", "{:.3f}"),
         ("from a latch midpoint (uA)", "powerdown_ic", "idd_quiet_ua", "{:.3f}")]))
-    t.append(table(conv, "Clock generator and strobe window (benches clkgen, schematic, and strobe, comparator extracted)", [
+    t.append(table(conv, "Clock generator and the strobe window's two sides (bench clkgen, schematic)", [
         ("CK1 after P1E falls (ns)", "clkgen", "ck1_delay_ns", "{:.2f}"),
         ("CK2 after P2E falls (ns)", "clkgen", "ck2_delay_ns", "{:.2f}"),
         ("CK1 to P1's first opening (ns)", "clkgen", "ck1_to_p1_ns", "{:.2f}"),
         ("CK2 to P2's first opening (ns)", "clkgen", "ck2_to_p2_ns", "{:.2f}"),
         ("non-overlap (ns)", "clkgen", "nonoverlap_ns", "{:.2f}"),
-        ("comparator's need (ns)", "strobe", "t_need_ns", "{:.2f}"),
-        ("sub-ADC wrong decisions", "strobe", "subadc_wrong", "{:.0f}"),
         ("CK1 peak when EN rises in phase 1 (V)", "clkgen", "ck_wake_peak_v", "{:.1e}")]))
     t.append(table(conv, "Opamps in their stages, ota1 / ota2 / ota3 (bench ota, schematics)", [
         ("DC gain ota1 (dB)", "ota", "ota1_gain_db", "{:.1f}"),

@@ -21,49 +21,54 @@ hand-written SPICE, the correction and wake logic in synthesisable SystemVerilog
 ## Results
 
 The specification table of `signoff run signoff/sulpipe.toml`, as `.ci/run` ran it on a clean clone of commit
-ab5add7 on 2026-12-23, with an empty HOME and CI=true, alone on 8 cores: `.ci/run` took 49 min 35 s in all. Its
-verdict is SIGNOFF PASS, with the four planted faults caught (`slow_bias_start` fails `wake_settled`,
-`mdac2_cf_unit_missing` fails `model_sndr`, `logic_stage4_weight` fails `logic_failures`; the layout fault
-`sn_strap_unshielded` fails `sn_coupling_sp` in `signoff/mdac1.toml`, which also ended SIGNOFF PASS in the
-same run). The stage-1 core is drawn (`layout/mdac1.py`) and every converter bench simulates its C-only
-extraction; every other block is simulated from its schematic, so signoff's Status column reads "met on the
-schematic" wherever a bench also carries schematic blocks. The model rows judge the real-number model fitted
-at that corner by the `model` bench; the flow rows judge `sulpipe_digital` through the OpenROAD flow. Where
-names the corner of the worst value; Least and Greatest span every corner and sample. Per-corner figures:
-`doc/datasheet.md`.
+3aa8900 on 2026-12-23, with an empty HOME and CI=true, on 8 cores: `.ci/run` took TBD in all. Its
+verdicts: SIGNOFF PASS mdac1; SIGNOFF PASS mdac2; SIGNOFF PASS mdac3; SIGNOFF PASS cmp; SIGNOFF PASS ladder; SIGNOFF PASS bias. The faults caught: `slow_bias_start` fails
+`wake_settled`, `adc_stage3_input_crossed` fails `model_matches_transistors`, `logic_stage4_weight` fails
+`logic_failures` (signoff/sulpipe.toml); the layout slips `sn_strap_unshielded`, `mdac2_dp_strap_beside_sp`,
+`cmp_san_stub`, `ladder_ena_over_vthp` and `bias_fc_over_vbp` fail their blocks' own rows. Six leaves are
+drawn; every converter bench simulates the C-only extractions of stages 1 and 2, the ladder and the bias, and
+the schematics of the comparator, the stage-3 MDAC, the clock generator and the DAC decoder (signoff/pending
+says why for the two drawn ones), so signoff's Status column reads "met on the schematic" wherever a bench
+also carries schematic blocks. The model rows judge the real-number model fitted at that corner by the
+`model` bench; the flow rows judge `sulpipe_digital` through the OpenROAD flow. Where names the corner of the
+worst value; Least and Greatest span every corner and sample. Per-corner figures: `doc/datasheet.md`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Transistors, first stage extracted: largest \|corrected code - ideal code\| on the 128-sample full-scale ramp | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| First MDAC residue gain, extracted, fixed-seed mismatch, every sample at every corner | at least 1.99, at most 2.01 | 1.9935 |  | fast_hot sample 3 | 1.9935 | 1.9997 | met on the schematic |
+| First MDAC residue gain, extracted, fixed-seed mismatch, every sample at every corner | at least 1.99, at most 2.01 | 1.9919 |  | fast_hot sample 1 | 1.9919 | 2.0002 | met |
 | Comparator offset before any trim, schematic mismatch: mean +- 3 sigma | at least -60, at most 60 | -22.619 | mV | slow_hot, 3sigma of 40 samples | -22.619 | 19.919 | met on the schematic |
 | Transistors: every code from 2 us after EN rises lies within 1 LSB of the settled code | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Active power, transistors, 10 MS/s | at most 8 | 1.8858 | mW | tt | 1.8858 | 1.8858 | met on the schematic |
-| Supply current with EN low and the clock phases still running, transistors | at most 10 | 0.16349 | uA | fast_hot | 0.066222 | 0.16349 | met on the schematic |
-| Model SNDR at 10 MS/s, input near Nyquist, model fitted at that corner | at least 40 | 43.323 | dB | fast_hot | 43.323 | 43.508 | met on the schematic |
+| Active power, transistors, 10 MS/s | at most 8 | 2.4186 | mW | tt | 2.4186 | 2.4186 | met on the schematic |
+| Supply current with EN low and the clock phases still running, transistors | at most 10 | 0.17393 | uA | fast_hot | 0.076919 | 0.17393 | met on the schematic |
+| Model SNDR at 10 MS/s, input near Nyquist, model fitted at that corner | at least 40 | 43.275 | dB | fast_hot | 43.275 | 43.486 | met on the schematic |
 | Largest \|model code - transistor code\| on the shared 128-sample ramp | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Stretch: model SNDR near Nyquist | at least 42 | 43.323 | dB | fast_hot | 43.323 | 43.508 | met on the schematic (stretch) |
+| Stretch: model SNDR near Nyquist | at least 42 | 43.275 | dB | fast_hot | 43.275 | 43.486 | met on the schematic (stretch) |
 | Stretch: every code from 1 us after EN rises lies within 1 LSB of the settled code | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic (stretch) |
 | Transistors, first stage extracted: largest \|corrected code - ideal code\| on the 128-sample ramp at tt | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Design review F3: the latency that fits the ramp best is 4 periods, by edges | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met on the schematic |
-| Each opamp's DC gain in its stage's feedback network and load (specification: at least 60 dB) | at least 60 | 71.749 | dB | fast_hot | 71.749 | 79.812 | met |
-| Each opamp's differential-loop phase margin (specification: at least 55 degrees) | at least 55 | 71.026 | deg | fast_hot | 71.026 | 88.61 | met |
-| Each opamp's common-mode loop phase margin (specification: at least 55 degrees) | at least 55 | 77.076 | deg | fast_hot | 77.076 | 94.635 | met |
-| Design review F10: error 40 ns after a full-scale residue step, each opamp in its stage | at most 0.05 | 0.0079702 | % | slow_hot | 0.00071223 | 0.0079702 | met |
+| Each opamp's DC gain in its stage's feedback network and load (specification: at least 60 dB) | at least 60 | 73.345 | dB | fast_hot | 73.345 | 79.812 | met |
+| Each opamp's differential-loop phase margin (specification: at least 55 degrees) | at least 55 | 55.836 | deg | fast_hot | 55.836 | 81.058 | met |
+| Each opamp's common-mode loop phase margin (specification: at least 55 degrees) | at least 55 | 74.724 | deg | fast_hot | 74.724 | 94.389 | met |
+| Design review F10: error 40 ns after a full-scale residue step, each opamp in its stage | at most 0.05 | 0.0060561 | % | slow_hot | 2.2265e-05 | 0.0060561 | met |
+| Design review R5-7: transistors, SNDR on a coherent 128-point sine near Nyquist (63/128 x 10 MHz, -0.5 dBFS), at the specification's model level | at least 40 | 42.625 | dB | slow_hot | 42.625 | 43.356 | met on the schematic |
 | Design review F8: worst \|code - ideal\| of every code read with DVALID high | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | The RTL testbenches: sulpipe_digital on every digit pattern, latency by edges and EN case; the model around it on ideal ramps beyond both ends (codes, OOR), no X or Z on any output after power-up or EN falling | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Second review, case 1: stage-1 opamp input-referred offset, mean +- 3 sigma (budget: 1.1 x 3 mV = 0.42 LSB of the static error) | at least -3, at most 3 | -2.876 | mV | tt, 3sigma of 30 samples | -2.876 | 2.4963 | met |
-| Design review F12, R2-2: power-down supply current with VDDD 1.6 V under VDDA 1.9 V | at most 10 | 0.16191 | uA | fast_hot vddd=1.6 | 0.16191 | 0.16191 | met on the schematic |
-| Design review F12, R2-2: power-down supply current with VDDD 1.95 V over VDDA 1.7 V | at most 10 | 0.11928 | uA | slow_hot vddd=1.95 | 0.061067 | 0.11928 | met on the schematic |
+| Design review F12, R2-2: power-down supply current with VDDD 1.6 V under VDDA 1.9 V | at most 10 | 0.17237 | uA | fast_hot vddd=1.6 | 0.17237 | 0.17237 | met on the schematic |
+| Design review F12, R2-2: power-down supply current with VDDD 1.95 V over VDDA 1.7 V | at most 10 | 0.11527 | uA | slow_hot vddd=1.95 | 0.072395 | 0.11527 | met on the schematic |
 | Design review F12, R2-2: the wake bench (two wakes, codes 124 and 3) with VDDD 1.6 V under VDDA 1.9 V: an active crossing check | at most 1 | 0 | LSB | fast_hot vddd=1.6 | 0 | 0 | met on the schematic |
 | Design review F12, R2-2: the wake bench (two wakes, codes 124 and 3) with VDDD 1.95 V over VDDA 1.7 V: an active crossing check | at most 1 | 0 | LSB | slow_cold vddd=1.95 | 0 | 0 | met on the schematic |
 | Design review F12, R2-2: the short ramp with VDDD 1.6 V under VDDA 1.9 V, every code within 1 LSB of ideal | at most 1 | 0 | LSB | fast_hot c0=-1 ns=34 step=4 vddd=1.6 | 0 | 0 | met on the schematic |
 | Design review F12, R2-2: the short ramp with VDDD 1.95 V over VDDA 1.7 V, every code within 1 LSB of ideal | at most 1 | 0 | LSB | slow_cold c0=-1 ns=34 step=4 vddd=1.95 | 0 | 0 | met on the schematic |
 | Design review F9: each wake settles to within 1 LSB of the ideal code of its input (codes 124 and 3) | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Design review R3-1: CK1 rises at least 0.5 ns after P1E falls (50% points), so the comparators' kickback is not sampled | at least 0.5 | 0.5537 | ns | fast_hot | 0.5537 | 0.9295 | met on the schematic |
-| Design review R3-1: CK2 rises at least 0.5 ns after P2E falls (50% points) | at least 0.5 | 0.5537 | ns | fast_hot | 0.5537 | 0.9295 | met on the schematic |
-| CK1 stays low (under 0.1 V) when EN rises inside phase 1: no comparator decision while the stage samples | at most 0.1 | 1.5394e-05 | V | fast_hot | 8.0593e-06 | 1.5394e-05 | met on the schematic |
-| Design review F6: power-down VDDA current with the 13 comparator latches started at VDDA/2 by .ic, EN low from t = 0 (mean at the 20 instants midway between phase edges) | at most 10 | 0.072147 | uA | fast_hot | 0.0015889 | 0.072147 | met on the schematic |
+| Design review R3-1: CK1 rises at least 0.5 ns after P1E falls (50% points), so the comparators' kickback is not sampled | at least 0.5 | 0.5537 | ns | fast_hot | 0.5537 | 0.9294 | met on the schematic |
+| Design review R3-1: CK2 rises at least 0.5 ns after P2E falls (50% points) | at least 0.5 | 0.5537 | ns | fast_hot | 0.5537 | 0.9294 | met on the schematic |
+| Design review R5-1: P1's switches start to open (P1 at 90 % falling, P1B at 10 % rising) at least 0.9 ns after CK1 rises: the drawn comparator's need (signoff/cmp.toml, strobe_need: at most 0.4 ns) and 0.5 ns for the clock spine's skew between CK and P | at least 0.9 | 0.915 | ns | fast_hot | 0.915 | 1.5258 | met on the schematic |
+| Design review R5-1: P2's switches start to open at least 0.9 ns after CK2 rises | at least 0.9 | 0.915 | ns | fast_hot | 0.915 | 1.5258 | met on the schematic |
+| Design review R5-1: the other phase's early phase rises at least 2 ns after a phase falls (50 % points), with P's fall moved later | at least 2 | 2.2482 | ns | slow_cold | 2.2482 | 3.1158 | met on the schematic |
+| CK1 stays low (under 0.1 V) when EN rises inside phase 1: no comparator decision while the stage samples | at most 0.1 | 1.5389e-05 | V | fast_hot | 8.0536e-06 | 1.5389e-05 | met on the schematic |
+| Design review F6: power-down VDDA current with the 13 comparator latches started at VDDA/2 by .ic, EN low from t = 0 (mean at the 20 instants midway between phase edges) | at most 10 | 0.076151 | uA | fast_hot | 0.001798 | 0.076151 | met on the schematic |
 | Design review F6: every raw bit within 10% of a rail after a start from the latch midpoint | at most 10 | 2.3481e-06 | % | fast_hot | 7.8256e-08 | 2.3481e-06 | met on the schematic |
 | Design review R4-2: on every sample of the ramp, the 3 beyond each end included, OOR equals (DOUT is 0 or 127) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Design review R4-2: OOR is high on every ramp sample beyond full scale | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -78,49 +83,110 @@ names the corner of the worst value; Least and Greatest span every corner and sa
 | sulpipe_digital: the detailed router's final count of DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | sulpipe_digital: nets that break the antenna rule in OpenROAD's check_antennas on the routed design | at most 0 | 0 |  | tt | 0 | 0 | met |
 
-The drawn core's own rows (`signoff/mdac1.toml`, same run): residue gain into a fixed 0.35 pF a side
-1.9946 (fast_hot) to 1.9985 (slow_cold); summing-node coupling N(SP) = +0.035 fF, N(SN) = +0.023 fF (limit 0.4 fF); area 48,690 um^2
-(180.4 x 269.9 um).
+The drawn leaves' own rows (`signoff/BLOCK.toml`, same run; areas in `doc/datasheet.md`):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| The drawn core alone, extracted: residue gain (worst slope of the three DAC states) into a fixed 1.71 pF a side, stage 2's measured input | at least 1.99, at most 2.01 | 1.9921 |  | fast_hot | 1.9921 | 1.9986 | met |
+| Design review F11, R4-5: signed net coupling of summing node SP from the extraction (1 fF moves the gain 0.25%) | at least -0.4, at most 0.4 | 0.03548 | fF | tt | 0.03548 | 0.03548 | met |
+| Design review F11, R4-5: signed net coupling of summing node SN from the extraction | at least -0.4, at most 0.4 | 0.02327 | fF | tt | 0.02327 | 0.02327 | met |
+| Design review R5-5: switching imbalance of the DAC pairs DP, DZ, DN onto the summing nodes, the largest \|[C(X,SP) - C(X,SN)] - [C(XB,SP) - C(XB,SN)]\| (0.1 fF is 0.06 LSB at the input, a step at the stage's transitions) | at most 0.1 | 0 | fF | tt | 0 | 0 | met |
+| Design review R5-5: switching imbalance of the phase pairs PS, PSE, PA onto the summing nodes (0.3 fF is 0.17 LSB at the input, a constant offset) | at most 0.3 | 0.10408 | fF | tt | 0.10408 | 0.10408 | met |
+| Design review R5-6: the drawn block alone, extracted: residue gain (worst slope of the three DAC states) into a fixed 0.92 pF a side, stage 3's input (benches/mdac2_residue.sp); 1% is 0.32 LSB at the converter's input | at least 1.98, at most 2.02 | 1.9933 |  | fast_hot | 1.9933 | 1.9968 | met |
+| Design review F11, R4-5: signed net coupling of summing node SP from the extraction | at least -0.4, at most 0.4 | -0.02328 | fF | tt | -0.02328 | -0.02328 | met |
+| Design review F11, R4-5: signed net coupling of summing node SN from the extraction | at least -0.4, at most 0.4 | -0.00465 | fF | tt | -0.00465 | -0.00465 | met |
+| Design review R5-5: switching imbalance of the DAC pairs DP, DZ, DN onto SP against SN (0.1 fF is 0.06 LSB at the input, a step at the stage's transitions) | at most 0.1 | 0 | fF | tt | 0 | 0 | met |
+| Design review R5-5: switching imbalance of the phase pairs PS, PSE, PA onto SP against SN (0.3 fF is 0.17 LSB at the input, a constant offset) | at most 0.3 | 0.07208 | fF | tt | 0.07208 | 0.07208 | met |
+| Design review R5-6: the drawn block alone, extracted: residue gain (worst slope of the three DAC states) into a fixed 0.92 pF a side, stage 4's input (benches/mdac3_residue.sp); 2% is 0.32 LSB at the converter's input | at least 1.96, at most 2.04 | 1.9895 |  | fast_hot | 1.9895 | 1.9931 | met |
+| Design review F11, R4-5: signed net coupling of summing node SP from the extraction | at least -0.4, at most 0.4 | -0.19515 | fF | tt | -0.19515 | -0.19515 | met |
+| Design review F11, R4-5: signed net coupling of summing node SN from the extraction | at least -0.4, at most 0.4 | -0.19515 | fF | tt | -0.19515 | -0.19515 | met |
+| Design review R5-5: switching imbalance of the DAC pairs DP, DZ, DN onto SP against SN (0.1 fF is 0.06 LSB at the input, a step at the stage's transitions) | at most 0.1 | 0 | fF | tt | 0 | 0 | met |
+| Design review R5-5: switching imbalance of the phase pairs PS, PSE, PA onto SP against SN (0.3 fF is 0.17 LSB at the input, a constant offset) | at most 0.3 | 0 | fF | tt | 0 | 0 | met |
+| The drawn comparator alone, extracted, no mismatch: input-referred offset at the H threshold (+Vref/4), the worse of a staircase up and down (0.1 mV steps, strobed at 10 MHz), hysteresis counted; a tenth of the random 3 sigma | at least -2, at most 2 | 0.7 | mV | fast_hot | 0.2 | 0.7 | met |
+| Design review R5-1: the drawn comparator, 25 mV past its threshold (RSD's 125 mV less the 100 mV threshold budget), decides right when its input crosses to 25 mV on the other side 0.4 ns or more after its clock rises | at most 0.4 | 0.35 | ns | slow_cold | 0.2 | 0.35 | met |
+| Design review R5-1: a sub-ADC of two drawn comparators on the clock generator's CK2, its input held 25 mV past its threshold and collapsing to 25 mV the other side as P2 falls, decides right in every one of 38 periods | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Design review R5-4: EN, enb, ena onto VTFP from the extraction (1 fF ~ 1 mV on the 2 pF tap) | at most 1 | 0 | fF | tt | 0 | 0 | met |
+| Design review R5-4: EN, enb, ena onto VTHP from the extraction | at most 1 | 0 | fF | tt | 0 | 0 | met |
+| Design review R5-4: EN, enb, ena onto VTMID from the extraction | at most 1 | 0 | fF | tt | 0 | 0 | met |
+| Design review R5-4: EN, enb, ena onto VTHN from the extraction | at most 1 | 0 | fF | tt | 0 | 0 | met |
+| Design review R5-4: EN, enb, ena onto VTFN from the extraction | at most 1 | 0 | fF | tt | 0 | 0 | met |
+| Design review R5-4: switching-net coupling difference VTHP against VTHN (stage thresholds) | at most 0.5 | 0 | fF | tt | 0 | 0 | met |
+| Design review R5-4: switching-net coupling difference VTFP against VTFN (flash references) | at most 0.5 | 0 | fF | tt | 0 | 0 | met |
+| Design review R5-4: EN, FASTCHG and copies onto VBN from the extraction (~1 pF line: 0.25 fF ~ 0.5 mV) | at most 0.25 | 0.14427 | fF | tt | 0.14427 | 0.14427 | met |
+| Design review R5-4: EN, FASTCHG and copies onto VBP from the extraction (~5 pF line: 1 fF ~ 0.4 mV) | at most 1 | 0.15553 | fF | tt | 0.15553 | 0.15553 | met |
+| Design review R5-4: EN, FASTCHG and copies onto VBNC from the extraction | at most 0.15 | 0.07359 | fF | tt | 0.07359 | 0.07359 | met |
+| Design review R5-4: EN, FASTCHG and copies onto VBPC from the extraction | at most 0.15 | 0.08255 | fF | tt | 0.08255 | 0.08255 | met |
 
 ### Run table of that CI run
 
-Made by `python3 -m sulpipe.runtable build/signoff/sulpipe build/signoff/mdac1` from that run's folders.
-Minutes per run are wall-clock times of each run folder (its command file to its last output), with up to
-eight runs sharing the 8 cores; core-minutes add them up. The `model` bench runs the fit decks, the
+Made by `python3 -m sulpipe.runtable build/signoff/sulpipe build/signoff/mdac1 ... build/signoff/bias` from that
+run's folders. Minutes per run are wall-clock times of each run folder (its command file to its last output),
+with up to eight runs sharing the 8 cores; core-minutes add them up. The `model` bench runs the fit decks, the
 transistor ramp and the model; each fault reruns its row's bench at every corner of that row.
 
 | folder | bench | kind | runs | minutes a run | core-minutes |
 |---|---|---|---|---|---|
-| sulpipe | cells | sulpipe_mdac1 | 1 | 0.0 | 0.0 |
+| sulpipe | cells | sulpipe_bias | 1 | 0.0 | 0.0 |
+| sulpipe | cells | sulpipe_ladder | 1 | 0.0 | 0.0 |
+| sulpipe | cells | sulpipe_mdac1 | 1 | 0.1 | 0.1 |
+| sulpipe | cells | sulpipe_mdac2 | 1 | 0.0 | 0.0 |
+| sulpipe | faults/adc_stage3_input_crossed/run/cells | sulpipe_bias | 1 | 0.0 | 0.0 |
+| sulpipe | faults/adc_stage3_input_crossed/run/cells | sulpipe_ladder | 1 | 0.0 | 0.0 |
+| sulpipe | faults/adc_stage3_input_crossed/run/cells | sulpipe_mdac1 | 1 | 0.1 | 0.1 |
+| sulpipe | faults/adc_stage3_input_crossed/run/cells | sulpipe_mdac2 | 1 | 0.0 | 0.0 |
+| sulpipe | faults/adc_stage3_input_crossed/run/spec/model | plain | 2 | 0.8 | 1.7 |
 | sulpipe | faults/logic_stage4_weight/run/spec/logic | plain | 1 | 0.0 | 0.0 |
-| sulpipe | faults/mdac2_cf_unit_missing/run/cells | sulpipe_mdac1 | 1 | 0.0 | 0.0 |
-| sulpipe | faults/mdac2_cf_unit_missing/run/spec/model | plain | 4 | 9.7 to 11.3 | 41.9 |
-| sulpipe | faults/slow_bias_start/run/cells | sulpipe_mdac1 | 1 | 0.0 | 0.0 |
-| sulpipe | faults/slow_bias_start/run/spec/wake | plain | 4 | 3.7 to 3.9 | 15.2 |
-| sulpipe | spec/clkgen | plain | 4 | 0.6 | 2.3 |
-| sulpipe | spec/flow | plain | 1 | 1.3 | 1.3 |
+| sulpipe | faults/slow_bias_start/run/cells | sulpipe_bias | 1 | 0.0 | 0.0 |
+| sulpipe | faults/slow_bias_start/run/cells | sulpipe_ladder | 1 | 0.0 | 0.0 |
+| sulpipe | faults/slow_bias_start/run/cells | sulpipe_mdac1 | 1 | 0.1 | 0.1 |
+| sulpipe | faults/slow_bias_start/run/cells | sulpipe_mdac2 | 1 | 0.0 | 0.0 |
+| sulpipe | faults/slow_bias_start/run/spec/wake | plain | 2 | 0.1 | 0.2 |
+| sulpipe | spec/clkgen | plain | 4 | 0.6 to 0.7 | 2.6 |
+| sulpipe | spec/flow | plain | 1 | 1.4 | 1.4 |
 | sulpipe | spec/logic | plain | 1 | 0.0 | 0.0 |
-| sulpipe | spec/model | plain | 4 | 11.5 to 12.4 | 47.9 |
-| sulpipe | spec/offset | samples | 160 | 0.1 to 0.2 | 21.3 |
-| sulpipe | spec/ota | plain | 4 | 0.1 | 0.6 |
-| sulpipe | spec/ota | samples | 30 | 0.1 | 4.8 |
-| sulpipe | spec/powerdown | plain | 4 | 1.2 to 1.5 | 5.7 |
-| sulpipe | spec/powerdown | vddd_1.6 | 1 | 1.4 | 1.4 |
-| sulpipe | spec/powerdown | vddd_1.95 | 2 | 1.6 | 3.2 |
-| sulpipe | spec/powerdown_ic | plain | 4 | 0.7 to 0.9 | 3.2 |
-| sulpipe | spec/ramp | c0_-1_ns_34_step_4_vddd_1.6 | 1 | 4.0 | 4.0 |
-| sulpipe | spec/ramp | c0_-1_ns_34_step_4_vddd_1.95 | 2 | 3.7 to 4.3 | 8.1 |
-| sulpipe | spec/ramp | plain | 4 | 9.6 to 10.9 | 40.9 |
-| sulpipe | spec/residue | samples | 40 | 0.8 to 1.2 | 36.3 |
-| sulpipe | spec/wake | plain | 4 | 3.8 to 4.7 | 16.8 |
-| sulpipe | spec/wake | vddd_1.6 | 1 | 4.1 | 4.1 |
-| sulpipe | spec/wake | vddd_1.95 | 2 | 4.1 to 4.7 | 8.9 |
+| sulpipe | spec/model | plain | 4 | 20.2 to 22.4 | 85.9 |
+| sulpipe | spec/offset | samples | 160 | 0.1 to 0.2 | 26.0 |
+| sulpipe | spec/ota | plain | 4 | 0.2 | 0.7 |
+| sulpipe | spec/ota | samples | 30 | 0.1 | 4.9 |
+| sulpipe | spec/powerdown | plain | 4 | 2.9 to 3.3 | 12.1 |
+| sulpipe | spec/powerdown | vddd_1.6 | 1 | 2.1 | 2.1 |
+| sulpipe | spec/powerdown | vddd_1.95 | 2 | 2.2 to 2.5 | 4.7 |
+| sulpipe | spec/powerdown_ic | plain | 4 | 1.0 to 1.3 | 4.6 |
+| sulpipe | spec/ramp | c0_-1_ns_34_step_4_vddd_1.6 | 1 | 5.8 | 5.8 |
+| sulpipe | spec/ramp | c0_-1_ns_34_step_4_vddd_1.95 | 2 | 5.8 | 11.6 |
+| sulpipe | spec/ramp | plain | 4 | 17.8 to 20.1 | 75.3 |
+| sulpipe | spec/residue | samples | 40 | 1.6 to 2.2 | 75.7 |
+| sulpipe | spec/sine | plain | 4 | 18.3 to 20.4 | 77.5 |
+| sulpipe | spec/wake | plain | 4 | 7.5 to 8.8 | 32.3 |
+| sulpipe | spec/wake | vddd_1.6 | 1 | 6.1 | 6.1 |
+| sulpipe | spec/wake | vddd_1.95 | 2 | 5.6 to 6.9 | 12.6 |
 | mdac1 | cells | sulpipe_mdac1 | 1 | 0.0 | 0.0 |
-| mdac1 | faults/sn_strap_unshielded/run/cells | sulpipe_mdac1 | 1 | 0.0 | 0.0 |
+| mdac1 | faults/sn_strap_unshielded/run/cells | sulpipe_mdac1 | 1 | 0.1 | 0.1 |
 | mdac1 | faults/sn_strap_unshielded/run/spec/coupling | plain | 4 | 0.0 | 0.0 |
 | mdac1 | spec/coupling | plain | 4 | 0.0 | 0.0 |
-| mdac1 | spec/mdac1_residue | plain | 4 | 0.7 | 2.7 |
-| all | | | 295 | | 270.8 |
+| mdac1 | spec/mdac1_residue | plain | 4 | 0.7 | 3.0 |
+| mdac2 | cells | sulpipe_mdac2 | 1 | 0.0 | 0.0 |
+| mdac2 | faults/mdac2_dp_strap_beside_sp/run/cells | sulpipe_mdac2 | 1 | 0.0 | 0.0 |
+| mdac2 | faults/mdac2_dp_strap_beside_sp/run/spec/coupling | plain | 4 | 0.0 | 0.0 |
+| mdac2 | spec/coupling | plain | 4 | 0.0 | 0.0 |
+| mdac2 | spec/mdac2_residue | plain | 4 | 0.5 | 2.1 |
+| mdac3 | cells | sulpipe_mdac3 | 1 | 0.0 | 0.0 |
+| mdac3 | spec/coupling | plain | 4 | 0.0 | 0.0 |
+| mdac3 | spec/mdac3_residue | plain | 4 | 0.4 | 1.8 |
+| cmp | cells | sulpipe_cmp | 1 | 0.0 | 0.0 |
+| cmp | faults/cmp_san_stub/run/cells | sulpipe_cmp | 1 | 0.0 | 0.0 |
+| cmp | faults/cmp_san_stub/run/spec/cmp_vos | plain | 4 | 0.3 | 1.4 |
+| cmp | spec/cmp_vos | plain | 4 | 0.4 to 0.5 | 1.7 |
+| cmp | spec/strobe | plain | 4 | 6.6 to 6.9 | 27.0 |
+| ladder | cells | sulpipe_ladder | 1 | 0.0 | 0.0 |
+| ladder | faults/ladder_ena_over_vthp/run/cells | sulpipe_ladder | 1 | 0.0 | 0.0 |
+| ladder | faults/ladder_ena_over_vthp/run/spec/line_coupling | plain | 4 | 0.0 | 0.0 |
+| ladder | spec/line_coupling | plain | 4 | 0.0 | 0.0 |
+| bias | cells | sulpipe_bias | 1 | 0.0 | 0.0 |
+| bias | faults/bias_fc_over_vbp/run/cells | sulpipe_bias | 1 | 0.0 | 0.0 |
+| bias | faults/bias_fc_over_vbp/run/spec/line_coupling | plain | 4 | 0.0 | 0.0 |
+| bias | spec/line_coupling | plain | 4 | 0.0 | 0.0 |
+| all | | | 361 | | 481.3 |
 
 Signoff runs the faults after the specification rows, so the wall-clock time is longer than the
 core-minutes over 8; on a machine with 2 cores the same core-minutes would take about four times as long.
@@ -130,7 +196,7 @@ No row, corner or bench was dropped for time.
 
 Two commands, from the repository's root:
 
-    make sim            # the converter at the typical corner: the stage-1 core's layout, then the ramp bench at tt, 27 C (about 10 minutes on 3 cores)
+    make sim            # the converter at the typical corner: the drawn leaves' layouts, then the ramp bench at tt, 27 C (about 20 minutes on 3 cores)
     bash .ci/run        # installs what the tests use, then runs the tests (make test)
 
 ## Make targets
@@ -139,8 +205,8 @@ Two commands, from the repository's root:
 |---|---|
 | `make tables` | ngspice sweeps of nfet_01v8, nfet_01v8_lvt and pfet_01v8 into gm/ID tables, and an inverter delay table, under `build/tables` |
 | `make budget` | prints the error budget and the sizes it implies, from those tables (`doc/design.md`, section 4) |
-| `make layout` | draws the stage-1 core, `build/gds/sulpipe_mdac1.gds` (`layout/mdac1.py`, gdstk; seconds) |
-| `make extract` | its C-only extraction by `signoff extract`, `build/extracted/sulpipe_mdac1.spice` (seconds) |
+| `make layout` | draws the six drawn leaves, `build/gds/sulpipe_BLOCK.gds` (`layout/BLOCK.py` for mdac1, mdac2, mdac3, cmp, ladder, bias, on the primitives of `layout/prims.py`; gdstk; seconds); `make layout-BLOCK` draws one |
+| `make extract` | the stage-1 core's C-only extraction by `signoff extract`, `build/extracted/sulpipe_mdac1.spice` (seconds); `signoff extract signoff/BLOCK.toml` for the others |
 | `make sim CORNER=ss TEMP=-40` | the `ramp` bench, stage 1 extracted, at the locked corner of that process (tt, ss: slow_cold, ff: fast_hot), at that temperature; default tt and 27. It runs the 128-sample ramp and the two short ramps of the supply-pairing rows at that corner, on 3 cores; the 128-sample ramp at tt took 9.0 minutes in `make sim` on a clean clone of cbf2399 (2026-12-23), beside a crossings run on 4 other cores |
 | `make model CORNER=ss TEMP=-40` | fits the real-number model (`model/sulpipe_model.sv`) at that corner: the fit decks of `benches/fit/` (each stage's residue per DAC state, step response and `.noise`, the comparator thresholds on the ladder) through `signoff sim` of the `model` bench with `fit_only`; parameters under `build/model/CORNER_TEMP/` (about 3 minutes on one core; it prints its progress every 30 s) |
 | `make sndr CORNER=ss TEMP=-40` | the model with those parameters on the 2048-point coherent sine (fin = 1021/2048 x 10 MHz, -0.5 dBFS); prints SNDR and ENOB and records them in `doc/model_sndr.csv` (seconds) |
@@ -148,17 +214,18 @@ Two commands, from the repository's root:
 | `make logic` | the RTL testbenches (Icarus): `sulpipe_digital` on every digit pattern and EN case, and the model around it; prints `failures = N` |
 | `make pytest` | the known-answer tests of the measurements (histogram, FFT SNDR, pairing by edges), the model, the post scripts, the coupling reader and the d_cosim pattern deck |
 | `make crossings` | each block's shortest bench at the corner crossings, outside the signed-off corners; writes `doc/crossings.md` (about 15 minutes on 4 cores) |
-| `make signoff` | `signoff run signoff/mdac1.toml` (the drawn core: DRC, LVS, extraction, its rows) and `signoff run signoff/sulpipe.toml` (the converter) |
-| `make test` | pytest, the RTL benches, the layout, both sign-off runs (the `model` and `flow` benches included), then prints `signoff/pending` |
+| `make signoff` | `signoff run signoff/BLOCK.toml` for each drawn leaf (DRC, LVS, extraction, its own rows and planted slip) and `signoff run signoff/sulpipe.toml` (the converter) |
+| `make test` | pytest, the RTL benches, the layouts, every sign-off run (the `model` and `flow` benches included), then prints `signoff/pending` |
 
 ## Layout of the repository
 
 `spice/` blocks (one subcircuit a file), `benches/` ngspice decks and their post scripts (`benches/fit/`
-the model's fit decks, `benches/model.py` the model bench), `layout/` the stage-1 core's drawing script,
+the model's fit decks, `benches/model.py` the model bench), `layout/` the drawn leaves' scripts and their
+shared primitives,
 `rtl/` the logic, `tb/` its testbenches, `model/` the real-number SystemVerilog model, `flow/` the logic's
 OpenROAD flow, `python/sulpipe/` tables, budget, fitting, the model's runner, measurements, plots and the
-crossings run, `tests/` known-answer tests and the deliberate-bug patches, `signoff/` the two
-configurations, the locked limits and `pending`, `doc/` the design description (`design.md`), the
+crossings run, `tests/` known-answer tests and the deliberate-bug patches, `signoff/` the converter's
+configuration, one for each drawn leaf, the locked limits and `pending`, `doc/` the design description (`design.md`), the
 datasheet, failure notes, the review table (`design_review.rst`), the crossings table, the model's SNDR
 record and plots.
 

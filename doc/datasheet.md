@@ -6,14 +6,16 @@ current for a digital control loop, sleeps between bursts, and gives a valid cod
 
 - 7 bits, offset binary, 10 MS/s; latency 4 clock periods, counted in PHI1 edges.
 - Differential input, full scale +-0.5 V (1 V peak-to-peak), on a 0.9 V common mode.
-- Active power 1.9 mW at 1.8 V (typical corner); power-down current under 0.2 uA at every corner.
+- Active power 2.4 mW at 1.8 V (typical corner); power-down current under 0.2 uA at every corner.
 - Wake-up: codes are within 1 LSB of their settled value 1 us after EN rises; DVALID rises 1.4 us after EN.
 - Supplies: VDDA 1.7 to 1.9 V for the analog part, VDDD 1.6 to 1.95 V for the logic, in any pairing.
 - Temperature: -40 to 125 C.
 
 Inside are five 1.5-bit MDAC stages and a 2-bit flash. Redundant signed digit (RSD) correction absorbs
-comparator offsets of up to Vref/4. The analog blocks are transistors, from hand-written SPICE. The
-stage-1 core is drawn and its extraction is what every converter figure simulates. The correction, the
+comparator offsets of up to Vref/4. The analog blocks are transistors, from hand-written SPICE. Six leaves
+are drawn (the three MDAC cores, the comparator, the threshold ladder and the bias distributor); the
+converter figures simulate the extractions of stages 1 and 2, the ladder and the bias, and the schematics
+of the comparator and the stage-3 MDAC, whose drawn cells are signed off on their own. The correction, the
 out-of-range flag and the wake sequencer are synthesisable SystemVerilog (`rtl/sulpipe_digital.sv`), taken
 through the kit's OpenROAD flow on sky130hd.
 
@@ -66,99 +68,172 @@ shorter than a period, restarts the whole wake sequence.
 **References and input.** Drive VREFP, VREFN and VCM from low-impedance sources (characterised with 50 ohm
 each). The converter's gain follows Vref at its pins: a steady drop of dVref there is a gain error of
 64 dVref / Vref LSB at full scale. Drive VINP, VINN through 100 ohm or less (characterised with 100 ohm a
-side); the stage-1 sampling network is 2 x 400 fF a side, bottom-plate sampled.
+side); the stage-1 sampling network is 2 x 400 fF a side, bottom-plate sampled. The capacitance that the
+driver sees at each input pin, and the charge that each reference source gives per conversion, are in the
+table "Interfaces" below: size the references' decoupling for that charge at 10 MS/s. The capacitance at
+VINP (VINN alike, the other pin held), from an AC analysis of stage 1 and its sub-ADC with the phases held
+(`signoff sim signoff/sulpipe.toml input_cap` at the four corners on commit 3aa8900, stage 1 extracted, the
+comparators on their schematic):
+
+| corner | sampling phase (PHI1 high) | amplify phase (PHI2 high) |
+|---|---|---|
+| tt | 3.26 pF | 0.66 pF |
+| slow_cold | 2.99 pF | 0.68 pF |
+| slow_hot | 3.50 pF | 0.69 pF |
+| fast_hot | 3.39 pF | 0.63 pF |
+
+The sampling phase's figure is the sampling capacitors (0.4 pF a side) and, mostly, the channels of the on
+sampling switches to their gates; size the input drivers for it, settling to a fraction of an LSB within the
+45 ns of PHI1.
 
 **Bias.** Give IBIAS 20 uA from a current source returned to VDDA (a mirror output). While EN is low the
 IP parks the pin at VDDA, so the source's current falls to zero.
 
-RESULTS
 ## Results
 
-Every figure below comes from one run unless it says otherwise: `.ci/run` (`signoff run
-signoff/mdac1.toml`, then `signoff run signoff/sulpipe.toml`) on a clean clone of commit ab5add7,
-2026-12-23, with an empty HOME, alone on 8 cores. Each table says where its figures come from:
+Every figure below comes from one run unless it says otherwise: `.ci/run` (`signoff run signoff/BLOCK.toml` for
+each drawn leaf, then `signoff run signoff/sulpipe.toml`) on a clean clone of commit 3aa8900, 2026-12-23, with an
+empty HOME, on 8 cores. Each table says where its figures come from:
 
-- **extracted**: transistors, the stage-1 core (`sulpipe_mdac1` with its opamp) from the C-only extraction of
-  its layout, every other block from its schematic, the logic by d_cosim;
+- **extracted**: transistors; stages 1 and 2 (each MDAC with its opamp), the threshold ladder and the bias
+  distributor from the C-only extractions of their layouts, every other block from its schematic, the logic by
+  d_cosim;
+- **drawn leaf alone**: one drawn block, extracted, in its own configuration;
 - **schematic**: a block alone from its schematic;
 - **model**: the real-number SystemVerilog model (`model/sulpipe_model.sv`) with the product's logic, fitted at
-  that corner by the `model` bench from its own block simulations (stage 1 extracted);
+  that corner by the `model` bench from its own block simulations;
 - **flow**: `sulpipe_digital` through the kit's OpenROAD flow, timed by OpenSTA.
 
 The specification's table of that run, row by row, is in the README. The tables below were printed by
-`python3 -m sulpipe.results build/signoff/sulpipe build/signoff/mdac1` from that run's folders.
+`python3 -m sulpipe.results build/signoff/sulpipe build/signoff` from that run's folders.
 
-**Converter on the 128-sample ramp (transistors, stage 1 extracted; bench ramp)**
+**Drawn leaves (signoff/BLOCK.toml, lvs: area of the layout)**
+
+| block | area (um^2) | extracted wiring (fF) |
+|---|---|---|
+| sulpipe_mdac1 | 48,690 | 2750 |
+| sulpipe_mdac2 | 38,427 | 1971 |
+| sulpipe_mdac3 | 33,598 | 1574 |
+| sulpipe_cmp | 889 | 134 |
+| sulpipe_ladder | 11,166 | 539 |
+| sulpipe_bias | 6,361 | 413 |
+
+**Converter on the 128-sample ramp (transistors, every drawn leaf extracted; bench ramp)**
 
 | corner | max code error (LSB) | end codes (LSB) | best lag | OOR mismatches | OOR low beyond FS (of 6) | Vref at the pins (V) | power (mW) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 4 | 0 | 0 | 0.49906 | 1.886 |
-| slow_cold | 0 | 0 | 4 | 0 | 0 | 0.49910 | 1.707 |
-| slow_hot | 0 | 0 | 4 | 0 | 0 | 0.49917 | 1.777 |
-| fast_hot | 0 | 0 | 4 | 0 | 0 | 0.49900 | 2.095 |
+| tt | 0 | 0 | 4 | 0 | 0 | 0.49904 | 2.419 |
+| slow_cold | 0 | 0 | 4 | 0 | 0 | 0.49909 | 2.190 |
+| slow_hot | 0 | 0 | 4 | 0 | 0 | 0.49916 | 2.279 |
+| fast_hot | 0 | 0 | 4 | 0 | 0 | 0.49899 | 2.677 |
 
 **Model against transistors (model fitted at the corner; bench model)**
 
 | corner | SNDR (dB) | ENOB | dev_lsb | lag | model_lag | DNL max (LSB) | INL max (LSB) | missing codes |
 |---|---|---|---|---|---|---|---|---|
-| tt | 43.48 | 6.93 | 0 | 4 | 4 | 0.063 | 0.123 | 0 |
-| slow_cold | 43.51 | 6.93 | 0 | 4 | 4 | 0.078 | 0.081 | 0 |
-| slow_hot | 43.34 | 6.91 | 0 | 4 | 4 | 0.049 | 0.144 | 0 |
-| fast_hot | 43.32 | 6.90 | 0 | 4 | 4 | 0.062 | 0.128 | 0 |
+| tt | 43.45 | 6.92 | 0 | 4 | 4 | 0.063 | 0.077 | 0 |
+| slow_cold | 43.49 | 6.93 | 0 | 4 | 4 | 0.061 | 0.045 | 0 |
+| slow_hot | 43.33 | 6.91 | 0 | 4 | 4 | 0.079 | 0.105 | 0 |
+| fast_hot | 43.27 | 6.90 | 0 | 4 | 4 | 0.095 | 0.146 | 0 |
 
-**Fitted stage parameters (bench model; stage 1 extracted)**
+**Fitted stage parameters (bench model; every drawn leaf extracted)**
 
 | corner | stage 1 gain, D = 0 | stage 2 gain | stages 3-5 gain | stage 1 tau (ns) | stage 1 slew (V/ns) | stage 1 noise (uV rms) | stage threshold (mV) | flash threshold (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.9981 | 1.9969 | 1.9972 | 5.48 | 1.09 | 176 | 125.25 | 250.25 |
-| slow_cold | 1.9993 | 1.9974 | 1.9970 | 5.10 | 0.80 | 147 | 125.75 | 251.25 |
-| slow_hot | 1.9982 | 1.9973 | 1.9942 | 6.84 | 0.98 | 192 | 125.25 | 249.75 |
-| fast_hot | 1.9965 | 1.9958 | 1.9948 | 6.35 | 1.14 | 215 | 125.25 | 250.25 |
+| tt | 1.9983 | 1.9967 | 1.9968 | 5.75 | 1.11 | 174 | 125.25 | 250.75 |
+| slow_cold | 1.9998 | 1.9975 | 1.9971 | 5.37 | 0.70 | 145 | 125.75 | 251.25 |
+| slow_hot | 1.9976 | 1.9961 | 1.9961 | 7.17 | 0.99 | 190 | 125.25 | 249.75 |
+| fast_hot | 1.9959 | 1.9954 | 1.9946 | 6.57 | 1.17 | 213 | 125.75 | 250.75 |
 
-**First stage (bench residue: stage 1 extracted, 10 fixed-seed mismatch samples)**
+**First stage (bench residue: stages 1 and 2 extracted, 10 fixed-seed mismatch samples)**
 
 | corner | residue gain | input-referred offset, D = 0 (mV) |
 |---|---|---|
-| tt | 1.9967 to 1.9981 | -1.67 to 2.88 |
-| slow_cold | 1.9978 to 1.9997 | -1.74 to 2.77 |
-| slow_hot | 1.9948 to 1.9962 | -1.63 to 2.66 |
-| fast_hot | 1.9935 to 1.9950 | -1.66 to 3.03 |
+| tt | 1.9965 to 1.9980 | -1.67 to 2.87 |
+| slow_cold | 1.9982 to 2.0002 | -1.75 to 2.76 |
+| slow_hot | 1.9930 to 1.9949 | -1.63 to 2.65 |
+| fast_hot | 1.9919 to 1.9938 | -1.67 to 3.01 |
 
-**Drawn stage-1 core alone into 0.35 pF a side (signoff/mdac1.toml, bench mdac1_residue)**
+**Converter on a coherent sine near Nyquist, transistors, beside the model (benches sine and model)**
 
-| corner | residue gain |
-|---|---|
-| tt | 1.9965 |
-| slow_cold | 1.9985 |
-| slow_hot | 1.9963 |
-| fast_hot | 1.9946 |
+| corner | transistors: SNDR (dB), 128 points, 63/128 x 10 MHz | ENOB | model: SNDR (dB), 2048 points, 1021/2048 x 10 MHz |
+|---|---|---|---|
+| tt | 42.96 | 6.84 | 43.45 |
+| slow_cold | 43.36 | 6.91 | 43.49 |
+| slow_hot | 42.62 | 6.79 | 43.33 |
+| fast_hot | 42.97 | 6.85 | 43.27 |
 
-**Wake-up and power-down (transistors, stage 1 extracted; benches wake, powerdown, powerdown_ic)**
+**Interfaces: mean charge each reference source gives per conversion, on the ramp (bench ramp; negative: the converter returns charge into the source)**
+
+| corner | VREFP (pC) | VREFN (pC) |
+|---|---|---|
+| tt | 1.102 | -0.819 |
+| slow_cold | 1.015 | -0.809 |
+| slow_hot | 0.938 | -0.743 |
+| fast_hot | 1.171 | -0.855 |
+
+**Drawn sulpipe_mdac1 alone into 1.71 pF a side, its next stage's input (signoff/mdac1.toml)**
+
+| corner | residue gain | overshoot of a full-scale step (%) | N(SP) (fF) | N(SN) (fF) | imbalance, DAC pairs (fF) | imbalance, phase pairs (fF) |
+|---|---|---|---|---|---|---|
+| tt | 1.9967 | 8.18 | 0.035 | 0.023 | 0.000 | 0.104 |
+| slow_cold | 1.9986 | 5.50 | 0.035 | 0.023 | 0.000 | 0.104 |
+| slow_hot | 1.9931 | 7.06 | 0.035 | 0.023 | 0.000 | 0.104 |
+| fast_hot | 1.9921 | 11.76 | 0.035 | 0.023 | 0.000 | 0.104 |
+
+**Drawn sulpipe_mdac2 alone into 0.92 pF a side, its next stage's input (signoff/mdac2.toml)**
+
+| corner | residue gain | overshoot of a full-scale step (%) | N(SP) (fF) | N(SN) (fF) | imbalance, DAC pairs (fF) | imbalance, phase pairs (fF) |
+|---|---|---|---|---|---|---|
+| tt | 1.9957 | 3.55 | -0.023 | -0.005 | 0.000 | 0.072 |
+| slow_cold | 1.9968 | 1.65 | -0.023 | -0.005 | 0.000 | 0.072 |
+| slow_hot | 1.9956 | 2.13 | -0.023 | -0.005 | 0.000 | 0.072 |
+| fast_hot | 1.9933 | 7.44 | -0.023 | -0.005 | 0.000 | 0.072 |
+
+**Drawn sulpipe_mdac3 alone into 0.92 pF a side, its next stage's input (signoff/mdac3.toml)**
+
+| corner | residue gain | overshoot of a full-scale step (%) | N(SP) (fF) | N(SN) (fF) | imbalance, DAC pairs (fF) | imbalance, phase pairs (fF) |
+|---|---|---|---|---|---|---|
+| tt | 1.9922 | 2.07 | -0.195 | -0.195 | 0.000 | 0.000 |
+| slow_cold | 1.9931 | 0.31 | -0.195 | -0.195 | 0.000 | 0.000 |
+| slow_hot | 1.9930 | 0.71 | -0.195 | -0.195 | 0.000 | 0.000 |
+| fast_hot | 1.9895 | 4.73 | -0.195 | -0.195 | 0.000 | 0.000 |
+
+**Drawn comparator alone, no mismatch (signoff/cmp.toml, benches cmp_vos and strobe)**
+
+| corner | systematic offset (mV) | need before its input may collapse, 25 mV overdrive (ns) | sub-ADC on the clock generator: wrong decisions |
+|---|---|---|---|
+| tt | 0.50 | 0.25 | 0 |
+| slow_cold | 0.20 | 0.35 | 0 |
+| slow_hot | 0.50 | 0.35 | 0 |
+| fast_hot | 0.70 | 0.20 | 0 |
+
+**Wake-up and power-down (transistors, every drawn leaf extracted; benches wake, powerdown, powerdown_ic)**
 
 | corner | worst code from 2 us (LSB) | from 1 us (LSB) | settled vs ideal (LSB) | DVALID after EN (us) | worst code with DVALID (LSB) | power-down VDDA current (uA) | from a latch midpoint (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 1.44 | 0 | 0.071 | 0.002 |
-| slow_cold | 0 | 0 | 0 | 1.44 | 0 | 0.066 | 0.002 |
-| slow_hot | 0 | 0 | 0 | 1.44 | 0 | 0.117 | 0.033 |
-| fast_hot | 0 | 0 | 0 | 1.44 | 0 | 0.163 | 0.072 |
+| tt | 0 | 0 | 0 | 1.44 | 0 | 0.084 | 0.003 |
+| slow_cold | 0 | 0 | 0 | 1.44 | 0 | 0.077 | 0.002 |
+| slow_hot | 0 | 0 | 0 | 1.44 | 0 | 0.113 | 0.037 |
+| fast_hot | 0 | 0 | 0 | 1.44 | 0 | 0.174 | 0.076 |
 
-**Clock generator (bench clkgen, schematic)**
+**Clock generator and the strobe window's two sides (bench clkgen, schematic)**
 
-| corner | CK1 after P1E falls (ns) | CK2 after P2E falls (ns) | CK1 peak when EN rises in phase 1 (V) |
-|---|---|---|---|
-| tt | 0.69 | 0.69 | 1.1e-05 |
-| slow_cold | 0.93 | 0.93 | 8.1e-06 |
-| slow_hot | 0.84 | 0.84 | 1.1e-05 |
-| fast_hot | 0.55 | 0.55 | 1.5e-05 |
+| corner | CK1 after P1E falls (ns) | CK2 after P2E falls (ns) | CK1 to P1's first opening (ns) | CK2 to P2's first opening (ns) | non-overlap (ns) | CK1 peak when EN rises in phase 1 (V) |
+|---|---|---|---|---|---|---|
+| tt | 0.69 | 0.69 | 1.14 | 1.14 | 2.80 | 1.1e-05 |
+| slow_cold | 0.93 | 0.93 | 1.53 | 1.53 | 2.25 | 8.1e-06 |
+| slow_hot | 0.84 | 0.84 | 1.45 | 1.45 | 2.29 | 1.1e-05 |
+| fast_hot | 0.55 | 0.55 | 0.92 | 0.92 | 3.12 | 1.5e-05 |
 
 **Opamps in their stages, ota1 / ota2 / ota3 (bench ota, schematics)**
 
 | corner | DC gain ota1 (dB) | ota2 | ota3 | phase margin, three opamps (deg) | CM phase margin (deg) | error 40 ns after a full step (%) |
 |---|---|---|---|---|---|---|
-| tt | 77.7 | 76.6 | 75.6 | 72.8 to 82.2 | 83.6 to 86.2 | 0.0008 to 0.0012 |
-| slow_cold | 79.8 | 78.8 | 77.9 | 75.8 to 88.6 | 92.2 to 94.6 | 0.0007 to 0.0009 |
-| slow_hot | 75.7 | 74.7 | 73.8 | 73.8 to 82.9 | 89.2 to 91.1 | 0.0052 to 0.0080 |
-| fast_hot | 73.9 | 72.8 | 71.7 | 71.0 to 77.1 | 77.1 to 81.1 | 0.0016 to 0.0025 |
+| tt | 77.7 | 77.2 | 77.2 | 61.0 to 72.7 | 81.7 to 83.6 | 0.0000 to 0.0009 |
+| slow_cold | 79.8 | 79.3 | 79.3 | 67.9 to 81.1 | 90.6 to 94.4 | 0.0002 to 0.0014 |
+| slow_hot | 75.7 | 75.2 | 75.2 | 63.7 to 76.0 | 86.5 to 91.6 | 0.0020 to 0.0061 |
+| fast_hot | 73.9 | 73.3 | 73.4 | 55.8 to 66.9 | 74.7 to 76.0 | 0.0005 to 0.0016 |
 
 ### Plots
 
@@ -183,11 +258,11 @@ gain errors, offsets, settling and sampled noise add little to it. Model, same r
 Codes read every period after EN rises, at slow_cold (two wakes, inputs at the centres of codes 124 and
 3); circles mark DVALID high; the red line is the 2 us of the specification. Extracted, same run.
 
-![stage-1 core](mdac1_layout.png)
+![drawn leaves](layouts.png)
 
-The drawn stage-1 core (`layout/mdac1.py`; the picture by `python3 layout/mdac1_png.py`): 180.4 x 269.9 um,
-48,690 um^2; DRC clean in KLayout and Magic, LVS clean (78 devices, 25 ports). Summing-node coupling from
-its extraction: N(SP) = +0.035 fF, N(SN) = +0.023 fF, limit 0.4 fF (rows `sn_coupling_sp`, `sn_coupling_sn`).
+The six drawn leaves (`layout/BLOCK.py`; the picture by `python3 layout/layouts_png.py`), each at its own
+scale; every one DRC clean in KLayout and Magic and LVS clean in its own configuration
+(`signoff/BLOCK.toml`). Their areas, and each one's own figures, are in the tables above.
 
 ### The logic
 

@@ -43,11 +43,12 @@ one's test or run and its state.
   (row `clk_nonoverlap`). The second side is set from a measured need: `strobe` finds the least time between
   a comparator's clock and its input crossing from 25 mV past the threshold to 25 mV the other side (RSD
   absorbs 125 mV of threshold error, of which the threshold budget books 100 mV) that still decides right,
-  `t_need_ns`, held at 0.25 ns or less (row `strobe_need`); the clock generator must then give at least
-  0.75 ns from CK rising to the first opening of P's switches (P at 90 % falling or PB at 10 % rising: rows
+  `t_need_ns`, on the drawn comparator (`signoff/cmp.toml`), held at 0.4 ns or less (row `strobe_need`;
+  0.20 to 0.35 ns over the corners, 0.1 to 0.2 ns on the schematic); the clock generator must then give at least
+  0.9 ns from CK rising to the first opening of P's switches (P at 90 % falling or PB at 10 % rising: rows
   `clk_strobe_hold_1`, `_2`), the need and 0.5 ns for the skew between CK and P along the clock spine, which
   the macro draws. The same bench runs a sub-ADC on the clock generator's own CK2 with its input collapsing
-  as P2 falls, and counts its wrong decisions (row `strobe_subadc_wrong`: none in 58 periods).
+  as P2 falls, and counts its wrong decisions (row `strobe_subadc_wrong`: none in 38 periods).
 - While EN is low every SR latch is forced to a known state (F6), every switch is open (true phases low,
   complements high) and CK1, CK2 are low.
 - The logic registers odd-stage bits on PHI1 rising and even-stage and flash bits on PHI2 rising, each at
@@ -317,8 +318,8 @@ day; rerun it for the current ones.
 | Comparator offset, 3 sigma | <= 40 mV | 60 mV |
 | Threshold error, sum (offset + ladder + 1 ns skew + kickback + noise + opamp offset) | <= 100 mV | RSD tolerance Vref/4 = 125 mV |
 | Comparator strobe after the early phase falls (R3-1) | >= 0.5 ns at every corner | no kick sampled |
-| Comparator's need before its input may collapse, 25 mV overdrive (R5-1) | <= 0.25 ns at every corner | decisions on a held residue |
-| CK rising to the first opening of P's switches (R5-1) | >= 0.75 ns at every corner: the need and 0.5 ns of CK-to-P skew | decisions on a held residue |
+| Comparator's need before its input may collapse, 25 mV overdrive, drawn comparator (R5-1) | <= 0.4 ns at every corner | decisions on a held residue |
+| CK rising to the first opening of P's switches (R5-1) | >= 0.9 ns at every corner: the need and 0.5 ns of CK-to-P skew | decisions on a held residue |
 | Non-overlap, P falling to the other early phase rising | >= 2 ns at every corner | no charge shared between phases |
 | Each stage's load: the next stage's input while it samples (capacitors, the channels of its on sampling switches, wiring), two comparators, 30 fF of route (R5-6) | 1.71 pF a side after stage 1, 0.92 pF after stages 2 to 4, measured on the extractions | the stage rows and the opamp bench |
 | Residue gain of the drawn stage 2, stage 3 alone into its load (R5-6) | within 1% (stage 2), 2% (stage 3) of 2 | 0.32 LSB at the input each |
@@ -399,7 +400,7 @@ wrote in its run folder. Benches share no results and write no cache.
 | `powerdown_ic` | as powerdown, EN low from t = 0, every comparator latch at VDDA/2 by `.ic` (F6) | idd_ua, idd_quiet_ua, raw levels | powerdown_from_midpoint, powerdown_midpoint_levels |
 | `ota` | each opamp in its stage's feedback network and load | gain_db, ugf_mhz, pm_deg, cm_pm_deg, settle_err_pct, ota1_offset_mv | ota_* rows |
 | `clkgen` | the clock generator with its loads | ck1_delay_ns, ck2_delay_ns, ck1_to_p1_ns, ck2_to_p2_ns (CK rising to P's first opening, R5-1), nonoverlap_ns, early_lead_ns, ck_wake_peak_v | clk_strobe_delay_1, clk_strobe_delay_2 (R3-1), clk_strobe_hold_1, clk_strobe_hold_2, clk_nonoverlap (R5-1), clk_quiet_wake |
-| `strobe` | one `sulpipe_cmp` on an ideal 10 MHz clock, its input crossing the threshold (25 mV each side) at 31 times from 0 to 1.5 ns after the clock; a `sulpipe_subadc` on the clock generator, its input collapsing as P2 falls (R5-1) | t_need_ns, wrong_count, subadc_wrong | strobe_need, strobe_subadc_wrong |
+| `strobe` (in `signoff/cmp.toml`) | one drawn `sulpipe_cmp` on an ideal 10 MHz clock, its input crossing the threshold (25 mV each side) at 31 times from 0 to 1.5 ns after the clock; a `sulpipe_subadc` on the clock generator, its input collapsing as P2 falls (R5-1) | t_need_ns, wrong_count, subadc_wrong | strobe_need, strobe_subadc_wrong |
 | `sine` | top + logic, a coherent 128-point sine near Nyquist (63/128 x 10 MHz, -0.5 dBFS); parameter SOLVER picks the solver settings (R5-7) | sndr_db, enob, the codes | sine_sndr |
 | `input_cap` | stage 1 and its sub-ADC at the pins, the phases held at DC, an AC source on VINP | cin_sample_ff, cin_amplify_ff (for the datasheet) | - |
 | `mdacN_residue`, `coupling` (command) | in `signoff/mdacN.toml`: each drawn MDAC alone into its next stage's measured input (1.71 pF after stage 1, 0.92 pF after stages 2 and 3); the capacitors of its extraction | gain, overshoot_pct; n_sp_ff, n_sn_ff, the switching imbalance imb_dac_ff, imb_phase_ff and every term | mdacN_residue_gain, sn_coupling_sp, sn_coupling_sn, imb_dac, imb_phase |
@@ -425,6 +426,35 @@ unjudged code moved with trtol 7"). The powerdown decks keep gear, no bypass and
 faster settings move their ~0.06 uA figure: at tt bypass=1 gave 0.11 uA, trap 0.071 uA and trtol 7
 0.062 uA at vddd 1.8 and 1.6 V, against 0.0628 and 0.0677 uA; the run takes 1 minute either way
 (doc/failures.md, "Power-down bench: its figure moved with the faster solver settings").
+
+Validation of the solver settings on a fast input (R5-7). The ramp and the wake bench read codes at code
+centres, 0.5 LSB from any transition, so their every-code-equal check cannot see an error under half an LSB.
+The `sine` bench drives the converter with a coherent 128-point sine near Nyquist (63/128 x 10 MHz,
+-0.5 dBFS), whose samples fall anywhere within their codes, and its parameter SOLVER runs the same deck on
+three settings: 0, the converter decks' own (trap, bypass=1, KLU, trtol 7, steps up to 1 ns); 1, gear,
+bypass=0, trtol 1; 2, the tight reference (gear, bypass=0, trtol 1, reltol 1e-4, steps up to 0.2 ns). Runs
+of `signoff sim signoff/sulpipe.toml sine --corner tt --at solver=0,1,2 -j 3` on commit 675cf48 (stages 1
+and 2, the ladder and the bias extracted, the comparator and stage 3 on their schematics; 2026-12-23, beside
+other runs on the 8 cores):
+
+| setting | SNDR (dB) | ENOB | codes that differ from setting 1 | minutes |
+|---|---|---|---|---|
+| 0, the converter decks' (trap, bypass=1, trtol 7) | 42.71 | 6.80 | 5 of 128, each by 1 LSB | 15.5 |
+| 1, gear, bypass=0, trtol 1 | 43.03 | 6.86 | - | 58 |
+| 2, tight reference (gear, reltol 1e-4, 0.2 ns steps) | not measured: the run was stopped unfinished after 101 CPU-minutes (at low priority beside the CI run, from 22:49) | | | |
+
+What each setting is valid for:
+- The converter decks' settings (0) are valid for every figure read at a code centre or from an average:
+  the ramp's codes, end codes, lag and OOR figures, the wake bench's codes, power and Vref at the pins (every
+  ramp code was equal under both at the four corners, R3-5). On a fast input they move codes that lie within
+  about 0.1 LSB of a transition by 1 LSB and cost 0.32 dB of SNDR at tt against setting 1: the sine row
+  (at least 40 dB) is judged on them as a figure on the low side, 2.7 dB above its limit at tt.
+- Setting 1 stands as the reference for the sine's codes on the strength of the review's runs outside the
+  project, which gave the same 64 codes under it as under the tight reference (gear, reltol 1e-4, 0.2 ns
+  steps); this project's own tight-reference run on the 128-point sine did not finish (above), so that
+  equality is not shown here for 128 points. Until it is, the sine row's figure under setting 0 is read as
+  up to 0.32 dB low.
+- The powerdown decks keep gear, no bypass and trtol 1 (below).
 
 The `powerdown_ic` bench (signoff sim, tt and fast_hot) put the 78 latch and StrongARM nodes at VDDA/2 in
 the initial transient solution and every QP, QN at its rail within 0.1 ns; idd_ua was -0.001 uA (tt,
@@ -515,12 +545,18 @@ model around it with ideal parameters (`tb/ideal_params.txt`) on ramps of code c
 ## 10. CI budget
 
 CI is bounded by core-minutes (8 cores here; 2 on a smaller machine, where the same runs take about four
-times as long). Every corner's transistor ramp runs twice, once in `ramp` and once in `model` (the shared
-ramp); a planted fault reruns its row's bench at every corner, so `mdac2_cf_unit_missing` runs the model
-bench four times more. The run table (bench x corners x samples x at -> runs x minutes) of the latest CI
-run is in the README's results.
+times as long): at most 75 minutes on 8 cores and 450 core-minutes. Every corner's transistor ramp runs twice,
+once in `ramp` and once in `model` (the shared ramp), and `sine` adds a third transient of the same length; a
+planted fault reruns its row's bench at every corner, so `adc_stage3_input_crossed` runs the model bench four
+times more and `slow_bias_start` the wake bench. The drawn leaves' own configurations take a few minutes each,
+most of it the comparator's `strobe` bench. Every drawn leaf added to the converter benches makes each of
+their transients dearer: Magic's extraction gives one device instance a finger (doc/failures.md, "Converter
+benches: the drawn comparator and stage-3 MDAC tripled the transient's cost"), which is why the comparator
+and the stage-3 MDAC are simulated there from their schematics for now. The run table (bench x corners x
+samples x at -> runs x minutes) of the latest CI run is in the README's results.
 
 ## 11. Later work
 
-More drawn blocks (the stage-2 and stage-3 cores, the comparators, the ladder), and the specification's
-later modes, foreground stage-gain calibration and an eighth bit.
+The comparator's and the stage-3 MDAC's extractions in the converter benches (a finger-merged extraction
+through the cells' `extracted` key), the clock generator and the DAC decoder drawn, the macro with its abstract
+view, and the specification's later modes: foreground stage-gain calibration and an eighth bit.

@@ -291,3 +291,15 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   line, and switch-row buses that one rail height would cross.
 - Cause: drops placed for each device apart; side lines inside the switch row's reach; gates of different widths.
 - Fix: one drop column; side lines from 46 um; the nfet tops aligned.
+
+## Converter benches: the drawn comparator and stage-3 MDAC tripled the transient's cost
+- What: with every drawn leaf extracted, the 34-sample ramp took 11.75 minutes at tt against 3.8 with every
+  block on its schematic (`signoff sim ... ramp --at ns=34 --at step=4 --at c0=-1`, eight runs on the 8 cores,
+  2026-12-23); the comparator's extraction alone took it to 6.9 minutes. At that rate CI would pass its 120 minutes.
+- Cause: Magic extracts one device instance a finger, and ngspice evaluates each: the comparator holds 64 instances
+  against 41 in its schematic (13 in the converter), the stage-3 MDAC 202 against 65 (3 in the converter), stage 2
+  253 against 71. A comparator bench with the same number of accepted time points (60,407 over 1.2 us) ran 1.43
+  times longer extracted.
+- Fix: not yet. The converter benches keep the comparator's and the stage-3 MDAC's schematics, with the stage-3
+  MDAC's extracted output wiring (130 fF a side) added at the top level; both cells are signed off on their own.
+  The next step is a finger-merged extraction through the cells' `extracted` key (signoff/pending).
