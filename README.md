@@ -21,8 +21,8 @@ hand-written SPICE, the correction and wake logic in synthesisable SystemVerilog
 ## Results
 
 The specification table of `signoff run signoff/sulpipe.toml`, as `.ci/run` ran it on a clean clone of commit
-3aa8900 on 2026-12-23, with an empty HOME and CI=true, on 8 cores: `.ci/run` took TBD in all. Its
-verdicts: SIGNOFF PASS mdac1; SIGNOFF PASS mdac2; SIGNOFF PASS mdac3; SIGNOFF PASS cmp; SIGNOFF PASS ladder; SIGNOFF PASS bias. The faults caught: `slow_bias_start` fails
+3aa8900 on 2026-12-23, with an empty HOME and CI=true, on 8 cores: `.ci/run` took 103 min 51 s in all. Its
+verdicts: SIGNOFF PASS mdac1; SIGNOFF PASS mdac2; SIGNOFF PASS mdac3; SIGNOFF PASS cmp; SIGNOFF PASS ladder; SIGNOFF PASS bias; SIGNOFF PASS sulpipe. The faults caught: `slow_bias_start` fails
 `wake_settled`, `adc_stage3_input_crossed` fails `model_matches_transistors`, `logic_stage4_weight` fails
 `logic_failures` (signoff/sulpipe.toml); the layout slips `sn_strap_unshielded`, `mdac2_dp_strap_beside_sp`,
 `cmp_san_stub`, `ladder_ena_over_vthp` and `bias_fc_over_vbp` fail their blocks' own rows. Six leaves are
@@ -134,13 +134,13 @@ transistor ramp and the model; each fault reruns its row's bench at every corner
 | sulpipe | faults/adc_stage3_input_crossed/run/cells | sulpipe_ladder | 1 | 0.0 | 0.0 |
 | sulpipe | faults/adc_stage3_input_crossed/run/cells | sulpipe_mdac1 | 1 | 0.1 | 0.1 |
 | sulpipe | faults/adc_stage3_input_crossed/run/cells | sulpipe_mdac2 | 1 | 0.0 | 0.0 |
-| sulpipe | faults/adc_stage3_input_crossed/run/spec/model | plain | 2 | 0.8 | 1.7 |
+| sulpipe | faults/adc_stage3_input_crossed/run/spec/model | plain | 4 | 17.0 to 19.7 | 72.9 |
 | sulpipe | faults/logic_stage4_weight/run/spec/logic | plain | 1 | 0.0 | 0.0 |
 | sulpipe | faults/slow_bias_start/run/cells | sulpipe_bias | 1 | 0.0 | 0.0 |
 | sulpipe | faults/slow_bias_start/run/cells | sulpipe_ladder | 1 | 0.0 | 0.0 |
 | sulpipe | faults/slow_bias_start/run/cells | sulpipe_mdac1 | 1 | 0.1 | 0.1 |
 | sulpipe | faults/slow_bias_start/run/cells | sulpipe_mdac2 | 1 | 0.0 | 0.0 |
-| sulpipe | faults/slow_bias_start/run/spec/wake | plain | 2 | 0.1 | 0.2 |
+| sulpipe | faults/slow_bias_start/run/spec/wake | plain | 4 | 5.9 to 6.5 | 24.7 |
 | sulpipe | spec/clkgen | plain | 4 | 0.6 to 0.7 | 2.6 |
 | sulpipe | spec/flow | plain | 1 | 1.4 | 1.4 |
 | sulpipe | spec/logic | plain | 1 | 0.0 | 0.0 |
@@ -186,7 +186,7 @@ transistor ramp and the model; each fault reruns its row's bench at every corner
 | bias | faults/bias_fc_over_vbp/run/cells | sulpipe_bias | 1 | 0.0 | 0.0 |
 | bias | faults/bias_fc_over_vbp/run/spec/line_coupling | plain | 4 | 0.0 | 0.0 |
 | bias | spec/line_coupling | plain | 4 | 0.0 | 0.0 |
-| all | | | 361 | | 481.3 |
+| all | | | 365 | | 577.1 |
 
 Signoff runs the faults after the specification rows, so the wall-clock time is longer than the
 core-minutes over 8; on a machine with 2 cores the same core-minutes would take about four times as long.

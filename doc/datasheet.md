@@ -118,7 +118,7 @@ The specification's table of that run, row by row, is in the README. The tables 
 | sulpipe_ladder | 11,166 | 539 |
 | sulpipe_bias | 6,361 | 413 |
 
-**Converter on the 128-sample ramp (transistors, every drawn leaf extracted; bench ramp)**
+**Converter on the 128-sample ramp (transistors, stages 1 and 2, ladder and bias extracted; bench ramp)**
 
 | corner | max code error (LSB) | end codes (LSB) | best lag | OOR mismatches | OOR low beyond FS (of 6) | Vref at the pins (V) | power (mW) |
 |---|---|---|---|---|---|---|---|
@@ -136,7 +136,7 @@ The specification's table of that run, row by row, is in the README. The tables 
 | slow_hot | 43.33 | 6.91 | 0 | 4 | 4 | 0.079 | 0.105 | 0 |
 | fast_hot | 43.27 | 6.90 | 0 | 4 | 4 | 0.095 | 0.146 | 0 |
 
-**Fitted stage parameters (bench model; every drawn leaf extracted)**
+**Fitted stage parameters (bench model; stages 1 and 2, ladder and bias extracted)**
 
 | corner | stage 1 gain, D = 0 | stage 2 gain | stages 3-5 gain | stage 1 tau (ns) | stage 1 slew (V/ns) | stage 1 noise (uV rms) | stage threshold (mV) | flash threshold (mV) |
 |---|---|---|---|---|---|---|---|---|
@@ -208,7 +208,7 @@ The specification's table of that run, row by row, is in the README. The tables 
 | slow_hot | 0.50 | 0.35 | 0 |
 | fast_hot | 0.70 | 0.20 | 0 |
 
-**Wake-up and power-down (transistors, every drawn leaf extracted; benches wake, powerdown, powerdown_ic)**
+**Wake-up and power-down (transistors, stages 1 and 2, ladder and bias extracted; benches wake, powerdown, powerdown_ic)**
 
 | corner | worst code from 2 us (LSB) | from 1 us (LSB) | settled vs ideal (LSB) | DVALID after EN (us) | worst code with DVALID (LSB) | power-down VDDA current (uA) | from a latch midpoint (uA) |
 |---|---|---|---|---|---|---|---|
