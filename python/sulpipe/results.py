@@ -68,7 +68,7 @@ def table(spec, title, cols, suffix=""):
 
 
 def areas(blocks):
-    """Each drawn block's area and size from its run's report.json (signoff's CELL.area_um2)."""
+    """Each drawn block's area and extracted wiring from its run's report.json (signoff's CELL.area_um2, CELL.wiring_fF)."""
     out = ["**Drawn leaves (signoff/BLOCK.toml, lvs: area of the layout)**", "",
            "| block | area (um^2) | extracted wiring (fF) |", "|---|---|---|"]
     for b in BLOCKS:
@@ -88,7 +88,6 @@ def main(argv=None):
     if len(argv) != 2:
         raise SystemExit(__doc__)
     conv, blocks = Path(argv[0]) / "spec", Path(argv[1])
-    core = blocks / "mdac1" / "spec"
     t = []
     t.append(areas(blocks))
     t.append(table(conv, "Converter on the 128-sample ramp (transistors, stages 1 and 2, ladder and bias extracted; bench ramp)", [
