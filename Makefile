@@ -61,16 +61,20 @@ sndr:                   ## the model's SNDR at CORNER, TEMP from make model's fi
 	$(PYTHON) -m sulpipe.sndr --run $(MODEL_RUN) --corner $(SIM_CORNER) --temp $(TEMP) --csv doc/model_sndr.csv
 
 # The drawn leaves: one gdstk script each under layout/ (BLOCK.py draws sulpipe_BLOCK), sharing
-# layout/prims.py; `make layout-BLOCK` draws one of them.
+# layout/prims.py; `make layout-BLOCK` draws one of them. Every build that writes a leaf's GDS also
+# extracts it (C only, Magic through `signoff extract`: build/extracted/) and writes the finger-merged
+# netlist that the converter benches simulate (python/sulpipe/merge.py: build/merged/), so that no run
+# simulates a stale netlist (design review R6-7).
 LAYOUTS := mdac1 mdac2 mdac3 cmp ladder bias
 
-layout: $(addprefix layout-,$(LAYOUTS))  ## every drawn leaf's GDS: build/gds/sulpipe_BLOCK.gds
+layout: $(addprefix layout-,$(LAYOUTS))  ## every drawn leaf's GDS, extraction and merged netlist
 
 layout-%: deps
 	$(PYTHON) layout/$*.py
+	$(SIGNOFF) extract signoff/$*.toml
+	$(PYTHON) -m sulpipe.merge build/extracted/sulpipe_$*.spice build/merged/sulpipe_$*.spice
 
-extract: layout         ## its extraction (C only): build/extracted/sulpipe_mdac1.spice
-	$(SIGNOFF) extract signoff/mdac1.toml
+extract: layout         ## every drawn leaf extracted (C only) and merged: build/extracted/, build/merged/
 
 flow:                   ## the logic's stock OpenROAD flow on sky130hd, timed at its slow and fast corners
 	@echo "make flow: flow/run.sh: OpenROAD-flow-scripts on rtl/sulpipe_digital.sv into build/flow (about 70 s on"

@@ -38,17 +38,16 @@ XM5 VDDA VSSA O4P O4N O5P O5N VREFP VREFN VCM P1 P1B P1E P1EB P2 P2B
 + D5P D5PB D5Z D5ZB D5N D5NB VBN VBNC VBP VBPC sulpipe_mdac3
 * flash on stage 5's residue, latched at the end of its amplify phase
 XFL VDDA VSSA O5P O5N VTFP VTFN VTMID CK2 EN F2 F1 F0 sulpipe_flash
-* estimated route between stages, 30 fF a stage output. Stages 3 to 5 add 130 fF a side: the output
-* wiring of the drawn sulpipe_mdac3 (its extraction), whose schematic the converter benches still simulate
-* and which has lost its own wire-load estimates (signoff/pending)
+* estimated route between stages, 30 fF a stage output (every MDAC's own output wiring is in its
+* extraction)
 CW1P O1P VSSA 30f
 CW1N O1N VSSA 30f
 CW2P O2P VSSA 30f
 CW2N O2N VSSA 30f
-CW3P O3P VSSA 160f
-CW3N O3N VSSA 160f
-CW4P O4P VSSA 160f
-CW4N O4N VSSA 160f
-CW5P O5P VSSA 160f
-CW5N O5N VSSA 160f
+CW3P O3P VSSA 30f
+CW3N O3N VSSA 30f
+CW4P O4P VSSA 30f
+CW4N O4N VSSA 30f
+CW5P O5P VSSA 30f
+CW5N O5N VSSA 30f
 .ends sulpipe_adc
