@@ -77,13 +77,56 @@ def _inline(path, drop, root, seen):
     return out
 
 
+PARAM_WORD = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|\S+)")
+
+
+def header_params(header):
+    """Names (lower case) of the parameters that the header's own .param lines set: vdd, the corner's
+    parameters and the values of signoff's `at` (the header's included model files are not read)."""
+    names = set()
+    for line in Path(header).read_text().splitlines():
+        m = re.match(r"\s*\.param\s+", line, re.I)
+        if m:
+            names |= {w.group(1).lower() for w in PARAM_WORD.finditer(line[m.end():])}
+    return names
+
+
+def _header_wins(lines, given):
+    """The deck's top-level .param assignments of the names in `given` taken out, so that the
+    header's values stand: the header comes first, and in ngspice the last .param wins (signoff puts
+    its own after a plain deck for that reason). The deck's values stay as defaults for a run by hand."""
+    out, depth = [], 0
+    for i, line in enumerate(lines):
+        if re.match(r"\s*\.subckt\b", line, re.I):
+            depth += 1
+        elif re.match(r"\s*\.ends\b", line, re.I):
+            depth -= 1
+        m = re.match(r"\s*\.param\s+", line, re.I)
+        if not m or depth:
+            out.append(line)
+            continue
+        if i + 1 < len(lines) and lines[i + 1].lstrip().startswith("+"):
+            raise RuntimeError(f"assemble: a .param line continued on the next line is not read: {line!r}")
+        words = list(PARAM_WORD.finditer(line[m.end():]))
+        taken = [w.group(1) for w in words if w.group(1).lower() in given]
+        if not taken:
+            out.append(line)
+            continue
+        kept = [w.group(0) for w in words if w.group(1).lower() not in given]
+        out.append(f"* the header sets {', '.join(taken)}; the deck's own: {line.strip()}")
+        if kept:
+            out.append(".param " + " ".join(kept))
+    return out
+
+
 def assemble(deck, header, netlist, out, root):
     """Write a runnable deck: the deck's title, the corner's header and the configured cells
-    ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), then the deck with its includes inlined and its own
-    copies of the configured cells left out (as signoff does for a deck bench)."""
+    ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), then the deck with its includes inlined, its own copies of
+    the configured cells left out, and its own values of the header's parameters taken out (as
+    signoff does for a deck bench, where its values come last)."""
     deck = Path(deck)
     title = deck.read_text().splitlines()[0]
-    body = _inline(deck, subckt_names(netlist), root, set())[1:]
+    body = _header_wins(_inline(deck, subckt_names(netlist), root, set())[1:], header_params(header))
     text = [title, f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"] + body
     Path(out).write_text("\n".join(text) + "\n")
     return Path(out)
