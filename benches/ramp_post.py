@@ -1,5 +1,6 @@
-"""Post script of the ramp bench: decodes the codes that ramp.sp wrote in
-$SIGNOFF_DIR and prints max_err_lsb, lag, end_err_lsb and codes_checked.
+"""Post script of the short-ramp bench (ramp_short), and the ramp figures of the command bench
+ramp (benches/ramp.py, through report): decodes the codes that ramp.sp wrote in $SIGNOFF_DIR and
+prints codes_checked, max_err_lsb, end_err_lsb, lag and the OOR figures.
 
 Sample n (n = 0..count-1, count and N0 from ramp_timing.txt: 128 samples one
 code apart, or the 34 of the short ramp 4 codes apart) is taken at the fall of
@@ -49,8 +50,10 @@ def oor_figures(run):
         print(f"# OOR {int(oor[i])} with code {codes[i]} at sample {s[i]}")
 
 
-def main():
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+def report(run):
+    """Print the figures of the ramp that ramp.sp wrote in the folder `run` (also called by the
+    command bench benches/ramp.py, which runs the deck in its own folder)."""
+    run = Path(run)
     _, ideal, codes, latency = waves.ramp_codes(run, max_lag=MAX_LAG)
     count = len(ideal)
     lag = measure.best_lag(codes, ideal, max_lag=MAX_LAG)
@@ -66,6 +69,10 @@ def main():
     oor_figures(run)
     worst = int(np.argmax(err))
     print(f"# worst sample {worst}: code {at4[worst]} ideal {ideal[worst]}")
+
+
+def main():
+    report(os.environ.get("SIGNOFF_DIR", "."))
 
 
 if __name__ == "__main__":
