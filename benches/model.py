@@ -1,19 +1,18 @@
-"""Model bench: fit the model at this corner, then hold it against the transistors.
+"""Model bench: fit the model at this corner, then run it on a coherent sine and a long ramp.
 
-Command bench `model` (signoff/sulpipe.toml; sulpipe design description, section Model). Through
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST (the extracted stage-1 core included) it runs, in $SIGNOFF_DIR:
+Command bench `model` (signoff/sulpipe.toml; sulpipe design description, section Model). It runs no
+transistor converter: the model is held against the transistors by the ramp bench (benches/ramp.py,
+dev_lsb), on the ramp that it simulates once a corner (design review R6-2). Through $SIGNOFF_HEADER
+and $SIGNOFF_NETLIST (the drawn leaves' extractions included) it runs, in $SIGNOFF_DIR:
   1. the fit decks of benches/fit/ (residue per DAC state and step response of each stage cell,
-     .noise of each, comparator thresholds on the ladder) and fits them (python/sulpipe/fit.py);
-  2. the transistor converter on the shared 128-sample ramp (benches/ramp.sp, as the ramp bench);
-  3. the model (model/sulpipe_model.sv with the product's sulpipe_digital, Icarus) on the same
-     ramp, on a 2048-point coherent sine (fin = 1021/2048 x 10 MHz, -0.5 dBFS) and on a long ramp
-     (64 samples a code, 3 codes beyond each end).
-Prints dev_lsb (largest |model code - transistor code| over the 128 samples, both records read at
-the same PHI1 edges, latency 4; none when a shift of 1 or 2 periods pairs them better, so that
-the row fails as not measured), lag and model_lag (the best-fit latency of each record, design
-review R4-1), sndr_db and enob, dnl_max_lsb, inl_max_lsb and missing_codes (long ramp), and the
-fitted parameters. With SIGNOFF_FIT_ONLY=1 (`--at fit_only=1`, as `make model` runs it) it stops
-after the fit and writes the parameters alone, with the fits' own references.
+     .noise of each, comparator thresholds on the ladder) and fits them (python/sulpipe/fit.py),
+     keeping the references that the fits' own runs saw (fit.model_params with vref_pins None);
+  2. the model (model/sulpipe_model.sv with the product's sulpipe_digital, Icarus) on a 2048-point
+     coherent sine (fin = 1021/2048 x 10 MHz, -0.5 dBFS) and on a long ramp (64 samples a code,
+     3 codes beyond each end).
+Prints the fitted parameters, sndr_db and enob, dnl_max_lsb, inl_max_lsb and missing_codes (long
+ramp), and writes model_params.txt. With SIGNOFF_FIT_ONLY=1 (`--at fit_only=1`, as `make model` runs
+it) it stops after the fit and writes the parameters alone.
 Exits non-zero when any simulation or fit fails.
 """
 import os
@@ -25,13 +24,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from sulpipe import fit, measure, model_run, waves  # noqa: E402
+from sulpipe import fit, measure, model_run  # noqa: E402
 
-T = 100e-9            # clock period
-T_SAMPLE = 44.5e-9    # stage 1 samples as P1E falls, ~44 ns into the period
-EN_RISE_NS = 330.0    # benches/ramp.sp: EN rises 30 ns into phase 1 of period 3
-LATENCY = 4
-MAX_LAG = 8
 N_SINE, FIN_BIN, AMP_DBFS = 2048, 1021, -0.5
 HITS = 64             # long ramp: samples a code
 
@@ -63,57 +57,11 @@ def main():
     say("fit decks")
     stages, noise, th = fit.run_fits(ROOT, header, netlist, run / "fit", log=say)
     print_fit(stages, noise, th)
+    params = fit.model_params(stages, noise, th, vref_pins=None)
+    model_run.write_params(run / "model_params.txt", params)
     if fit_only:
-        params = fit.model_params(stages, noise, th, vref_pins=None)
-        model_run.write_params(run / "model_params.txt", params)
         say(f"fit only: parameters in {run / 'model_params.txt'} ({time.time() - t0:.0f} s)")
         return
-
-    say("transistor ramp (benches/ramp.sp)")
-    rdir = run / "ramp"
-    rdir.mkdir(exist_ok=True)
-    deck = fit.assemble(ROOT / "benches" / "ramp.sp", header, netlist, rdir / "ramp.sp", ROOT)
-    text = fit.run_ngspice(deck, timeout_s=3600)
-    vref_pins = fit.need(fit.figures(text), "vref_pins_v", "transistor ramp")
-    vin_t, ideal, codes_t, latency = waves.ramp_codes(rdir, max_lag=MAX_LAG)
-    if latency != LATENCY:
-        raise SystemExit(f"model: the ramp deck's latency is {latency}, not {LATENCY}")
-    count = len(ideal)
-    tim = waves.read_timing(rdir / "ramp_timing.txt")
-    n0 = int(tim["n0"])
-
-    params = fit.model_params(stages, noise, th, vref_pins=vref_pins)
-    model_run.write_params(run / "model_params.txt", params)
-    print(f"vref_pins_v = {vref_pins:.6f}")
-
-    # the model on the transistors' own input, read at the same PHI1 edges
-    say("model on the same ramp")
-    t, data = measure.read_wrdata(rdir / "ramp_codes.txt", waves.RAMP_NAMES)
-    periods = np.arange(n0 + count + MAX_LAG)
-    vin_p = np.interp(periods * T + T_SAMPLE, t, data["vinp_s"] - data["vinn_s"])
-    m = model_run.run(params, vin_p, run / "model_ramp", en_rise_ns=EN_RISE_NS)
-    codes_m = np.asarray(m["code"][n0:n0 + count + MAX_LAG], dtype=int)
-    lag_t = measure.best_lag(codes_t, ideal, max_lag=MAX_LAG)
-    lag_m = measure.best_lag(codes_m, ideal, max_lag=MAX_LAG)
-    try:
-        dev = measure.dev_lsb(codes_m, codes_t, LATENCY, count)
-    except ValueError as e:
-        # the records do not line up at the same edges (design review R4-1): no dev_lsb is printed,
-        # so the row model_matches_transistors fails as not measured; the bench goes on to the sine
-        print(f"# pairing refused: {e}")
-        dev = None
-    at_t = codes_t[LATENCY:LATENCY + count]
-    at_m = codes_m[LATENCY:LATENCY + count]
-    np.savetxt(run / "model_vs_transistors.txt",
-               np.column_stack([np.arange(count), vin_t, ideal, at_t, at_m]), fmt="%d %.6f %d %d %d",
-               header="sample vin ideal transistor_code model_code (latency 4 by edges)")
-    print(f"codes_compared = {count}")
-    print(f"tr_max_err_lsb = {int(np.max(np.abs(at_t - ideal)))}")
-    print(f"model_max_err_lsb = {int(np.max(np.abs(at_m - ideal)))}")
-    print(f"lag = {lag_t}")
-    print(f"model_lag = {lag_m}")
-    if dev is not None:
-        print(f"dev_lsb = {dev}")
 
     say("model on the coherent sine")
     x = measure.coherent_sine(N_SINE, FIN_BIN, AMP_DBFS)

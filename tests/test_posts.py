@@ -1,9 +1,11 @@
-"""Known answers for the post scripts of the ramp and wake benches.
+"""Known answers for the post scripts of the ramp and wake benches, and for the parts of the ramp
+bench's command (benches/ramp.py) that follow the transistor run.
 
 Each test writes, in a temporary run folder, the files that the deck would
 write (ramp_timing.txt / wake_timing.txt and the wrdata table of the D bits,
 DVALID, EN and the input), for a converter whose codes are set by hand, and
-checks the printed figures against what was set.
+checks the printed figures against what was set. The ramp bench's model cases
+run the model with its ideal parameters (Icarus) on the fixture's input.
 """
 import os
 import subprocess
@@ -11,8 +13,13 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "python"))
+import ramp  # noqa: E402  (benches/ramp.py)
+from sulpipe import model_run  # noqa: E402
 VDDD = 1.8
 PERIOD = 100e-9
 
@@ -100,6 +107,51 @@ def test_ramp_one_bad_code(tmp_path):
     # sample 2 reads 2 LSB high: an end code
     f = run_post("ramp_post.py", ramp_folder(tmp_path, latency=4, error_at=2))
     assert f["max_err_lsb"] == 2 and f["end_err_lsb"] == 2 and f["lag"] == 4
+
+
+# ---------------- the ramp bench's command: conditions and the model on the same ramp ----------------
+LOG_27 = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+
+
+def test_ramp_conditions_as_asked(tmp_path):
+    run = ramp_folder(tmp_path, latency=4)
+    ramp.check_conditions(run, LOG_27, {"SIGNOFF_NS": "128", "SIGNOFF_VDDD": "1.8", "SIGNOFF_TEMP": "27"})
+
+
+@pytest.mark.parametrize("env, text", [
+    ({"SIGNOFF_NS": "34"}, LOG_27),                  # the deck's own 128 samples ran, not the 34 asked
+    ({"SIGNOFF_VDDD": "1.6"}, LOG_27),               # the D outputs swing to 1.8 V, not 1.6
+    ({"SIGNOFF_TEMP": "125"}, LOG_27),               # the analysis ran at 27 C
+    ({"SIGNOFF_TEMP": "27"}, "no analysis line\n"),   # no temperature in the log: not shown, so refused
+])
+def test_ramp_conditions_refused(tmp_path, env, text):
+    run = ramp_folder(tmp_path, latency=4)
+    with pytest.raises(SystemExit):
+        ramp.check_conditions(run, text, env)
+
+
+def test_ramp_model_ideal(tmp_path):
+    # the ideal model on the fixture's input (each sample at its code's centre) gives the fixture's codes
+    run = ramp_folder(tmp_path, latency=4)
+    f = ramp.model_on_ramp(model_run.ideal_params(), run, tmp_path / "model_ramp")
+    assert f == {"codes_compared": 128, "tr_max_err_lsb": 0, "model_max_err_lsb": 0, "model_lag": 4, "dev_lsb": 0}
+    table = np.loadtxt(run / "model_vs_transistors.txt")
+    assert table.shape == (128, 5) and list(table[:, 3]) == list(range(128)) and list(table[:, 4]) == list(range(128))
+
+
+def test_ramp_model_one_bad_transistor_code(tmp_path):
+    # the transistors read sample 2 as 4: dev_lsb 2 with the model right
+    run = ramp_folder(tmp_path, latency=4, error_at=2)
+    f = ramp.model_on_ramp(model_run.ideal_params(), run, tmp_path / "model_ramp")
+    assert f["dev_lsb"] == 2 and f["tr_max_err_lsb"] == 2 and f["model_max_err_lsb"] == 0 and f["model_lag"] == 4
+
+
+def test_ramp_model_pairing_refused(tmp_path, capsys):
+    # the transistors one period early: the model's record fits theirs better shifted by a period, so no dev_lsb
+    run = ramp_folder(tmp_path, latency=3)
+    f = ramp.model_on_ramp(model_run.ideal_params(), run, tmp_path / "model_ramp")
+    assert f["dev_lsb"] is None and f["model_lag"] == 4 and f["tr_max_err_lsb"] == 1
+    assert "# pairing refused" in capsys.readouterr().out
 
 
 def test_wake(tmp_path):
