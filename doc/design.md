@@ -355,6 +355,9 @@ moves. The rule for planted faults (R5-2): a circuit fault lives only in a file 
 `sulpipe_adc`, the top level: `slow_bias_start`, `adc_stage3_input_crossed`); in a drawn block a planted
 fault is an LVS-clean layout slip in its script, aimed at that block's own row (`build = "make
 layout-BLOCK"`). A schematic patch to a drawn block would change nothing that is simulated and break LVS.
+One layout slip is aimed at the converter's row instead (R6-5): `mdac1_vout_met5_over_summing_nodes`
+(each output on met5 over its own summing node's top-plate blocks, +12 fF a side) must fail `model_sndr`
+in `signoff/sulpipe.toml`, through the model's fit of stage 1's extracted residue.
 
 | block | floor plan and matching | its own rows |
 |---|---|---|
@@ -548,8 +551,9 @@ CI is bounded by core-minutes (8 cores here; 2 on a smaller machine, where the s
 times as long): at most 75 minutes on 8 cores and 450 core-minutes. Every corner's transistor ramp runs twice,
 once in `ramp` and once in `model` (the shared ramp), and `sine` adds a third transient of the same length; a
 planted fault reruns its row's bench at every corner, so `adc_stage3_input_crossed` runs the model bench four
-times more and `slow_bias_start` the wake bench. The drawn leaves' own configurations take a few minutes each,
-most of it the comparator's `strobe` bench. Every drawn leaf added to the converter benches makes each of
+times more, `slow_bias_start` the wake bench and `mdac1_vout_met5_over_summing_nodes` the model bench
+(about 2.3 minutes a corner on one core, the fit decks and the model; runs of 2026-12-24). The drawn
+leaves' own configurations take a few minutes each, most of it the comparator's `strobe` bench. Every drawn leaf added to the converter benches makes each of
 their transients dearer: Magic's extraction gives one device instance a finger (doc/failures.md, "Converter
 benches: the drawn comparator and stage-3 MDAC tripled the transient's cost"), which is why the comparator
 and the stage-3 MDAC are simulated there from their schematics for now. The run table (bench x corners x
