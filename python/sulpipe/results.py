@@ -90,7 +90,7 @@ def main(argv=None):
     conv, blocks = Path(argv[0]) / "spec", Path(argv[1])
     t = []
     t.append(areas(blocks))
-    t.append(table(conv, "Converter on the 128-sample ramp (transistors, stages 1 and 2, ladder and bias extracted; bench ramp)", [
+    t.append(table(conv, "Converter on the 128-sample ramp (transistors, the six drawn leaves extracted and finger-merged; bench ramp)", [
         ("max code error (LSB)", "ramp", "max_err_lsb", "{:.0f}"),
         ("end codes (LSB)", "ramp", "end_err_lsb", "{:.0f}"),
         ("best lag", "ramp", "lag", "{:.0f}"),
@@ -98,16 +98,17 @@ def main(argv=None):
         ("OOR low beyond FS (of 6)", "ramp", "oor_beyond_missed", "{:.0f}"),
         ("Vref at the pins (V)", "ramp", "vref_pins_v", "{:.5f}"),
         ("power (mW)", "ramp", "power_mw", "{:.3f}")]))
-    t.append(table(conv, "Model against transistors (model fitted at the corner; bench model)", [
+    t.append(table(conv, "Model against transistors on the same ramp (model fitted at the corner; bench ramp)", [
+        ("dev_lsb", "ramp", "dev_lsb", "{:.0f}"),
+        ("transistor lag", "ramp", "lag", "{:.0f}"),
+        ("model_lag", "ramp", "model_lag", "{:.0f}")]))
+    t.append(table(conv, "Model alone (model fitted at the corner; bench model)", [
         ("SNDR (dB)", "model", "sndr_db", "{:.2f}"),
         ("ENOB", "model", "enob", "{:.2f}"),
-        ("dev_lsb", "model", "dev_lsb", "{:.0f}"),
-        ("lag", "model", "lag", "{:.0f}"),
-        ("model_lag", "model", "model_lag", "{:.0f}"),
         ("DNL max (LSB)", "model", "dnl_max_lsb", "{:.3f}"),
         ("INL max (LSB)", "model", "inl_max_lsb", "{:.3f}"),
         ("missing codes", "model", "missing_codes", "{:.0f}")]))
-    t.append(table(conv, "Fitted stage parameters (bench model; stages 1 and 2, ladder and bias extracted)", [
+    t.append(table(conv, "Fitted stage parameters (bench model; the six drawn leaves extracted and finger-merged)", [
         ("stage 1 gain, D = 0", "model", "s1_gain_z", "{:.4f}"),
         ("stage 2 gain", "model", "s2_gain_z", "{:.4f}"),
         ("stages 3-5 gain", "model", "s345_gain_z", "{:.4f}"),
@@ -116,7 +117,7 @@ def main(argv=None):
         ("stage 1 noise (uV rms)", "model", "s1_sigma_uv", "{:.0f}"),
         ("stage threshold (mV)", "model", "th_s_hi_mv", "{:.2f}"),
         ("flash threshold (mV)", "model", "th_f_hi_mv", "{:.2f}")]))
-    t.append(table(conv, "First stage (bench residue: stages 1 and 2 extracted, 10 fixed-seed mismatch samples)", [
+    t.append(table(conv, "First stage (bench residue: stages 1 and 2 extracted and finger-merged, 10 fixed-seed mismatch samples)", [
         ("residue gain", "residue", "gain", "{:.4f}"),
         ("input-referred offset, D = 0 (mV)", "residue", "offset_z_mv", "{:.2f}")]))
     t.append(table(conv, "Converter on a coherent sine near Nyquist, transistors, beside the model (benches sine and model)", [
@@ -138,7 +139,7 @@ def main(argv=None):
         ("systematic offset (mV)", "cmp_vos", "vos_mv", "{:.2f}"),
         ("need before its input may collapse, 25 mV overdrive (ns)", "strobe", "t_need_ns", "{:.2f}"),
         ("sub-ADC on the clock generator: wrong decisions", "strobe", "subadc_wrong", "{:.0f}")]))
-    t.append(table(conv, "Wake-up and power-down (transistors, stages 1 and 2, ladder and bias extracted; benches wake, powerdown, powerdown_ic)", [
+    t.append(table(conv, "Wake-up and power-down (transistors, the six drawn leaves extracted and finger-merged; benches wake, powerdown, powerdown_ic)", [
         ("worst code from 2 us (LSB)", "wake", "err_lsb", "{:.0f}"),
         ("from 1 us (LSB)", "wake", "err_1us_lsb", "{:.0f}"),
         ("settled vs ideal (LSB)", "wake", "settled_err_lsb", "{:.0f}"),

@@ -395,7 +395,8 @@ wrote in its run folder. Benches share no results and write no cache.
 
 | bench | instantiates | prints | rows |
 |---|---|---|---|
-| `ramp` | top + `sulpipe_digital` by d_cosim; 128 samples a code apart, or the short ramp of 34 samples 4 codes apart (parameters NS, STEP, C0) | max_err_lsb, power_mw, lag (F3), vref_pins_v, end_err_lsb (codes 0-3, 124-127); oor_mismatch, oor_beyond_checked, oor_beyond_missed over the 3 samples beyond each end too (R4-2) | ramp_codes, active_power, ramp_typical, ramp_lag, ramp_oor_end_codes, ramp_oor_beyond_fs, ramp_oor_beyond_checked; ramp_pairing_low, ramp_pairing_high (short ramp) |
+| `ramp` (command, `benches/ramp.py`) | top + `sulpipe_digital` by d_cosim; 128 samples a code apart, or the short ramp of 34 samples 4 codes apart (parameters NS, STEP, C0); then the fit decks of `benches/fit/` at that corner and the model on the same ramp (section 8; R6-2: the shared ramp is simulated once a corner) | max_err_lsb, power_mw, lag (F3), vref_pins_v, end_err_lsb (codes 0-3, 124-127); oor_mismatch, oor_beyond_checked, oor_beyond_missed over the 3 samples beyond each end too (R4-2); dev_lsb, model_lag, tr_max_err_lsb, model_max_err_lsb, the fitted parameters | ramp_codes, active_power, ramp_typical, ramp_lag, ramp_oor_end_codes, ramp_oor_beyond_fs, ramp_oor_beyond_checked, model_matches_transistors, model_lag; on the short ramp ramp_pairing_low and ramp_model_matches_short (R6-5) |
+| `ramp_short` | `benches/ramp.sp` as a plain deck (no fit, no model) on the short ramp | as `ramp` without the model's figures | ramp_pairing_high |
 | `residue` | `sulpipe_mdac1`, stage 2 as its load; each DAC state over the full residue swing (F2) | gain (worst slope of the three states), offset_z_mv | residue_gain |
 | `offset` | `sulpipe_cmp`, 0.5 mV staircase | offset_mv | comparator_offset |
 | `wake` | top + logic; two wakes at the centres of codes 124 and 3 (F9); EN edges off the clock edges | err_lsb, err_1us_lsb, dvalid_err_lsb (F8), settled_err_lsb | wake_up (+ stretch), wake_dvalid, wake_settled, wake_pairing_low, wake_pairing_high |
@@ -410,7 +411,7 @@ wrote in its run folder. Benches share no results and write no cache.
 | `cmp_vos` | in `signoff/cmp.toml`: the drawn comparator alone, no mismatch, a 0.1 mV staircase up and down | vos_mv (the trip point farther from zero) | cmp_systematic_offset |
 | `line_coupling` (command) | in `signoff/ladder.toml`, `signoff/bias.toml`: the capacitors of each extraction | each switching net's coupling onto each tap or line, the pair differences | ladder_kick_*, ladder_pair_*, bias_kick_* |
 | `logic` (command, no corners) | the RTL testbenches: `sulpipe_digital`, and the model around it (section 9) | failures | logic_failures |
-| `model` (command) | the fit decks of `benches/fit/`, the transistor ramp, the model (section 8) | sndr_db, enob, dev_lsb, lag, model_lag, dnl_max_lsb, inl_max_lsb, missing_codes, the fitted parameters | model_sndr (+ stretch), model_matches_transistors, model_transistor_lag, model_lag, model_missing_codes |
+| `model` (command, `benches/model.py`) | the fit decks of `benches/fit/` and the model (section 8); no transistor converter | sndr_db, enob, dnl_max_lsb, inl_max_lsb, missing_codes, the fitted parameters | model_sndr (+ stretch), model_missing_codes |
 | `flow` (command, no corners) | the stock OpenROAD flow of `sulpipe_digital` (section 9) | setup and hold slack at the slow and fast corners, route_drc_violations, antenna_violations, cells, area_um2, sleep_current_ua | flow_setup_slack_slow, _fast, flow_hold_slack_slow, _fast, flow_route_violations, flow_antenna_violations |
 
 Solver settings (R3-5): the ramp and wake decks run trap integration with `bypass=1` (devices whose
@@ -495,29 +496,31 @@ flash on PHI2 falling, as the transistors), decides D from its two thresholds an
 - The flash compares stage 5's residue with its three thresholds; the raw bits go to the product's own
   `sulpipe_digital`, so the model's codes use the product's correction, latency and OOR.
 
-The fit (`python/sulpipe/fit.py`) reads only the simulations that the `model` bench runs at that corner,
-through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so stage 1 is its extraction:
+The fit (`python/sulpipe/fit.py`) reads only the simulations that the `model` or the `ramp` bench runs at
+that corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so every drawn leaf is its merged extraction:
 
 | deck (`benches/fit/`) | runs | gives |
 |---|---|---|
 | `stage1.sp`, `stage2.sp`, `stage3.sp` | the stage cell into the next one, 7 inputs in each DAC state, residue at 94.5 ns; the amplify waveform of a 0.45 V step every 0.25 ns | G_D and v_os, Vref_D (the three straight lines); SR (the steepest step) and tau (the one pole with that slew limit that reaches 1% of the step when the waveform does) |
 | `noise1.sp`, `noise2.sp`, `noise3.sp` | `.noise` of the stage held sampling (the charge that Cs and Cf keep) and held amplifying into the next stage | sigma |
 | `thresholds.sp` | the ladder and the five comparator connections, each on a 0.5 mV-a-period ramp through its threshold | the five thresholds, the taps, Vref at that run's pins |
-| `benches/ramp.sp` | the transistor converter on the shared 128-sample ramp | Vref at the pins, the transistor record |
+| `benches/ramp.sp` (in the `ramp` bench only) | the transistor converter on the shared 128-sample ramp | Vref at the pins, the transistor record |
 
 The residue is read 44.5 ns into the amplify phase, so its lines hold that much settling already; the fit
 divides them by 1 - exp(-44.5 ns / tau) so that the model does not settle them twice (the small-signal
 part; the slewing part is left in the lines). Stages 3, 4 and 5 are one cell (`sulpipe_mdac3`) at nominal
 devices and share one fit; stage 5 drives the flash rather than another `sulpipe_mdac3`.
 
-The bench then runs the model on the transistors' own ramp input, read at the same PHI1 edges: `dev_lsb` is
+The `ramp` bench (`benches/ramp.py`) runs the transistor ramp first, fits the model with Vref at that
+run's pins, then runs the model on the transistors' own ramp input, read at the same PHI1 edges: `dev_lsb` is
 the largest |model code - transistor code| over the 128 samples at latency 4 by edges, and `lag`,
 `model_lag` the latency that fits each record best, both held at 4 by project rows (R4-1; a model record one
-sample off differs by 1 LSB everywhere and would pass dev_lsb alone). It runs the model on a 2048-point
+sample off differs by 1 LSB everywhere and would pass dev_lsb alone). The `model` bench fits the model
+with the fit decks' own reference pins and runs no transistor converter; it runs the model on a 2048-point
 coherent sine (fin = 1021/2048 x 10 MHz, -0.5 dBFS: `sndr_db`, `enob` from the FFT of
 `python/sulpipe/measure.py`, no window) and on a long ramp of 64 samples a code from 3 codes below -FS to 3
 above +FS (ramp-histogram `dnl_max_lsb`, `inl_max_lsb`, `missing_codes`). `make model` runs the fit alone
-(`--at fit_only=1`: the fit decks' own reference pins, no transistor ramp) and `make sndr` the sine on
+(`--at fit_only=1`) and `make sndr` the sine on
 its parameters, recorded in `doc/model_sndr.csv`.
 
 ## 9. Logic and its flow
@@ -561,6 +564,7 @@ samples x at -> runs x minutes) of the latest CI run is in the README's results.
 
 ## 11. Later work
 
-The comparator's and the stage-3 MDAC's extractions in the converter benches (a finger-merged extraction
-through the cells' `extracted` key), the clock generator and the DAC decoder drawn, the macro with its abstract
-view, and the specification's later modes: foreground stage-gain calibration and an eighth bit.
+Stages 2 to 5's sampling switches sized for a held residue, the loads re-measured and the opamps re-sized for
+power (design review R6-3, R6-8, R6-10 to R6-12); the clock generator and the DAC decoder drawn; the macro with
+its abstract view and its measured clock skew (R6-4); the specification's later modes: foreground stage-gain
+calibration and an eighth bit.

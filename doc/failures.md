@@ -300,6 +300,17 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   against 41 in its schematic (13 in the converter), the stage-3 MDAC 202 against 65 (3 in the converter), stage 2
   253 against 71. A comparator bench with the same number of accepted time points (60,407 over 1.2 us) ran 1.43
   times longer extracted.
-- Fix: not yet. The converter benches keep the comparator's and the stage-3 MDAC's schematics, with the stage-3
-  MDAC's extracted output wiring (130 fF a side) added at the top level; both cells are signed off on their own.
-  The next step is a finger-merged extraction through the cells' `extracted` key (signoff/pending).
+- Fix: every drawn leaf is simulated in the converter from a finger-merged netlist (`python/sulpipe/merge.py`,
+  run by every build that writes a leaf's GDS: parallel fingers on the same four nets as one instance with
+  m = mult = n, every capacitor kept; commit c626f1e). MOS instances, Magic to merged: mdac1 300 to 54, mdac2
+  208 to 54, mdac3 168 to 52, cmp 64 to 42, ladder 6 to 5, bias 42 to 34. The comparator and the stage-3 MDAC
+  are in the converter since; the validation against Magic's netlist is in doc/design.md, section 10.
+
+## Converter benches: a longer maximum time step made the ramp slower
+- What: the short ramp (34 samples, VDDD 1.95 V, tt, every leaf merged) with the transient's maximum step at
+  2 ns instead of 1 ns took 6.2 minutes against 5.5 for the deck as it is, the two run side by side
+  (`signoff sim signoff/sulpipe.toml ramp_short --corner tt` on a copy of benches/ramp.sp, 2026-12-24); codes
+  equal (0 LSB both), power 2.5325 mW against 2.5343.
+- Cause: not found; the two runs' accepted and rejected time-step counts were not compared. The lever was
+  dropped on its time alone.
+- Fix: none needed; the deck keeps its 1 ns cap, and the trial stays out of the project.
