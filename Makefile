@@ -38,11 +38,12 @@ deps:                   ## the Python packages that the layout, the post scripts
 	@$(PYTHON) -c "import gdstk, numpy" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check gdstk numpy
 
-sim: layout             ## the ramp bench, stage 1 extracted: make sim CORNER=ss TEMP=-40
-	@echo "make sim: signoff sim $(CONFIG) ramp at $(SIM_CORNER), $(TEMP) C: the 128-sample ramp (18 to 20 minutes"
-	@echo "          in CI beside seven other runs) and the two short ramps of the supply-pairing rows, on 3 cores;"
-	@echo "          decks, logs and figures under build/signoff/sulpipe.sim.ramp/spec/ramp/"
-	@$(SIGNOFF) sim $(CONFIG) ramp --corner $(SIM_CORNER) --at temp=$(TEMP) -j 3 & pid=$$!; \
+sim: layout             ## the ramp bench, every drawn leaf extracted and merged: make sim CORNER=ss TEMP=-40
+	@echo "make sim: signoff sim $(CONFIG) ramp at $(SIM_CORNER), $(TEMP) C: the 128-sample ramp with the model's fit and"
+	@echo "          the model on the same ramp, and the short ramp at VDDD 1.6 V with its fit, on 2 cores (about"
+	@echo "          12 minutes at tt); decks, logs and figures under"
+	@echo "          build/signoff/sulpipe.sim.ramp/spec/ramp/"
+	@$(SIGNOFF) sim $(CONFIG) ramp --corner $(SIM_CORNER) --at temp=$(TEMP) -j 2 & pid=$$!; \
 	  $(PYTHON) -m sulpipe.progress build/signoff/sulpipe.sim.ramp $$pid; wait $$pid
 
 model: layout           ## fits the model at CORNER, TEMP: the fit decks of benches/fit -> $(MODEL_RUN)

@@ -1,5 +1,5 @@
 sulpipe ramp: the whole converter on a 128-sample full-scale ramp
-* Transistors (sulpipe_adc, stage 1 extracted) with sulpipe_digital in ngspice by
+* Transistors (sulpipe_adc, every drawn leaf extracted and finger-merged) with sulpipe_digital in ngspice by
 * d_cosim (Icarus), every source through its impedance (sulpipe design description,
 * section Signal levels). Sample n is taken at the fall of P1E in period N0+n, where
 * the input is at the centre of code C0 + STEP n; its code is read at the PHI1 rising

@@ -551,16 +551,59 @@ model around it with ideal parameters (`tb/ideal_params.txt`) on ramps of code c
 ## 10. CI budget
 
 CI is bounded by core-minutes (8 cores here; 2 on a smaller machine, where the same runs take about four
-times as long): at most 75 minutes on 8 cores and 450 core-minutes. Every corner's transistor ramp runs twice,
-once in `ramp` and once in `model` (the shared ramp), and `sine` adds a third transient of the same length; a
-planted fault reruns its row's bench at every corner, so `adc_stage3_input_crossed` runs the model bench four
-times more, `slow_bias_start` the wake bench and `mdac1_vout_met5_over_summing_nodes` the model bench
-(about 2.3 minutes a corner on one core, the fit decks and the model; runs of 2026-12-24). The drawn
-leaves' own configurations take a few minutes each, most of it the comparator's `strobe` bench. Every drawn leaf added to the converter benches makes each of
-their transients dearer: Magic's extraction gives one device instance a finger (doc/failures.md, "Converter
-benches: the drawn comparator and stage-3 MDAC tripled the transient's cost"), which is why the comparator
-and the stage-3 MDAC are simulated there from their schematics for now. The run table (bench x corners x
-samples x at -> runs x minutes) of the latest CI run is in the README's results.
+times as long): at most 75 minutes on 8 cores and 300 core-minutes, toward the specification's 30 minutes.
+Three levers carry it (design review R6-1, R6-2, R6-5):
+
+- One device a finger group. Magic extracts each finger as its own device; every drawn leaf is simulated
+  in the converter benches from a finger-merged netlist (`python/sulpipe/merge.py`, written by every build
+  that writes a leaf's GDS: `make layout`, `make layout-BLOCK` and each fault's build, so no run simulates
+  a stale file, R6-7). Parallel MOS on the same four nets (drain and source either way round) with the
+  same model, L and W become one instance in the kit's form for n equal devices: one finger's W, AD, AS,
+  PD and PS with `m = n` and `mult = n`, which keeps each finger's corner shift (the kit scales its
+  threshold terms by the instance's W) and gives the group its fingers' mismatch together (sigma over
+  sqrt(L W mult)). A MOS with its four terminals on one net is dropped; every capacitor and resistor stays
+  with its net names and port order. MOS instances, Magic to merged (`make layout` of commit c626f1e):
+  mdac1 300 to 54, mdac2 208 to 54, mdac3 168 to 52, cmp 64 to 42, ladder 6 to 5, bias 42 to 34. Each
+  block's own configuration keeps Magic's extraction.
+- One transistor ramp a corner. The `ramp` bench runs the 128-sample transistor ramp, fits the model at
+  that corner and runs it on the same ramp (section 8); the `model` bench runs no transistor converter.
+- Faults on short benches. `adc_stage3_input_crossed` fails `ramp_model_matches_short` on the one-corner
+  short ramp; `mdac1_vout_met5_over_summing_nodes` fails `model_sndr` on the `model` bench (about 2.3
+  minutes a corner).
+
+Validation of the merge (R6-6), mismatch off (`--samples 0`), at fast_hot and slow_cold, Magic's netlist
+against the merged one. Runs of 2026-12-24 on commit 1766dd6, each `-j 1`, up to eight runs sharing the 8
+cores: `signoff sim signoff/mdac1.toml mdac1_residue` and `signoff sim signoff/cmp.toml cmp_vos` against the
+same on copies of those configurations whose `[library]` names `extracted = "build/merged/{cell}.spice"`;
+`signoff sim signoff/sulpipe.toml ramp_short --at ns=34 --at step=4 --at c0=-1 --at vddd=1.8` against the
+same on a copy whose six cells name `build/extracted/{cell}.spice` (Magic's netlists). The copies were
+scratch files, not part of the project. Time ratio: Magic's CPU seconds over the merged netlist's (user).
+
+| figure | corner | Magic's netlist | merged | difference | CPU s, Magic / merged | ratio |
+|---|---|---|---|---|---|---|
+| mdac1 residue gain (worst state) | fast_hot | 1.99209 | 1.99207 | 0.00002 | 51.2 / 15.9 | 3.2 |
+| mdac1 residue gain (worst state) | slow_cold | 1.99864 | 1.99863 | 0.00001 | 50.0 / 12.7 | 3.9 |
+| mdac1 full-scale step overshoot (%) | fast_hot | 11.758 | 11.763 | 0.005 | (same runs) | |
+| mdac1 full-scale step overshoot (%) | slow_cold | 5.504 | 5.516 | 0.012 | (same runs) | |
+| cmp systematic offset (mV, 0.1 mV staircase) | fast_hot | 0.7 | 0.7 | under 0.1 (same step) | 23.9 / 16.9 | 1.4 |
+| cmp systematic offset (mV, 0.1 mV staircase) | slow_cold | 0.2 | 0.2 | under 0.1 (same step) | 22.0 / 15.8 | 1.4 |
+| 34-sample short ramp, codes | fast_hot | 0 LSB from ideal | 0 LSB from ideal | 0 of 34 codes differ | 557 / 285 | 2.0 |
+| 34-sample short ramp, codes | slow_cold | 0 LSB from ideal | 0 LSB from ideal | 0 of 34 codes differ | 581 / 292 | 2.0 |
+| short ramp, power (mW) | fast_hot | 2.8095 | 2.8103 | 0.03% | (same runs) | |
+| short ramp, power (mW) | slow_cold | 2.2872 | 2.2876 | 0.02% | (same runs) | |
+
+The 128-sample ramp a corner, before: 17.8 to 20.1 minutes a corner for the `ramp` bench and 20.2 to 22.4
+for the `model` bench, which ran the same transistor ramp again (CI run of commit 3aa8900, stages 1 and 2,
+the ladder and the bias extracted by Magic, up to eight runs on the 8 cores); 13.05 minutes for the plain
+ramp deck at tt with all six leaves merged (issue 14's trial on 2e268e4, beside at most three other runs).
+After: `signoff sim signoff/sulpipe.toml ramp --corner tt --at ns=128 --at step=1 --at c0=0 --at vddd=1.8
+-j 1` on commit 1766dd6 (2026-12-24, beside five to seven other runs) took 11.1 CPU-minutes (660 s user,
+7 s system) and 11.6 minutes of wall clock for the transistor ramp (9.0 minutes), the fit decks (2.4
+minutes, thresholds.sp 1.5 of them) and the model on the same ramp, 0 LSB from ideal on all 128 codes and 0 between model and transistors. A trial of a 2 ns time-step cap made the short ramp
+slower (doc/failures.md).
+
+The run table (bench x corners x samples x at -> runs x minutes) of the latest CI run is in the README's
+results.
 
 ## 11. Later work
 
