@@ -205,8 +205,8 @@ Two commands, from the repository's root:
 |---|---|
 | `make tables` | ngspice sweeps of nfet_01v8, nfet_01v8_lvt and pfet_01v8 into gm/ID tables, and an inverter delay table, under `build/tables` |
 | `make budget` | prints the error budget and the sizes it implies, from those tables (`doc/design.md`, section 4) |
-| `make layout` | draws the six drawn leaves, `build/gds/sulpipe_BLOCK.gds` (`layout/BLOCK.py` for mdac1, mdac2, mdac3, cmp, ladder, bias, on the primitives of `layout/prims.py`; gdstk; seconds); `make layout-BLOCK` draws one |
-| `make extract` | the stage-1 core's C-only extraction by `signoff extract`, `build/extracted/sulpipe_mdac1.spice` (seconds); `signoff extract signoff/BLOCK.toml` for the others |
+| `make layout` | draws the six drawn leaves, `build/gds/sulpipe_BLOCK.gds` (`layout/BLOCK.py` for mdac1, mdac2, mdac3, cmp, ladder, bias, on the primitives of `layout/prims.py`; gdstk), then extracts and merges each as `make extract` does; `make layout-BLOCK` does one |
+| `make extract` | every drawn leaf drawn, extracted (C only, Magic through `signoff extract signoff/BLOCK.toml`: `build/extracted/sulpipe_BLOCK.spice`) and finger-merged (`python/sulpipe/merge.py`: `build/merged/sulpipe_BLOCK.spice`, the netlists that the converter benches simulate); 16 s on a clean clone of 592e631 (2026-12-24) |
 | `make sim CORNER=ss TEMP=-40` | the `ramp` bench, stage 1 extracted, at the locked corner of that process (tt, ss: slow_cold, ff: fast_hot), at that temperature; default tt and 27. It runs the 128-sample ramp and the two short ramps of the supply-pairing rows at that corner, on 3 cores; the 128-sample ramp at tt took 9.0 minutes in `make sim` on a clean clone of cbf2399 (2026-12-23), beside a crossings run on 4 other cores |
 | `make model CORNER=ss TEMP=-40` | fits the real-number model (`model/sulpipe_model.sv`) at that corner: the fit decks of `benches/fit/` (each stage's residue per DAC state, step response and `.noise`, the comparator thresholds on the ladder) through `signoff sim` of the `model` bench with `fit_only`; parameters under `build/model/CORNER_TEMP/` (about 3 minutes on one core; it prints its progress every 30 s) |
 | `make sndr CORNER=ss TEMP=-40` | the model with those parameters on the 2048-point coherent sine (fin = 1021/2048 x 10 MHz, -0.5 dBFS); prints SNDR and ENOB and records them in `doc/model_sndr.csv` (seconds) |
