@@ -196,7 +196,7 @@ No row, corner or bench was dropped for time.
 
 Two commands, from the repository's root:
 
-    make sim            # the converter at the typical corner: the drawn leaves' layouts, then the ramp bench at tt, 27 C (about 20 minutes on 3 cores)
+    make sim            # the converter at the typical corner: the drawn leaves' layouts, then the ramp bench at tt, 27 C (about 11 minutes on 2 cores)
     bash .ci/run        # installs what the tests use, then runs the tests (make test)
 
 ## Make targets
@@ -207,7 +207,7 @@ Two commands, from the repository's root:
 | `make budget` | prints the error budget and the sizes it implies, from those tables (`doc/design.md`, section 4) |
 | `make layout` | draws the six drawn leaves, `build/gds/sulpipe_BLOCK.gds` (`layout/BLOCK.py` for mdac1, mdac2, mdac3, cmp, ladder, bias, on the primitives of `layout/prims.py`; gdstk), then extracts and merges each as `make extract` does; `make layout-BLOCK` does one |
 | `make extract` | every drawn leaf drawn, extracted (C only, Magic through `signoff extract signoff/BLOCK.toml`: `build/extracted/sulpipe_BLOCK.spice`) and finger-merged (`python/sulpipe/merge.py`: `build/merged/sulpipe_BLOCK.spice`, the netlists that the converter benches simulate); 16 s on a clean clone of 592e631 (2026-12-24) |
-| `make sim CORNER=ss TEMP=-40` | the `ramp` bench, stage 1 extracted, at the locked corner of that process (tt, ss: slow_cold, ff: fast_hot), at that temperature; default tt and 27. It runs the 128-sample ramp and the two short ramps of the supply-pairing rows at that corner, on 3 cores; the 128-sample ramp at tt took 9.0 minutes in `make sim` on a clean clone of cbf2399 (2026-12-23), beside a crossings run on 4 other cores |
+| `make sim CORNER=ss TEMP=-40` | the `ramp` bench, every drawn leaf extracted and finger-merged, at the locked corner of that process (tt, ss: slow_cold, ff: fast_hot), at that temperature; default tt and 27. At that corner it runs the 128-sample ramp and the short ramp at VDDD 1.6 V, each with the model fitted at the corner and run on the same ramp (`benches/ramp.py`), on 2 cores; `make sim` took 10.8 minutes on a clean clone of 592e631 (2026-12-24; the short ramp 6.1 minutes, the 128-sample ramp with its fit and model 10.4), beside five other runs |
 | `make model CORNER=ss TEMP=-40` | fits the real-number model (`model/sulpipe_model.sv`) at that corner: the fit decks of `benches/fit/` (each stage's residue per DAC state, step response and `.noise`, the comparator thresholds on the ladder) through `signoff sim` of the `model` bench with `fit_only`; parameters under `build/model/CORNER_TEMP/` (about 3 minutes on one core; it prints its progress every 30 s) |
 | `make sndr CORNER=ss TEMP=-40` | the model with those parameters on the 2048-point coherent sine (fin = 1021/2048 x 10 MHz, -0.5 dBFS); prints SNDR and ENOB and records them in `doc/model_sndr.csv` (seconds) |
 | `make flow` | the kit's stock OpenROAD flow on `sulpipe_digital` (sky130hd, slow and fast corners, 5% derates), then OpenSTA one corner a session: slacks, violations, sleep current (about 70 s on 2 cores) |
