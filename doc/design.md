@@ -596,11 +596,20 @@ The 128-sample ramp a corner, before: 17.8 to 20.1 minutes a corner for the `ram
 for the `model` bench, which ran the same transistor ramp again (CI run of commit 3aa8900, stages 1 and 2,
 the ladder and the bias extracted by Magic, up to eight runs on the 8 cores); 13.05 minutes for the plain
 ramp deck at tt with all six leaves merged (issue 14's trial on 2e268e4, beside at most three other runs).
-After: `signoff sim signoff/sulpipe.toml ramp --corner tt --at ns=128 --at step=1 --at c0=0 --at vddd=1.8
--j 1` on commit 1766dd6 (2026-12-24, beside five to seven other runs) took 11.1 CPU-minutes (660 s user,
-7 s system) and 11.6 minutes of wall clock for the transistor ramp (9.0 minutes), the fit decks (2.4
-minutes, thresholds.sp 1.5 of them) and the model on the same ramp, 0 LSB from ideal on all 128 codes and 0 between model and transistors. A trial of a 2 ns time-step cap made the short ramp
-slower (doc/failures.md).
+After: `signoff sim signoff/sulpipe.toml ramp --corner C --at ns=128 --at step=1 --at c0=0 --at vddd=1.8
+-j 1` on commits 2f9e077 (tt) and 592e631 (the other corners), whose circuits and decks are those of 1766dd6
+(2026-12-24), one run a corner on one core each, beside four to seven other runs:
+the transistor ramp, the fit decks (about 2.4 minutes, thresholds.sp 1.5 of them) and the model on the
+same ramp, 0 LSB from ideal on all 128 codes and 0 between model and transistors at every corner.
+
+| corner | CPU-minutes (user + system) | wall-clock minutes |
+|---|---|---|
+| tt | 11.1 | 11.6 |
+| slow_cold | 10.3 | 10.3 |
+| slow_hot | 9.9 | 9.9 |
+| fast_hot | 10.8 | 10.8 |
+
+A trial of a 2 ns time-step cap made the short ramp slower (doc/failures.md).
 
 The run table (bench x corners x samples x at -> runs x minutes) of the latest CI run is in the README's
 results.
