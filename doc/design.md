@@ -399,7 +399,7 @@ wrote in its run folder. Benches share no results and write no cache.
 | `ramp_short` | `benches/ramp.sp` as a plain deck (no fit, no model) on the short ramp | as `ramp` without the model's figures | ramp_pairing_high |
 | `residue` | `sulpipe_mdac1`, stage 2 as its load; each DAC state over the full residue swing (F2) | gain (worst slope of the three states), offset_z_mv | residue_gain |
 | `offset` | `sulpipe_cmp`, 0.5 mV staircase | offset_mv | comparator_offset |
-| `wake` | top + logic; two wakes at the centres of codes 124 and 3 (F9); EN edges off the clock edges | err_lsb, err_1us_lsb, dvalid_err_lsb (F8), settled_err_lsb | wake_up (+ stretch), wake_dvalid, wake_settled, wake_pairing_low, wake_pairing_high |
+| `wake` | top + logic; two wakes at the centres of codes 124 and 3 (F9); EN edges off the clock edges | err_lsb, err_1us_lsb, dvalid_err_lsb (F8), settled_err_lsb | wake_up (+ stretch), wake_dvalid, wake_settled, wake_pairing_low, wake_pairing_high, wake_settled_short (fast_hot, VDDD 1.6 V: the run of wake_pairing_low) |
 | `powerdown` | top + logic; 3 active periods, then EN low with phases running; mean over the last 1 us (F6) | idd_ua, raw levels | powerdown_current, powerdown_pairing_low, powerdown_pairing_high |
 | `powerdown_ic` | as powerdown, EN low from t = 0, every comparator latch at VDDA/2 by `.ic` (F6) | idd_ua, idd_quiet_ua, raw levels | powerdown_from_midpoint, powerdown_midpoint_levels |
 | `ota` | each opamp in its stage's feedback network and load | gain_db, ugf_mhz, pm_deg, cm_pm_deg, settle_err_pct, ota1_offset_mv | ota_* rows |
@@ -411,7 +411,7 @@ wrote in its run folder. Benches share no results and write no cache.
 | `cmp_vos` | in `signoff/cmp.toml`: the drawn comparator alone, no mismatch, a 0.1 mV staircase up and down | vos_mv (the trip point farther from zero) | cmp_systematic_offset |
 | `line_coupling` (command) | in `signoff/ladder.toml`, `signoff/bias.toml`: the capacitors of each extraction | each switching net's coupling onto each tap or line, the pair differences | ladder_kick_*, ladder_pair_*, bias_kick_* |
 | `logic` (command, no corners) | the RTL testbenches: `sulpipe_digital`, and the model around it (section 9) | failures | logic_failures |
-| `model` (command, `benches/model.py`) | the fit decks of `benches/fit/` and the model (section 8); no transistor converter | sndr_db, enob, dnl_max_lsb, inl_max_lsb, missing_codes, the fitted parameters | model_sndr (+ stretch), model_missing_codes |
+| `model` (command, `benches/model.py`) | the fit decks of `benches/fit/` and the model (section 8); no transistor converter | sndr_db, enob, dnl_max_lsb, inl_max_lsb, missing_codes, the fitted parameters | model_sndr (+ stretch), model_missing_codes, model_sndr_short (fast_hot) |
 | `flow` (command, no corners) | the stock OpenROAD flow of `sulpipe_digital` (section 9) | setup and hold slack at the slow and fast corners, route_drc_violations, antenna_violations, cells, area_um2, sleep_current_ua | flow_setup_slack_slow, _fast, flow_hold_slack_slow, _fast, flow_route_violations, flow_antenna_violations |
 
 Solver settings (R3-5): the ramp and wake decks run trap integration with `bypass=1` (devices whose
@@ -567,9 +567,13 @@ Three levers carry it (design review R6-1, R6-2, R6-5):
   block's own configuration keeps Magic's extraction.
 - One transistor ramp a corner. The `ramp` bench runs the 128-sample transistor ramp, fits the model at
   that corner and runs it on the same ramp (section 8); the `model` bench runs no transistor converter.
-- Faults on short benches. `adc_stage3_input_crossed` fails `ramp_model_matches_short` on the one-corner
-  short ramp; `mdac1_vout_met5_over_summing_nodes` fails `model_sndr` on the `model` bench (about 2.3
-  minutes a corner).
+- Faults on short benches. Each fault is aimed at a one-corner row that reads a run the rows make anyway,
+  beside the row that holds every corner: `adc_stage3_input_crossed` fails `ramp_model_matches_short` on
+  the short ramp at fast_hot with VDDD 1.6 V; `mdac1_vout_met5_over_summing_nodes` fails `model_sndr_short`
+  on the `model` bench at fast_hot (about 2.6 minutes); `slow_bias_start` fails `wake_settled_short` on
+  the wake run of `wake_pairing_low` (fast_hot, VDDD 1.6 V; about 5.5 minutes). In the clean-clone CI
+  run of eaa59ba the last two were aimed at `model_sndr` and `wake_settled` and reran their benches at
+  the four corners: 10.4 and 21.9 core-minutes.
 
 Validation of the merge (R6-6), mismatch off (`--samples 0`), at fast_hot and slow_cold, Magic's netlist
 against the merged one. Runs of 2026-12-24 on commit 1766dd6, each `-j 1`, up to eight runs sharing the 8

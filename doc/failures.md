@@ -99,7 +99,8 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   is the right one.
 - Fix: the post script also prints settled_err_lsb (settled code against the ideal code of the input), held by
   the project row `wake_settled`; the patch is the [[fault]] `slow_bias_start`, which must fail that row.
-  The clean-clone run of commit de6049d caught it (faults: 1 of 1).
+  The clean-clone run of commit de6049d caught it (faults: 1 of 1). Since issue 14 the fault is aimed at
+  `wake_settled_short`, the same figure on the one-corner run of `wake_pairing_low`.
 
 ## Stage-1 core layout: the input pair's source strips had no metal
 - What: KLayout's DRC found licon contacts not covered by met1 on the input pair (first drawing of
