@@ -21,29 +21,33 @@ hand-written SPICE, the correction and wake logic in synthesisable SystemVerilog
 ## Results
 
 The specification table of `signoff run signoff/sulpipe.toml`, as `.ci/run` ran it on a clean clone of commit
-3aa8900 on 2026-12-23, with an empty HOME and CI=true, on 8 cores: `.ci/run` took 103 min 51 s in all. Its
-verdicts: SIGNOFF PASS mdac1; SIGNOFF PASS mdac2; SIGNOFF PASS mdac3; SIGNOFF PASS cmp; SIGNOFF PASS ladder; SIGNOFF PASS bias; SIGNOFF PASS sulpipe. The faults caught: `slow_bias_start` fails
-`wake_settled`, `adc_stage3_input_crossed` fails `model_matches_transistors`, `logic_stage4_weight` fails
+a7a0380 on 2026-12-24, with an empty HOME and CI=true, on 8 cores (beside one low-priority ngspice run outside
+CI, the sine bench's tight reference): `.ci/run` took 49 min 11 s in all. Its verdicts: SIGNOFF PASS mdac1;
+SIGNOFF PASS mdac2; SIGNOFF PASS mdac3; SIGNOFF PASS cmp; SIGNOFF PASS ladder; SIGNOFF PASS bias; SIGNOFF PASS
+sulpipe. The faults caught: `slow_bias_start` fails `wake_settled_short`, `adc_stage3_input_crossed` fails
+`ramp_model_matches_short`, `mdac1_vout_met5_over_summing_nodes` (a layout slip in the drawn stage-1 MDAC,
+built through `make layout-mdac1` and its merge) fails `model_sndr_short`, `logic_stage4_weight` fails
 `logic_failures` (signoff/sulpipe.toml); the layout slips `sn_strap_unshielded`, `mdac2_dp_strap_beside_sp`,
 `cmp_san_stub`, `ladder_ena_over_vthp` and `bias_fc_over_vbp` fail their blocks' own rows. Six leaves are
-drawn; every converter bench simulates the C-only extractions of stages 1 and 2, the ladder and the bias, and
-the schematics of the comparator, the stage-3 MDAC, the clock generator and the DAC decoder (signoff/pending
-says why for the two drawn ones), so signoff's Status column reads "met on the schematic" wherever a bench
-also carries schematic blocks. The model rows judge the real-number model fitted at that corner by the
-`model` bench; the flow rows judge `sulpipe_digital` through the OpenROAD flow. Where names the corner of the
-worst value; Least and Greatest span every corner and sample. Per-corner figures: `doc/datasheet.md`.
+drawn; every converter bench simulates the C-only extractions of all six, finger-merged
+(`python/sulpipe/merge.py`), and the schematics of the clock generator and the DAC decoder, so signoff's
+Status column reads "met on the schematic" wherever a bench also carries schematic blocks. The model rows
+judge the real-number model fitted at that corner (by the `ramp` bench for `model_matches_transistors`, by
+the `model` bench for its own rows); the flow rows judge `sulpipe_digital` through the OpenROAD flow. Where
+names the corner of the worst value; Least and Greatest span every corner and sample. Per-corner figures:
+`doc/datasheet.md`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Transistors, first stage extracted: largest \|corrected code - ideal code\| on the 128-sample full-scale ramp | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| First MDAC residue gain, extracted, fixed-seed mismatch, every sample at every corner | at least 1.99, at most 2.01 | 1.9919 |  | fast_hot sample 1 | 1.9919 | 2.0002 | met |
-| Comparator offset before any trim, schematic mismatch: mean +- 3 sigma | at least -60, at most 60 | -22.619 | mV | slow_hot, 3sigma of 40 samples | -22.619 | 19.919 | met on the schematic |
+| First MDAC residue gain, extracted, fixed-seed mismatch, every sample at every corner | at least 1.99, at most 2.01 | 1.9922 |  | fast_hot sample 1 | 1.9922 | 2.0006 | met |
+| Comparator offset before any trim, schematic mismatch: mean +- 3 sigma | at least -60, at most 60 | -28.391 | mV | slow_cold, 3sigma of 40 samples | -28.391 | 21.674 | met |
 | Transistors: every code from 2 us after EN rises lies within 1 LSB of the settled code | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Active power, transistors, 10 MS/s | at most 8 | 2.4186 | mW | tt | 2.4186 | 2.4186 | met on the schematic |
-| Supply current with EN low and the clock phases still running, transistors | at most 10 | 0.17393 | uA | fast_hot | 0.076919 | 0.17393 | met on the schematic |
-| Model SNDR at 10 MS/s, input near Nyquist, model fitted at that corner | at least 40 | 43.275 | dB | fast_hot | 43.275 | 43.486 | met on the schematic |
+| Active power, transistors, 10 MS/s | at most 8 | 2.5346 | mW | tt | 2.5346 | 2.5346 | met on the schematic |
+| Supply current with EN low and the clock phases still running, transistors | at most 10 | 0.19296 | uA | fast_hot | 0.12449 | 0.19296 | met on the schematic |
+| Model SNDR at 10 MS/s, input near Nyquist, model fitted at that corner | at least 40 | 43.173 | dB | fast_hot | 43.173 | 43.426 | met on the schematic |
 | Largest \|model code - transistor code\| on the shared 128-sample ramp | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Stretch: model SNDR near Nyquist | at least 42 | 43.275 | dB | fast_hot | 43.275 | 43.486 | met on the schematic (stretch) |
+| Stretch: model SNDR near Nyquist | at least 42 | 43.173 | dB | fast_hot | 43.173 | 43.426 | met on the schematic (stretch) |
 | Stretch: every code from 1 us after EN rises lies within 1 LSB of the settled code | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic (stretch) |
 | Transistors, first stage extracted: largest \|corrected code - ideal code\| on the 128-sample ramp at tt | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Design review F3: the latency that fits the ramp best is 4 periods, by edges | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met on the schematic |
@@ -51,42 +55,39 @@ worst value; Least and Greatest span every corner and sample. Per-corner figures
 | Each opamp's differential-loop phase margin (specification: at least 55 degrees) | at least 55 | 55.836 | deg | fast_hot | 55.836 | 81.058 | met |
 | Each opamp's common-mode loop phase margin (specification: at least 55 degrees) | at least 55 | 74.724 | deg | fast_hot | 74.724 | 94.389 | met |
 | Design review F10: error 40 ns after a full-scale residue step, each opamp in its stage | at most 0.05 | 0.0060561 | % | slow_hot | 2.2265e-05 | 0.0060561 | met |
-| Design review R5-7: transistors, SNDR on a coherent 128-point sine near Nyquist (63/128 x 10 MHz, -0.5 dBFS), at the specification's model level | at least 40 | 42.625 | dB | slow_hot | 42.625 | 43.356 | met on the schematic |
+| Design review R5-7: transistors, SNDR on a coherent 128-point sine near Nyquist (63/128 x 10 MHz, -0.5 dBFS), at the specification's model level | at least 40 | 42.406 | dB | slow_hot | 42.406 | 43.435 | met on the schematic |
 | Design review F8: worst \|code - ideal\| of every code read with DVALID high | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | The RTL testbenches: sulpipe_digital on every digit pattern, latency by edges and EN case; the model around it on ideal ramps beyond both ends (codes, OOR), no X or Z on any output after power-up or EN falling | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Second review, case 1: stage-1 opamp input-referred offset, mean +- 3 sigma (budget: 1.1 x 3 mV = 0.42 LSB of the static error) | at least -3, at most 3 | -2.876 | mV | tt, 3sigma of 30 samples | -2.876 | 2.4963 | met |
-| Design review F12, R2-2: power-down supply current with VDDD 1.6 V under VDDA 1.9 V | at most 10 | 0.17237 | uA | fast_hot vddd=1.6 | 0.17237 | 0.17237 | met on the schematic |
-| Design review F12, R2-2: power-down supply current with VDDD 1.95 V over VDDA 1.7 V | at most 10 | 0.11527 | uA | slow_hot vddd=1.95 | 0.072395 | 0.11527 | met on the schematic |
+| Design review F12, R2-2: power-down supply current with VDDD 1.6 V under VDDA 1.9 V | at most 10 | 0.19135 | uA | fast_hot vddd=1.6 | 0.19135 | 0.19135 | met on the schematic |
+| Design review F12, R2-2: power-down supply current with VDDD 1.95 V over VDDA 1.7 V | at most 10 | 0.15038 | uA | slow_hot vddd=1.95 | 0.12933 | 0.15038 | met on the schematic |
 | Design review F12, R2-2: the wake bench (two wakes, codes 124 and 3) with VDDD 1.6 V under VDDA 1.9 V: an active crossing check | at most 1 | 0 | LSB | fast_hot vddd=1.6 | 0 | 0 | met on the schematic |
 | Design review F12, R2-2: the wake bench (two wakes, codes 124 and 3) with VDDD 1.95 V over VDDA 1.7 V: an active crossing check | at most 1 | 0 | LSB | slow_cold vddd=1.95 | 0 | 0 | met on the schematic |
 | Design review F12, R2-2: the short ramp with VDDD 1.6 V under VDDA 1.9 V, every code within 1 LSB of ideal | at most 1 | 0 | LSB | fast_hot c0=-1 ns=34 step=4 vddd=1.6 | 0 | 0 | met on the schematic |
 | Design review F12, R2-2: the short ramp with VDDD 1.95 V over VDDA 1.7 V, every code within 1 LSB of ideal | at most 1 | 0 | LSB | slow_cold c0=-1 ns=34 step=4 vddd=1.95 | 0 | 0 | met on the schematic |
 | Design review F9: each wake settles to within 1 LSB of the ideal code of its input (codes 124 and 3) | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Design review F9: each wake settles to within 1 LSB of the ideal code of its input, at fast_hot with VDDD 1.6 V | at most 1 | 0 | LSB | fast_hot vddd=1.6 | 0 | 0 | met on the schematic |
 | Design review R3-1: CK1 rises at least 0.5 ns after P1E falls (50% points), so the comparators' kickback is not sampled | at least 0.5 | 0.5537 | ns | fast_hot | 0.5537 | 0.9294 | met on the schematic |
 | Design review R3-1: CK2 rises at least 0.5 ns after P2E falls (50% points) | at least 0.5 | 0.5537 | ns | fast_hot | 0.5537 | 0.9294 | met on the schematic |
 | Design review R5-1: P1's switches start to open (P1 at 90 % falling, P1B at 10 % rising) at least 0.9 ns after CK1 rises: the drawn comparator's need (signoff/cmp.toml, strobe_need: at most 0.4 ns) and 0.5 ns for the clock spine's skew between CK and P | at least 0.9 | 0.915 | ns | fast_hot | 0.915 | 1.5258 | met on the schematic |
 | Design review R5-1: P2's switches start to open at least 0.9 ns after CK2 rises | at least 0.9 | 0.915 | ns | fast_hot | 0.915 | 1.5258 | met on the schematic |
 | Design review R5-1: the other phase's early phase rises at least 2 ns after a phase falls (50 % points), with P's fall moved later | at least 2 | 2.2482 | ns | slow_cold | 2.2482 | 3.1158 | met on the schematic |
 | CK1 stays low (under 0.1 V) when EN rises inside phase 1: no comparator decision while the stage samples | at most 0.1 | 1.5389e-05 | V | fast_hot | 8.0536e-06 | 1.5389e-05 | met on the schematic |
-| Design review F6: power-down VDDA current with the 13 comparator latches started at VDDA/2 by .ic, EN low from t = 0 (mean at the 20 instants midway between phase edges) | at most 10 | 0.076151 | uA | fast_hot | 0.001798 | 0.076151 | met on the schematic |
-| Design review F6: every raw bit within 10% of a rail after a start from the latch midpoint | at most 10 | 2.3481e-06 | % | fast_hot | 7.8256e-08 | 2.3481e-06 | met on the schematic |
+| Design review F6: power-down VDDA current with the 13 comparator latches started at VDDA/2 by .ic, EN low from t = 0 (mean at the 20 instants midway between phase edges) | at most 10 | 0.072193 | uA | fast_hot | 0.0025206 | 0.072193 | met on the schematic |
+| Design review F6: every raw bit within 10% of a rail after a start from the latch midpoint | at most 10 | 4.6288e-06 | % | fast_hot | 1.565e-07 | 4.6288e-06 | met on the schematic |
 | Design review R4-2: on every sample of the ramp, the 3 beyond each end included, OOR equals (DOUT is 0 or 127) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Design review R4-2: OOR is high on every ramp sample beyond full scale | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Design review R4-2: the ramp has its six samples beyond full scale (3 below -FS, 3 above +FS) | at least 6 | 6 |  | tt | 6 | 6 | met on the schematic |
-| Design review R4-1: the transistor record of the model bench fits the ramp best at latency 4, by edges | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met on the schematic |
-| Design review R4-1: the model's record fits the ramp best at latency 4, by edges, as the transistors' does | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met on the schematic |
+| Design review R4-1: the model's record on the ramp bench's own ramp fits it best at latency 4, by edges, as the transistors' does (ramp_lag) | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met on the schematic |
+| Design review R6-5: largest \|model code - transistor code\| on the short ramp (34 samples, 4 codes apart) at fast_hot with VDDD 1.6 V, the model fitted at that corner | at most 1 | 0 | LSB | fast_hot c0=-1 ns=34 step=4 vddd=1.6 | 0 | 0 | met on the schematic |
 | No missing code on the model's long ramp (64 samples a code, fitted at that corner) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Model SNDR at 10 MS/s, input near Nyquist, model fitted at fast_hot | at least 40 | 43.173 | dB | fast_hot | 43.173 | 43.173 | met on the schematic |
 | sulpipe_digital routed, OpenSTA at ss_n40C_1v60, max RC, 5% derates: worst setup-side slack over every path group (setup, recovery, clock gating, EN and FASTCHG bounds, ports) | at least 0 | 3.343 | ns | tt | 3.343 | 3.343 | met |
 | sulpipe_digital routed, OpenSTA at ff_100C_1v95, min RC, 5% derates: worst setup-side slack over every path group | at least 0 | 4.507 | ns | tt | 4.507 | 4.507 | met |
 | sulpipe_digital routed, OpenSTA at ss_n40C_1v60, max RC, 5% derates: worst hold-side slack over every path group (hold, clock gating, ports) | at least 0 | 0.703 | ns | tt | 0.703 | 0.703 | met |
 | sulpipe_digital routed, OpenSTA at ff_100C_1v95, min RC, 5% derates: worst hold-side slack over every path group | at least 0 | 0.193 | ns | tt | 0.193 | 0.193 | met |
 | sulpipe_digital: the detailed router's final count of DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | sulpipe_digital: nets that break the antenna rule in OpenROAD's check_antennas on the routed design | at most 0 | 0 |  | tt | 0 | 0 | met |
-
-The drawn leaves' own rows (`signoff/BLOCK.toml`, same run; areas in `doc/datasheet.md`):
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
 | The drawn core alone, extracted: residue gain (worst slope of the three DAC states) into a fixed 1.71 pF a side, stage 2's measured input | at least 1.99, at most 2.01 | 1.9921 |  | fast_hot | 1.9921 | 1.9986 | met |
 | Design review F11, R4-5: signed net coupling of summing node SP from the extraction (1 fF moves the gain 0.25%) | at least -0.4, at most 0.4 | 0.03548 | fF | tt | 0.03548 | 0.03548 | met |
 | Design review F11, R4-5: signed net coupling of summing node SN from the extraction | at least -0.4, at most 0.4 | 0.02327 | fF | tt | 0.02327 | 0.02327 | met |
@@ -121,63 +122,77 @@ The drawn leaves' own rows (`signoff/BLOCK.toml`, same run; areas in `doc/datash
 
 Made by `python3 -m sulpipe.runtable build/signoff/sulpipe build/signoff/mdac1 ... build/signoff/bias` from that
 run's folders. Minutes per run are wall-clock times of each run folder (its command file to its last output),
-with up to eight runs sharing the 8 cores; core-minutes add them up. The `model` bench runs the fit decks, the
-transistor ramp and the model; each fault reruns its row's bench at every corner of that row.
+with up to eight runs sharing the 8 cores; core-minutes add them up. The `ramp` bench runs the transistor ramp,
+the fit decks and the model on the same ramp (one transistor ramp a corner); the `model` bench runs the fit
+decks and the model alone; each fault reruns its row's bench at that row's one corner.
 
 | folder | bench | kind | runs | minutes a run | core-minutes |
 |---|---|---|---|---|---|
-| sulpipe | cells | sulpipe_bias | 1 | 0.0 | 0.0 |
-| sulpipe | cells | sulpipe_ladder | 1 | 0.0 | 0.0 |
-| sulpipe | cells | sulpipe_mdac1 | 1 | 0.1 | 0.1 |
-| sulpipe | cells | sulpipe_mdac2 | 1 | 0.0 | 0.0 |
-| sulpipe | faults/adc_stage3_input_crossed/run/cells | sulpipe_bias | 1 | 0.0 | 0.0 |
-| sulpipe | faults/adc_stage3_input_crossed/run/cells | sulpipe_ladder | 1 | 0.0 | 0.0 |
-| sulpipe | faults/adc_stage3_input_crossed/run/cells | sulpipe_mdac1 | 1 | 0.1 | 0.1 |
-| sulpipe | faults/adc_stage3_input_crossed/run/cells | sulpipe_mdac2 | 1 | 0.0 | 0.0 |
-| sulpipe | faults/adc_stage3_input_crossed/run/spec/model | plain | 4 | 17.0 to 19.7 | 72.9 |
+| sulpipe | cells/sulpipe_bias | given | 1 | 0.0 | 0.0 |
+| sulpipe | cells/sulpipe_cmp | given | 1 | 0.0 | 0.0 |
+| sulpipe | cells/sulpipe_ladder | given | 1 | 0.0 | 0.0 |
+| sulpipe | cells/sulpipe_mdac1 | given | 1 | 0.0 | 0.0 |
+| sulpipe | cells/sulpipe_mdac2 | given | 1 | 0.0 | 0.0 |
+| sulpipe | cells/sulpipe_mdac3 | given | 1 | 0.0 | 0.0 |
+| sulpipe | faults/adc_stage3_input_crossed/run/cells/sulpipe_bias | given | 1 | 0.0 | 0.0 |
+| sulpipe | faults/adc_stage3_input_crossed/run/cells/sulpipe_cmp | given | 1 | 0.0 | 0.0 |
+| sulpipe | faults/adc_stage3_input_crossed/run/cells/sulpipe_ladder | given | 1 | 0.0 | 0.0 |
+| sulpipe | faults/adc_stage3_input_crossed/run/cells/sulpipe_mdac1 | given | 1 | 0.0 | 0.0 |
+| sulpipe | faults/adc_stage3_input_crossed/run/cells/sulpipe_mdac2 | given | 1 | 0.0 | 0.0 |
+| sulpipe | faults/adc_stage3_input_crossed/run/cells/sulpipe_mdac3 | given | 1 | 0.0 | 0.0 |
+| sulpipe | faults/adc_stage3_input_crossed/run/spec/ramp | c0_-1_ns_34_step_4_vddd_1.6 | 1 | 5.4 | 5.4 |
 | sulpipe | faults/logic_stage4_weight/run/spec/logic | plain | 1 | 0.0 | 0.0 |
-| sulpipe | faults/slow_bias_start/run/cells | sulpipe_bias | 1 | 0.0 | 0.0 |
-| sulpipe | faults/slow_bias_start/run/cells | sulpipe_ladder | 1 | 0.0 | 0.0 |
-| sulpipe | faults/slow_bias_start/run/cells | sulpipe_mdac1 | 1 | 0.1 | 0.1 |
-| sulpipe | faults/slow_bias_start/run/cells | sulpipe_mdac2 | 1 | 0.0 | 0.0 |
-| sulpipe | faults/slow_bias_start/run/spec/wake | plain | 4 | 5.9 to 6.5 | 24.7 |
-| sulpipe | spec/clkgen | plain | 4 | 0.6 to 0.7 | 2.6 |
-| sulpipe | spec/flow | plain | 1 | 1.4 | 1.4 |
+| sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/cells/sulpipe_bias | given | 1 | 0.0 | 0.0 |
+| sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/cells/sulpipe_cmp | given | 1 | 0.0 | 0.0 |
+| sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/cells/sulpipe_ladder | given | 1 | 0.0 | 0.0 |
+| sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/cells/sulpipe_mdac1 | given | 1 | 0.0 | 0.0 |
+| sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/cells/sulpipe_mdac2 | given | 1 | 0.0 | 0.0 |
+| sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/cells/sulpipe_mdac3 | given | 1 | 0.0 | 0.0 |
+| sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/spec/model | plain | 1 | 2.5 | 2.5 |
+| sulpipe | faults/slow_bias_start/run/cells/sulpipe_bias | given | 1 | 0.0 | 0.0 |
+| sulpipe | faults/slow_bias_start/run/cells/sulpipe_cmp | given | 1 | 0.0 | 0.0 |
+| sulpipe | faults/slow_bias_start/run/cells/sulpipe_ladder | given | 1 | 0.0 | 0.0 |
+| sulpipe | faults/slow_bias_start/run/cells/sulpipe_mdac1 | given | 1 | 0.0 | 0.0 |
+| sulpipe | faults/slow_bias_start/run/cells/sulpipe_mdac2 | given | 1 | 0.0 | 0.0 |
+| sulpipe | faults/slow_bias_start/run/cells/sulpipe_mdac3 | given | 1 | 0.0 | 0.0 |
+| sulpipe | faults/slow_bias_start/run/spec/wake | vddd_1.6 | 1 | 4.4 | 4.4 |
+| sulpipe | spec/clkgen | plain | 4 | 0.6 to 0.8 | 2.7 |
+| sulpipe | spec/flow | plain | 1 | 1.3 | 1.3 |
 | sulpipe | spec/logic | plain | 1 | 0.0 | 0.0 |
-| sulpipe | spec/model | plain | 4 | 20.2 to 22.4 | 85.9 |
-| sulpipe | spec/offset | samples | 160 | 0.1 to 0.2 | 26.0 |
-| sulpipe | spec/ota | plain | 4 | 0.2 | 0.7 |
-| sulpipe | spec/ota | samples | 30 | 0.1 | 4.9 |
-| sulpipe | spec/powerdown | plain | 4 | 2.9 to 3.3 | 12.1 |
-| sulpipe | spec/powerdown | vddd_1.6 | 1 | 2.1 | 2.1 |
-| sulpipe | spec/powerdown | vddd_1.95 | 2 | 2.2 to 2.5 | 4.7 |
-| sulpipe | spec/powerdown_ic | plain | 4 | 1.0 to 1.3 | 4.6 |
-| sulpipe | spec/ramp | c0_-1_ns_34_step_4_vddd_1.6 | 1 | 5.8 | 5.8 |
-| sulpipe | spec/ramp | c0_-1_ns_34_step_4_vddd_1.95 | 2 | 5.8 | 11.6 |
-| sulpipe | spec/ramp | plain | 4 | 17.8 to 20.1 | 75.3 |
-| sulpipe | spec/residue | samples | 40 | 1.6 to 2.2 | 75.7 |
-| sulpipe | spec/sine | plain | 4 | 18.3 to 20.4 | 77.5 |
-| sulpipe | spec/wake | plain | 4 | 7.5 to 8.8 | 32.3 |
-| sulpipe | spec/wake | vddd_1.6 | 1 | 6.1 | 6.1 |
-| sulpipe | spec/wake | vddd_1.95 | 2 | 5.6 to 6.9 | 12.6 |
-| mdac1 | cells | sulpipe_mdac1 | 1 | 0.0 | 0.0 |
+| sulpipe | spec/model | plain | 4 | 2.6 to 3.5 | 12.1 |
+| sulpipe | spec/offset | samples | 160 | 0.1 to 0.3 | 27.2 |
+| sulpipe | spec/ota | plain | 4 | 0.2 to 0.2 | 0.8 |
+| sulpipe | spec/ota | samples | 30 | 0.1 to 0.3 | 5.5 |
+| sulpipe | spec/powerdown | plain | 4 | 1.9 to 2.3 | 7.9 |
+| sulpipe | spec/powerdown | vddd_1.6 | 1 | 1.5 | 1.5 |
+| sulpipe | spec/powerdown | vddd_1.95 | 2 | 1.3 to 1.5 | 2.8 |
+| sulpipe | spec/powerdown_ic | plain | 4 | 0.9 to 1.3 | 4.2 |
+| sulpipe | spec/ramp | c0_-1_ns_34_step_4_vddd_1.6 | 1 | 6.7 | 6.7 |
+| sulpipe | spec/ramp | plain | 4 | 12.8 to 14.5 | 54.8 |
+| sulpipe | spec/ramp_short | c0_-1_ns_34_step_4_vddd_1.95 | 2 | 4.3 to 5.3 | 9.7 |
+| sulpipe | spec/residue | samples | 40 | 0.3 to 0.5 | 15.4 |
+| sulpipe | spec/sine | plain | 4 | 11.6 to 15.2 | 54.5 |
+| sulpipe | spec/wake | plain | 4 | 5.3 to 6.5 | 24.2 |
+| sulpipe | spec/wake | vddd_1.6 | 1 | 4.8 | 4.8 |
+| sulpipe | spec/wake | vddd_1.95 | 2 | 4.8 to 5.6 | 10.4 |
+| mdac1 | cells | sulpipe_mdac1 | 1 | 0.1 | 0.1 |
 | mdac1 | faults/sn_strap_unshielded/run/cells | sulpipe_mdac1 | 1 | 0.1 | 0.1 |
 | mdac1 | faults/sn_strap_unshielded/run/spec/coupling | plain | 4 | 0.0 | 0.0 |
 | mdac1 | spec/coupling | plain | 4 | 0.0 | 0.0 |
-| mdac1 | spec/mdac1_residue | plain | 4 | 0.7 | 3.0 |
+| mdac1 | spec/mdac1_residue | plain | 4 | 0.8 to 0.9 | 3.4 |
 | mdac2 | cells | sulpipe_mdac2 | 1 | 0.0 | 0.0 |
 | mdac2 | faults/mdac2_dp_strap_beside_sp/run/cells | sulpipe_mdac2 | 1 | 0.0 | 0.0 |
 | mdac2 | faults/mdac2_dp_strap_beside_sp/run/spec/coupling | plain | 4 | 0.0 | 0.0 |
 | mdac2 | spec/coupling | plain | 4 | 0.0 | 0.0 |
-| mdac2 | spec/mdac2_residue | plain | 4 | 0.5 | 2.1 |
+| mdac2 | spec/mdac2_residue | plain | 4 | 0.6 to 0.6 | 2.3 |
 | mdac3 | cells | sulpipe_mdac3 | 1 | 0.0 | 0.0 |
 | mdac3 | spec/coupling | plain | 4 | 0.0 | 0.0 |
-| mdac3 | spec/mdac3_residue | plain | 4 | 0.4 | 1.8 |
+| mdac3 | spec/mdac3_residue | plain | 4 | 0.4 to 0.4 | 1.7 |
 | cmp | cells | sulpipe_cmp | 1 | 0.0 | 0.0 |
 | cmp | faults/cmp_san_stub/run/cells | sulpipe_cmp | 1 | 0.0 | 0.0 |
 | cmp | faults/cmp_san_stub/run/spec/cmp_vos | plain | 4 | 0.3 | 1.4 |
-| cmp | spec/cmp_vos | plain | 4 | 0.4 to 0.5 | 1.7 |
-| cmp | spec/strobe | plain | 4 | 6.6 to 6.9 | 27.0 |
+| cmp | spec/cmp_vos | plain | 4 | 0.4 to 0.4 | 1.6 |
+| cmp | spec/strobe | plain | 4 | 6.8 to 7.5 | 28.8 |
 | ladder | cells | sulpipe_ladder | 1 | 0.0 | 0.0 |
 | ladder | faults/ladder_ena_over_vthp/run/cells | sulpipe_ladder | 1 | 0.0 | 0.0 |
 | ladder | faults/ladder_ena_over_vthp/run/spec/line_coupling | plain | 4 | 0.0 | 0.0 |
@@ -186,11 +201,14 @@ transistor ramp and the model; each fault reruns its row's bench at every corner
 | bias | faults/bias_fc_over_vbp/run/cells | sulpipe_bias | 1 | 0.0 | 0.0 |
 | bias | faults/bias_fc_over_vbp/run/spec/line_coupling | plain | 4 | 0.0 | 0.0 |
 | bias | spec/line_coupling | plain | 4 | 0.0 | 0.0 |
-| all | | | 365 | | 577.1 |
+| all | | | 372 | | 298.7 |
 
-Signoff runs the faults after the specification rows, so the wall-clock time is longer than the
-core-minutes over 8; on a machine with 2 cores the same core-minutes would take about four times as long.
-No row, corner or bench was dropped for time.
+The run took 49.2 minutes and 298.7 core-minutes (the figure above, wall-clock minutes of runs that shared the
+cores, one low-priority run outside CI among them): the blocks' own configurations took the first 11 minutes,
+most of it the comparator's rows (451 s, the `strobe` bench above all), the converter's rows 32 minutes and its four faults 6.
+Signoff runs the faults after the specification rows, so the wall-clock time is longer than the core-minutes
+over 8; on a machine with 2 cores the same core-minutes would take about 150 minutes, over CI's 120. No row,
+corner or bench was dropped for time.
 
 ## Set-up on a fresh machine
 

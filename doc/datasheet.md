@@ -6,16 +6,16 @@ current for a digital control loop, sleeps between bursts, and gives a valid cod
 
 - 7 bits, offset binary, 10 MS/s; latency 4 clock periods, counted in PHI1 edges.
 - Differential input, full scale +-0.5 V (1 V peak-to-peak), on a 0.9 V common mode.
-- Active power 2.4 mW at 1.8 V (typical corner); power-down current under 0.2 uA at every corner.
+- Active power 2.5 mW at 1.8 V (typical corner); power-down current under 0.2 uA at every corner.
 - Wake-up: codes are within 1 LSB of their settled value 1 us after EN rises; DVALID rises 1.4 us after EN.
 - Supplies: VDDA 1.7 to 1.9 V for the analog part, VDDD 1.6 to 1.95 V for the logic, in any pairing.
 - Temperature: -40 to 125 C.
 
 Inside are five 1.5-bit MDAC stages and a 2-bit flash. Redundant signed digit (RSD) correction absorbs
 comparator offsets of up to Vref/4. The analog blocks are transistors, from hand-written SPICE. Six leaves
-are drawn (the three MDAC cores, the comparator, the threshold ladder and the bias distributor); the
-converter figures simulate the extractions of stages 1 and 2, the ladder and the bias, and the schematics
-of the comparator and the stage-3 MDAC, whose drawn cells are signed off on their own. The correction, the
+are drawn (the three MDAC cores, the comparator, the threshold ladder and the bias distributor), each
+signed off on its own; the converter figures simulate the C-only extractions of all six, their parallel
+fingers merged, and the schematics of the clock generator and the DAC decoder. The correction, the
 out-of-range flag and the wake sequencer are synthesisable SystemVerilog (`rtl/sulpipe_digital.sv`), taken
 through the kit's OpenROAD flow on sky130hd.
 
@@ -72,15 +72,15 @@ side); the stage-1 sampling network is 2 x 400 fF a side, bottom-plate sampled. 
 driver sees at each input pin, and the charge that each reference source gives per conversion, are in the
 table "Interfaces" below: size the references' decoupling for that charge at 10 MS/s. The capacitance at
 VINP (VINN alike, the other pin held), from an AC analysis of stage 1 and its sub-ADC with the phases held
-(`signoff sim signoff/sulpipe.toml input_cap` at the four corners on commit 3aa8900, stage 1 extracted, the
-comparators on their schematic):
+(`signoff sim signoff/sulpipe.toml input_cap` at the four corners on commit a7a0380, 2026-12-24, stage 1 and
+its comparators extracted and finger-merged):
 
 | corner | sampling phase (PHI1 high) | amplify phase (PHI2 high) |
 |---|---|---|
-| tt | 3.26 pF | 0.66 pF |
-| slow_cold | 2.99 pF | 0.68 pF |
-| slow_hot | 3.50 pF | 0.69 pF |
-| fast_hot | 3.39 pF | 0.63 pF |
+| tt | 3.26 pF | 0.67 pF |
+| slow_cold | 3.00 pF | 0.69 pF |
+| slow_hot | 3.51 pF | 0.70 pF |
+| fast_hot | 3.40 pF | 0.64 pF |
 
 The sampling phase's figure is the sampling capacitors (0.4 pF a side) and, mostly, the channels of the on
 sampling switches to their gates; size the input drivers for it, settling to a fraction of an LSB within the
@@ -92,12 +92,13 @@ IP parks the pin at VDDA, so the source's current falls to zero.
 ## Results
 
 Every figure below comes from one run unless it says otherwise: `.ci/run` (`signoff run signoff/BLOCK.toml` for
-each drawn leaf, then `signoff run signoff/sulpipe.toml`) on a clean clone of commit 3aa8900, 2026-12-23, with an
+each drawn leaf, then `signoff run signoff/sulpipe.toml`) on a clean clone of commit a7a0380, 2026-12-24, with an
 empty HOME, on 8 cores. Each table says where its figures come from:
 
-- **extracted**: transistors; stages 1 and 2 (each MDAC with its opamp), the threshold ladder and the bias
-  distributor from the C-only extractions of their layouts, every other block from its schematic, the logic by
-  d_cosim;
+- **extracted**: transistors; the six drawn leaves (the three MDACs, each with its opamp, the comparator, the
+  threshold ladder and the bias distributor) from the C-only extractions of their layouts with parallel
+  fingers merged (`python/sulpipe/merge.py`), the clock generator and the DAC decoder from their schematics,
+  the logic by d_cosim;
 - **drawn leaf alone**: one drawn block, extracted, in its own configuration;
 - **schematic**: a block alone from its schematic;
 - **model**: the real-number SystemVerilog model (`model/sulpipe_model.sv`) with the product's logic, fitted at
@@ -118,59 +119,68 @@ The specification's table of that run, row by row, is in the README. The tables 
 | sulpipe_ladder | 11,166 | 539 |
 | sulpipe_bias | 6,361 | 413 |
 
-**Converter on the 128-sample ramp (transistors, stages 1 and 2, ladder and bias extracted; bench ramp)**
+**Converter on the 128-sample ramp (transistors, the six drawn leaves extracted and finger-merged; bench ramp)**
 
 | corner | max code error (LSB) | end codes (LSB) | best lag | OOR mismatches | OOR low beyond FS (of 6) | Vref at the pins (V) | power (mW) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 4 | 0 | 0 | 0.49904 | 2.419 |
-| slow_cold | 0 | 0 | 4 | 0 | 0 | 0.49909 | 2.190 |
-| slow_hot | 0 | 0 | 4 | 0 | 0 | 0.49916 | 2.279 |
-| fast_hot | 0 | 0 | 4 | 0 | 0 | 0.49899 | 2.677 |
+| tt | 0 | 0 | 4 | 0 | 0 | 0.49901 | 2.535 |
+| slow_cold | 0 | 0 | 4 | 0 | 0 | 0.49906 | 2.288 |
+| slow_hot | 0 | 0 | 4 | 0 | 0 | 0.49913 | 2.379 |
+| fast_hot | 0 | 0 | 4 | 0 | 0 | 0.49896 | 2.812 |
 
-**Model against transistors (model fitted at the corner; bench model)**
+**Model against transistors on the same ramp (model fitted at the corner; bench ramp)**
 
-| corner | SNDR (dB) | ENOB | dev_lsb | lag | model_lag | DNL max (LSB) | INL max (LSB) | missing codes |
-|---|---|---|---|---|---|---|---|---|
-| tt | 43.45 | 6.92 | 0 | 4 | 4 | 0.063 | 0.077 | 0 |
-| slow_cold | 43.49 | 6.93 | 0 | 4 | 4 | 0.061 | 0.045 | 0 |
-| slow_hot | 43.33 | 6.91 | 0 | 4 | 4 | 0.079 | 0.105 | 0 |
-| fast_hot | 43.27 | 6.90 | 0 | 4 | 4 | 0.095 | 0.146 | 0 |
+| corner | dev_lsb | transistor lag | model_lag |
+|---|---|---|---|
+| tt | 0 | 4 | 4 |
+| slow_cold | 0 | 4 | 4 |
+| slow_hot | 0 | 4 | 4 |
+| fast_hot | 0 | 4 | 4 |
 
-**Fitted stage parameters (bench model; stages 1 and 2, ladder and bias extracted)**
+**Model alone (model fitted at the corner; bench model)**
+
+| corner | SNDR (dB) | ENOB | DNL max (LSB) | INL max (LSB) | missing codes |
+|---|---|---|---|---|---|
+| tt | 43.38 | 6.91 | 0.063 | 0.077 | 0 |
+| slow_cold | 43.43 | 6.92 | 0.063 | 0.051 | 0 |
+| slow_hot | 43.25 | 6.89 | 0.143 | 0.110 | 0 |
+| fast_hot | 43.17 | 6.88 | 0.159 | 0.134 | 0 |
+
+**Fitted stage parameters (bench model; the six drawn leaves extracted and finger-merged)**
 
 | corner | stage 1 gain, D = 0 | stage 2 gain | stages 3-5 gain | stage 1 tau (ns) | stage 1 slew (V/ns) | stage 1 noise (uV rms) | stage threshold (mV) | flash threshold (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.9983 | 1.9967 | 1.9968 | 5.75 | 1.11 | 174 | 125.25 | 250.75 |
-| slow_cold | 1.9998 | 1.9975 | 1.9971 | 5.37 | 0.70 | 145 | 125.75 | 251.25 |
-| slow_hot | 1.9976 | 1.9961 | 1.9961 | 7.17 | 0.99 | 190 | 125.25 | 249.75 |
-| fast_hot | 1.9959 | 1.9954 | 1.9946 | 6.57 | 1.17 | 213 | 125.75 | 250.75 |
+| tt | 1.9983 | 1.9969 | 1.9929 | 5.75 | 1.11 | 174 | 125.25 | 248.75 |
+| slow_cold | 1.9998 | 1.9978 | 1.9938 | 5.37 | 0.70 | 145 | 125.75 | 250.25 |
+| slow_hot | 1.9976 | 1.9970 | 1.9932 | 7.17 | 0.99 | 190 | 125.25 | 249.75 |
+| fast_hot | 1.9959 | 1.9955 | 1.9914 | 6.57 | 1.17 | 213 | 125.25 | 249.25 |
 
-**First stage (bench residue: stages 1 and 2 extracted, 10 fixed-seed mismatch samples)**
+**First stage (bench residue: stages 1 and 2 extracted and finger-merged, 10 fixed-seed mismatch samples)**
 
 | corner | residue gain | input-referred offset, D = 0 (mV) |
 |---|---|---|
-| tt | 1.9965 to 1.9980 | -1.67 to 2.87 |
-| slow_cold | 1.9982 to 2.0002 | -1.75 to 2.76 |
-| slow_hot | 1.9930 to 1.9949 | -1.63 to 2.65 |
-| fast_hot | 1.9919 to 1.9938 | -1.67 to 3.01 |
+| tt | 1.9970 to 1.9980 | -1.85 to 2.19 |
+| slow_cold | 1.9989 to 2.0006 | -1.96 to 2.08 |
+| slow_hot | 1.9928 to 1.9952 | -1.81 to 2.12 |
+| fast_hot | 1.9922 to 1.9941 | -1.88 to 2.49 |
 
 **Converter on a coherent sine near Nyquist, transistors, beside the model (benches sine and model)**
 
 | corner | transistors: SNDR (dB), 128 points, 63/128 x 10 MHz | ENOB | model: SNDR (dB), 2048 points, 1021/2048 x 10 MHz |
 |---|---|---|---|
-| tt | 42.96 | 6.84 | 43.45 |
-| slow_cold | 43.36 | 6.91 | 43.49 |
-| slow_hot | 42.62 | 6.79 | 43.33 |
-| fast_hot | 42.97 | 6.85 | 43.27 |
+| tt | 42.69 | 6.80 | 43.38 |
+| slow_cold | 43.44 | 6.92 | 43.43 |
+| slow_hot | 42.41 | 6.75 | 43.25 |
+| fast_hot | 42.62 | 6.79 | 43.17 |
 
 **Interfaces: mean charge each reference source gives per conversion, on the ramp (bench ramp; negative: the converter returns charge into the source)**
 
 | corner | VREFP (pC) | VREFN (pC) |
 |---|---|---|
-| tt | 1.102 | -0.819 |
-| slow_cold | 1.015 | -0.809 |
-| slow_hot | 0.938 | -0.743 |
-| fast_hot | 1.171 | -0.855 |
+| tt | 1.129 | -0.849 |
+| slow_cold | 1.043 | -0.840 |
+| slow_hot | 0.964 | -0.782 |
+| fast_hot | 1.193 | -0.882 |
 
 **Drawn sulpipe_mdac1 alone into 1.71 pF a side, its next stage's input (signoff/mdac1.toml)**
 
@@ -208,14 +218,14 @@ The specification's table of that run, row by row, is in the README. The tables 
 | slow_hot | 0.50 | 0.35 | 0 |
 | fast_hot | 0.70 | 0.20 | 0 |
 
-**Wake-up and power-down (transistors, stages 1 and 2, ladder and bias extracted; benches wake, powerdown, powerdown_ic)**
+**Wake-up and power-down (transistors, the six drawn leaves extracted and finger-merged; benches wake, powerdown, powerdown_ic)**
 
 | corner | worst code from 2 us (LSB) | from 1 us (LSB) | settled vs ideal (LSB) | DVALID after EN (us) | worst code with DVALID (LSB) | power-down VDDA current (uA) | from a latch midpoint (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 1.44 | 0 | 0.084 | 0.003 |
-| slow_cold | 0 | 0 | 0 | 1.44 | 0 | 0.077 | 0.002 |
-| slow_hot | 0 | 0 | 0 | 1.44 | 0 | 0.113 | 0.037 |
-| fast_hot | 0 | 0 | 0 | 1.44 | 0 | 0.174 | 0.076 |
+| tt | 0 | 0 | 0 | 1.44 | 0 | 0.124 | 0.005 |
+| slow_cold | 0 | 0 | 0 | 1.44 | 0 | 0.134 | 0.003 |
+| slow_hot | 0 | 0 | 0 | 1.44 | 0 | 0.148 | 0.035 |
+| fast_hot | 0 | 0 | 0 | 1.44 | 0 | 0.193 | 0.072 |
 
 **Clock generator and the strobe window's two sides (bench clkgen, schematic)**
 
@@ -290,9 +300,9 @@ the fast corner is the wake sequencer's DONE flop on itself.
 ### Model SNDR by `make sndr`
 
 `doc/model_sndr.csv` (generated by `make model` then `make sndr` at each corner; the row `slow_cold,125`
-is the slow corner at 125 C, the settings of slow_hot) holds 43.23 to 43.41 dB. Those fits keep the fit decks'
-own reference pins, where the `model` bench scales Vref to the converter's pins from its transistor ramp,
-so they differ from the table above by up to 0.1 dB.
+is the slow corner at 125 C, the settings of slow_hot) holds 43.23 to 43.41 dB, from fits on commit 6692471
+(stages 1 and 2, the ladder and the bias extracted, fingers not merged); the `model` bench of the run above,
+every drawn leaf extracted and merged, gives 43.17 to 43.43 dB. Both keep the fit decks' own reference pins.
 
 ### Noise and settling in the model
 
@@ -308,4 +318,4 @@ Every row of the specification is met at every corner; the sign-off verdict of t
 What is not characterised: corners outside the signed-off four (see `doc/crossings.md`, made by
 `make crossings`, for the crossings of process, temperature, supply and RC), mismatch in the model (the
 model is fitted at nominal devices; the stage-1 residue and offset rows carry fixed-seed mismatch), and
-the blocks other than the stage-1 core are not drawn.
+the clock generator, the DAC decoder and the macro around the blocks are not drawn.
