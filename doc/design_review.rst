@@ -1,7 +1,7 @@
 sulpipe design review table
 ===========================
 
-Each fault of the design review, every round (F1 to F12, R2-1 and R2-2, R3-1 to R3-5, R4-1 to R4-5, R5-1 to R5-7): the
+Each fault of the design review, every round (F1 to F12, R2-1 and R2-2, R3-1 to R3-5, R4-1 to R4-5, R5-1 to R5-7, R6-1 to R6-14): the
 failing case, its severity, the fix (or the reason for none), the test or run that shows it gone, and its
 state today. A run is named by its bench and corner in ``signoff run signoff/sulpipe.toml`` (or a drawn
 block's ``signoff/BLOCK.toml``) as ``.ci/run`` ran it; the README's results name that run's commit and date.
@@ -83,7 +83,8 @@ but a limit still holds; *low*, the project's own form or cost.
      - high
      - Two wakes at the centres of codes 124 and 3 (residue +-0.445 V); row ``wake_settled`` (each wake
        within 1 LSB of the ideal code).
-     - Fault ``slow_bias_start`` (300 pF on VBN, a deliberate-bug patch) must fail ``wake_settled``.
+     - Fault ``slow_bias_start`` (300 pF on VBN, a deliberate-bug patch) must fail ``wake_settled``; since issue 14
+       ``wake_settled_short``, the same figure at fast_hot with VDDD 1.6 V.
      - gone: each wake settles to codes 124 and 3 at every corner; the fault ``slow_bias_start`` was caught, 1 of 1 (CI run of commit cbf2399).
    * - F10
      - The residue-gain budget did not add up (5.5 time constants reach 0.41%), and the bandwidth line had
@@ -219,7 +220,7 @@ but a limit still holds; *low*, the project's own form or cost.
        so ``model_matches_transistors`` fails). In a drawn block a fault is an LVS-clean layout slip aimed at its own
        row. The rule is in ``doc/design.md``, section 6.
      - The faults check of every configuration.
-     - fixed: the three circuit and logic faults (``slow_bias_start`` on ``wake_settled``, ``adc_stage3_input_crossed`` on ``model_matches_transistors``, ``logic_stage4_weight``) and the five layout slips (``sn_strap_unshielded``, ``mdac2_dp_strap_beside_sp``, ``cmp_san_stub``, ``ladder_ena_over_vthp``, ``bias_fc_over_vbp``) each caught in its configuration: the faults of ``signoff/sulpipe.toml`` as the README's results say, and each block's slip in its own configuration (CI run of commit 3aa8900).
+     - fixed: the circuit, logic and converter-layout faults (``slow_bias_start`` on ``wake_settled_short``, ``adc_stage3_input_crossed`` on ``ramp_model_matches_short``, ``mdac1_vout_met5_over_summing_nodes`` on ``model_sndr_short``, ``logic_stage4_weight``) and the five layout slips (``sn_strap_unshielded``, ``mdac2_dp_strap_beside_sp``, ``cmp_san_stub``, ``ladder_ena_over_vthp``, ``bias_fc_over_vbp``) each caught in its configuration: the faults of ``signoff/sulpipe.toml`` as the README's results say, and each block's slip in its own configuration (clean-clone CI run of commit a7a0380).
    * - R5-3
      - A macro extraction cannot replace the leaves' in the ramp (a listed parent hides its children's layouts; the
        routed logic would run as transistors; two grounds short through the substrate).
@@ -260,4 +261,117 @@ but a limit still holds; *low*, the project's own form or cost.
      - The ``sine`` bench (coherent 128-point sine near Nyquist) runs the levers and, by its parameter SOLVER, gear with
        trtol 1 and a tight reference; the validity of each setting is written in ``doc/design.md``, section 7.
      - Row ``sine_sndr`` (>= 40 dB) at every corner; the validation table.
-     - partly: ``sine_sndr`` met at every corner, 42.63 dB (slow_hot) to 43.36 dB (slow_cold) beside the model's 43.28 to 43.49 dB (CI run of commit 3aa8900); against gear with trtol 1 at tt the levers moved 5 of 128 codes by 1 LSB and cost 0.32 dB (``doc/design.md``, section 7); the tight-reference run on 128 points did not finish and stands on ``signoff/pending``.
+     - fixed: ``sine_sndr`` met at every corner, 42.63 dB (slow_hot) to 43.36 dB (slow_cold) beside the model's 43.28 to 43.49 dB (CI run of commit 3aa8900); against the tight reference (gear, reltol 1e-4, 0.2 ns steps; 42.82 dB, 99.3 CPU-minutes) at tt the levers moved 6 of 128 codes by 1 LSB and cost 0.13 dB, gear with trtol 1 moved 2 (runs of 2026-12-24 on every drawn leaf merged, ``doc/design.md``, section 7); ``sine_sndr`` met at every corner in the CI run of a7a0380, 42.41 dB (slow_hot) to 43.44 dB (slow_cold).
+   * - R6-1
+     - Magic extracts each finger as its own device (mdac1 300 MOS against 53 in its schematic, mdac2 208, mdac3 168,
+       the comparator 64): the converter's transients grew threefold with every drawn leaf extracted, and the
+       comparator and stage 3 stayed out of the converter for time.
+     - medium
+     - ``python/sulpipe/merge.py``: parallel fingers on the same four nets with the same model, L and W become one
+       instance with ``m = mult = n`` and one finger's W, AD, AS, PD, PS; a device with its four terminals on one
+       net is dropped; every capacitor kept. It runs in every build that writes a drawn leaf's GDS; the six cells
+       of ``signoff/sulpipe.toml`` name ``build/merged/{cell}.spice``.
+     - ``tests/test_merge.py`` (known answers); the validation of R6-6; the ramp's minutes a corner.
+     - fixed: MOS instances, Magic to merged: mdac1 300 to 54, mdac2 208 to 54, mdac3 168 to 52, cmp 64 to 42,
+       ladder 6 to 5, bias 42 to 34 (``make layout`` of commit c626f1e); the 128-sample ramp with the fit and the model on it, 9.9 to 11.1 CPU-minutes a corner on one core (tt the most; runs of 2026-12-24), against 17.8 to 20.1 minutes for the ramp and 20.2 to 22.4 for the model bench's second transistor ramp in the CI run of 3aa8900 (``doc/design.md``, section 10).
+   * - R6-2
+     - The shared 128-sample ramp ran twice at every corner (benches ``ramp`` and ``model``), and the check's fault
+       reran the 20-minute model bench at four corners.
+     - medium
+     - ``benches/ramp.py`` (command bench ``ramp``) runs the transistor ramp, fits the model at that corner and runs
+       it on the same ramp (``dev_lsb``, ``model_lag``); the lock reads ``model_matches_transistors`` from
+       ``ramp.dev_lsb``; the ``model`` bench runs no transistor converter.
+     - The run table in the README: one transistor ramp a corner.
+     - fixed: in the clean-clone CI run of a7a0380 (2026-12-24) the run table holds four runs of the 128-sample transistor ramp (bench ``ramp``, one a corner, 12.8 to 14.5 minutes each with the fit and the model on it, 54.8 core-minutes) and none in bench ``model`` (2.6 to 3.5 minutes a corner, 12.1 core-minutes); ``model_matches_transistors`` met at every corner with ``dev_lsb`` 0; the lock copied from the shared lock with this work.
+   * - R6-3
+     - Stages 2 to 5's sampling switches are sized by stage 1's tracking rule though they sample a held residue:
+       1.71 pF a side loads stage 1 for 0.2 pF of Cs + Cf, and opamps 2 and 3 were raised to drive it.
+     - medium
+     - Switches sized from settling (the whole sampling loop's R_on (Cs + Cf) at most a third of tau), loads
+       re-measured, opamps re-sized (architecture, Where the drawn converter stands, item 2).
+     - The loads by AC analysis at every corner; the ota bench and the MDAC rows on them; a power row.
+     - open: the next work (later stages' switches and power).
+   * - R6-4
+     - The strobe window's second side holds 0.9 ns with a 0.5 ns allowance for the CK-to-P skew along the clock
+       spine, which nothing has measured (fast_hot 0.915 ns).
+     - high
+     - The macro measures the skew on its drawn clock routes and replaces the allowance.
+     - The macro's own row on the skew.
+     - open: the macro is not drawn yet.
+   * - R6-5
+     - Once one bench makes both records, nothing showed that ``dev_lsb`` can fail: a record paired with itself
+       would pass.
+     - high
+     - Row ``ramp_model_matches_short`` on ``ramp.dev_lsb`` at the one-corner short ramp (fast_hot, VDDD 1.6 V);
+       the top-level fault ``adc_stage3_input_crossed`` is aimed at it: the transistors move, the fitted model
+       does not.
+     - The faults check of ``signoff/sulpipe.toml``.
+     - fixed: ``ramp_model_matches_short`` met (``dev_lsb`` 0); with ``adc_stage3_input_crossed`` planted it fails, the fault caught on one short-ramp run of 5.4 minutes (clean-clone CI runs of eaa59ba and a7a0380, 2026-12-24; faults 4 of 4).
+   * - R6-6
+     - Equal codes at code centres cannot validate the merge: they are blind below 0.5 LSB, and the residue row
+       has 0.0019 of margin.
+     - medium
+     - Magic's netlist against the merged one with mismatch off at fast_hot and slow_cold: residue gain,
+       comparator offset, the short ramp's codes; the known-answer test checks the sums of W, AD, AS, PD, PS and
+       each net pair's capacitance.
+     - The validation table in ``doc/design.md``, section 10; ``tests/test_merge.py``.
+     - fixed: with mismatch off, Magic's netlist against the merged one: mdac1 residue gain 1.99209 and 1.99207 at fast_hot, 1.99864 and 1.99863 at slow_cold; the comparator's systematic offset on the same 0.1 mV step at both corners (0.7 and 0.2 mV); the 34-sample short ramp's codes equal at both corners (0 of 34 differ); CPU time over 2.0 on the ramp, 3.2 to 3.9 on the residue, 1.4 on the comparator (runs of 2026-12-24 on commit 1766dd6; the table in ``doc/design.md``, section 10). ``tests/test_merge.py`` passes.
+   * - R6-7
+     - A stale merged netlist would be simulated: a fault's ``make layout-BLOCK`` that wrote the GDS alone would
+       leave the old merged file and the fault missed.
+     - high
+     - The merge runs in every build that writes a drawn leaf's GDS (``make layout``, ``make layout-BLOCK``, each
+       fault's build); ``extracted`` stands in ``signoff/sulpipe.toml`` only; each block's configuration keeps
+       Magic's extraction.
+     - Each layout fault caught; the converter's layout fault ``mdac1_vout_met5_over_summing_nodes`` caught through the merge.
+     - fixed: ``mdac1_vout_met5_over_summing_nodes`` built by ``make layout-mdac1``, which writes the GDS and then the merged netlist, and caught on ``model_sndr_short`` (CI run of a7a0380; on ``model_sndr`` at four corners in the CI run of eaa59ba); each block's own slip caught in its configuration on Magic's extraction in the same runs.
+   * - R6-8
+     - Stage 1's residue gain stands at 1.9919 at fast_hot (0.40%) against the budget's 0.31%.
+     - medium
+     - The error broken down on the extraction, then the static lever that the overrunning share calls for.
+     - The breakdown in ``doc/design.md`` beside the row's figure.
+     - open: the next work (later stages' switches and power); the locked row (at least 1.99) is met.
+   * - R6-9
+     - The CI figures did not add up: the merge's gain was assumed from device counts, the fit would run in all
+       eight ramp runs, and 400 core-minutes is 200 minutes on 2 cores.
+     - medium
+     - The merged ramp timed before the budget was set; the fit runs only in ramp runs that a ``dev_lsb`` row
+       reads; CI at most 75 minutes on 8 cores and 300 core-minutes.
+     - The run table in the README.
+     - partly: the clean-clone CI run of a7a0380 (2026-12-24, 8 cores, one low-priority run outside CI beside it) took 49.2 minutes and 298.7 core-minutes (wall-clock minutes of each run folder, summed), within the 75 minutes and 300 core-minutes; that of eaa59ba, with three low-priority runs beside it and the two faults still at four corners, 52.6 minutes and 318.8. Not yet within 220 core-minutes or the specification's 30 minutes (on 2 cores the same core-minutes are about 150 minutes); the run table is in the README.
+   * - R6-10
+     - The later stages' switches would be judged only on benches that leave them out (ideal network in ``ota``,
+       the MDAC rows reading the driving opamp's output).
+     - high
+     - A row on what stage 2 holds at its early phase's fall against stage 1's settled residue (at most 0.05%);
+       each drawn MDAC's full-scale step overshoot at most 10% at every corner.
+     - Both rows at every corner.
+     - open: the next work (later stages' switches and power).
+   * - R6-11
+     - ``benches/clkgen.sp`` loads each phase with a fixed 3.5 pF; lighter switches would shrink the strobe
+       window's second side unseen.
+     - high
+     - Each phase's load set to its gate and wiring capacitance measured on the redrawn extractions before the
+       tapers are re-sized.
+     - The clkgen rows on the measured loads.
+     - open: the next work (later stages' switches and power).
+   * - R6-12
+     - Re-sizing opamp 1 breaks mdac1's LVS, and a gain near 66 dB would spend the residue row's margin.
+     - medium
+     - The residue-gain breakdown first, opamp 1's gain bounded by the residue row, the three MDACs redrawn once.
+     - The three block configurations; the areas before and after.
+     - open: the next work (later stages' switches and power).
+   * - R6-13
+     - No planted fault moved a figure of the model once stage 2's circuit fault moved to the top level.
+     - high
+     - An LVS-clean layout slip in a drawn leaf that the fit decks instantiate, built through the merge, aimed at
+       the model's own figures on the model bench.
+     - The faults check of ``signoff/sulpipe.toml``.
+     - fixed: ``mdac1_vout_met5_over_summing_nodes`` (+12.0 fF VOUTP-SP and VOUTN-SN in the merged extraction, DRC and LVS clean) moves the fitted stage-1 gain from 1.996 to 1.884 and the model's SNDR from 43.17 to 36.97 dB at fast_hot (runs on 1766dd6, in ``signoff/sulpipe.toml`` beside the fault); caught on ``model_sndr_short`` in the CI run of a7a0380 and on ``model_sndr`` at every corner in that of eaa59ba.
+   * - R6-14
+     - The order let ``sine_solver_reference`` stay pending with its CPU-minutes while its done-when allowed only
+       limits missed after three attempts.
+     - low
+     - The done-when names that exception.
+     - ``signoff/pending`` at the landing.
+     - fixed: the tight reference finished at tt (42.82 dB, 99.3 CPU-minutes; its deck run by ngspice directly after signoff's own run of it was stopped by hand, ``doc/design.md``, section 7), and ``sine_solver_reference`` left ``signoff/pending``.

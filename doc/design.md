@@ -437,27 +437,32 @@ The `sine` bench drives the converter with a coherent 128-point sine near Nyquis
 -0.5 dBFS), whose samples fall anywhere within their codes, and its parameter SOLVER runs the same deck on
 three settings: 0, the converter decks' own (trap, bypass=1, KLU, trtol 7, steps up to 1 ns); 1, gear,
 bypass=0, trtol 1; 2, the tight reference (gear, bypass=0, trtol 1, reltol 1e-4, steps up to 0.2 ns). Runs
-of `signoff sim signoff/sulpipe.toml sine --corner tt --at solver=0,1,2 -j 3` on commit 675cf48 (stages 1
-and 2, the ladder and the bias extracted, the comparator and stage 3 on their schematics; 2026-12-23, beside
-other runs on the 8 cores):
+at tt on the tree of commit eaa59ba (every drawn leaf extracted and finger-merged; the sine deck as in
+a7a0380), 2026-12-24: settings 0 and 1 by `signoff sim signoff/sulpipe.toml sine --corner tt --samples 0
+--at solver=0,1,2 -j 3` at low priority beside two clean-clone CI runs, so their minutes are wall-clock and
+long; setting 2's run in that command was stopped by hand after 61 CPU-minutes, as it could not have ended
+within the bench's time limit at that priority, and the deck that signoff wrote for it
+(`spec/sine/tt_solver_2.0/run.sp`, with signoff's `.spiceinit`, one thread) was run by ngspice directly,
+outside signoff, and read by `benches/sine_post.py`:
 
-| setting | SNDR (dB) | ENOB | codes that differ from setting 1 | minutes |
+| setting | SNDR (dB) | ENOB | codes that differ from setting 2 | minutes |
 |---|---|---|---|---|
-| 0, the converter decks' (trap, bypass=1, trtol 7) | 42.71 | 6.80 | 5 of 128, each by 1 LSB | 15.5 |
-| 1, gear, bypass=0, trtol 1 | 43.03 | 6.86 | - | 58 |
-| 2, tight reference (gear, reltol 1e-4, 0.2 ns steps) | not measured: the run was stopped unfinished after 101 CPU-minutes (at low priority beside the CI run, from 22:49) | | | |
+| 0, the converter decks' (trap, bypass=1, trtol 7) | 42.69 | 6.80 | 6 of 128, each by 1 LSB (samples 16, 19, 34, 68, 102, 114) | 42 wall, at low priority |
+| 1, gear, bypass=0, trtol 1 | 42.86 | 6.83 | 2 of 128, each by 1 LSB (samples 73, 120) | 107 wall, at low priority |
+| 2, tight reference (gear, reltol 1e-4, 0.2 ns steps) | 42.82 | 6.82 | - | 99.3 CPU-minutes (155 wall, at low priority) |
+
+Settings 0 and 1 differ from each other in 8 codes, each by 1 LSB. The CI run of a7a0380 runs
+setting 0: its `sine_sndr` at tt is 42.69 dB, the figure above.
 
 What each setting is valid for:
 - The converter decks' settings (0) are valid for every figure read at a code centre or from an average:
   the ramp's codes, end codes, lag and OOR figures, the wake bench's codes, power and Vref at the pins (every
-  ramp code was equal under both at the four corners, R3-5). On a fast input they move codes that lie within
-  about 0.1 LSB of a transition by 1 LSB and cost 0.32 dB of SNDR at tt against setting 1: the sine row
-  (at least 40 dB) is judged on them as a figure on the low side, 2.7 dB above its limit at tt.
-- Setting 1 stands as the reference for the sine's codes on the strength of the review's runs outside the
-  project, which gave the same 64 codes under it as under the tight reference (gear, reltol 1e-4, 0.2 ns
-  steps); this project's own tight-reference run on the 128-point sine did not finish (above), so that
-  equality is not shown here for 128 points. Until it is, the sine row's figure under setting 0 is read as
-  up to 0.32 dB low.
+  ramp code was equal under both at the four corners, R3-5). On a fast input they move codes that lie close
+  to a transition by 1 LSB: against the tight reference at tt, 6 of 128 codes and 0.13 dB of SNDR. The sine
+  row (at least 40 dB) is judged on them as a figure about 0.1 dB on the low side, 2.7 dB above its limit
+  at tt.
+- Setting 1 is not the reference either: it differs from the tight reference in 2 of 128 codes (each
+  1 LSB) and by 0.04 dB. The tight reference stands as the reference for the sine's codes.
 - The powerdown decks keep gear, no bypass and trtol 1 (below).
 
 The `powerdown_ic` bench (signoff sim, tt and fast_hot) put the 78 latch and StrongARM nodes at VDDA/2 in
@@ -616,7 +621,15 @@ same ramp, 0 LSB from ideal on all 128 codes and 0 between model and transistors
 A trial of a 2 ns time-step cap made the short ramp slower (doc/failures.md).
 
 The run table (bench x corners x samples x at -> runs x minutes) of the latest CI run is in the README's
-results.
+results. Clean-clone `.ci/run` of a7a0380 (2026-12-24, 8 cores): 49.2 minutes and 298.7 core-minutes, within
+the 75 minutes and 300 core-minutes; the blocks' own configurations 11 minutes (the comparator's rows 451 s,
+its `strobe` bench 6.8 to 7.5 minutes a corner), the converter's rows 32 minutes, its four faults 6. The
+largest items: the 128-sample ramp with its fit and model (54.8 core-minutes), the sine (54.5), the
+comparator's 160 offset samples (27.2), `strobe` (28.8), the wake bench at its seven runs (39.4). The
+clean-clone run of eaa59ba, its `slow_bias_start` and `mdac1_vout_met5_over_summing_nodes` aimed at
+four-corner rows, took 52.6 minutes and 318.8 core-minutes. What would close the gap to 30 minutes, not
+done: the blocks' configurations run beside the converter's instead of before it (11 minutes of wall
+time), and each of the four items above made shorter without weakening its row.
 
 ## 11. Later work
 
