@@ -83,7 +83,7 @@ but a limit still holds; *low*, the project's own form or cost.
      - high
      - Two wakes at the centres of codes 124 and 3 (residue +-0.445 V); row ``wake_settled`` (each wake
        within 1 LSB of the ideal code).
-     - Fault ``slow_bias_start`` (300 pF on VBN, a deliberate-bug patch) must fail ``wake_settled``; since issue 14
+     - Fault ``slow_bias_start`` (300 pF on VBN, a deliberate-bug patch) must fail ``wake_settled``; now
        ``wake_settled_short``, the same figure at fast_hot with VDDD 1.6 V.
      - gone: each wake settles to codes 124 and 3 at every corner; the fault ``slow_bias_start`` was caught, 1 of 1 (CI run of commit cbf2399).
    * - F10
@@ -288,7 +288,7 @@ but a limit still holds; *low*, the project's own form or cost.
        1.71 pF a side loads stage 1 for 0.2 pF of Cs + Cf, and opamps 2 and 3 were raised to drive it.
      - medium
      - Switches sized from settling (the whole sampling loop's R_on (Cs + Cf) at most a third of tau), loads
-       re-measured, opamps re-sized (architecture, Where the drawn converter stands, item 2).
+       re-measured, opamps re-sized (``doc/design.md``, section 11).
      - The loads by AC analysis at every corner; the ota bench and the MDAC rows on them; a power row.
      - open: the next work (later stages' switches and power).
    * - R6-4

@@ -604,7 +604,7 @@ scratch files, not part of the project. Time ratio: Magic's CPU seconds over the
 The 128-sample ramp a corner, before: 17.8 to 20.1 minutes a corner for the `ramp` bench and 20.2 to 22.4
 for the `model` bench, which ran the same transistor ramp again (CI run of commit 3aa8900, stages 1 and 2,
 the ladder and the bias extracted by Magic, up to eight runs on the 8 cores); 13.05 minutes for the plain
-ramp deck at tt with all six leaves merged (issue 14's trial on 2e268e4, beside at most three other runs).
+ramp deck at tt with all six leaves merged (a trial merge on 2e268e4, not part of the project, beside at most three other runs).
 After: `signoff sim signoff/sulpipe.toml ramp --corner C --at ns=128 --at step=1 --at c0=0 --at vddd=1.8
 -j 1` on commits 2f9e077 (tt) and 592e631 (the other corners), whose circuits and decks are those of 1766dd6
 (2026-12-24), one run a corner on one core each, beside four to seven other runs:

@@ -99,7 +99,7 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   is the right one.
 - Fix: the post script also prints settled_err_lsb (settled code against the ideal code of the input), held by
   the project row `wake_settled`; the patch is the [[fault]] `slow_bias_start`, which must fail that row.
-  The clean-clone run of commit de6049d caught it (faults: 1 of 1). Since issue 14 the fault is aimed at
+  The clean-clone run of commit de6049d caught it (faults: 1 of 1). Now the fault is aimed at
   `wake_settled_short`, the same figure on the one-corner run of `wake_pairing_low`.
 
 ## Stage-1 core layout: the input pair's source strips had no metal
@@ -315,3 +315,15 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
 - Cause: not found; the two runs' accepted and rejected time-step counts were not compared. The lever was
   dropped on its time alone.
 - Fix: none needed; the deck keeps its 1 ns cap, and the trial stays out of the project.
+
+## CI: over its core-minute budget with two faults rerun at four corners
+- What: the clean-clone CI run of eaa59ba (2026-12-24) passed in 52.6 minutes but took 318.8 core-minutes
+  (wall-clock minutes of its run folders, summed, three low-priority runs beside it), over the 300 of the CI
+  budget (doc/design.md, section 10).
+- Cause: `slow_bias_start` (row `wake_settled`) and `mdac1_vout_met5_over_summing_nodes` (row `model_sndr`)
+  reran their benches at each of their rows' four corners: 21.9 and 10.4 core-minutes, though each failed
+  at every corner (settled_err_lsb 29; model SNDR under 40 dB).
+- Fix: each is aimed at a one-corner row that reads a run the rows make anyway, `wake_settled_short` (the wake
+  run of `wake_pairing_low`) and `model_sndr_short` (the model bench at fast_hot), beside the rows that hold
+  every corner (commit a7a0380). The clean-clone CI run of a7a0380 caught both (faults 4 of 4), its faults
+  took 12.3 core-minutes, the whole run 49.2 minutes and 298.7 core-minutes.
