@@ -124,16 +124,16 @@ def tap_column(cx, ya, yb, kind):
 
 
 def mos(kind, xc0, y0, W, L, pitch, gates, gate_side):
-    """One diffusion of fingers (poly vertical). kind n, nl (lvt) or p.
+    """One diffusion of fingers (poly vertical). kind n, nl (lvt), p or pl (lvt).
     Column j (source/drain) is centred at xc0 + j*pitch; finger i lies between columns i and i+1.
     gates: list of gate nets, one a finger; each finger gets its own poly pad and contact on
     gate_side ('down' or 'up'). Returns the gate contacts [(x, y, net)], one a finger."""
     nf = len(gates)
     dx0, dx1 = xc0 - 0.18, xc0 + nf * pitch + 0.18
     rect('diff', dx0, y0, dx1, y0 + W)
-    imp = 'psdm' if kind == 'p' else 'nsdm'
+    imp = 'psdm' if kind in ('p', 'pl') else 'nsdm'
     rect(imp, dx0 - 0.2, y0 - 0.125, dx1 + 0.2, y0 + W + 0.125)
-    if kind == 'nl':
+    if kind in ('nl', 'pl'):
         rect('lvtn', dx0 - 0.18, y0 - 0.18, dx1 + 0.18, y0 + W + 0.18)
     for j in range(nf + 1):
         sd_contacts(xc0 + j * pitch, y0, y0 + W)
@@ -182,12 +182,12 @@ def block(kind, x0, y0, W, L, gates, cols, col_buses, gate_buses, taps=True, gat
     xcN = xc0 + nf * pitch
     tapx1 = xcN + 0.18 + 0.4 + 0.17
     x1 = tapx1 + 0.17
-    sup = 'VDDA' if kind == 'p' else 'VSSA'
+    sup = 'VDDA' if kind in ('p', 'pl') else 'VSSA'
     pads = mos(kind, xc0, y0, W, L, pitch, gates, gate_side)
     if taps:
         for tx in (tapx0, tapx1):
-            tap_column(tx, y0, y0 + W, 'ntap' if kind == 'p' else 'ptap')
-    if kind == 'p':
+            tap_column(tx, y0, y0 + W, 'ntap' if kind in ('p', 'pl') else 'ptap')
+    if kind in ('p', 'pl'):
         rect('nwell', x0 - 0.3, y0 - 1.0, x1 + 0.3, y0 + W + 1.0)
     up = gate_side == 'down'
     buses, ybus, gbus = {}, {}, {}
@@ -212,11 +212,11 @@ def block(kind, x0, y0, W, L, gates, cols, col_buses, gate_buses, taps=True, gat
     return buses, x1
 
 
-def tgate(x0, y0, Wn, Wp, cols, gn, gp, ext=0.0):
-    """Transmission gate: lvt nfet (L 0.35) under a pfet (L 0.15) on one pitch, so each
-    source/drain column is one met1 strip through both. The column buses (met2) run between the
-    two diffusions: VSSA, the column nets, VDDA. nfet gates down, pfet gates up; ext runs every
-    bus past the gate for more landing room. Returns (buses, x1)."""
+def tgate(x0, y0, Wn, Wp, cols, gn, gp, ext=0.0, plvt=False):
+    """Transmission gate: lvt nfet (L 0.35) under a pfet (L 0.15; with plvt an lvt pfet, L 0.35)
+    on one pitch, so each source/drain column is one met1 strip through both. The column buses
+    (met2) run between the two diffusions: VSSA, the column nets, VDDA. nfet gates down, pfet
+    gates up; ext runs every bus past the gate for more landing room. Returns (buses, x1)."""
     pitch = 0.71
     nf = len(cols) - 1
     tapx0 = x0 + 0.17
@@ -226,7 +226,8 @@ def tgate(x0, y0, Wn, Wp, cols, gn, gp, ext=0.0):
     x1 = tapx1 + 0.17
     yp = y0 + Wn + 3.0                                   # pfet diffusion bottom
     npads = mos('nl', xc0, y0, Wn, 0.35, pitch, [gn] * nf, 'down')
-    ppads = mos('p', xc0, yp, Wp, 0.15, pitch, [gp] * nf, 'up')
+    ppads = mos('pl', xc0, yp, Wp, 0.35, pitch, [gp] * nf, 'up') if plvt else \
+        mos('p', xc0, yp, Wp, 0.15, pitch, [gp] * nf, 'up')
     for tx in (tapx0, tapx1):
         tap_column(tx, y0, y0 + Wn, 'ptap')
         tap_column(tx, yp, yp + Wp, 'ntap')
