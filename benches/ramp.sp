@@ -16,6 +16,9 @@ sulpipe ramp: the whole converter on a 128-sample full-scale ramp
 * at every corner, and every wake code read 1 us or more after EN is right (wake bench)
 .param T=100n N0=18 TS=45n
 .param NS=128 STEP=1 C0=0
+* VICM: the input common mode (0.9 V; the input common-mode range search, python/sulpipe/cm_range.py,
+* moves it through signoff's `at`)
+.param VICM=0.9
 .param TS0={N0*T+TS}
 .param LSB={1/128}
 * vin(t) = -0.5 + (C0 + STEP (t - TS0)/T + 0.5)/128, from 3 samples before to NS+3 after
@@ -28,8 +31,8 @@ sulpipe ramp: the whole converter on a 128-sample full-scale ramp
 .csparam tstop={(N0+NS+8)*T}
 .csparam tp0={TS0}
 .csparam tp1={TS0+NS*T}
-VIP vinp_s 0 pwl(0 {0.9+VA/2} {TA} {0.9+VA/2} {TB} {0.9+VB/2})
-VIN vinn_s 0 pwl(0 {0.9-VA/2} {TA} {0.9-VA/2} {TB} {0.9-VB/2})
+VIP vinp_s 0 pwl(0 {VICM+VA/2} {TA} {VICM+VA/2} {TB} {VICM+VB/2})
+VIN vinn_s 0 pwl(0 {VICM-VA/2} {TA} {VICM-VA/2} {TB} {VICM-VB/2})
 * EN rises at 330 ns, 30 ns into phase 1 (off the clock edges)
 VEN en 0 pwl(0 0 330n 0 330.5n {vddd})
 .control
