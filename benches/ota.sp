@@ -83,9 +83,10 @@ EFP1 fbP1 vcm op1 on1 0.5
 EFN1 fbN1 vcm on1 op1 0.5
 VDP1 dp1 0 dc 0.9 pwl(0 0.9 5n 0.9 5.5n 0.675 300n 0.675 300.5n 0.6)
 VDN1 dn1 0 dc 0.9 pwl(0 0.9 5n 0.9 5.5n 1.125 300n 1.125 300.5n 1.2)
-* ================= opamp 2: Cs = Cf = 2 units, load 2 units + 0.82 pF a side
-* Opamp 2's load is stage 3's measured input, 0.92 pF a side (benches/mdac2_residue.sp), and its output
-* wiring ~0.13 pF a side; the first estimate was 0.16 pF.
+* ================= opamp 2: Cs = Cf = 2 units, load 2 units + 0.25 pF a side
+* Opamp 2's load is the budget of stage 3's input, 0.35 pF a side (the next stage's sampling network with
+* its switches' channels, two comparators, the route; benches/mdac2_residue.sp), and its output wiring
+* ~0.13 pF a side (the extraction of sulpipe_mdac3 before its redraw); the measured input is lighter.
 VDDA2 vdd vdda2 0
 VCMO2 vcmo2 0 dc 0.9 ac 0
 X2 vdda2 0 ip2 in2 op2 on2 vcmo2 vbn vbnc vbp vbpc 0 vdd sulpipe_ota2
@@ -101,7 +102,7 @@ XCLP2_0 vcm op2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCLP2_1 vcm op2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 CWSP2 sp2 0 20f
 CWOP2 op2 0 0.13p
-CXP2 op2 0 0.82p
+CXP2 op2 0 0.25p
 RFP2 fbP2 sp2 1G
 RSP2 sp2 dp2 1G
 XCFN2_0 sn2 on2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -112,17 +113,17 @@ XCLN2_0 vcm on2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCLN2_1 vcm on2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 CWSN2 sn2 0 20f
 CWON2 on2 0 0.13p
-CXN2 on2 0 0.82p
+CXN2 on2 0 0.25p
 RFN2 fbN2 sn2 1G
 RSN2 sn2 dn2 1G
 EFP2 fbP2 vcm op2 on2 0.5
 EFN2 fbN2 vcm on2 op2 0.5
 VDP2 dp2 0 dc 0.9 pwl(0 0.9 5n 0.9 5.5n 0.675 300n 0.675 300.5n 0.6)
 VDN2 dn2 0 dc 0.9 pwl(0 0.9 5n 0.9 5.5n 1.125 300n 1.125 300.5n 1.2)
-* ================= opamp 3: Cs = Cf = 1 units, load 2 units + 0.82 pF a side
-* Opamp 3's load is stage 4's measured input, 0.92 pF a side (the next stage's sampling network with its
-* switches' channels, two comparators, the route; benches/mdac3_residue.sp), not 2 units and an estimate,
-* and its output wiring the ~0.13 pF a side of the extraction of sulpipe_mdac3, not 20 fF.
+* ================= opamp 3: Cs = Cf = 1 units, load 2 units + 0.25 pF a side
+* Opamp 3's load is the budget of stage 4's input, 0.35 pF a side (the next stage's sampling network with
+* its switches' channels, two comparators, the route; benches/mdac3_residue.sp), and its output wiring
+* ~0.13 pF a side (the extraction of sulpipe_mdac3 before its redraw); the measured input is lighter.
 VDDA3 vdd vdda3 0
 VCMO3 vcmo3 0 dc 0.9 ac 0
 X3 vdda3 0 ip3 in3 op3 on3 vcmo3 vbn vbnc vbp vbpc 0 vdd sulpipe_ota3
@@ -136,7 +137,7 @@ XCLP3_0 vcm op3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCLP3_1 vcm op3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 CWSP3 sp3 0 20f
 CWOP3 op3 0 0.13p
-CXP3 op3 0 0.82p
+CXP3 op3 0 0.25p
 RFP3 fbP3 sp3 1G
 RSP3 sp3 dp3 1G
 XCFN3_0 sn3 on3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -145,7 +146,7 @@ XCLN3_0 vcm on3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCLN3_1 vcm on3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 CWSN3 sn3 0 20f
 CWON3 on3 0 0.13p
-CXN3 on3 0 0.82p
+CXN3 on3 0 0.25p
 RFN3 fbN3 sn3 1G
 RSN3 sn3 dn3 1G
 EFP3 fbP3 vcm op3 on3 0.5

@@ -7,7 +7,10 @@
 *   before PS, ties SP, SN to VCM and takes the sample; the outputs are shorted together.
 * Amplify (PA high): Cf to its own side's output, Cs to the DAC level of DP/DZ/DN (gated with PA
 *   by sulpipe_dacdec). SP (the caps that sampled VINP) drives the opamp's INN: negative feedback.
-* Switches: transmission gates, nfet_01v8_lvt (L=0.35) + pfet_01v8 (L=0.15).
+* Switches: transmission gates, nfet_01v8_lvt + pfet_01v8_lvt (both L=0.35, W 1:2), sized for
+*   settling (R_on below: the worst over the gate's voltage range at slow_cold, from a DC run of
+*   one 10/20 gate: 1.35 mS at 0.95 V, 1.45 mS at 0.9 V); pfet_01v8 (L 0.15) leaves a dead band
+*   near 1.0 V at slow_cold (0.13 mS for the same gate).
 * See sulpipe design description, section Blocks and ports, MDACs.
 * Drawn by layout/mdac3.py: the extraction carries the wiring, so the schematic has no wire-load estimates.
 .include sulpipe_ota3.spice
@@ -20,53 +23,60 @@ XCFP0 SP BFP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCSN0 SN BSN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCFN0 SN BFN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * ---- sampling: bottom plates track the inputs (PS) ----
-XNSSP VINP PS BSP VSSA sky130_fd_pr__nfet_01v8_lvt w=44 l=0.35 nf=4 ad=6.38 as=6.38 pd=44 ps=44
-XPSSP VINP PSB BSP VDDA sky130_fd_pr__pfet_01v8 w=88 l=0.15 nf=9 ad=12.76 as=12.76 pd=88 ps=88
-*   Cs_P bottom plate to VINP: W=44/88, about four times stage 1's resistance for a quarter of the capacitance
-XNSFP VINP PS BFP VSSA sky130_fd_pr__nfet_01v8_lvt w=44 l=0.35 nf=4 ad=6.38 as=6.38 pd=44 ps=44
-XPSFP VINP PSB BFP VDDA sky130_fd_pr__pfet_01v8 w=88 l=0.15 nf=9 ad=12.76 as=12.76 pd=88 ps=88
+XNSSP VINP PS BSP VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.435 pd=3 ps=3
+XPSSP VINP PSB BSP VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.87 pd=6 ps=6
+*   Cs_P bottom plate to VINP: W 3/6, R_on <= 2464 ohm (0.65-1.15 V, slow_cold). The sampling
+*   loop (this gate beside XNSFP, then XNEP) holds (R/2 + R_EP) (Cs + Cf) = 0.34 ns (0.48 ns with the
+*   whole of one gate), under a third of the tau of opamp 2 or 3 that drives it (0.62 ns of 1.87 ns)
+XNSFP VINP PS BFP VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.435 pd=3 ps=3
+XPSFP VINP PSB BFP VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.87 pd=6 ps=6
 *   Cf_P bottom plate to VINP: as XNSSP
-XNSSN VINN PS BSN VSSA sky130_fd_pr__nfet_01v8_lvt w=44 l=0.35 nf=4 ad=6.38 as=6.38 pd=44 ps=44
-XPSSN VINN PSB BSN VDDA sky130_fd_pr__pfet_01v8 w=88 l=0.15 nf=9 ad=12.76 as=12.76 pd=88 ps=88
+XNSSN VINN PS BSN VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.435 pd=3 ps=3
+XPSSN VINN PSB BSN VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.87 pd=6 ps=6
 *   Cs_N bottom plate to VINN: as XNSSP
-XNSFN VINN PS BFN VSSA sky130_fd_pr__nfet_01v8_lvt w=44 l=0.35 nf=4 ad=6.38 as=6.38 pd=44 ps=44
-XPSFN VINN PSB BFN VDDA sky130_fd_pr__pfet_01v8 w=88 l=0.15 nf=9 ad=12.76 as=12.76 pd=88 ps=88
+XNSFN VINN PS BFN VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.435 pd=3 ps=3
+XPSFN VINN PSB BFN VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.87 pd=6 ps=6
 *   Cf_N bottom plate to VINN: as XNSSP
 * ---- sampling: summing nodes to VCM (PSE, opens first: the sampling instant) ----
-XNEP SP PSE VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPEP SP PSEB VCM VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-*   SP to VCM: at 0.9 V mostly the nfet; small, so its charge injection stays a CM step of a few tens of mV; the P and N gates match
-XNEN SN PSE VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPEN SN PSEB VCM VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNEP SP PSE VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
+XPEP SP PSEB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
+*   SP to VCM: W 4/8, R_on 1724 ohm at 0.9 V (slow_cold), in series with the input gates in the
+*   sampling loop (XNSSP); small, so its charge injection stays a CM step; the P and N gates match
+XNEN SN PSE VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
+XPEN SN PSEB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
 *   SN to VCM: as XNEP
 * ---- sampling: output reset (PS) ----
-XNRST VOUTP PS VOUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPRST VOUTP PSB VOUTN VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-*   shorts the outputs while sampling: each amplify starts from 0 differential
+XNRST VOUTP PS VOUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.29 pd=2 ps=2
+XPRST VOUTP PSB VOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
+*   shorts the outputs while sampling, so each amplify starts from 0 differential: W 2/4,
+*   R_on <= 3695 ohm, under 1 ns into the outputs' ~0.5 pF (the 45 ns phase asks ~5 ns); the opamp resets too
 * ---- amplify: Cf bottom plates to the outputs (PA) ----
-XNAP BFP PA VOUTP VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=2.9 pd=20 ps=20
-XPAP BFP PAB VOUTP VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=40 ps=40
-*   Cf_P to VOUTP, in the feedback loop: R x Cf ~0.2 ns at slow_cold, a pole far above the ~75 MHz loop crossover
-XNAN BFN PA VOUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=2.9 pd=20 ps=20
-XPAN BFN PAB VOUTN VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=40 ps=40
+XNAP BFP PA VOUTP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
+XPAP BFP PAB VOUTP VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
+*   Cf_P to VOUTP, in the feedback loop: W 4/8, R_on <= 1848 ohm over the output swing (slow_cold);
+*   with the DAC gate, (R_A + R_D) Cf/2 = 0.11 ns: a feedback pole ~1.5 GHz, ~2 deg at the
+*   loop crossover; its channel loads VOUTP, so no larger
+XNAN BFN PA VOUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
+XPAN BFN PAB VOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
 *   Cf_N to VOUTN: as XNAP
 * ---- amplify: DAC (DP / DZ / DN, already gated with PA) ----
-XNDPP BSP DP VREFP VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPDPP BSP DPB VREFP VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-*   Cs_P to VREFP (1.15 V, mostly the pfet): R x Cs ~0.15 ns
-XNDPN BSN DP VREFN VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPDPN BSN DPB VREFN VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-*   Cs_N to VREFN (0.65 V, mostly the nfet)
-XNDNP BSP DN VREFN VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPDNP BSP DNB VREFN VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-*   Cs_P to VREFN
-XNDNN BSN DN VREFP VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPDNN BSN DNB VREFP VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-*   Cs_N to VREFP
-XNDZP BSP DZ VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPDZP BSP DZB VCM VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-*   Cs_P to VCM
-XNDZN BSN DZ VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPDZN BSN DZB VCM VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-*   Cs_N to VCM
+XNDPP BSP DP VREFP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
+XPDPP BSP DPB VREFP VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
+*   Cs_P to VREFP: W 4/8, R_on <= 1848 ohm over 0.65-1.15 V (the bottom plate leaves its sample for
+*   the level); R_D Cs = 0.11 ns, inside the loop as XNAP; every DAC gate the same, so the pairs match
+XNDPN BSN DP VREFN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
+XPDPN BSN DPB VREFN VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
+*   Cs_N to VREFN: as XNDPP
+XNDNP BSP DN VREFN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
+XPDNP BSP DNB VREFN VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
+*   Cs_P to VREFN: as XNDPP
+XNDNN BSN DN VREFP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
+XPDNN BSN DNB VREFP VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
+*   Cs_N to VREFP: as XNDPP
+XNDZP BSP DZ VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
+XPDZP BSP DZB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
+*   Cs_P to VCM: as XNDPP
+XNDZN BSN DZ VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
+XPDZN BSN DZB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
+*   Cs_N to VCM: as XNDPP
 .ends sulpipe_mdac3

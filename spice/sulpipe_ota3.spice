@@ -1,15 +1,15 @@
 * sulpipe_ota3: two-stage Miller opamp with CMFB, stages 3 to 5
-* Half of stage 2's first stage. Its load is stage 4's input, ~0.92 pF a side (the next stage's
-* sampling network with its switches' channels, two comparators, the route), plus ~0.13 pF of the
-* block's own output wiring and ~46 fF on X1/X2 (the extraction of sulpipe_mdac3): with the 0.2 pF
-* Miller capacitor kept, the second stage runs 80 uA a side and the nulling zero sits on its pole.
+* Half of stage 2's first stage. Its load is designed for the budget of stage 4's input, 0.35 pF a
+* side (the next stage's sampling network with its switches' channels, two comparators, the route),
+* plus ~0.13 pF of the block's own output wiring: with the 0.2 pF Miller capacitor kept, the second
+* stage runs 40 uA a side and the nulling zero sits on its pole. A lighter measured load only helps.
 * OUTP - OUTN = +A (INP - INN); inputs at VCM, output CM held at VCM by the CMFB.
 * Stage 1: nfet pair M1/M2, tail MT; loads: the CMFB-controlled M3C/M4C alone.
 * Stage 2: nfet common source M5/M6, pfet sources M7/M8; Miller CC1/CC2 with nulling RZ1/RZ2.
 * CMFB: RS/CS average the outputs at VCMS; the degenerated pair M9/M10 compares it with VCM.
 * RST/RSTB (the MDAC's PS/PSB) reset both stages while the stage samples.
 * Currents only from VBN and VBP units (VBNC, VBPC unused); with them off every branch is off.
-* Currents (tt): tail 20 uA, second stage 2 x 80 uA, CMFB 20 uA: 200 uA in all.
+* Currents (tt): tail 20 uA, second stage 2 x 40 uA, CMFB 20 uA: 120 uA in all (116 uA, ota bench, tt).
 * See sulpipe design description, section Blocks and ports, Opamps.
 .subckt sulpipe_ota3 VDDA VSSA INP INN OUTP OUTN VCM VBN VBNC VBP VBPC RST RSTB
 * ---- stage 1 ----
@@ -32,29 +32,34 @@ XPRO2 X2 RSTB OUTN VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 *   resets while the stage samples (RST high): X1-OUTP, X2-OUTN make M5/M6 diodes, so each amplify
 *   starts at the operating level; X1-X2 clears the last residue's state (doc/failures.md). Small.
 * ---- stage 2 ----
-XM5 OUTP X1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=16 ps=16
-*   common source, 80 uA: gm ~2 mS puts the output pole (~190 MHz into ~1.1 pF) past 3x the loop
-*   crossover; the 40 uA of 2 fingers rang into that load (19-29 % overshoot extracted). gm/ID ~12
-*   (moderate inversion, the same finger density), gm/gds ~87; VGS ~0.75 V sets X1/X2, which leaves M1/M2 ~0.4 V of VDS
-XM6 OUTN X2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=16 ps=16
-*   common source, 80 uA: as XM5
-XM7 OUTP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=9.28 pd=64 ps=64
-*   current source: 8 VBP units = 80 uA; L=1, gm/gds ~180, so stage 2 gain ~60; VSD >= 0.5 V at OUT = 1.2 V
-XM8 OUTN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=9.28 pd=64 ps=64
+XM5 OUTP X1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8 ps=8
+*   common source, 40 uA (2 fingers of W 4: the current density of 80 uA in 4 x W 4, so VGS stays).
+*   Set by the drawn MDAC's full-scale step: each amplify starts from the reset's output CM (VGS5
+*   ~0.7 V), so the rising side slews ~0.4 V on M7's current; at 30 uA the step overshot 11 % into
+*   0.48 pF (mdac3_residue, schematic, fast_hot), 2.6 % at 40 uA. gm ~0.48 mS puts the output pole
+*   past the loop crossover. gm/ID ~12, gm/gds ~87;
+*   VGS ~0.75 V sets X1/X2, which leaves M1/M2 ~0.4 V of VDS
+XM6 OUTN X2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8 ps=8
+*   common source, 40 uA: as XM5
+XM7 OUTP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=4.64 pd=32 ps=32
+*   current source: 4 VBP units = 40 uA, the pull-up slew ~65 V/us into ~0.6 pF (CC and load); L=1, gm/gds ~180, so stage 2 gain ~60; VSD >= 0.5 V at OUT = 1.2 V
+XM8 OUTN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=4.64 pd=32 ps=32
 *   current source: as XM7
-XRZ1 X1 Z1 VSSA sky130_fd_pr__res_high_po w=1.41 l=20
-*   nulling resistor ~4.6 kohm ~ (1 + CL/CC)/gm5 - its LHP zero (~190 MHz) lands on the output pole,
-*   the phase margin's largest lever into 1 pF (2.5x the 1/gm5 of l=8: 4.5 % overshoot at fast_hot, not 7.3 %)
-XRZ2 X2 Z2 VSSA sky130_fd_pr__res_high_po w=1.41 l=20
+XRZ1 X1 Z1 VSSA sky130_fd_pr__res_high_po w=1.41 l=26
+*   nulling resistor ~6 kohm ~ (1 + CL/CC)/gm5 at the 0.35 pF budget: its LHP zero lands on the
+*   output pole, the phase margin's largest lever (the step's overshoot 4.1 % at l=20, 2.6 % at l=26,
+*   1.8 % at l=30, which settles slower at slow_hot)
+XRZ2 X2 Z2 VSSA sky130_fd_pr__res_high_po w=1.41 l=26
 *   as XRZ1
 XCC1 Z1 OUTP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-*   Miller, ~0.2 pF: opamp unity gain ~gm1/(2 pi CC) ~150 MHz at tt; kept: 0.34 pF settled too slowly
+*   Miller, ~0.2 pF: opamp unity gain ~gm1/(2 pi CC) ~150 MHz at tt, loop crossover 44 to 65 MHz
+*   (tau 2.4 to 3.6 ns); kept: 0.34 pF settled too slowly
 XCC2 Z2 OUTN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 *   Miller, as XCC1
 * ---- CMFB ----
 XRS1 OUTP VCMS VSSA sky130_fd_pr__res_high_po w=0.35 l=400
-*   CM sense: ~370 kohm (325 ohm/sq) from each output to VCMS; linear over any swing; ~7x the
-*   stage-2 output resistance at 80 uA (~50 kohm), so the differential gain loses about 1 dB
+*   CM sense: ~370 kohm (325 ohm/sq) from each output to VCMS; linear over any swing; ~3x the
+*   stage-2 output resistance at 40 uA (~100 kohm), so the differential gain loses about 2 dB
 XRS2 OUTN VCMS VSSA sky130_fd_pr__res_high_po w=0.35 l=400
 *   as XRS1
 XCS1 OUTP VCMS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5

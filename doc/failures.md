@@ -327,3 +327,16 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   run of `wake_pairing_low`) and `model_sndr_short` (the model bench at fast_hot), beside the rows that hold
   every corner (commit a7a0380). The clean-clone CI run of a7a0380 caught both (faults 4 of 4), its faults
   took 12.3 core-minutes, the whole run 49.2 minutes and 298.7 core-minutes.
+
+## Opamps 2 and 3: a 30 uA second stage overshot the drawn MDAC's full-scale step
+- What: with the sampling switches sized for settling and the opamps' second stages cut to 30 uA a side
+  for the 0.35 pF budget load, the ota bench gave 65 to 66 degrees at fast_hot, but the full-scale residue
+  step of the MDAC overshot 12.2 % (`signoff sim signoff/mdac2.toml mdac2_residue --schematic --corner
+  fast_hot`, against the 10 % of `mdac2_overshoot`), and 11 % for mdac3 into 0.48 pF (0.35 pF and the
+  ~0.13 pF of output wiring of the old extraction, on a scratch copy of the bench).
+- Cause: each amplify starts from the reset's output common mode (the second stage reset as a diode,
+  VGS5 ~0.7 V), so the rising output slews ~0.4 V (0.2 V of common mode and half the differential step) on
+  M7's current alone into ~0.8 pF; a larger load made it worse (17 % at 0.48 pF), a smaller nulling resistor
+  too, so it is the slew, which the ota bench (a step from the settled operating point) does not see.
+- Fix: opamp 2's second stage at 50 uA a side (RZ l 18), opamp 3's at 40 uA (RZ l 26): the schematic steps
+  overshoot under 0.04 % at every corner into 0.35 pF, 2.0 % and 2.6 % at fast_hot into 0.48 pF.
