@@ -86,7 +86,7 @@ VDN1 dn1 0 dc 0.9 pwl(0 0.9 5n 0.9 5.5n 1.125 300n 1.125 300.5n 1.2)
 * ================= opamp 2: Cs = Cf = 2 units, load 2 units + 0.25 pF a side
 * Opamp 2's load is the budget of stage 3's input, 0.35 pF a side (the next stage's sampling network with
 * its switches' channels, two comparators, the route; benches/mdac2_residue.sp), and its output wiring
-* ~0.13 pF a side (the extraction of sulpipe_mdac3 before its redraw); the measured input is lighter.
+* ~0.13 pF a side (134 fF on VOUTP in the extraction of the redrawn sulpipe_mdac2); the measured input is lighter.
 VDDA2 vdd vdda2 0
 VCMO2 vcmo2 0 dc 0.9 ac 0
 X2 vdda2 0 ip2 in2 op2 on2 vcmo2 vbn vbnc vbp vbpc 0 vdd sulpipe_ota2
@@ -123,7 +123,7 @@ VDN2 dn2 0 dc 0.9 pwl(0 0.9 5n 0.9 5.5n 1.125 300n 1.125 300.5n 1.2)
 * ================= opamp 3: Cs = Cf = 1 units, load 2 units + 0.25 pF a side
 * Opamp 3's load is the budget of stage 4's input, 0.35 pF a side (the next stage's sampling network with
 * its switches' channels, two comparators, the route; benches/mdac3_residue.sp), and its output wiring
-* ~0.13 pF a side (the extraction of sulpipe_mdac3 before its redraw); the measured input is lighter.
+* ~0.13 pF a side (115 fF on VOUTP in the extraction of the redrawn sulpipe_mdac3); the measured input is lighter.
 VDDA3 vdd vdda3 0
 VCMO3 vcmo3 0 dc 0.9 ac 0
 X3 vdda3 0 ip3 in3 op3 on3 vcmo3 vbn vbnc vbp vbpc 0 vdd sulpipe_ota3

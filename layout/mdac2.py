@@ -38,35 +38,36 @@ STAGE = dict(
           ['C', 'D', 'B', 'A']],
     # top switches from the axis outwards, P side: (name, fingers, Wn, Wp a finger, bottom
     # plate, signal, nfet gate, pfet gate); sizes of spice/sulpipe_mdac2.spice
-    sw=[('DZ', 2, 5.0, 10.0, 'BS', 'VCM', 'DZ', 'DZB'),      # 10/20: 2 x 5/10
-        ('DN', 2, 5.0, 10.0, 'BS', 'DN', 'DN', 'DNB'),       # to VREFN (P) / VREFP (N)
-        ('DP', 2, 5.0, 10.0, 'BS', 'DP', 'DP', 'DPB'),       # to VREFP (P) / VREFN (N)
-        ('SS', 10, 8.6, 17.2, 'BS', 'VIN', 'PS', 'PSB'),     # 86/172: 10 x 8.6/17.2
-        ('SF', 10, 8.6, 17.2, 'BF', 'VIN', 'PS', 'PSB'),
-        ('A', 8, 5.0, 10.0, 'BF', 'VOUT', 'PA', 'PAB')],     # 40/80: 8 x 5/10
-    ep=(5.0, 10.0),          # EP/EN (SP, SN to VCM): 10/20 as 2 fingers of 5/10
-    rst=(3.0, 5.0),          # output reset 6/10 as 2 fingers of 3/5
+    sw=[('DZ', 2, 4.0, 8.0, 'BS', 'VCM', 'DZ', 'DZB'),        # 8/16: 2 x 4/8
+        ('DN', 2, 4.0, 8.0, 'BS', 'DN', 'DN', 'DNB'),         # to VREFN (P) / VREFP (N)
+        ('DP', 2, 4.0, 8.0, 'BS', 'DP', 'DP', 'DPB'),         # to VREFP (P) / VREFN (N)
+        ('SS', 2, 3.0, 6.0, 'BS', 'VIN', 'PS', 'PSB'),        # 6/12: 2 x 3/6
+        ('SF', 2, 3.0, 6.0, 'BF', 'VIN', 'PS', 'PSB'),
+        ('A', 2, 4.0, 8.0, 'BF', 'VOUT', 'PA', 'PAB')],       # 8/16: 2 x 4/8
+    ep=(3.0, 6.0),           # EP/EN (SP, SN to VCM): 6/12 as 2 fingers of 3/6
+    rst=(1.0, 2.0),          # output reset 2/4 as 2 fingers of 1/2
     rx=1.0,                  # X1-X2 reset 1/1
-    xs=50.0,                 # the side lines' inner edge (clear of the switch row and the Miller caps)
+    xs=46.0,                 # the side lines' inner edge (clear of the switch row and the Miller caps)
     op=dict(
         pair_w=12.0,         # input pair: A B B A finger pairs of W 12 = 4 fingers of 12 a side (48)
         pairs='ABBA',
-        n5=4,                # M5/M6: 4 fingers of W 4 (16), 80 uA
+        n5=2,                # M5/M6: 2 fingers of W 5 (10), 50 uA
+        w5=5.0,
         nt=4,                # tail: 4 VBN units
-        n7=8,                # M7/M8: 8 VBP units (80 uA, for stage 3's ~0.92 pF input)
+        n7=5,                # M7/M8: 5 VBP units (50 uA, for the 0.35 pF budget of stage 3's input)
         # loads: M3 (X1, VBP) M4C (X2, CMFB) M3C (X1, CMFB) M4 (X2, VBP): each pair mirrored,
         # two shorted dummies at each end
         load=(['VDDA', 'VDDA', 'VBP', 'CMFB', 'CMFB', 'VBP', 'VDDA', 'VDDA'],
               ['VDDA', 'VDDA', 'VDDA', 'X1', 'VDDA', 'X2', 'VDDA', 'VDDA', 'VDDA']),
         cc=14.0,             # Miller 14 x 14
         cs=4.0,              # CMFB sense 4 x 4
-        rz=12.0,             # nulling resistor l (w 1.41), one straight segment
+        rz=18.0,             # nulling resistor l (w 1.41), one straight segment
         rdg=(17.0, 1),       # degeneration: l of a segment, segments
         # met3 drop x (magnitudes, mirrored) of each bus, chosen inside its device and clear of
         # the other verticals: pair X, MT VSSA, pair/MT TAIL, pair VSSA, dummies' TAIL gate,
         # load X, load VBP, load dummies' VDDA, M5 X, M5 VSSA, M5 out, M7 VBP, M7 VDDA, M7 out
         x=dict(px=1.5, mtv=2.6, tail=3.4, pv=4.6, gtail=5.6, lx=5.8, lvbp=4.0, lvdd=4.8,
-               m5x=9.7, m5v=11.0, m5o=13.2, m7b=12.6, m7v=17.6, m7o=18.8),
+               m5x=9.5, m5v=11.0, m5o=12.1, m7b=12.6, m7v=16.6, m7o=14.5),
     ),
 )
 
@@ -173,7 +174,7 @@ def draw_switches(st, L):
             x0 = -edge - w if s < 0 else edge
             bpn, sgn = bp + h, SIG[h][sig]
             cols = [bpn if j % 2 == 0 else sgn for j in range(nf + 1)]
-            buses, x1 = tgate(x0, L['YN'] - wn, wn, wp, cols, gn, gp)
+            buses, x1 = tgate(x0, L['YN'] - wn, wn, wp, cols, gn, gp, plvt=True)
             out[name + h] = dict(x0=x0, x1=x1, buses=buses, bp=bpn, sig=sgn, key=sig, gn=gn, gp=gp)
             edge += w + 2.0
     return out
@@ -235,7 +236,7 @@ def draw_opamp(st, L):
     for name, s, net in (('EP', -1, 'SP'), ('EN', 1, 'SN')):
         w = tg_width(2)
         x0 = -4.0 - w if s < 0 else 4.0
-        d[name] = tgate(x0, Y(-55.0), wn, wp, [net, 'VCM', net], 'PSE', 'PSEB', ext=1.2)[0]
+        d[name] = tgate(x0, Y(-55.0), wn, wp, [net, 'VCM', net], 'PSE', 'PSEB', ext=1.2, plvt=True)[0]
         d[name + '_x'] = (x0, x0 + w)
     # bottom row: output reset (PS) on the axis, second-stage resets X1-X2, X1-OUTP, X2-OUTN;
     # buses run 1.5 um past each gate
@@ -244,7 +245,8 @@ def draw_opamp(st, L):
                                    ('RO1', -14.0, 1.0, 1.0, ['X1', 'VOUTP']),
                                    ('RX', 10.5, st['rx'], st['rx'], ['X1', 'X2']),
                                    ('RO2', 18.0, 1.0, 1.0, ['X2', 'VOUTN'])):
-        d[name] = tgate(x0, Y(-160.0), wn, wp, cols, 'PS', 'PSB', ext=1.5)[0]
+        # the output reset is a signal switch (lvt pfet); the opamp's own resets keep pfet_01v8
+        d[name] = tgate(x0, Y(-160.0), wn, wp, cols, 'PS', 'PSB', ext=1.5, plvt=(name == 'RST'))[0]
         d[name + '_x'] = (x0, x0 + tg_width(len(cols) - 1))
     # input pair: finger pairs (A = XM1, gate SN; B = XM2, gate SP) on one tail, two shorted
     # dummy fingers at each end; gates face the array
@@ -258,12 +260,12 @@ def draw_opamp(st, L):
     d['M12'] = block('n', -wpair / 2, Y(-75.0), o['pair_w'], 0.5, gates, cols,
                      ['TAIL', 'X1', 'X2', 'VSSA'], ['SN', 'TAIL', 'SP'], gate_side='up')[0]
     d['M12_x'] = (-wpair / 2, wpair / 2)
-    # second stage nfets M5 / M6: fingers of W 4 L 0.5
+    # second stage nfets M5 / M6: fingers of W w5 L 0.5
     w5 = 1.84 + o['n5'] * 0.86
     for name, s, out, xn in (('M5', -1, 'VOUTP', 'X1'), ('M6', 1, 'VOUTN', 'X2')):
         x0 = -wpair / 2 - 3.0 - w5 if s < 0 else wpair / 2 + 3.0
         cols = ['VSSA' if j % 2 == 0 else out for j in range(o['n5'] + 1)]
-        d[name] = block('n', x0, Y(-75.0), 4.0, 0.5, [xn] * o['n5'], cols, [out, 'VSSA'], [xn],
+        d[name] = block('n', x0, Y(-75.0), o['w5'], 0.5, [xn] * o['n5'], cols, [out, 'VSSA'], [xn],
                         gate_side='up')[0]
     # tail MT: VBN units (W 4 L 1) on the axis
     w = 1.84 + o['nt'] * 1.36

@@ -31,7 +31,8 @@ XNSSP VINP PS BSP VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.
 XPSSP VINP PSB BSP VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=1.74 pd=12 ps=12
 *   Cs_P bottom plate to VINP: W 6/12, R_on <= 1232 ohm (0.65-1.15 V, slow_cold). The sampling
 *   loop (this gate beside XNSFP, then XNEP) holds (R/2 + R_EP) (Cs + Cf) = 0.41 ns (0.55 ns with the
-*   whole of one gate), under a third of the tau of opamp 1 that drives it (0.78 ns of 2.35 ns)
+*   whole of one gate), under a third of the settling tau of opamp 1, which drives it: 0.78 ns of
+*   its shortest 2.35 ns (1 / (2 pi f_c), ota bench, slow_cold)
 XNSFP VINP PS BFP VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.87 pd=6 ps=6
 XPSFP VINP PSB BFP VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=1.74 pd=12 ps=12
 *   Cf_P bottom plate to VINP: as XNSSP

@@ -27,7 +27,8 @@ XNSSP VINP PS BSP VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0
 XPSSP VINP PSB BSP VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.87 pd=6 ps=6
 *   Cs_P bottom plate to VINP: W 3/6, R_on <= 2464 ohm (0.65-1.15 V, slow_cold). The sampling
 *   loop (this gate beside XNSFP, then XNEP) holds (R/2 + R_EP) (Cs + Cf) = 0.34 ns (0.48 ns with the
-*   whole of one gate), under a third of the tau of opamp 2 or 3 that drives it (0.62 ns of 1.87 ns)
+*   whole of one gate), under a third of the settling tau of opamp 2 or 3, which drives it: 0.60 ns of
+*   its shortest 1.79 ns (1 / (2 pi f_c), ota bench, opamp 2, slow_cold)
 XNSFP VINP PS BFP VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.435 pd=3 ps=3
 XPSFP VINP PSB BFP VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.87 pd=6 ps=6
 *   Cf_P bottom plate to VINP: as XNSSP

@@ -55,8 +55,8 @@ XRZ1 X1 Z1 VSSA sky130_fd_pr__res_high_po w=1.41 l=18
 XRZ2 X2 Z2 VSSA sky130_fd_pr__res_high_po w=1.41 l=18
 *   as XRZ1
 XCC1 Z1 OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-*   Miller, ~0.4 pF, kept: opamp unity gain ~gm1/(2 pi CC) ~150 MHz at tt, loop crossover 51 to 85 MHz
-*   (tau 1.9 to 3.1 ns); the first stage sets it, so the lighter load left it alone
+*   Miller, ~0.4 pF, kept: opamp unity gain ~gm1/(2 pi CC) ~150 MHz at tt, loop crossover 55 to 89 MHz
+*   (1/(2 pi f_c) 1.8 to 2.9 ns); the first stage sets it, so the lighter load left it alone
 XCC2 Z2 OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 *   Miller, as XCC1
 * ---- CMFB ----

@@ -52,8 +52,8 @@ XRZ1 X1 Z1 VSSA sky130_fd_pr__res_high_po w=1.41 l=26
 XRZ2 X2 Z2 VSSA sky130_fd_pr__res_high_po w=1.41 l=26
 *   as XRZ1
 XCC1 Z1 OUTP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-*   Miller, ~0.2 pF: opamp unity gain ~gm1/(2 pi CC) ~150 MHz at tt, loop crossover 44 to 65 MHz
-*   (tau 2.4 to 3.6 ns); kept: 0.34 pF settled too slowly
+*   Miller, ~0.2 pF: opamp unity gain ~gm1/(2 pi CC) ~150 MHz at tt, loop crossover 45 to 67 MHz
+*   (1/(2 pi f_c) 2.4 to 3.5 ns); kept: 0.34 pF settled too slowly
 XCC2 Z2 OUTN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 *   Miller, as XCC1
 * ---- CMFB ----

@@ -211,8 +211,8 @@ under 20 mV, inside the source's compliance.
 continuous-time CMFB, scaled to their stage: opamp 1 (the specification's opamp) drives ~0.35 pF a side
 (stage 2's sampling network, its comparators and wiring); opamp 2 has half of opamp 1's currents, Miller
 capacitor and load (mdac3's sampling network and comparators); opamp 3 (stages 3 to 5) has half of opamp
-2's first stage, but the same load as opamp 2, so its second stage keeps 40 uA a side and its Miller
-capacitor 0.2 pF. OUTP - OUTN = +A (INP - INN); the inputs sit at VCM (0.9 V) and the CMFB holds the
+2's first stage, but the same load as opamp 2 (the 0.35 pF budget of a stage-3-sized input, section
+Budgets), so its second stage keeps 40 uA a side and its Miller capacitor 0.2 pF. OUTP - OUTN = +A (INP - INN); the inputs sit at VCM (0.9 V) and the CMFB holds the
 output common mode at VCM.
 
 - Stage 1: nfet pair M1/M2 on the tail MT (VBN units); loads are fixed pfet sources M3/M4 (VBP units;
@@ -233,10 +233,15 @@ output common mode at VCM.
 - Currents come only from VBN and VBP (units: nfet W = 4 L = 1 at VBN, pfet W = 8 L = 1 at VBP, 10 uA
   each); with VBN at VSSA and VBP at VDDA every branch is off. VBNC and VBPC are not used (headroom at
   1.7 V, -40 C: the outputs swing 0.6 to 1.2 V). Currents at tt: opamp 1 tail 80 uA, second stage
-  2 x 120 uA, CMFB 20 uA, 340 uA in all; opamp 2 40, 2 x 80, 20, 220 uA; opamp 3 20, 2 x 80, 20, 200 uA.
-  Opamps 2 and 3 got their second stages at 80 uA a side and longer nulling resistors (RZ l 12 and 20) once
-  their loads were measured on the drawn blocks (section Budgets; doc/failures.md, "Stage loads: the sampling
-  switches' channels"): the phase margin of opamp 2 into stage 3's real input had been 52 degrees at fast_hot.
+  2 x 120 uA, CMFB 20 uA, 340 uA in all; opamp 2 40, 2 x 50, 20, 160 uA; opamp 3 20, 2 x 40, 20, 120 uA.
+  Opamps 2 and 3 had their second stages at 80 uA a side while stages 3 to 5's sampling switches loaded
+  them with 0.92 pF a side; with those switches sized for settling (section MDACs) they are designed for
+  the 0.35 pF budget of the next stage's input and ~0.13 pF of their own output wiring (134 and 115 fF in
+  the extractions of mdac2 and mdac3). The small-signal loop alone would take 30 uA a side (65 degrees at
+  fast_hot), but each amplify starts from the reset's output CM (~0.7 V, VGS5), so the rising output slews
+  ~0.4 V on M7's current: at 30 uA the drawn MDAC's full-scale step overshot 12 % (doc/failures.md,
+  "Opamps 2 and 3: a 30 uA second stage overshot the drawn MDAC's full-scale step"). The nulling resistors
+  (RZ l 18 and 26) put the zero near the output pole at the budget load.
 - Resets, while the stage samples (RST/RSTB, the MDAC's PS/PSB). X1 to OUTP and X2 to OUTN make M5/M6
   diodes at the M7/M8 current, so X1/X2 start every amplify at their operating level (~0.75 V) and the
   outputs within ~0.15 V of VCM. Without it the output CM was free while sampling; after a wake it started
@@ -270,11 +275,26 @@ capacitors, switches and opamp currents are half of stage 1's, and stages 3 to 5
   DAC level: DP: Cs_P -> VREFP, Cs_N -> VREFN; DN: Cs_P -> VREFN, Cs_N -> VREFP; DZ: both to VCM
   (DP, DZ, DN already gated with PA by `sulpipe_dacdec`, at most one high). SP, on the capacitors that
   sampled VINP, drives the opamp's INN, which pulls VOUTP down: negative feedback.
-- Switches are transmission gates, nfet_01v8_lvt (L = 0.35) with pfet_01v8 (L = 0.15). At slow_cold
-  (1.7 V, -40 C) a gate has a weak spot near 1.0 V where neither device is far on. An ngspice DC sweep of
-  a gate alone (a development deck not kept in the project, 5 mV steps) put nlvt W = 170 / pfet W = 340 at
-  ~470 ohm at its peak near 1.02 V (W = 150/300 gave 533 ohm there: doc/failures.md, "MDAC: input switch
-  533 ohm at slow_cold"), under 200 ohm below 0.95 V and above 1.1 V; the other widths scale from there.
+- Switches are transmission gates, nfet_01v8_lvt (L = 0.35) with pfet_01v8 (L = 0.15) in stage 1. At
+  slow_cold (1.7 V, -40 C) a gate has a weak spot near 1.0 V where neither device is far on. An ngspice DC
+  sweep of a gate alone (a development deck not kept in the project, 5 mV steps) put nlvt W = 170 / pfet
+  W = 340 at ~470 ohm at its peak near 1.02 V (W = 150/300 gave 533 ohm there: doc/failures.md, "MDAC:
+  input switch 533 ohm at slow_cold"), under 200 ohm below 0.95 V and above 1.1 V. Stage 1 tracks the
+  converter's input, so its switches follow the tracking budget (<= 500 ohm on Cs + Cf at slow_cold).
+- Stages 2 to 5 sample a residue that is settled and held at their sampling instant, so their switches
+  are sized for settling with the opamp that drives them. Their pfets are pfet_01v8_lvt (L = 0.35), which
+  removes the weak spot: a 10/20 gate measured 1.35 mS at its worst (0.95 V) over 0.65 to 1.15 V at
+  slow_cold (1.45 mS at 0.9 V), against 0.13 mS with pfet_01v8 (a development DC run of single devices at
+  1 mV, not kept in the project). The RC of the whole sampling loop (the two input gates of a side in
+  parallel, then the summing-node gate) on Cs + Cf stays under a third of the driving opamp's shortest
+  1 / (2 pi f_c) in the ota bench, so the opamp's remaining settling error grows by at most ~1.5x
+  (tau / (tau - RC)): stage 2 0.41 ns (6/12 input gates, 6/12 summing-node gates, 0.23 pF) against 0.78 ns
+  of opamp 1's 2.35 ns; stages 3 to 5 0.34 ns (3/6, 4/8, 0.115 pF) against 0.60 ns of opamp 2's 1.79 ns.
+  The feedback and DAC gates (8/16 in stage 2, 4/8 in stages 3 to 5) put the feedback network's pole
+  ((R_A + R_D) Cf / 2 ~0.1 ns) ~2 degrees below the loop crossover; the output reset is 2/4. Each device's
+  comment in the netlist gives its worst R_on. The input a side, from an AC analysis of the extracted block
+  while it samples (PS, PSE high) at 0.65, 0.9 and 1.15 V: stage 2 0.47 to 0.55 pF, stages 3 to 5 0.25 to
+  0.29 pF, every corner (1.38 and 0.71 pF on the schematics of the old switches).
 - Wiring: until a stage is drawn, its schematic carries 20 fF estimates on the summing nodes and the opamp
   outputs; the top level adds 30 fF of route on each stage output. Stage 1 is drawn (section 6) and has
   no estimates of its own.
@@ -321,7 +341,7 @@ day; rerun it for the current ones.
 | Comparator's need before its input may collapse, 25 mV overdrive, drawn comparator (R5-1) | <= 0.4 ns at every corner | decisions on a held residue |
 | CK rising to the first opening of P's switches (R5-1) | >= 0.9 ns at every corner: the need and 0.5 ns of CK-to-P skew | decisions on a held residue |
 | Non-overlap, P falling to the other early phase rising | >= 2 ns at every corner | no charge shared between phases |
-| Each stage's load: the next stage's input while it samples (capacitors, the channels of its on sampling switches, wiring), two comparators, 30 fF of route (R5-6) | 1.71 pF a side after stage 1, 0.92 pF after stages 2 to 4, measured on the extractions | the stage rows and the opamp bench |
+| Each stage's load: the next stage's input while it samples (capacitors, the channels of its on sampling switches, wiring), two comparators, 30 fF of route (R5-6) | at most 0.6 pF a side after stage 1 and 0.35 pF after stages 2 to 4 (before stages 2 to 5's switches were sized for settling: 1.71 and 0.92 pF measured); the redrawn extractions' own inputs, 0.55 and 0.29 pF at their worst (slow_hot), with 9 fF of comparators and 30 fF of route 0.59 and 0.33 pF | the stage rows and the opamp bench (stages 2 and 3 on the budget; stage 1's row on its measured 1.71 pF until it is re-measured) |
 | Residue gain of the drawn stage 2, stage 3 alone into its load (R5-6) | within 1% (stage 2), 2% (stage 3) of 2 | 0.32 LSB at the input each |
 | Switching imbalance of each MDAC, a net and its complement paired (R5-5) | DAC pairs <= 0.1 fF (0.06 LSB), phase pairs <= 0.3 fF (0.17 LSB) | a code-dependent step RSD cannot absorb; a constant offset |
 | Comparator systematic offset, extracted, no mismatch | \|Vos\| <= 2 mV at every corner (a tenth of the random 3 sigma) | the threshold sum |
@@ -362,8 +382,8 @@ in `signoff/sulpipe.toml`, through the model's fit of stage 1's extracted residu
 | block | floor plan and matching | its own rows |
 |---|---|---|
 | `sulpipe_mdac1` (`layout/mdac1.py`) | opamp `sulpipe_ota1` flattened inside; P and N halves mirrored about one axis; 16 working units in a 4 x 4 common-centroid core in a ring of 20 dummies; SP, SN on met4 over the array, shielded; input pair ABBA with dummies | residue gain into stage 2's measured input (1.71 pF a side), N(SP), N(SN) within 0.4 fF, switching imbalance (DAC pairs 0.1 fF, phase pairs 0.3 fF) |
-| `sulpipe_mdac2` (`layout/mdac2.py`) | stage 1's floor plan at its sizes (the script's `build()` takes them): 8 working units in a common-centroid core with a dummy ring | residue gain into stage 3's input (0.92 pF) within 1 % of 2; N; imbalance |
-| `sulpipe_mdac3` (`layout/mdac3.py`) | the same floor plan with one unit a side: the four units side by side in a dummy ring, P and N mirrored (matched by adjacency) | residue gain into stage 4's input (0.92 pF) within 2 % of 2; N; imbalance |
+| `sulpipe_mdac2` (`layout/mdac2.py`) | stage 1's floor plan at its sizes (the script's `build()` takes them): 8 working units in a common-centroid core with a dummy ring | residue gain into the 0.35 pF budget of stage 3's input within 1 % of 2; step overshoot; N; imbalance |
+| `sulpipe_mdac3` (`layout/mdac3.py`) | the same floor plan with one unit a side: the four units side by side in a dummy ring, P and N mirrored (matched by adjacency) | residue gain into the 0.35 pF budget of stage 4's input within 2 % of 2; step overshoot; N; imbalance |
 | `sulpipe_cmp` (`layout/cmp.py`) | input devices as two ABBA rows (INP/INN, REFN/REFP) with dummy fingers at the ends over a shared tail; the latch, reset and buffer devices and their wiring drawn once and mirrored about one axis; CLK and CKI on the axis; the latch and output logic in one row above the core | systematic input-referred offset of the extracted cell with no mismatch, \|Vos\| <= 2 mV |
 | `sulpipe_ladder` (`layout/ladder.py`) | the eight segments side by side, same orientation, a dummy at each end; each 2 pF MIM beside its tap; the EN inverters and the end switch at the VREFN end, away from the taps | coupling of EN and its copies onto each tap (1 fF), the two taps of each pair apart (0.5 fF) |
 | `sulpipe_bias` (`layout/bias.py`) | the unit devices of each mirror in one row with dummies; the EN and FASTCHG receivers apart from the lines | coupling of EN, FASTCHG and their copies onto VBN (0.25 fF), VBP (1 fF), VBNC, VBPC (0.15 fF) |
@@ -407,7 +427,7 @@ wrote in its run folder. Benches share no results and write no cache.
 | `strobe` (in `signoff/cmp.toml`) | one drawn `sulpipe_cmp` on an ideal 10 MHz clock, its input crossing the threshold (25 mV each side) at 31 times from 0 to 1.5 ns after the clock; a `sulpipe_subadc` on the clock generator, its input collapsing as P2 falls (R5-1) | t_need_ns, wrong_count, subadc_wrong | strobe_need, strobe_subadc_wrong |
 | `sine` | top + logic, a coherent 128-point sine near Nyquist (63/128 x 10 MHz, -0.5 dBFS); parameter SOLVER picks the solver settings (R5-7) | sndr_db, enob, the codes | sine_sndr |
 | `input_cap` | stage 1 and its sub-ADC at the pins, the phases held at DC, an AC source on VINP | cin_sample_ff, cin_amplify_ff (for the datasheet) | - |
-| `mdacN_residue`, `coupling` (command) | in `signoff/mdacN.toml`: each drawn MDAC alone into its next stage's measured input (1.71 pF after stage 1, 0.92 pF after stages 2 and 3); the capacitors of its extraction | gain, overshoot_pct; n_sp_ff, n_sn_ff, the switching imbalance imb_dac_ff, imb_phase_ff and every term | mdacN_residue_gain, sn_coupling_sp, sn_coupling_sn, imb_dac, imb_phase |
+| `mdacN_residue`, `coupling` (command) | in `signoff/mdacN.toml`: each drawn MDAC alone into its next stage's input (1.71 pF measured after stage 1; the 0.35 pF budget after stages 2 and 3); the capacitors of its extraction | gain, overshoot_pct; n_sp_ff, n_sn_ff, the switching imbalance imb_dac_ff, imb_phase_ff and every term | mdacN_residue_gain, mdac2_overshoot, mdac3_overshoot (R6-10), sn_coupling_sp, sn_coupling_sn, imb_dac, imb_phase |
 | `cmp_vos` | in `signoff/cmp.toml`: the drawn comparator alone, no mismatch, a 0.1 mV staircase up and down | vos_mv (the trip point farther from zero) | cmp_systematic_offset |
 | `line_coupling` (command) | in `signoff/ladder.toml`, `signoff/bias.toml`: the capacitors of each extraction | each switching net's coupling onto each tap or line, the pair differences | ladder_kick_*, ladder_pair_*, bias_kick_* |
 | `logic` (command, no corners) | the RTL testbenches: `sulpipe_digital`, and the model around it (section 9) | failures | logic_failures |
