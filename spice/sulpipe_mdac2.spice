@@ -30,9 +30,10 @@ XCFN1 SN BFN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XNSSP VINP PS BSP VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.87 pd=6 ps=6
 XPSSP VINP PSB BSP VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=1.74 pd=12 ps=12
 *   Cs_P bottom plate to VINP: W 6/12, R_on <= 1232 ohm (0.65-1.15 V, slow_cold). The sampling
-*   loop (this gate beside XNSFP, then XNEP) holds (R/2 + R_EP) (Cs + Cf) = 0.41 ns (0.55 ns with the
-*   whole of one gate), under a third of the settling tau of opamp 1, which drives it: 0.78 ns of
-*   its shortest 2.35 ns (1 / (2 pi f_c), ota bench, slow_cold)
+*   loop (this gate beside XNSFP, then XNEP) holds (R/2 + R_EP) (Cs + Cf) = 0.43 ns (Cs + Cf
+*   0.245 pF at slow_cold; 0.58 ns with the whole of one gate), under a third of the settling tau
+*   of opamp 1, which drives it: 0.78 ns of its shortest 2.35 ns (1 / (2 pi f_c), ota bench,
+*   slow_cold)
 XNSFP VINP PS BFP VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.87 pd=6 ps=6
 XPSFP VINP PSB BFP VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=1.74 pd=12 ps=12
 *   Cf_P bottom plate to VINP: as XNSSP
@@ -59,7 +60,7 @@ XPRST VOUTP PSB VOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 a
 XNAP BFP PA VOUTP VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
 XPAP BFP PAB VOUTP VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=2.32 pd=16 ps=16
 *   Cf_P to VOUTP, in the feedback loop: W 8/16, R_on <= 924 ohm over the output swing (slow_cold);
-*   with the DAC gate, (R_A + R_D) Cf/2 = 0.11 ns: a feedback pole ~1.5 GHz, ~2 deg at the
+*   with the DAC gate, (R_A + R_D) Cf/2 = 0.11 ns: a feedback pole ~1.4 GHz, ~2 deg at the
 *   loop crossover; its channel loads VOUTP, so no larger
 XNAN BFN PA VOUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
 XPAN BFN PAB VOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=2.32 pd=16 ps=16

@@ -26,9 +26,10 @@ XCFN0 SN BFN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XNSSP VINP PS BSP VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.435 pd=3 ps=3
 XPSSP VINP PSB BSP VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.87 pd=6 ps=6
 *   Cs_P bottom plate to VINP: W 3/6, R_on <= 2464 ohm (0.65-1.15 V, slow_cold). The sampling
-*   loop (this gate beside XNSFP, then XNEP) holds (R/2 + R_EP) (Cs + Cf) = 0.34 ns (0.48 ns with the
-*   whole of one gate), under a third of the settling tau of opamp 2 or 3, which drives it: 0.60 ns of
-*   its shortest 1.79 ns (1 / (2 pi f_c), ota bench, opamp 2, slow_cold)
+*   loop (this gate beside XNSFP, then XNEP) holds (R/2 + R_EP) (Cs + Cf) = 0.36 ns (Cs + Cf
+*   0.123 pF at slow_cold; 0.52 ns with the whole of one gate), under a third of the settling tau
+*   of opamp 2 or 3, which drives it: 0.60 ns of its shortest 1.79 ns (1 / (2 pi f_c), ota bench,
+*   opamp 2, slow_cold)
 XNSFP VINP PS BFP VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.435 pd=3 ps=3
 XPSFP VINP PSB BFP VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.87 pd=6 ps=6
 *   Cf_P bottom plate to VINP: as XNSSP
@@ -55,7 +56,7 @@ XPRST VOUTP PSB VOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 a
 XNAP BFP PA VOUTP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
 XPAP BFP PAB VOUTP VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
 *   Cf_P to VOUTP, in the feedback loop: W 4/8, R_on <= 1848 ohm over the output swing (slow_cold);
-*   with the DAC gate, (R_A + R_D) Cf/2 = 0.11 ns: a feedback pole ~1.5 GHz, ~2 deg at the
+*   with the DAC gate, (R_A + R_D) Cf/2 = 0.11 ns: a feedback pole ~1.4 GHz, ~2 deg at the
 *   loop crossover; its channel loads VOUTP, so no larger
 XNAN BFN PA VOUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
 XPAN BFN PAB VOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8

@@ -288,10 +288,11 @@ capacitors, switches and opamp currents are half of stage 1's, and stages 3 to 5
   1 mV, not kept in the project). The RC of the whole sampling loop (the two input gates of a side in
   parallel, then the summing-node gate) on Cs + Cf stays under a third of the driving opamp's shortest
   1 / (2 pi f_c) in the ota bench, so the opamp's remaining settling error grows by at most ~1.5x
-  (tau / (tau - RC)): stage 2 0.41 ns (6/12 input gates, 6/12 summing-node gates, 0.23 pF) against 0.78 ns
-  of opamp 1's 2.35 ns; stages 3 to 5 0.34 ns (3/6, 4/8, 0.115 pF) against 0.60 ns of opamp 2's 1.79 ns.
+  (tau / (tau - RC)): stage 2 0.43 ns (6/12 input gates, 6/12 summing-node gates, Cs + Cf 0.245 pF at
+  slow_cold) against 0.78 ns of opamp 1's 2.35 ns; stages 3 to 5 0.36 ns (3/6, 4/8, 0.123 pF) against
+  0.60 ns of opamp 2's 1.79 ns.
   The feedback and DAC gates (8/16 in stage 2, 4/8 in stages 3 to 5) put the feedback network's pole
-  ((R_A + R_D) Cf / 2 ~0.1 ns) ~2 degrees below the loop crossover; the output reset is 2/4. Each device's
+  ((R_A + R_D) Cf / 2 ~0.11 ns) ~2 degrees below the loop crossover; the output reset is 2/4. Each device's
   comment in the netlist gives its worst R_on. The input a side, from an AC analysis of the extracted block
   while it samples (PS, PSE high) at 0.65, 0.9 and 1.15 V: stage 2 0.47 to 0.55 pF, stages 3 to 5 0.25 to
   0.29 pF, every corner (1.38 and 0.71 pF on the schematics of the old switches).
