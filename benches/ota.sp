@@ -86,7 +86,7 @@ VDN1 dn1 0 dc 0.9 pwl(0 0.9 5n 0.9 5.5n 1.125 300n 1.125 300.5n 1.2)
 * ================= opamp 2: Cs = Cf = 2 units, load 2 units + 0.25 pF a side
 * Opamp 2's load is the budget of stage 3's input, 0.35 pF a side (the next stage's sampling network with
 * its switches' channels, two comparators, the route; benches/mdac2_residue.sp), and its output wiring
-* ~0.13 pF a side (134 fF on VOUTP in the extraction of the redrawn sulpipe_mdac2); the measured input is lighter.
+* ~0.13 pF a side (131 fF on VOUTP in the extraction of the redrawn sulpipe_mdac2); the measured input is lighter.
 VDDA2 vdd vdda2 0
 VCMO2 vcmo2 0 dc 0.9 ac 0
 X2 vdda2 0 ip2 in2 op2 on2 vcmo2 vbn vbnc vbp vbpc 0 vdd sulpipe_ota2

@@ -47,27 +47,27 @@ STAGE = dict(
     ep=(3.0, 6.0),           # EP/EN (SP, SN to VCM): 6/12 as 2 fingers of 3/6
     rst=(1.0, 2.0),          # output reset 2/4 as 2 fingers of 1/2
     rx=1.0,                  # X1-X2 reset 1/1
-    xs=46.0,                 # the side lines' inner edge (clear of the switch row and the Miller caps)
+    xs=44.5,                 # the side lines' inner edge (clear of the switch row and the Miller caps)
     op=dict(
         pair_w=12.0,         # input pair: A B B A finger pairs of W 12 = 4 fingers of 12 a side (48)
         pairs='ABBA',
-        n5=2,                # M5/M6: 2 fingers of W 5 (10), 50 uA
-        w5=5.0,
+        n5=2,                # M5/M6: 2 fingers of W 4 (8), 40 uA
+        w5=4.0,
         nt=4,                # tail: 4 VBN units
-        n7=5,                # M7/M8: 5 VBP units (50 uA, for the 0.35 pF budget of stage 3's input)
+        n7=4,                # M7/M8: 4 VBP units (40 uA, for the 0.35 pF budget of stage 3's input)
         # loads: M3 (X1, VBP) M4C (X2, CMFB) M3C (X1, CMFB) M4 (X2, VBP): each pair mirrored,
         # two shorted dummies at each end
         load=(['VDDA', 'VDDA', 'VBP', 'CMFB', 'CMFB', 'VBP', 'VDDA', 'VDDA'],
               ['VDDA', 'VDDA', 'VDDA', 'X1', 'VDDA', 'X2', 'VDDA', 'VDDA', 'VDDA']),
         cc=14.0,             # Miller 14 x 14
         cs=4.0,              # CMFB sense 4 x 4
-        rz=18.0,             # nulling resistor l (w 1.41), one straight segment
+        rz=22.0,             # nulling resistor l (w 1.41), one straight segment
         rdg=(17.0, 1),       # degeneration: l of a segment, segments
         # met3 drop x (magnitudes, mirrored) of each bus, chosen inside its device and clear of
         # the other verticals: pair X, MT VSSA, pair/MT TAIL, pair VSSA, dummies' TAIL gate,
         # load X, load VBP, load dummies' VDDA, M5 X, M5 VSSA, M5 out, M7 VBP, M7 VDDA, M7 out
         x=dict(px=1.5, mtv=2.6, tail=3.4, pv=4.6, gtail=5.6, lx=5.8, lvbp=4.0, lvdd=4.8,
-               m5x=9.5, m5v=11.0, m5o=12.1, m7b=12.6, m7v=16.6, m7o=14.5),
+               m5x=9.5, m5v=11.0, m5o=12.1, m7b=12.6, m7v=15.9, m7o=14.5),
     ),
 )
 

@@ -28,7 +28,7 @@ XPSSP VINP PSB BSP VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0
 *   Cs_P bottom plate to VINP: W 3/6, R_on <= 2464 ohm (0.65-1.15 V, slow_cold). The sampling
 *   loop (this gate beside XNSFP, then XNEP) holds (R/2 + R_EP) (Cs + Cf) = 0.36 ns (Cs + Cf
 *   0.123 pF at slow_cold; 0.52 ns with the whole of one gate), under a third of the settling tau
-*   of opamp 2 or 3, which drives it: 0.60 ns of its shortest 1.79 ns (1 / (2 pi f_c), ota bench,
+*   of opamp 2 or 3, which drives it: 0.57 ns of its shortest 1.72 ns (1 / (2 pi f_c), ota bench,
 *   opamp 2, slow_cold)
 XNSFP VINP PS BFP VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.435 pd=3 ps=3
 XPSFP VINP PSB BFP VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.87 pd=6 ps=6

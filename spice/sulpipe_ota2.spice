@@ -2,14 +2,14 @@
 * Half of stage 1's first-stage current and Miller capacitor. Its load is designed for the budget of
 * stage 3's input, 0.35 pF a side (the next stage's sampling network with its switches' channels, two
 * comparators, the route), plus ~0.13 pF of the block's own output wiring: the second stage runs
-* 50 uA a side and the nulling zero sits near its output pole. A lighter measured load only helps.
+* 40 uA a side and the nulling zero sits near its output pole. A lighter measured load only helps.
 * OUTP - OUTN = +A (INP - INN); inputs at VCM, output CM held at VCM by the CMFB.
 * Stage 1: nfet pair M1/M2, tail MT; loads M3/M4 (VBP units) beside the CMFB-controlled M3C/M4C.
 * Stage 2: nfet common source M5/M6, pfet sources M7/M8; Miller CC1/CC2 with nulling RZ1/RZ2.
 * CMFB: RS/CS average the outputs at VCMS; the degenerated pair M9/M10 compares it with VCM.
 * RST/RSTB (the MDAC's PS/PSB) reset both stages while the stage samples.
 * Currents only from VBN and VBP units (VBNC, VBPC unused); with them off every branch is off.
-* Currents (tt): tail 40 uA, second stage 2 x 50 uA, CMFB 20 uA: 160 uA in all (155 uA, ota bench, tt).
+* Currents (tt): tail 40 uA, second stage 2 x 40 uA, CMFB 20 uA: 140 uA in all (135 uA, ota bench, tt).
 * See sulpipe design description, section Blocks and ports, Opamps.
 .subckt sulpipe_ota2 VDDA VSSA INP INN OUTP OUTN VCM VBN VBNC VBP VBPC RST RSTB
 * ---- stage 1 ----
@@ -36,33 +36,35 @@ XPRO2 X2 RSTB OUTN VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 *   resets while the stage samples (RST high): X1-OUTP, X2-OUTN make M5/M6 diodes, so each amplify
 *   starts at the operating level; X1-X2 clears the last residue's state (doc/failures.md). Small.
 * ---- stage 2 ----
-XM5 OUTP X1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=10 ps=10
-*   common source, 50 uA (2 fingers of W 5: the current density of 80 uA in 4 x W 4, so VGS stays).
+XM5 OUTP X1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8 ps=8
+*   common source, 40 uA (2 fingers of W 4: the current density of 80 uA in 4 x W 4, so VGS stays).
 *   Set by the drawn MDAC's full-scale step, not by small-signal margin: each amplify starts from the
 *   reset's output CM (VGS5 ~0.7 V), so the rising side slews ~0.4 V on M7's current into ~0.8 pF;
-*   at 30 uA that slew left 12 % overshoot (mdac2_residue, schematic, fast_hot), 8.8 % at 40 uA into
-*   0.48 pF, 2 % at 50 uA. gm ~0.6 mS puts the output pole past the loop crossover. gm/ID ~12, gm/gds ~87;
+*   at 30 uA that slew left 12 % overshoot (mdac2_residue, schematic, fast_hot); at 40 uA the
+*   extraction gives 4.0 % (RZ l 22). gm ~0.48 mS puts the output pole past the loop crossover.
+*   gm/ID ~12, gm/gds ~87;
 *   VGS ~0.75 V sets X1/X2, which leaves M1/M2 ~0.4 V of VDS
-XM6 OUTN X2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=10 ps=10
-*   common source, 50 uA: as XM5
-XM7 OUTP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=1 nf=5 ad=5.8 as=5.8 pd=40 ps=40
-*   current source: 5 VBP units = 50 uA, the pull-up slew ~60 V/us into ~0.8 pF (CC and load); L=1, gm/gds ~180, so stage 2 gain ~60; VSD >= 0.5 V at OUT = 1.2 V
-XM8 OUTN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=1 nf=5 ad=5.8 as=5.8 pd=40 ps=40
+XM6 OUTN X2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8 ps=8
+*   common source, 40 uA: as XM5
+XM7 OUTP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=4.64 pd=32 ps=32
+*   current source: 4 VBP units = 40 uA, the pull-up slew ~50 V/us into ~0.8 pF (CC and load); L=1, gm/gds ~180, so stage 2 gain ~60; VSD >= 0.5 V at OUT = 1.2 V
+XM8 OUTN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=4.64 pd=32 ps=32
 *   current source: as XM7
-XRZ1 X1 Z1 VSSA sky130_fd_pr__res_high_po w=1.41 l=18
-*   nulling resistor ~4.2 kohm ~ (1 + CL/CC)/gm5 at the 0.35 pF budget: its LHP zero lands near the
-*   output pole; l=20 cut the step's overshoot to 0.6 % but slows slow_hot's settling, l=16 gives 2 %
-XRZ2 X2 Z2 VSSA sky130_fd_pr__res_high_po w=1.41 l=18
+XRZ1 X1 Z1 VSSA sky130_fd_pr__res_high_po w=1.41 l=22
+*   nulling resistor ~5 kohm ~ (1 + CL/CC)/gm5 at the 0.35 pF budget: its LHP zero lands near the
+*   output pole; the extracted step overshoots 4.0 % at fast_hot (l=24: 3.4 %, on a copy of the
+*   extracted bench, but 0.033 % of settling error at slow_hot against 0.019 % here, ota bench)
+XRZ2 X2 Z2 VSSA sky130_fd_pr__res_high_po w=1.41 l=22
 *   as XRZ1
 XCC1 Z1 OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-*   Miller, ~0.4 pF, kept: opamp unity gain ~gm1/(2 pi CC) ~150 MHz at tt, loop crossover 55 to 89 MHz
-*   (1/(2 pi f_c) 1.8 to 2.9 ns); the first stage sets it, so the lighter load left it alone
+*   Miller, ~0.4 pF, kept: opamp unity gain ~gm1/(2 pi CC) ~150 MHz at tt, loop crossover 55 to 92 MHz
+*   (1/(2 pi f_c) 1.7 to 2.9 ns); the first stage sets it, so the lighter load left it alone
 XCC2 Z2 OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 *   Miller, as XCC1
 * ---- CMFB ----
 XRS1 OUTP VCMS VSSA sky130_fd_pr__res_high_po w=0.35 l=400
-*   CM sense: ~370 kohm (325 ohm/sq) from each output to VCMS; linear over any swing; ~5x the
-*   stage-2 output resistance at 50 uA (~80 kohm), so the differential gain loses about 1.5 dB
+*   CM sense: ~370 kohm (325 ohm/sq) from each output to VCMS; linear over any swing; ~4x the
+*   stage-2 output resistance at 40 uA (~100 kohm), so the differential gain loses about 2 dB
 XRS2 OUTN VCMS VSSA sky130_fd_pr__res_high_po w=0.35 l=400
 *   as XRS1
 XCS1 OUTP VCMS sky130_fd_pr__cap_mim_m3_1 w=4 l=4

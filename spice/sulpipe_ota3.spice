@@ -58,7 +58,7 @@ XCC2 Z2 OUTN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 *   Miller, as XCC1
 * ---- CMFB ----
 XRS1 OUTP VCMS VSSA sky130_fd_pr__res_high_po w=0.35 l=400
-*   CM sense: ~370 kohm (325 ohm/sq) from each output to VCMS; linear over any swing; ~3x the
+*   CM sense: ~370 kohm (325 ohm/sq) from each output to VCMS; linear over any swing; ~4x the
 *   stage-2 output resistance at 40 uA (~100 kohm), so the differential gain loses about 2 dB
 XRS2 OUTN VCMS VSSA sky130_fd_pr__res_high_po w=0.35 l=400
 *   as XRS1

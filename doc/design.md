@@ -233,15 +233,16 @@ output common mode at VCM.
 - Currents come only from VBN and VBP (units: nfet W = 4 L = 1 at VBN, pfet W = 8 L = 1 at VBP, 10 uA
   each); with VBN at VSSA and VBP at VDDA every branch is off. VBNC and VBPC are not used (headroom at
   1.7 V, -40 C: the outputs swing 0.6 to 1.2 V). Currents at tt: opamp 1 tail 80 uA, second stage
-  2 x 120 uA, CMFB 20 uA, 340 uA in all; opamp 2 40, 2 x 50, 20, 160 uA; opamp 3 20, 2 x 40, 20, 120 uA.
+  2 x 120 uA, CMFB 20 uA, 340 uA in all; opamp 2 40, 2 x 40, 20, 140 uA; opamp 3 20, 2 x 40, 20, 120 uA.
   Opamps 2 and 3 had their second stages at 80 uA a side while stages 3 to 5's sampling switches loaded
   them with 0.92 pF a side; with those switches sized for settling (section MDACs) they are designed for
-  the 0.35 pF budget of the next stage's input and ~0.13 pF of their own output wiring (134 and 115 fF in
+  the 0.35 pF budget of the next stage's input and ~0.13 pF of their own output wiring (131 and 115 fF in
   the extractions of mdac2 and mdac3). The small-signal loop alone would take 30 uA a side (65 degrees at
   fast_hot), but each amplify starts from the reset's output CM (~0.7 V, VGS5), so the rising output slews
   ~0.4 V on M7's current: at 30 uA the drawn MDAC's full-scale step overshot 12 % (doc/failures.md,
-  "Opamps 2 and 3: a 30 uA second stage overshot the drawn MDAC's full-scale step"). The nulling resistors
-  (RZ l 18 and 26) put the zero near the output pole at the budget load.
+  "Opamps 2 and 3: a 30 uA second stage overshot the drawn MDAC's full-scale step"); at 40 uA the
+  extracted steps overshoot 4.0 and 3.4 % at fast_hot. The nulling resistors (RZ l 22 and 26) put the zero
+  near the output pole at the budget load.
 - Resets, while the stage samples (RST/RSTB, the MDAC's PS/PSB). X1 to OUTP and X2 to OUTN make M5/M6
   diodes at the M7/M8 current, so X1/X2 start every amplify at their operating level (~0.75 V) and the
   outputs within ~0.15 V of VCM. Without it the output CM was free while sampling; after a wake it started
@@ -290,7 +291,7 @@ capacitors, switches and opamp currents are half of stage 1's, and stages 3 to 5
   1 / (2 pi f_c) in the ota bench, so the opamp's remaining settling error grows by at most ~1.5x
   (tau / (tau - RC)): stage 2 0.43 ns (6/12 input gates, 6/12 summing-node gates, Cs + Cf 0.245 pF at
   slow_cold) against 0.78 ns of opamp 1's 2.35 ns; stages 3 to 5 0.36 ns (3/6, 4/8, 0.123 pF) against
-  0.60 ns of opamp 2's 1.79 ns.
+  0.57 ns of opamp 2's 1.72 ns.
   The feedback and DAC gates (8/16 in stage 2, 4/8 in stages 3 to 5) put the feedback network's pole
   ((R_A + R_D) Cf / 2 ~0.11 ns) ~2 degrees below the loop crossover; the output reset is 2/4. Each device's
   comment in the netlist gives its worst R_on. The input a side, from an AC analysis of the extracted block

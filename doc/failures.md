@@ -338,5 +338,6 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   VGS5 ~0.7 V), so the rising output slews ~0.4 V (0.2 V of common mode and half the differential step) on
   M7's current alone into ~0.8 pF; a larger load made it worse (17 % at 0.48 pF), a smaller nulling resistor
   too, so it is the slew, which the ota bench (a step from the settled operating point) does not see.
-- Fix: opamp 2's second stage at 50 uA a side (RZ l 18), opamp 3's at 40 uA (RZ l 26): the schematic steps
-  overshoot under 0.04 % at every corner into 0.35 pF, 2.0 % and 2.6 % at fast_hot into 0.48 pF.
+- Fix: both second stages at 40 uA a side (RZ l 22 in opamp 2, l 26 in opamp 3): the extracted blocks into
+  0.35 pF overshoot at most 4.0 % (mdac2) and 3.4 % (mdac3), at fast_hot (`signoff run signoff/mdacN.toml`).
+  50 uA was drawn first and gave 1.1 % in mdac2; the extraction showed 40 uA enough.
