@@ -64,8 +64,8 @@ is what every converter bench simulates.
 | block | kind | ports (subcircuit order) | job |
 |---|---|---|---|
 | `sulpipe_mdac1` | leaf, drawn | VDDA VSSA VINP VINN VOUTP VOUTN VREFP VREFN VCM PS PSB PSE PSEB PA PAB DP DPB DZ DZB DN DNB VBN VBNC VBP VBPC | stage-1 core: opamp `sulpipe_ota1`, its switches, Cs = Cf array; flip-around, bottom-plate sampled |
-| `sulpipe_mdac2` | leaf | as mdac1 | stage 2: capacitors and currents half of stage 1 |
-| `sulpipe_mdac3` | leaf | as mdac1 | stages 3 to 5: stage 2 scaled by a half |
+| `sulpipe_mdac2` | leaf, drawn | as mdac1 | stage 2: capacitors and first-stage current half of stage 1; switches sized for settling |
+| `sulpipe_mdac3` | leaf, drawn | as mdac1 | stages 3 to 5: stage 2's capacitors and first stage scaled by a half |
 | `sulpipe_cmp` | leaf | VDDA VSSA INP INN REFP REFN CLK EN OUTP OUTN | StrongARM with a reference pair; NAND SR latch holds through reset, forced while EN is low |
 | `sulpipe_dacdec` | leaf | VDDA VSSA H L PA DP DPB DZ DZB DN DNB | H, L to DAC switch drives, closed only in PA |
 | `sulpipe_clkgen` | leaf | VDDA VSSA PHI1 PHI2 EN P1 P1B P1E P1EB P2 P2B P2E P2EB CK1 CK2 | receivers, early phases, comparator clocks; all switches open while EN is low |
@@ -267,7 +267,8 @@ output common mode at VCM.
 bottom-plate sampled: VOUTP - VOUTN = 2 (VINP - VINN) - D Vref, D in {-1, 0, +1}. Cs = Cf is 4 units of
 ~50 fF a side in stage 1 (200 fF), 2 in stage 2 (100 fF) and 1 in stages 3 to 5 (50 fF), separate unit
 instances of `sky130_fd_pr__cap_mim_m3_1` w = 5 l = 5 with the top plate on the summing node; stage 2's
-capacitors, switches and opamp currents are half of stage 1's, and stages 3 to 5 half of stage 2's.
+capacitors and opamp first-stage currents are half of stage 1's, and stages 3 to 5 half of stage 2's;
+the switches of stages 2 to 5 and their opamps' second stages are sized for settling (below, and section Opamps).
 
 - Sample (PS high): the bottom plates of Cs and Cf track VINP (P side) and VINN (N side); PSE (falling ~1 ns
   before PS) ties the summing nodes SP, SN to VCM, so the sample is taken when PSE opens; the opamp
