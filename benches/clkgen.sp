@@ -1,7 +1,9 @@
 sulpipe clkgen: phase and comparator-clock timing of the clock generator alone
-* sulpipe_clkgen with the loads of the development support deck: 3.5 pF on each
-* of P1, P1B, P2, P2B (switch gates), 0.5 pF on each early phase, 0.1 pF on each
-* comparator clock. PHI1, PHI2, EN at VDDD swing as in converter.inc. EN rises at
+* sulpipe_clkgen with the loads that the converter puts on its outputs (parameters c_*, below), each
+* measured by bench phase_load (the charge that the net takes over a full 0-to-VDDA edge / VDDA, on the
+* drawn blocks' extractions). LOAD_SCALE scales the eight phase nets' loads (not CK1, CK2: the
+* comparators stay) for the range that the redrawn MDACs' lighter switches bring (signoff's
+* `--at load_scale=0.3`). PHI1, PHI2, EN at VDDD swing as in converter.inc. EN rises at
 * 130 ns (PHI1 high) and falls at 780 ns (PHI2 high), so both EN edges meet a
 * phase that is high. Times are 50 % of VDDA crossings, the worst of periods
 * 2 to 6 (200 to 700 ns).
@@ -33,16 +35,23 @@ VPHI1 phi1 0 pulse(0 {vddd} 0 0.5n 0.5n 44.5n 100n)
 VPHI2 phi2 0 pulse(0 {vddd} 50n 0.5n 0.5n 44.5n 100n)
 VEN en 0 pwl(0 0 130n 0 130.5n {vddd} 780n {vddd} 780.5n 0)
 XCK vdda 0 phi1 phi2 en p1 p1b p1e p1eb p2 p2b p2e p2eb ck1 ck2 sulpipe_clkgen
-CL1 p1 0 3.5p
-CL2 p1b 0 3.5p
-CL3 p1e 0 0.5p
-CL4 p1eb 0 0.5p
-CL5 p2 0 3.5p
-CL6 p2b 0 3.5p
-CL7 p2e 0 0.5p
-CL8 p2eb 0 0.5p
-CL9 ck1 0 0.1p
-CL10 ck2 0 0.1p
+* Loads, pF: bench phase_load at slow_cold (ss, 1.7 V, -40 C, cap high), commit 74381b1 (today's blocks:
+* mdac1, mdac2, mdac3, the comparator extracted and finger-merged; the decoder on its schematic), rising
+* edges. The macro's clock routes between the blocks are not drawn and not in these.
+.param c_p1=2.024 c_p1b=1.953 c_p1e=0.473 c_p1eb=0.384
+.param c_p2=1.514 c_p2b=1.329 c_p2e=0.295 c_p2eb=0.237
+.param c_ck1=0.021 c_ck2=0.025
+.param load_scale=1
+CL1 p1 0 {load_scale*c_p1*1e-12}
+CL2 p1b 0 {load_scale*c_p1b*1e-12}
+CL3 p1e 0 {load_scale*c_p1e*1e-12}
+CL4 p1eb 0 {load_scale*c_p1eb*1e-12}
+CL5 p2 0 {load_scale*c_p2*1e-12}
+CL6 p2b 0 {load_scale*c_p2b*1e-12}
+CL7 p2e 0 {load_scale*c_p2e*1e-12}
+CL8 p2eb 0 {load_scale*c_p2eb*1e-12}
+CL9 ck1 0 {c_ck1*1e-12}
+CL10 ck2 0 {c_ck2*1e-12}
 .control
 save v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(ck1) v(ck2) v(vdda) i(vdda)
 tran 10p 1.1u
