@@ -61,16 +61,21 @@ VPHI1 phi1 0 pulse(0 {vddd} 0 0.5n 0.5n 44.5n 100n)
 VPHI2 phi2 0 pulse(0 {vddd} 50n 0.5n 0.5n 44.5n 100n)
 VEND  end 0 PWL(0 0 20n 0 20.5n {vddd})
 XCK vdda 0 phi1 phi2 end p1 p1b p1e p1eb p2 p2b p2e p2eb ck1 ck2 sulpipe_clkgen
-CL1 p1 0 3.5p
-CL2 p1b 0 3.5p
-CL3 p1e 0 0.5p
-CL4 p1eb 0 0.5p
-CL5 p2 0 3.5p
-CL6 p2b 0 3.5p
-CL7 p2e 0 0.5p
-CL8 p2eb 0 0.5p
-CL9 ck1 0 0.1p
-CL10 ck2 0 0.1p
+* the loads of benches/clkgen.sp: bench phase_load at slow_cold (cap high), commit 74381b1, pF
+.param c_p1=2.024 c_p1b=1.953 c_p1e=0.473 c_p1eb=0.384
+.param c_p2=1.514 c_p2b=1.329 c_p2e=0.295 c_p2eb=0.237
+.param c_ck1=0.021 c_ck2=0.025
+.param load_scale=1
+CL1 p1 0 {load_scale*c_p1*1e-12}
+CL2 p1b 0 {load_scale*c_p1b*1e-12}
+CL3 p1e 0 {load_scale*c_p1e*1e-12}
+CL4 p1eb 0 {load_scale*c_p1eb*1e-12}
+CL5 p2 0 {load_scale*c_p2*1e-12}
+CL6 p2b 0 {load_scale*c_p2b*1e-12}
+CL7 p2e 0 {load_scale*c_p2e*1e-12}
+CL8 p2eb 0 {load_scale*c_p2eb*1e-12}
+CL9 ck1 0 {c_ck1*1e-12}
+CL10 ck2 0 {c_ck2*1e-12}
 * block p runs from p x 100 + 70 ns (P2 high) for 100 ns; held value H_p = thr + od for even p and
 * thr - od for odd p; g rises from 0 to 1 as P2 falls through 90 % .. 80 % of VDDA and stays 1 from
 * 60 ns into the block (P2 is low then), so the input moves once a block, at P2's fall

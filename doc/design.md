@@ -144,11 +144,16 @@ EN low, one `sulpipe_subadc` and one `sulpipe_flash` together drew 25 nA at fast
   plates have opened (R3-1). The delay must end well before P1 (P2) falls, because the next stage's
   comparators read a residue that holds only while the stage before still amplifies: with CKx 1.38 ns after
   PxE at tt (later than Px), the ramp at tt gave 8 LSB (doc/failures.md, "Clock generator: comparator
-  clock delayed past the end of the residue"). With the delay inverters at L = 0.35, bench `clkgen`
-  (50 % points) gives CKx rising 0.69 ns after PxE at tt, 0.55 ns at fast_hot, 0.93 ns at slow_cold and
-  0.84 ns at slow_hot, and Px falling 0.58 to 0.84 ns after that; CKx rises 5.7 to 6.1 ns before the
-  amplify phase, against a 1 mV decision of 1.81 ns (slow_cold) in bench `cmp_speed`. The ramp at tt
-  then gave 0 LSB, lag 4.
+  clock delayed past the end of the residue"). With the delay inverters at L = 0.55, bench `clkgen`
+  (50 % points, the measured loads below, commit 446d142) gives CKx rising 0.67 to 0.70 ns after PxE at
+  tt, 0.57 to 0.59 ns at fast_hot, 0.87 to 0.89 ns at slow_cold and 0.86 to 0.89 ns at slow_hot, and Px's
+  switches starting to open 0.95 to 1.75 ns after that (rows `clk_strobe_hold_1`, `_2`; 0.95 ns at
+  fast_hot, 48 ps of margin); CKx rises 5.05 to 5.4 ns before the amplify phase (4.96 ns at slow_cold with
+  0.3x of the loads), against a 1 mV decision of 3.2 ns (slow_cold, drawn comparator).
+- Px and PxB come from two branches of one slow node with matched delay (three and two inversions, the
+  two-inversion branch's first stage sized as slow as the other's two), so that PxB starts to rise within
+  20 ps of Px starting to fall: both halves of each switch open together, and the window's second side is
+  not spent on PxB leading Px (90 ps at fast_hot from one shared node).
 - The comparator-clock gates take an enable, enbd, that lags EN on both edges (an L = 1 inverter). With
   ENB itself in the gate, CK1 pulsed to 0.72 to 0.94 V when EN rose in phase 1 (bench `clkgen`, every
   corner); now the peak is < 5 uV (doc/failures.md, "Clock generator: a CK1 pulse when EN rises in
@@ -160,9 +165,23 @@ EN low, one `sulpipe_subadc` and one `sulpipe_flash` together drew 25 nA at fast
 - Every pfet is L >= 0.25, none L = 0.15: at fast_hot (ff, 125 C) an off pfet_01v8 of L = 0.15 leaks
   ~190 nA/um against ~0.03 nA/um at L = 0.25, and in power-down half the pfets here are off
   (doc/failures.md, "Clock generator: 9.4 uA in power-down at fast_hot").
+- Loads: bench `phase_load` drives the converter's phase nets (the clock generator taken out) with ideal
+  sources and reads the charge that each net takes over its full 0-to-VDDA edge, divided by VDDA, on the
+  drawn blocks' extractions. At slow_cold (cap high), commit 74381b1: P1 2.02, P1B 1.95, P2 1.51, P2B
+  1.33, P1E 0.47, P1EB 0.38, P2E 0.30, P2EB 0.24 pF, CK1 21 fF, CK2 25 fF (falling edges within 10 %;
+  at fast_hot 4 to 20 % more, the switches' channels). The macro's clock routes are not in them. The early
+  phases are four fifths wiring. With stages 2 to 5's smaller switches (6/12 and 3/6 um sampling gates,
+  pfet_01v8_lvt) the gate share of their nets falls to a tenth to a half; with their wiring halved too, P1
+  falls to ~0.65x, P1B ~0.7x, P2 ~0.38x, P2B ~0.44x, P2E ~0.5x (an estimate by gate area, not a run).
+  `benches/clkgen.sp` takes the measured loads as parameters and LOAD_SCALE scales the eight phase nets;
+  every clkgen row is met at the four corners at 1x and 0.3x, and at fast_hot and slow_cold at 0.6x and
+  1.2x (the fast_hot loads).
 - Sizes: the unit inverter is Wn = 0.42, Wp = 0.84 (L = 0.25; FO4 ~50 ps at tt from `make tables`); the
-  phase drivers (Wn = 24, Wp = 48) drive ~3.5 pF of switch gates on each of P1, P1B, P2, P2B with ~1 ns
-  edges, the early-phase drivers are Wn = 8, Wp = 16; the delay cells are L = 1 inverters.
+  phase drivers (Wn = 24, Wp = 48) fall in 0.33 ns into the measured 2 pF (16/32 saved 4 uA of 180 and
+  cost the window 12 ps); the early-phase drivers are Wn = 8, Wp = 16; the delay cells are L = 1 inverters,
+  the weak pfet that delays Px's fall is 0.42/0.38, the CK delay inverters are L = 0.55.
+- VDDA current with EN high, loads included (bench `clkgen`): 171 uA at tt on the measured loads (314 uA on
+  the old fixed 3.5 / 0.5 / 0.1 pF); the re-sizing itself moved it by +0.1 uA at tt (170.5 before).
 - EN-low current (bench `clkgen`, phases running): 1.0 nA at tt, 6.4 nA at fast_hot.
 
 ### Bias and ladder
@@ -403,7 +422,8 @@ wrote in its run folder. Benches share no results and write no cache.
 | `powerdown` | top + logic; 3 active periods, then EN low with phases running; mean over the last 1 us (F6) | idd_ua, raw levels | powerdown_current, powerdown_pairing_low, powerdown_pairing_high |
 | `powerdown_ic` | as powerdown, EN low from t = 0, every comparator latch at VDDA/2 by `.ic` (F6) | idd_ua, idd_quiet_ua, raw levels | powerdown_from_midpoint, powerdown_midpoint_levels |
 | `ota` | each opamp in its stage's feedback network and load | gain_db, ugf_mhz, pm_deg, cm_pm_deg, settle_err_pct, ota1_offset_mv | ota_* rows |
-| `clkgen` | the clock generator with its loads | ck1_delay_ns, ck2_delay_ns, ck1_to_p1_ns, ck2_to_p2_ns (CK rising to P's first opening, R5-1), nonoverlap_ns, early_lead_ns, ck_wake_peak_v | clk_strobe_delay_1, clk_strobe_delay_2 (R3-1), clk_strobe_hold_1, clk_strobe_hold_2, clk_nonoverlap (R5-1), clk_quiet_wake |
+| `phase_load` | the converter's top level without its clock generator (a copy that tests/test_phase_load.py keeps equal to `sulpipe_adc`), the ten clock nets on ideal sources, one edge at a time | c_NET_pf (rising edge: charge / VDDA), cf_NET_pf (falling) for P1, P1B, P1E, P1EB, P2, P2B, P2E, P2EB, CK1, CK2 | - (the loads of `clkgen`) |
+| `clkgen` | the clock generator with the loads measured by `phase_load` (LOAD_SCALE scales the phase nets) | ck1_delay_ns, ck2_delay_ns, ck1_to_p1_ns, ck2_to_p2_ns (CK rising to P's first opening, R5-1), nonoverlap_ns, early_lead_ns, ck_wake_peak_v | clk_strobe_delay_1, clk_strobe_delay_2 (R3-1), clk_strobe_hold_1, clk_strobe_hold_2, clk_nonoverlap (R5-1), clk_quiet_wake |
 | `strobe` (in `signoff/cmp.toml`) | one drawn `sulpipe_cmp` on an ideal 10 MHz clock, its input crossing the threshold (25 mV each side) at 31 times from 0 to 1.5 ns after the clock; a `sulpipe_subadc` on the clock generator, its input collapsing as P2 falls (R5-1) | t_need_ns, wrong_count, subadc_wrong | strobe_need, strobe_subadc_wrong |
 | `sine` | top + logic, a coherent 128-point sine near Nyquist (63/128 x 10 MHz, -0.5 dBFS); parameter SOLVER picks the solver settings (R5-7) | sndr_db, enob, the codes | sine_sndr |
 | `input_cap` | stage 1 and its sub-ADC at the pins, the phases held at DC, an AC source on VINP | cin_sample_ff, cin_amplify_ff (for the datasheet) | - |

@@ -327,3 +327,20 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   run of `wake_pairing_low`) and `model_sndr_short` (the model bench at fast_hot), beside the rows that hold
   every corner (commit a7a0380). The clean-clone CI run of a7a0380 caught both (faults 4 of 4), its faults
   took 12.3 core-minutes, the whole run 49.2 minutes and 298.7 core-minutes.
+
+## Clock generator: the strobe window's first side lost on the measured loads
+- What: `benches/clkgen.sp` on the loads measured by bench `phase_load` (slow_cold, cap high, commit
+  74381b1: P1 2.02, P1B 1.95, P2 1.51, P2B 1.33 pF, early phases 0.24 to 0.47 pF, CK1 21 fF, CK2 25 fF) in
+  place of the fixed 3.5 / 0.5 / 0.1 pF: CK1 rose 0.43 ns after P1E at fast_hot (row clk_strobe_delay_1,
+  at least 0.5 ns), 0.39 ns at 0.3x of the phase loads; the second side stood at 0.99 ns (signoff sim
+  clkgen, fast_hot, 74381b1). Every other row held.
+- Cause: the comparator clocks carry 21 to 25 fF of comparator input, not the 0.1 pF the bench assumed, so
+  CK's 2.5/5 driver rose sooner; lighter early phases fall with sharper edges, which the CK delay inverters
+  then pass on sooner. Lengthening the CK delay alone could not hold both sides over the load range: the
+  window's two sides needed 1.44 ns together at fast_hot and had 1.42, because PxB, driven one stage before
+  Px from a shared node, reached 10 % 90 ps before Px reached 90 %.
+- Fix (commit 446d142): PxB and Px from two branches of p(x)na with matched delay (PxB now within 20 ps of
+  Px), the CK delay inverters L 0.35 -> 0.55, the weak pfet L 0.34 -> 0.38. Every clkgen row met at the four
+  corners at 1x and 0.3x of the measured loads, at fast_hot and slow_cold at 0.6x and 1.2x too; the least
+  margins are 37 ps (clk_strobe_delay_2, fast_hot, 0.3x), 24 ps (clk_strobe_hold_1, fast_hot, 1.2x) and
+  39 ps (clk_nonoverlap, slow_cold, 0.3x).
