@@ -1,30 +1,11 @@
 """benches/power_split.sp carries its own copy of the converter's top level with one VDDA port an instance
 (sulpipe_adc_split), so that each block's supply current can be read. It must stay sulpipe_adc's netlist:
 the same instances on the same nets, each instance's VDDA pin alone renamed VDDA_<instance>."""
-import re
 from pathlib import Path
 
+from subckt_body import body
+
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def body(path, name):
-    """The subcircuit's port list and its element lines (continuations joined, comments dropped)."""
-    lines, inside = [], False
-    for line in path.read_text().splitlines():
-        if re.match(rf"\s*\.subckt\s+{name}\b", line, re.I):
-            inside = True
-        if not inside:
-            continue
-        if line.startswith("*") or not line.strip():
-            continue
-        if line.startswith("+"):
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-        if re.match(r"\s*\.ends\b", line, re.I):
-            break
-    head, elements = lines[0].split(), lines[1:-1]
-    return head[2:], {e.split()[0].upper(): e.split()[1:] for e in elements}
 
 
 def test_split_top_is_sulpipe_adc_with_one_supply_an_instance():
