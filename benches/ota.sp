@@ -35,9 +35,11 @@ IBP vbp 0 10u
 XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1
 IBPC vbpc 0 10u
 XDPC vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
-* ================= opamp 1: Cs = Cf = 4 units, load 4 units + 1.47 pF a side
-* Opamp 1's load is stage 2's measured input, 1.67 pF a side (benches/mdac1_residue.sp), and its output
-* wiring ~0.13 pF a side, as the extraction of sulpipe_mdac3 gives it; the first estimate was 0.3 pF.
+* ================= opamp 1: Cs = Cf = 4 units, load 4 units + 0.4 pF a side
+* Opamp 1's load is the budget for stage 2's input, 0.6 pF a side (4 units and 0.4 pF; sulpipe design
+* description, section Budgets), until the lead puts in the load measured on the re-sized stage 2; and
+* mdac1's own output wiring, 0.13 pF a side (the extraction of sulpipe_mdac1 gives ~0.10 pF from each
+* output to VSSA, VDDA and VCM). Stage 2's input measured 1.67 pF before its switches were re-sized.
 VDDA1 vdd vdda1 0
 VCMO1 vcmo1 0 dc 0.9 ac 0
 X1 vdda1 0 ip1 in1 op1 on1 vcmo1 vbn vbnc vbp vbpc 0 vdd sulpipe_ota1
@@ -59,7 +61,7 @@ XCLP1_2 vcm op1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCLP1_3 vcm op1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 CWSP1 sp1 0 20f
 CWOP1 op1 0 0.13p
-CXP1 op1 0 1.47p
+CXP1 op1 0 0.4p
 RFP1 fbP1 sp1 1G
 RSP1 sp1 dp1 1G
 XCFN1_0 sn1 on1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -76,7 +78,7 @@ XCLN1_2 vcm on1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCLN1_3 vcm on1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 CWSN1 sn1 0 20f
 CWON1 on1 0 0.13p
-CXN1 on1 0 1.47p
+CXN1 on1 0 0.4p
 RFN1 fbN1 sn1 1G
 RSN1 sn1 dn1 1G
 EFP1 fbP1 vcm op1 on1 0.5
