@@ -147,12 +147,12 @@ def draw_opamp():
     d['M12'] = block('n', -wpair / 2, OY1, 12.0, 0.5, gates, cols, ['TAIL', 'X1', 'X2', 'VSSA'],
                      ['SN', 'TAIL', 'SP'], gate_side='up')[0]      # SP and SN each beside the dummies' bus
     d['M12_x'] = (-wpair / 2, wpair / 2)
-    # second stage nfets M5 / M6: 6 fingers of W 4 L 0.5
+    # second stage nfets M5 / M6: 4 fingers of W 4 L 0.5
     for name, s, out, x in (('M5', -1, 'VOUTP', 'X1'), ('M6', 1, 'VOUTN', 'X2')):
-        w = 1.84 + 6 * 0.86
+        w = 1.84 + 4 * 0.86
         x0 = -wpair / 2 - 3.0 - w if s < 0 else wpair / 2 + 3.0
-        cols = ['VSSA' if j % 2 == 0 else out for j in range(7)]
-        d[name] = block('n', x0, OY1, 4.0, 0.5, [x] * 6, cols, [out, 'VSSA'], [x], gate_side='up')[0]
+        cols = ['VSSA' if j % 2 == 0 else out for j in range(5)]
+        d[name] = block('n', x0, OY1, 4.0, 0.5, [x] * 4, cols, [out, 'VSSA'], [x], gate_side='up')[0]
         d[name + '_x'] = (x0, x0 + w)
     # tail MT: 8 VBN units (W 4 L 1) on the axis
     w = 1.84 + 8 * 1.36
@@ -178,12 +178,12 @@ def draw_opamp():
     d['LOAD'] = block('p', -w / 2, OY3, 8.0, 1.0, gates, cols, ['X1', 'X2', 'VDDA'],
                       ['VDDA', 'CMFB', 'VBP'], gate_side='up')[0]
     d['LOAD_x'] = (-w / 2, w / 2)
-    # second-stage sources M7 / M8: 12 VBP units
+    # second-stage sources M7 / M8: 8 VBP units
     for name, s, out in (('M7', -1, 'VOUTP'), ('M8', 1, 'VOUTN')):
-        w7 = 1.84 + 12 * 1.36
+        w7 = 1.84 + 8 * 1.36
         x0 = -w / 2 - 3.0 - w7 if s < 0 else w / 2 + 3.0
-        cols = ['VDDA' if j % 2 == 0 else out for j in range(13)]
-        d[name] = block('p', x0, OY3, 8.0, 1.0, ['VBP'] * 12, cols, [out, 'VDDA'], ['VBP'],
+        cols = ['VDDA' if j % 2 == 0 else out for j in range(9)]
+        d[name] = block('p', x0, OY3, 8.0, 1.0, ['VBP'] * 8, cols, [out, 'VDDA'], ['VBP'],
                         gate_side='up')[0]
         d[name + '_x'] = (x0, x0 + w7)
     # CMFB diodes M11 (CMFB) and M12 (CMR) on one shared VDDA column
@@ -197,16 +197,24 @@ def draw_opamp():
 
 def draw_passives():
     d = {}
-    # Miller caps 20 x 20 (top plate Z1/Z2, bottom OUTP/OUTN) beside their own half; the
-    # bottom plate reaches 1.2 um past the capm for a via3 clear of the top plate's met4
+    # Miller caps 21 x 25.15 (top plate Z1/Z2, bottom OUTP/OUTN) beside their own half: 0.4 from
+    # the VSSA band's met4 and 1.2 (bottom plate to met3) from the side lines and the nulling
+    # resistor's heads; upper edge where the 20 x 20 caps had it; the bottom plate reaches 1.2 um
+    # past the capm for a via3 clear of the top plate's met4
     for name, s, z, out in (('CC1', -1, 'Z1', 'VOUTP'), ('CC2', 1, 'Z2', 'VOUTN')):
-        d[name] = mim(s * 50.0, -82.0, 20.0, 20.0, z, out, ext=1.2)
+        d[name] = mim(s * 49.93, -84.575, 21.0, 25.15, z, out, ext=1.2)
+    # neutralisation caps 2.9 x 4.2 (the area of 3.5 x 3.5) over the input pair's gate buses
+    # (which cross both alike), 1.34 clear of every other met3 (the PSE drop above, the tail
+    # link beside, the X1/X2 drop): top plate SP (SN) on met4 to its trunk; bottom plate X1 (X2)
+    # reaching 1.2 below the capm for a via3, then met4 to the X1 (X2) drop of the pair
+    for name, s, top, bot in (('CN1', -1, 'SP', 'X1'), ('CN2', 1, 'SN', 'X2')):
+        d[name] = mim(s * 6.0, -59.7, 2.9, 4.2, top, bot, via2_side='down', ext=1.2)
     # CMFB sense caps 5 x 5 (top OUTP/OUTN, bottom VCMS)
     for name, s, out in (('CS1', -1, 'VOUTP'), ('CS2', 1, 'VOUTN')):
         d[name] = mim(s * 73.0, -100.0, 5.0, 5.0, out, 'VCMS', via2_side='down')
-    # nulling resistors: res_high_po w 1.41 l 3.5 (l is the body, poly under the polyres mark)
+    # nulling resistors: res_high_po w 1.41 l 5.5 (l is the body, poly under the polyres mark)
     for name, s in (('RZ1', -1), ('RZ2', 1)):
-        d[name] = res_chain(s * 37.5 - 0.705, -90.0, 1.41, 3.5, 1, None, None)
+        d[name] = res_chain(s * 37.5 - 0.705, -92.0, 1.41, 5.5, 1, None, None)
     # CMFB sense resistors: w 0.35 l 400 as 10 straight segments of l 40 in series
     for name, s in (('RS1', -1), ('RS2', 1)):
         x0 = -90.0 if s < 0 else 78.85
@@ -371,6 +379,14 @@ def route_opamp(OP, PSV):
     vstack(-1.4, ym(OP['M12']['SP']), 'm2', 'm4', 'SP')
     vstack(1.4, ym(OP['M12']['SN']), 'm2', 'm4', 'SN')
     M = OP['M12']
+    # --- neutralisation caps: top plate to its own trunk on met4 (under the trunk shield's end),
+    # bottom plate on met3 to the X1 (X2) drop, which runs on up over the pair to meet it
+    for s, sn, xn in ((-1, 'SP', 'X1'), (1, 'SN', 'X2')):
+        rect('m4', min(s * 4.55, s * 2.1), -60.1, max(s * 4.55, s * 2.1), -59.3, sn)
+        vstack(s * 6.0, -62.7, 'm3', 'm4', xn)
+        trk(xn, -62.7, s * 6.0, s * 3.0)
+        vstack(s * 3.0, -62.7, 'm3', 'm4', xn)
+        m3v(s * 3.0, ym(M[xn]), -62.7, xn)
     # --- tail: pair's tail bus to MT, and the dummies' gate bus to the tail
     for s in (-1, 1):
         link(M['TAIL'], OP['MT']['TAIL'], s * 5.5, 'TAIL')
@@ -382,7 +398,7 @@ def route_opamp(OP, PSV):
     trk('X2', C['X'], 2.6, 37.9)
     trk('VBN', C['VBN'], -9.8, 9.8)
     trk('S9', C['S9'], -13.6, 20.5)
-    D = {'CM': -94.6, 'VCM': -95.8, 'VBP': -97.0, 'VSSA': -98.2}
+    D = {'CM': -94.6, 'VCM': -99.4, 'VBP': -97.0, 'VSSA': -98.2}    # VCM under the taller CC2
     trk('CMFB', D['CM'], -12.4, -1.2)
     trk('CMR', D['CM'], 1.2, 12.4)
     trk('VCM', D['VCM'], 9.6, 64.8)
@@ -430,10 +446,10 @@ def route_opamp(OP, PSV):
         rect('m4', s * 40.0, ya - 0.3, xa, ya + 0.3, z)
         # outputs: a met4 line just over the first nfet row
         OL = -71.1
-        trk(out, OL, s * 90.0, s * 18.4)
+        trk(out, OL, s * 90.0, s * 16.9)
         tap_down('VOUT', OL, s)
-        drop(m5[out], s * 19.0 + (0.3 if s < 0 else -0.3), OL, out)
-        drop(m7[out], s * 29.7, OL, out)
+        drop(m5[out], s * 17.2, OL, out)
+        drop(m7[out], s * 23.9, OL, out)
         vstack(s * 50.0, -70.7 - 0.3, 'm3', 'm4', out)          # CC bottom plate
         csx = s * 73.0
         rect('m4', csx - 0.3, -97.5, csx + 0.3, OL, out)          # CS top plate

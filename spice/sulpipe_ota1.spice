@@ -1,12 +1,13 @@
 * sulpipe_ota1: two-stage Miller opamp with CMFB, stage 1
-* Load ~0.35 pF a side (mdac2 sampling + comparators + wiring).
+* Load: the budget for stage 2's input, 0.6 pF a side, and mdac1's own output wiring, ~0.13 pF.
 * OUTP - OUTN = +A (INP - INN); inputs at VCM, output CM held at VCM by the CMFB.
 * Stage 1: nfet pair M1/M2, tail MT; loads M3/M4 (VBP units) beside the CMFB-controlled M3C/M4C.
 * Stage 2: nfet common source M5/M6, pfet sources M7/M8; Miller CC1/CC2 with nulling RZ1/RZ2.
+* CN1/CN2 neutralise the input pair's gate-drain overlap (sulpipe design description, section 4).
 * CMFB: RS/CS average the outputs at VCMS; the degenerated pair M9/M10 compares it with VCM.
 * RST/RSTB (the MDAC's PS/PSB) reset both stages while the stage samples.
 * Currents only from VBN and VBP units (VBNC, VBPC unused); with them off every branch is off.
-* Currents (tt): tail 80 uA, second stage 2 x 120 uA, CMFB 20 uA: 340 uA in all.
+* Currents (tt): tail 80 uA, second stage 2 x 80 uA, CMFB 20 uA: 260 uA in all (251 uA measured, ota bench).
 * See sulpipe design description, section Blocks and ports, Opamps.
 .subckt sulpipe_ota1 VDDA VSSA INP INN OUTP OUTN VCM VBN VBNC VBP VBPC RST RSTB
 * ---- stage 1 ----
@@ -33,22 +34,33 @@ XPRO2 X2 RSTB OUTN VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 *   resets while the stage samples (RST high): X1-OUTP, X2-OUTN make M5/M6 diodes, so each amplify
 *   starts at the operating level; X1-X2 clears the last residue's state (doc/failures.md). Small.
 * ---- stage 2 ----
-XM5 OUTP X1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=3.48 pd=24 ps=24
-*   common source, 120 uA: gm/ID ~12 (moderate inversion), gm/gds ~87; VGS ~0.75 V sets X1/X2, which leaves M1/M2 ~0.4 V of VDS
-XM6 OUTN X2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=3.48 pd=24 ps=24
-*   common source, 120 uA: gm/ID ~12 (moderate inversion), gm/gds ~87; VGS ~0.75 V sets X1/X2, which leaves M1/M2 ~0.4 V of VDS
-XM7 OUTP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12 ad=13.92 as=13.92 pd=96 ps=96
-*   current source: 12 VBP units = 120 uA; L=1, gm/gds ~180, so stage 2 gain ~60; VSD >= 0.5 V at OUT = 1.2 V
-XM8 OUTN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12 ad=13.92 as=13.92 pd=96 ps=96
-*   current source: 12 VBP units = 120 uA; L=1, gm/gds ~180, so stage 2 gain ~60; VSD >= 0.5 V at OUT = 1.2 V
-XRZ1 X1 Z1 VSSA sky130_fd_pr__res_high_po w=1.41 l=3.5
-*   nulling resistor ~800 ohm ~ 1/gm5: moves the Miller zero from the right half plane to far left
-XRZ2 X2 Z2 VSSA sky130_fd_pr__res_high_po w=1.41 l=3.5
+XM5 OUTP X1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=16 ps=16
+*   common source, 80 uA: 4 um fingers at the old 120 uA / 6 fingers' density, so VGS ~0.75 V still sets
+*   X1/X2 (M1/M2 keep ~0.4 V of VDS); gm ~0.85 mS at fast_hot, p2 = gm5 / (0.73 pF + Cf) above 2 fc
+XM6 OUTN X2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=16 ps=16
+*   as XM5
+XM7 OUTP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=9.28 pd=64 ps=64
+*   current source: 8 VBP units = 80 uA, the least that keeps 4.8 % overshoot at fast_hot in
+*   mdac1_residue (6 units: 0.061 % settling error, ota bench fast_hot, CC 1.25 pF); L=1, gm/gds ~180
+XM8 OUTN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=9.28 pd=64 ps=64
+*   as XM7
+XRZ1 X1 Z1 VSSA sky130_fd_pr__res_high_po w=1.41 l=5.5
+*   nulling resistor ~1.3 kohm ~ 1/gm5 at 80 uA: the Miller zero in the left half plane near p2;
+*   l 6.5 left a doublet that settled to 0.073 % at slow_hot (res high), l 5.5 0.039 % (ota bench)
+XRZ2 X2 Z2 VSSA sky130_fd_pr__res_high_po w=1.41 l=5.5
 *   as XRZ1
-XCC1 Z1 OUTP sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-*   Miller, ~0.8 pF: opamp unity gain ~gm1/(2 pi CC) ~150 MHz at tt
-XCC2 Z2 OUTN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCC1 Z1 OUTP sky130_fd_pr__cap_mim_m3_1 w=21 l=25.15
+*   Miller, ~1.06 pF (528 um^2 as 21 x 25.15, the area of 23 x 23, drawn to fit beside RZ): loop crossover 40 to 58 MHz (beta ~0.3), phase margin >= 70 deg with the 80 uA p2;
+*   CC 0.8 pF at 80 uA gave 11.5 % overshoot in mdac1_residue at fast_hot
+XCC2 Z2 OUTN sky130_fd_pr__cap_mim_m3_1 w=21 l=25.15
 *   Miller, as XCC1
+XCN1 INN X1 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=4.2
+*   neutralisation, 12.2 um^2 (3.5 x 3.5 drawn as 2.9 x 4.2), ~22 fF (cap low) to ~25 fF: XM2's gate-drain overlap (cgdo 24.5 fF) hangs the
+*   summing node on X2, which swings VOUT/A2; the charge it takes is a Cf of Cgd/A2, 0.19% of gain
+*   at fast_hot (doc/design.md, section 4). X1 swings the other way: this cap returns that charge.
+*   Kept under the overlap (plus ~3 fF of wiring) in every corner, so the input never sees a negative C
+XCN2 INP X2 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=4.2
+*   as XCN1, for XM1
 * ---- CMFB ----
 XRS1 OUTP VCMS VSSA sky130_fd_pr__res_high_po w=0.35 l=400
 *   CM sense: ~370 kohm (325 ohm/sq) from each output to VCMS; linear over any swing; 10x the

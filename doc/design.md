@@ -208,8 +208,9 @@ under 20 mV, inside the source's compliance.
 ### Opamps
 
 `sulpipe_ota1`, `sulpipe_ota2` and `sulpipe_ota3` are one fully differential two-stage Miller opamp with a
-continuous-time CMFB, scaled to their stage: opamp 1 (the specification's opamp) drives ~0.35 pF a side
-(stage 2's sampling network, its comparators and wiring); opamp 2 has half of opamp 1's currents, Miller
+continuous-time CMFB, scaled to their stage: opamp 1 (the specification's opamp) drives the budget for
+stage 2's input, 0.6 pF a side (its sampling network and switches, its comparators and the route), and
+mdac1's own output wiring (~0.13 pF); opamp 2 has half of opamp 1's currents, Miller
 capacitor and load (mdac3's sampling network and comparators); opamp 3 (stages 3 to 5) has half of opamp
 2's first stage, but the same load as opamp 2, so its second stage keeps 40 uA a side and its Miller
 capacitor 0.2 pF. OUTP - OUTN = +A (INP - INN); the inputs sit at VCM (0.9 V) and the CMFB holds the
@@ -233,7 +234,7 @@ output common mode at VCM.
 - Currents come only from VBN and VBP (units: nfet W = 4 L = 1 at VBN, pfet W = 8 L = 1 at VBP, 10 uA
   each); with VBN at VSSA and VBP at VDDA every branch is off. VBNC and VBPC are not used (headroom at
   1.7 V, -40 C: the outputs swing 0.6 to 1.2 V). Currents at tt: opamp 1 tail 80 uA, second stage
-  2 x 120 uA, CMFB 20 uA, 340 uA in all; opamp 2 40, 2 x 80, 20, 220 uA; opamp 3 20, 2 x 80, 20, 200 uA.
+  2 x 80 uA, CMFB 20 uA, 260 uA in all (251 uA in the `ota` bench); opamp 2 40, 2 x 80, 20, 220 uA; opamp 3 20, 2 x 80, 20, 200 uA.
   Opamps 2 and 3 got their second stages at 80 uA a side and longer nulling resistors (RZ l 12 and 20) once
   their loads were measured on the drawn blocks (section Budgets; doc/failures.md, "Stage loads: the sampling
   switches' channels"): the phase margin of opamp 2 into stage 3's real input had been 52 degrees at fast_hot.
@@ -247,6 +248,12 @@ output common mode at VCM.
   are clamped to VCM, X1 - X2 keeps the last residue's state for ~100 ns (r_o1 x CC), and M1/M2's
   gate-drain capacitance turns that memory into a residue error of a few mV (doc/failures.md, "MDAC:
   residue memory and unequal slopes").
+- Opamp 1's second stage (2 x 80 uA, M5/M6 W 16 L 0.5, CC 1.06 pF, RZ l 5.5) is sized on the budget's
+  0.6 pF: 2 x 60 uA met the `ota` bench's phase margin but overshot 23% in its MDAC (doc/failures.md,
+  "Opamp 1: 2 x 60 uA second stage overshot 23% in its MDAC"). Opamp 1 alone has CN1/CN2, MIM
+  capacitors from each input to the opposite first-stage output (SP to X1, SN to X2), just under the
+  input pair's gate-drain overlap: they cancel the charge that the overlap takes from the summing node
+  through the second stage's finite gain, 0.19% of stage 1's residue gain at fast_hot (section 4).
 - Offset: opamp 1's input pair (48 um^2) has a pair Avt of 6.45 mV um, from a 30-sample mismatch run of
   a W = 8 L = 1 pair, so ~0.93 mV sigma is expected; the whole opamp measured 0.89 mV sigma in
   `benches/ota.sp`, 30 samples at tt. Opamp 2 (24 um^2) measured 1.42 mV and opamp 3 (12 um^2) 2.0 mV
@@ -273,7 +280,8 @@ capacitors, switches and opamp currents are half of stage 1's, and stages 3 to 5
 - Switches are transmission gates, nfet_01v8_lvt (L = 0.35) with pfet_01v8 (L = 0.15). At slow_cold
   (1.7 V, -40 C) a gate has a weak spot near 1.0 V where neither device is far on. An ngspice DC sweep of
   a gate alone (a development deck not kept in the project, 5 mV steps) put nlvt W = 170 / pfet W = 340 at
-  ~470 ohm at its peak near 1.02 V (W = 150/300 gave 533 ohm there: doc/failures.md, "MDAC: input switch
+  ~470 ohm at its peak near 1.02 V (462 ohm with the drawn 17 fingers of 10/20 um, 10 mV steps, on the
+  `combined` models that the benches simulate) (W = 150/300 gave 533 ohm there: doc/failures.md, "MDAC: input switch
   533 ohm at slow_cold"), under 200 ohm below 0.95 V and above 1.1 V; the other widths scale from there.
 - Wiring: until a stage is drawn, its schematic carries 20 fF estimates on the summing nodes and the opamp
   outputs; the top level adds 30 fF of route on each stage output. Stage 1 is drawn (section 6) and has
@@ -300,6 +308,48 @@ its sections are:
    (the ramp row, codes within 1 LSB, is what binds);
 8. tracking: 124 ps allowed, 311 ohm of switch and source on Cs + Cf (transmission gate <= 500 ohm).
 
+Stage 1's residue gain against item 4 (design review R6-8), broken down at fast_hot on the drawn core.
+The row `mdac1_residue_gain` read 1.99209 there (0.396% low) on commit ee5ab1c, into 1.71 pF a side, mismatch
+off (`signoff sim signoff/mdac1.toml mdac1_residue --corner fast_hot`, Magic's extraction). Each share
+below comes from a run of that bench on ee5ab1c's circuit: settling from the same deck with every stimulus
+time doubled (200 ns periods, 90 ns of amplify, read 0.5 ns before PA falls); the extraction from
+`--schematic` against the extraction, both with the doubled period; the finite gain from the summing nodes'
+difference v(SP) - v(SN), read with the residue and fitted against the input and the output in the same
+runs. The network itself is exact: the schematic with a one-pole ideal opamp (gain 1e5) in place of
+`sulpipe_ota1` reads 2.00004.
+
+| share | from | % of 2 |
+|---|---|---|
+| settling (extracted, 100 ns against 200 ns periods: 1.99209 against 1.99445) | the read at 94.5 ns still on the step's tail; the `ota` bench, with no reset and an ideal network, left 0.0016% | 0.118 |
+| extraction (settled: schematic 1.99477, extraction 1.99445) | wiring on SP/SN (~70 fF more Cp, 3.3 fF SP-X2) | 0.016 |
+| finite gain 1/(A beta), schematic settled | A over the residue swing 5030 (74.0 dB) from -d(vSP - vSN)/dVOUT; 1/beta = (Cs + Cf + Cp)/Cf = (364 + 199)/182 = 3.09, Cp the input pair's cgg (199 fF) at cap low | 0.061 |
+| finite gain of the second stage through the input pair's gate-drain overlap, Cgd/(Cf A2) | XM2's cgdo 24.5 fF (the kit's overlap, ngspice operating point) hangs SP on X2, which swings VOUT/A2 (A2 = gm6/(gds6 + gds8 + 1/RS) = 1.28 mS/18 uS = 70): a feedback charge of Cgd/A2 in parallel with Cf | 0.192 |
+| rest (schematic settled 0.262% against the two gain lines) | | 0.008 |
+| mismatch sample | the row runs with mismatch off (0); five samples at fast_hot, extracted: 1.9905 to 1.9932, mean 1.99193, sigma 0.0011 (0.055%) | 0 |
+| sum | against the measured 0.396% | 0.396 |
+
+The overrunning share is static: the gate-drain overlap through the second stage's gain, 0.19% alone
+against the budget's 0.11% for all of the finite gain. Raising A2 is the weak lever: M5/M6 at L = 1 moved
+the settled schematic from 1.99477 to 1.99578 (+0.05%), since M7/M8 and the CM sense resistors load the
+output as much as M5/M6 do. The lever taken cancels the charge instead: cross-coupled MIM capacitors
+CN1 (SP to X1) and CN2 (SN to X2), 12.2 um^2 each (~22 fF at cap low, just under the 24.5 fF overlap
+and its ~3 fF of wiring, so the input never sees a negative capacitance), return through X1 the charge
+that Cgd takes through X2. On ee5ab1c's opamp into 1.71 pF (schematic, fast_hot) the settled gain went
+from 1.99477 to 1.99825 and the row's read from 1.99522 to 1.99942; into the budget's 0.6 pF, 1.9984.
+The row needs 1/(A beta) no larger than the 0.5% of its floor less settling (0.05), mismatch (2 sigma,
+0.11) and extraction (0.02): with 1/beta = 3.49 on the extraction, A >= 1060 (60.5 dB) over the residue
+swing; the budget's 0.11% share asks A >= 3170 (70.0 dB). Opamp 1 keeps 73.3 dB DC at fast_hot in the
+`ota` bench (73.1 dB over the residue swing, extracted, settled).
+
+The same breakdown on the drawn core after the lever and opamp 1's re-sizing, into 0.6 pF a side (fast_hot,
+`signoff run signoff/mdac1.toml`, the row 1.99513, 0.244% low): settling 0.133% (1.99513 against 1.99779
+with doubled periods), of which the schematic shows 0.010% (1.99795 against 1.99814): the extraction's
+lower phase margin (6.8% overshoot against 4.9% on the schematic) leaves the read on a ringing tail; finite
+gain 1/(A beta) 0.077% (A 4520 over the swing); the rest of the overlap charge and the extraction 0.034%.
+Settling now overruns its 0.05% share, inside the 0.31% total: 9% more CC moves the fast_hot read to
+1.99746 (a trial on the extracted netlist), but CC 24 x 24 (+9%) leaves 0.102% in the `ota` bench's
+settling at slow_hot, past its 0.05% row; it is left for the next pass with opamp 1's current.
+
 These figures are those printed by `make budget` on 2026-12-23 from tables made by `make tables` the same
 day; rerun it for the current ones.
 
@@ -308,7 +358,7 @@ day; rerun it for the current ones.
 | item | budget | limit it serves |
 |---|---|---|
 | Opamp gain, every corner | >= 66 dB | 60 dB; gain error 1/(A beta) <= 0.11% with beta ~0.45 |
-| Opamp unity-gain bandwidth with its stage's load (stage 1: 1.71 pF a side measured, cap-high) | >= 80 MHz at slow_hot | residue settled to 2^-11 in 40 ns (F10) |
+| Opamp unity-gain bandwidth with its stage's load (stage 1: the 0.6 pF budget and 0.13 pF of wiring, cap-high) | >= 80 MHz at slow_hot (opamp 1 stands at 73.7 MHz, under it, with its settling row met at 0.039%: open) | residue settled to 2^-11 in 40 ns (F10) |
 | Phase margin, differential loop and CMFB loop, every corner | >= 60 deg | 55 deg |
 | Output swing at slow_cold | +-0.3 V a side around 0.9 V | +-0.25 V residue |
 | Stage 1 Cs = Cf | 4 units of ~50 fF a side, 36-unit common-centroid array with dummies | ratio sigma 0.07%; kT/C 0.15 mV rms |
@@ -321,7 +371,7 @@ day; rerun it for the current ones.
 | Comparator's need before its input may collapse, 25 mV overdrive, drawn comparator (R5-1) | <= 0.4 ns at every corner | decisions on a held residue |
 | CK rising to the first opening of P's switches (R5-1) | >= 0.9 ns at every corner: the need and 0.5 ns of CK-to-P skew | decisions on a held residue |
 | Non-overlap, P falling to the other early phase rising | >= 2 ns at every corner | no charge shared between phases |
-| Each stage's load: the next stage's input while it samples (capacitors, the channels of its on sampling switches, wiring), two comparators, 30 fF of route (R5-6) | 1.71 pF a side after stage 1, 0.92 pF after stages 2 to 4, measured on the extractions | the stage rows and the opamp bench |
+| Each stage's load: the next stage's input while it samples (capacitors, the channels of its on sampling switches, wiring), two comparators, 30 fF of route (R5-6) | <= 0.6 pF a side after stage 1 (1.71 pF measured before stage 2's switches were re-sized), 0.92 pF after stages 2 to 4, measured on the extractions | the stage rows and the opamp bench |
 | Residue gain of the drawn stage 2, stage 3 alone into its load (R5-6) | within 1% (stage 2), 2% (stage 3) of 2 | 0.32 LSB at the input each |
 | Switching imbalance of each MDAC, a net and its complement paired (R5-5) | DAC pairs <= 0.1 fF (0.06 LSB), phase pairs <= 0.3 fF (0.17 LSB) | a code-dependent step RSD cannot absorb; a constant offset |
 | Comparator systematic offset, extracted, no mismatch | \|Vos\| <= 2 mV at every corner (a tenth of the random 3 sigma) | the threshold sum |
@@ -361,7 +411,7 @@ in `signoff/sulpipe.toml`, through the model's fit of stage 1's extracted residu
 
 | block | floor plan and matching | its own rows |
 |---|---|---|
-| `sulpipe_mdac1` (`layout/mdac1.py`) | opamp `sulpipe_ota1` flattened inside; P and N halves mirrored about one axis; 16 working units in a 4 x 4 common-centroid core in a ring of 20 dummies; SP, SN on met4 over the array, shielded; input pair ABBA with dummies | residue gain into stage 2's measured input (1.71 pF a side), N(SP), N(SN) within 0.4 fF, switching imbalance (DAC pairs 0.1 fF, phase pairs 0.3 fF) |
+| `sulpipe_mdac1` (`layout/mdac1.py`) | opamp `sulpipe_ota1` flattened inside; P and N halves mirrored about one axis; 16 working units in a 4 x 4 common-centroid core in a ring of 20 dummies; SP, SN on met4 over the array, shielded; input pair ABBA with dummies; the neutralisation caps over the pair's gate buses beside the trunks | residue gain into the budget's 0.6 pF a side for stage 2's input, full-scale step overshoot <= 10% (R6-10), N(SP), N(SN) within 0.4 fF, switching imbalance (DAC pairs 0.1 fF, phase pairs 0.3 fF) |
 | `sulpipe_mdac2` (`layout/mdac2.py`) | stage 1's floor plan at its sizes (the script's `build()` takes them): 8 working units in a common-centroid core with a dummy ring | residue gain into stage 3's input (0.92 pF) within 1 % of 2; N; imbalance |
 | `sulpipe_mdac3` (`layout/mdac3.py`) | the same floor plan with one unit a side: the four units side by side in a dummy ring, P and N mirrored (matched by adjacency) | residue gain into stage 4's input (0.92 pF) within 2 % of 2; N; imbalance |
 | `sulpipe_cmp` (`layout/cmp.py`) | input devices as two ABBA rows (INP/INN, REFN/REFP) with dummy fingers at the ends over a shared tail; the latch, reset and buffer devices and their wiring drawn once and mirrored about one axis; CLK and CKI on the axis; the latch and output logic in one row above the core | systematic input-referred offset of the extracted cell with no mismatch, \|Vos\| <= 2 mV |

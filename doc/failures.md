@@ -327,3 +327,33 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   run of `wake_pairing_low`) and `model_sndr_short` (the model bench at fast_hot), beside the rows that hold
   every corner (commit a7a0380). The clean-clone CI run of a7a0380 caught both (faults 4 of 4), its faults
   took 12.3 core-minutes, the whole run 49.2 minutes and 298.7 core-minutes.
+
+## Stage 1: residue gain 0.40% low at fast_hot, the input pair's gate-drain overlap
+- What: `mdac1_residue` at fast_hot read 1.99209 on the drawn core (commit ee5ab1c), against the error
+  budget's 0.31%; with the amplify phase doubled it still read 1.99445 (the schematic 1.99477), so most of
+  the error was static, though the opamp's gain over the swing was 74 dB and 1/(A beta) only 0.06%.
+- Cause: XM1/XM2's gate-drain overlap (cgdo 24.5 fF each) ties each summing node to a first-stage output,
+  which swings VOUT/A2 (A2 ~70 at fast_hot): a feedback charge of Cgd/A2 beside Cf, 0.19% of gain. The
+  error budget had counted only 1/(A beta).
+- Fix: cross-coupled MIM capacitors CN1 (SP to X1) and CN2 (SN to X2), just under the overlap, return the
+  charge (doc/design.md, section 4); the settled schematic read 1.99825. Longer M5/M6 (L 1) had bought only
+  0.05%.
+
+## Opamp 1: 2 x 60 uA second stage overshot 23% in its MDAC
+- What: with the second stage at 2 x 60 uA (M5/M6 12/0.5, RZ l 10, CC 0.8 pF) the `ota` bench gave 65 degrees
+  of phase margin at fast_hot, but `mdac1_residue` (schematic, 0.6 pF) overshot 22.8% there, and 2 x 80 uA
+  with CC 0.8 pF 11.5%.
+- Cause: the bench's ideal network has no switches and no reset; in the MDAC each amplify starts from the
+  reset output (the diode level, ~0.75 V) with the feedback, DAC and reset switches in the loop.
+- Fix: 2 x 80 uA with CC 1.06 pF and RZ l 5.5 (4.8% on the schematic, 6.8% extracted); with CC 1.25 pF
+  2 x 60 uA met the overshoot (5.8%) but left 0.061% of settling error in the `ota` bench at fast_hot.
+
+## Stage-1 input switches: the R_on data from the other model set
+- What: a note for this pass put stage 1's W 170/340 input gates at ~0.8 kohm near 1.05 V at slow_cold,
+  over the 500 ohm tracking rule.
+- Cause: those figures came from `libs.tech/ngspice/sky130.lib.spice`, whose pfet_01v8 conducts about a
+  third of the `combined` models' near 1.05 V (0.052 against 0.148 mS for W 20 L 0.15); the benches
+  simulate the `combined` models. The schematic's pfet (nf 34, 10 um fingers) also differs from the drawn
+  17 fingers of 20 um.
+- Fix: none needed: the drawn gate (17 x 10/20 um) on the simulated models peaks at 462 ohm at 1.02 V over
+  0.65-1.15 V at slow_cold (a 1 mV DC sweep, 10 mV steps), inside the rule; the device comments give it.
