@@ -41,8 +41,8 @@ STAGE = dict(
     sw=[('DZ', 2, 4.0, 8.0, 'BS', 'VCM', 'DZ', 'DZB'),        # 8/16: 2 x 4/8
         ('DN', 2, 4.0, 8.0, 'BS', 'DN', 'DN', 'DNB'),         # to VREFN (P) / VREFP (N)
         ('DP', 2, 4.0, 8.0, 'BS', 'DP', 'DP', 'DPB'),         # to VREFP (P) / VREFN (N)
-        ('SS', 2, 3.0, 6.0, 'BS', 'VIN', 'PS', 'PSB'),        # 6/12: 2 x 3/6
-        ('SF', 2, 3.0, 6.0, 'BF', 'VIN', 'PS', 'PSB'),
+        ('SS', 2, 2.0, 4.0, 'BS', 'VIN', 'PS', 'PSB'),        # 4/8: 2 x 2/4
+        ('SF', 2, 2.0, 4.0, 'BF', 'VIN', 'PS', 'PSB'),
         ('A', 2, 4.0, 8.0, 'BF', 'VOUT', 'PA', 'PAB')],       # 8/16: 2 x 4/8
     ep=(3.0, 6.0),           # EP/EN (SP, SN to VCM): 6/12 as 2 fingers of 3/6
     rst=(1.0, 2.0),          # output reset 2/4 as 2 fingers of 1/2

@@ -26,8 +26,8 @@ STAGE = dict(
     sw=[('DZ', 2, 2.0, 4.0, 'BS', 'VCM', 'DZ', 'DZB'),       # 4/8: 2 x 2/4
         ('DN', 2, 2.0, 4.0, 'BS', 'DN', 'DN', 'DNB'),
         ('DP', 2, 2.0, 4.0, 'BS', 'DP', 'DP', 'DPB'),
-        ('SS', 2, 1.5, 3.0, 'BS', 'VIN', 'PS', 'PSB'),       # 3/6: 2 x 1.5/3
-        ('SF', 2, 1.5, 3.0, 'BF', 'VIN', 'PS', 'PSB'),
+        ('SS', 2, 1.2, 2.4, 'BS', 'VIN', 'PS', 'PSB'),       # 2.4/4.8: 2 x 1.2/2.4
+        ('SF', 2, 1.2, 2.4, 'BF', 'VIN', 'PS', 'PSB'),
         ('A', 2, 2.0, 4.0, 'BF', 'VOUT', 'PA', 'PAB')],      # 4/8: 2 x 2/4
     ep=(2.0, 4.0),           # EP/EN 4/8 as 2 fingers of 2/4
     rst=(1.0, 2.0),          # output reset 2/4 as 2 fingers of 1/2

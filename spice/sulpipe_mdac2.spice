@@ -27,21 +27,22 @@ XCSN1 SN BSN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCFN0 SN BFN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCFN1 SN BFN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * ---- sampling: bottom plates track the inputs (PS) ----
-XNSSP VINP PS BSP VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.87 pd=6 ps=6
-XPSSP VINP PSB BSP VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=1.74 pd=12 ps=12
-*   Cs_P bottom plate to VINP: W 6/12, R_on <= 1232 ohm (0.65-1.15 V, slow_cold). The sampling
-*   loop (this gate beside XNSFP, then XNEP) holds (R/2 + R_EP) (Cs + Cf) = 0.43 ns (Cs + Cf
-*   0.245 pF at slow_cold; 0.58 ns with the whole of one gate), under a third of the settling tau
-*   of opamp 1, which drives it: 0.78 ns of its shortest 2.35 ns (1 / (2 pi f_c), ota bench,
-*   slow_cold)
-XNSFP VINP PS BFP VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.87 pd=6 ps=6
-XPSFP VINP PSB BFP VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=1.74 pd=12 ps=12
+XNSSP VINP PS BSP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
+XPSSP VINP PSB BSP VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
+*   Cs_P bottom plate to VINP: W 4/8, R_on <= 1848 ohm (0.65-1.15 V, slow_cold). The sampling
+*   loop (this gate beside XNSFP, then XNEP) holds (R/2 + R_EP) (Cs + Cf) = 0.51 ns (Cs + Cf
+*   0.245 pF at slow_cold; 0.73 ns with the whole of one gate), under a third of the settling tau
+*   of opamp 1, which drives it: 0.91 ns of its shortest 2.73 ns (1 / (2 pi f_c), f_c 58.3 MHz,
+*   ota bench, slow_cold). No wider: their channels are stage 1's load; at 6/12 the stage's input
+*   read 615 fF a side at slow_hot (stage_load bench), over the 0.6 pF budget; at 4/8, 568 fF
+XNSFP VINP PS BFP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
+XPSFP VINP PSB BFP VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
 *   Cf_P bottom plate to VINP: as XNSSP
-XNSSN VINN PS BSN VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.87 pd=6 ps=6
-XPSSN VINN PSB BSN VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=1.74 pd=12 ps=12
+XNSSN VINN PS BSN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
+XPSSN VINN PSB BSN VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
 *   Cs_N bottom plate to VINN: as XNSSP
-XNSFN VINN PS BFN VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.87 pd=6 ps=6
-XPSFN VINN PSB BFN VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=1.74 pd=12 ps=12
+XNSFN VINN PS BFN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
+XPSFN VINN PSB BFN VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
 *   Cf_N bottom plate to VINN: as XNSSP
 * ---- sampling: summing nodes to VCM (PSE, opens first: the sampling instant) ----
 XNEP SP PSE VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.87 pd=6 ps=6

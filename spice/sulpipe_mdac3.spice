@@ -23,21 +23,23 @@ XCFP0 SP BFP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCSN0 SN BSN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCFN0 SN BFN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * ---- sampling: bottom plates track the inputs (PS) ----
-XNSSP VINP PS BSP VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.435 pd=3 ps=3
-XPSSP VINP PSB BSP VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.87 pd=6 ps=6
-*   Cs_P bottom plate to VINP: W 3/6, R_on <= 2464 ohm (0.65-1.15 V, slow_cold). The sampling
-*   loop (this gate beside XNSFP, then XNEP) holds (R/2 + R_EP) (Cs + Cf) = 0.36 ns (Cs + Cf
-*   0.123 pF at slow_cold; 0.52 ns with the whole of one gate), under a third of the settling tau
-*   of opamp 2 or 3, which drives it: 0.57 ns of its shortest 1.72 ns (1 / (2 pi f_c), ota bench,
-*   opamp 2, slow_cold)
-XNSFP VINP PS BFP VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.435 pd=3 ps=3
-XPSFP VINP PSB BFP VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.87 pd=6 ps=6
+XNSSP VINP PS BSP VSSA sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.35 nf=2 ad=0.348 as=0.348 pd=2.4 ps=2.4
+XPSSP VINP PSB BSP VDDA sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 nf=2 ad=0.696 as=0.696 pd=4.8 ps=4.8
+*   Cs_P bottom plate to VINP: W 2.4/4.8, R_on <= 3080 ohm (0.65-1.15 V, slow_cold). The sampling
+*   loop (this gate beside XNSFP, then XNEP) holds (R/2 + R_EP) (Cs + Cf) = 0.40 ns (Cs + Cf
+*   0.123 pF at slow_cold; 0.59 ns with the whole of one gate), under a third of the settling tau
+*   of opamp 2 or 3, which drives it: 0.57 ns of its shortest 1.72 ns (1 / (2 pi f_c), f_c 92.3 MHz,
+*   ota bench, opamp 2, slow_cold). No wider: their channels load the stage before; at 3/6 the
+*   stage's input read 350.2 fF a side at slow_hot (stage_load bench), at the 0.35 pF budget; at
+*   2.4/4.8, 336 fF
+XNSFP VINP PS BFP VSSA sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.35 nf=2 ad=0.348 as=0.348 pd=2.4 ps=2.4
+XPSFP VINP PSB BFP VDDA sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 nf=2 ad=0.696 as=0.696 pd=4.8 ps=4.8
 *   Cf_P bottom plate to VINP: as XNSSP
-XNSSN VINN PS BSN VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.435 pd=3 ps=3
-XPSSN VINN PSB BSN VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.87 pd=6 ps=6
+XNSSN VINN PS BSN VSSA sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.35 nf=2 ad=0.348 as=0.348 pd=2.4 ps=2.4
+XPSSN VINN PSB BSN VDDA sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 nf=2 ad=0.696 as=0.696 pd=4.8 ps=4.8
 *   Cs_N bottom plate to VINN: as XNSSP
-XNSFN VINN PS BFN VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.435 pd=3 ps=3
-XPSFN VINN PSB BFN VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.87 pd=6 ps=6
+XNSFN VINN PS BFN VSSA sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.35 nf=2 ad=0.348 as=0.348 pd=2.4 ps=2.4
+XPSFN VINN PSB BFN VDDA sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 nf=2 ad=0.696 as=0.696 pd=4.8 ps=4.8
 *   Cf_N bottom plate to VINN: as XNSSP
 * ---- sampling: summing nodes to VCM (PSE, opens first: the sampling instant) ----
 XNEP SP PSE VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4

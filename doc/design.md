@@ -170,7 +170,7 @@ EN low, one `sulpipe_subadc` and one `sulpipe_flash` together drew 25 nA at fast
   drawn blocks' extractions. At slow_cold (cap high), commit 74381b1: P1 2.02, P1B 1.95, P2 1.51, P2B
   1.33, P1E 0.47, P1EB 0.38, P2E 0.30, P2EB 0.24 pF, CK1 21 fF, CK2 25 fF (falling edges within 10 %;
   at fast_hot 4 to 20 % more, the switches' channels). The macro's clock routes are not in them. The early
-  phases are four fifths wiring. With stages 2 to 5's smaller switches (6/12 and 3/6 um sampling gates,
+  phases are four fifths wiring. With stages 2 to 5's smaller switches (then 6/12 and 3/6 um sampling gates,
   pfet_01v8_lvt) the gate share of their nets falls to a tenth to a half; with their wiring halved too, P1
   falls to ~0.65x, P1B ~0.7x, P2 ~0.38x, P2B ~0.44x, P2E ~0.5x (an estimate by gate area, not a run).
   `benches/clkgen.sp` takes the measured loads as parameters and LOAD_SCALE scales the eight phase nets;
@@ -317,14 +317,17 @@ the switches of stages 2 to 5 and their opamps' second stages are sized for sett
   1 mV, not kept in the project). The RC of the whole sampling loop (the two input gates of a side in
   parallel, then the summing-node gate) on Cs + Cf stays under a third of the driving opamp's shortest
   1 / (2 pi f_c) in the ota bench, so the opamp's remaining settling error grows by at most ~1.5x
-  (tau / (tau - RC)): stage 2 0.43 ns (6/12 input gates, 6/12 summing-node gates, Cs + Cf 0.245 pF at
-  slow_cold) against 0.78 ns of opamp 1's 2.35 ns; stages 3 to 5 0.36 ns (3/6, 4/8, 0.123 pF) against
-  0.57 ns of opamp 2's 1.72 ns.
+  (tau / (tau - RC)): stage 2 0.51 ns (4/8 input gates, 6/12 summing-node gates, Cs + Cf 0.245 pF at
+  slow_cold) against 0.91 ns of opamp 1's 2.73 ns; stages 3 to 5 0.40 ns (2.4/4.8, 4/8, 0.123 pF)
+  against 0.57 ns of opamp 2's 1.72 ns. The input gates are no wider because their channels are the
+  previous stage's load: at 6/12 and 3/6 the inputs read 615 and 350 fF a side at slow_hot (bench
+  `stage_load`), at or over the budgets of section 5 (0.6 and 0.35 pF).
   The feedback and DAC gates (8/16 in stage 2, 4/8 in stages 3 to 5) put the feedback network's pole
   ((R_A + R_D) Cf / 2 ~0.11 ns) ~2 degrees below the loop crossover; the output reset is 2/4. Each device's
-  comment in the netlist gives its worst R_on. The input a side, from an AC analysis of the extracted block
-  while it samples (PS, PSE high) at 0.65, 0.9 and 1.15 V: stage 2 0.47 to 0.55 pF, stages 3 to 5 0.25 to
-  0.29 pF, every corner (1.38 and 0.71 pF on the schematics of the old switches).
+  comment in the netlist gives its worst R_on. Each stage's load, the next stage's input as the converter
+  connects it (bench `stage_load`: the extracted MDAC and its sub-ADC's two extracted comparators while
+  it samples, PS and PSE high, and the 30 fF route; a differential AC drive about 0.65, 0.9 and 1.15 V a
+  side, the largest of the three), is given by corner in section 5 and in the datasheet.
 - Wiring: until a stage is drawn, its schematic carries 20 fF estimates on the summing nodes and the opamp
   outputs; the top level adds 30 fF of route on each stage output. Stage 1 is drawn (section 6) and has
   no estimates of its own.
