@@ -2,9 +2,10 @@ ota: the three opamps, each in its stage's amplify network and load
 * Each opamp k (1, 2, 3) sits in its stage's flip-around network in the amplify phase:
 * Cf (N units of 50 fF) from OUTP to the summing node SP, Cs (N units) from SP to the DAC
 * node DP, and likewise on the N side; SP drives INN, SN drives INP (negative feedback).
-* Loads a side: the next stage's sampling capacitors (MIM units) plus an estimate for its
-* comparators, switch junctions and wiring (ideal capacitors, bench only); summing-node and
-* output wiring 20 fF each (estimates, as in the MDAC schematics).
+* Loads a side: the next stage's input while it samples, as bench stage_load measures it on the
+* extractions (its MDAC, its two comparators, the 30 fF route), at its worst corner (slow_hot), as one
+* ideal capacitor at every corner; the opamp's own output wiring in its drawn MDAC (~0.13 pF) and
+* 20 fF of summing-node wiring (estimates).
 * DC: 1 Gohm from SP to DP, and from SP to a node at VCM + (OUTP-OUTN)/2 (an ideal VCVS; N side
 * mirrored), close the differential loop at DC with beta = 1/2, so the operating point holds
 * with mismatch, and leave the CM at DC alone (a plain resistor from OUT would close a
@@ -35,11 +36,11 @@ IBP vbp 0 10u
 XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1
 IBPC vbpc 0 10u
 XDPC vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
-* ================= opamp 1: Cs = Cf = 4 units, load 4 units + 0.4 pF a side
-* Opamp 1's load is the budget for stage 2's input, 0.6 pF a side (4 units and 0.4 pF; sulpipe design
-* description, section Budgets), until the lead puts in the load measured on the re-sized stage 2; and
+* ================= opamp 1: Cs = Cf = 4 units, load 0.57 pF a side
+* Opamp 1's load is stage 2's input, 568 fF a side at slow_hot (bench stage_load, commit 59ae3d5;
+* 498 to 557 fF at the other corners; budget 0.6 pF, sulpipe design description, section Budgets), and
 * mdac1's own output wiring, 0.13 pF a side (the extraction of sulpipe_mdac1 gives ~0.10 pF from each
-* output to VSSA, VDDA and VCM). Stage 2's input measured 1.67 pF before its switches were re-sized.
+* output to VSSA, VDDA and VCM).
 VDDA1 vdd vdda1 0
 VCMO1 vcmo1 0 dc 0.9 ac 0
 X1 vdda1 0 ip1 in1 op1 on1 vcmo1 vbn vbnc vbp vbpc 0 vdd sulpipe_ota1
@@ -55,13 +56,9 @@ XCSP1_0 sp1 dp1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCSP1_1 sp1 dp1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCSP1_2 sp1 dp1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCSP1_3 sp1 dp1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCLP1_0 vcm op1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCLP1_1 vcm op1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCLP1_2 vcm op1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCLP1_3 vcm op1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 CWSP1 sp1 0 20f
 CWOP1 op1 0 0.13p
-CXP1 op1 0 0.4p
+CXP1 op1 0 0.57p
 RFP1 fbP1 sp1 1G
 RSP1 sp1 dp1 1G
 XCFN1_0 sn1 on1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -72,23 +69,19 @@ XCSN1_0 sn1 dn1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCSN1_1 sn1 dn1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCSN1_2 sn1 dn1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCSN1_3 sn1 dn1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCLN1_0 vcm on1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCLN1_1 vcm on1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCLN1_2 vcm on1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCLN1_3 vcm on1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 CWSN1 sn1 0 20f
 CWON1 on1 0 0.13p
-CXN1 on1 0 0.4p
+CXN1 on1 0 0.57p
 RFN1 fbN1 sn1 1G
 RSN1 sn1 dn1 1G
 EFP1 fbP1 vcm op1 on1 0.5
 EFN1 fbN1 vcm on1 op1 0.5
 VDP1 dp1 0 dc 0.9 pwl(0 0.9 5n 0.9 5.5n 0.675 300n 0.675 300.5n 0.6)
 VDN1 dn1 0 dc 0.9 pwl(0 0.9 5n 0.9 5.5n 1.125 300n 1.125 300.5n 1.2)
-* ================= opamp 2: Cs = Cf = 2 units, load 2 units + 0.25 pF a side
-* Opamp 2's load is the budget of stage 3's input, 0.35 pF a side (the next stage's sampling network with
-* its switches' channels, two comparators, the route; benches/mdac2_residue.sp), and its output wiring
-* ~0.13 pF a side (131 fF on VOUTP in the extraction of the redrawn sulpipe_mdac2); the measured input is lighter.
+* ================= opamp 2: Cs = Cf = 2 units, load 0.34 pF a side
+* Opamp 2's load is stage 3's input, 336 fF a side at slow_hot (bench stage_load, commit 59ae3d5; 301 to
+* 329 fF at the other corners; budget 0.35 pF), and its output wiring ~0.13 pF a side (131 fF on VOUTP
+* in the extraction of the redrawn sulpipe_mdac2).
 VDDA2 vdd vdda2 0
 VCMO2 vcmo2 0 dc 0.9 ac 0
 X2 vdda2 0 ip2 in2 op2 on2 vcmo2 vbn vbnc vbp vbpc 0 vdd sulpipe_ota2
@@ -100,32 +93,28 @@ XCFP2_0 sp2 op2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCFP2_1 sp2 op2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCSP2_0 sp2 dp2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCSP2_1 sp2 dp2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCLP2_0 vcm op2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCLP2_1 vcm op2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 CWSP2 sp2 0 20f
 CWOP2 op2 0 0.13p
-CXP2 op2 0 0.25p
+CXP2 op2 0 0.34p
 RFP2 fbP2 sp2 1G
 RSP2 sp2 dp2 1G
 XCFN2_0 sn2 on2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCFN2_1 sn2 on2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCSN2_0 sn2 dn2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCSN2_1 sn2 dn2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCLN2_0 vcm on2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCLN2_1 vcm on2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 CWSN2 sn2 0 20f
 CWON2 on2 0 0.13p
-CXN2 on2 0 0.25p
+CXN2 on2 0 0.34p
 RFN2 fbN2 sn2 1G
 RSN2 sn2 dn2 1G
 EFP2 fbP2 vcm op2 on2 0.5
 EFN2 fbN2 vcm on2 op2 0.5
 VDP2 dp2 0 dc 0.9 pwl(0 0.9 5n 0.9 5.5n 0.675 300n 0.675 300.5n 0.6)
 VDN2 dn2 0 dc 0.9 pwl(0 0.9 5n 0.9 5.5n 1.125 300n 1.125 300.5n 1.2)
-* ================= opamp 3: Cs = Cf = 1 units, load 2 units + 0.25 pF a side
-* Opamp 3's load is the budget of stage 4's input, 0.35 pF a side (the next stage's sampling network with
-* its switches' channels, two comparators, the route; benches/mdac3_residue.sp), and its output wiring
-* ~0.13 pF a side (115 fF on VOUTP in the extraction of the redrawn sulpipe_mdac3); the measured input is lighter.
+* ================= opamp 3: Cs = Cf = 1 units, load 0.34 pF a side
+* Opamp 3's load is stage 4's input, the same block as stage 3's: 336 fF a side at slow_hot (bench
+* stage_load, commit 59ae3d5); stage 5 drives the flash's three comparators, lighter. Its output wiring
+* ~0.13 pF a side (115 fF on VOUTP in the extraction of the redrawn sulpipe_mdac3).
 VDDA3 vdd vdda3 0
 VCMO3 vcmo3 0 dc 0.9 ac 0
 X3 vdda3 0 ip3 in3 op3 on3 vcmo3 vbn vbnc vbp vbpc 0 vdd sulpipe_ota3
@@ -135,20 +124,16 @@ IIP3 0 in3 dc 0 ac 0
 IIN3 0 ip3 dc 0 ac 0
 XCFP3_0 sp3 op3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCSP3_0 sp3 dp3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCLP3_0 vcm op3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCLP3_1 vcm op3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 CWSP3 sp3 0 20f
 CWOP3 op3 0 0.13p
-CXP3 op3 0 0.25p
+CXP3 op3 0 0.34p
 RFP3 fbP3 sp3 1G
 RSP3 sp3 dp3 1G
 XCFN3_0 sn3 on3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCSN3_0 sn3 dn3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCLN3_0 vcm on3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCLN3_1 vcm on3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 CWSN3 sn3 0 20f
 CWON3 on3 0 0.13p
-CXN3 on3 0 0.25p
+CXN3 on3 0 0.34p
 RFN3 fbN3 sn3 1G
 RSN3 sn3 dn3 1G
 EFP3 fbP3 vcm op3 on3 0.5

@@ -212,9 +212,9 @@ def draw_passives():
     # CMFB sense caps 5 x 5 (top OUTP/OUTN, bottom VCMS)
     for name, s, out in (('CS1', -1, 'VOUTP'), ('CS2', 1, 'VOUTN')):
         d[name] = mim(s * 73.0, -100.0, 5.0, 5.0, out, 'VCMS', via2_side='down')
-    # nulling resistors: res_high_po w 1.41 l 5.5 (l is the body, poly under the polyres mark)
+    # nulling resistors: res_high_po w 1.41 l 5.0 (l is the body, poly under the polyres mark)
     for name, s in (('RZ1', -1), ('RZ2', 1)):
-        d[name] = res_chain(s * 37.5 - 0.705, -92.0, 1.41, 5.5, 1, None, None)
+        d[name] = res_chain(s * 37.5 - 0.705, -92.0, 1.41, 5.0, 1, None, None)
     # CMFB sense resistors: w 0.35 l 400 as 10 straight segments of l 40 in series
     for name, s in (('RS1', -1), ('RS2', 1)):
         x0 = -90.0 if s < 0 else 78.85

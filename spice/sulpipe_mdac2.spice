@@ -32,7 +32,7 @@ XPSSP VINP PSB BSP VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1
 *   Cs_P bottom plate to VINP: W 4/8, R_on <= 1848 ohm (0.65-1.15 V, slow_cold). The sampling
 *   loop (this gate beside XNSFP, then XNEP) holds (R/2 + R_EP) (Cs + Cf) = 0.51 ns (Cs + Cf
 *   0.245 pF at slow_cold; 0.73 ns with the whole of one gate), under a third of the settling tau
-*   of opamp 1, which drives it: 0.91 ns of its shortest 2.73 ns (1 / (2 pi f_c), f_c 58.3 MHz,
+*   of opamp 1, which drives it: 0.92 ns of its shortest 2.76 ns (1 / (2 pi f_c), f_c 57.7 MHz,
 *   ota bench, slow_cold). No wider: their channels are stage 1's load; at 6/12 the stage's input
 *   read 615 fF a side at slow_hot (stage_load bench), over the 0.6 pF budget; at 4/8, 568 fF
 XNSFP VINP PS BFP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4

@@ -28,7 +28,7 @@ XPSSP VINP PSB BSP VDDA sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 nf=2 ad=0.696 a
 *   Cs_P bottom plate to VINP: W 2.4/4.8, R_on <= 3080 ohm (0.65-1.15 V, slow_cold). The sampling
 *   loop (this gate beside XNSFP, then XNEP) holds (R/2 + R_EP) (Cs + Cf) = 0.40 ns (Cs + Cf
 *   0.123 pF at slow_cold; 0.59 ns with the whole of one gate), under a third of the settling tau
-*   of opamp 2 or 3, which drives it: 0.57 ns of its shortest 1.72 ns (1 / (2 pi f_c), f_c 92.3 MHz,
+*   of opamp 2 or 3, which drives it: 0.56 ns of its shortest 1.68 ns (1 / (2 pi f_c), f_c 94.5 MHz,
 *   ota bench, opamp 2, slow_cold). No wider: their channels load the stage before; at 3/6 the
 *   stage's input read 350.2 fF a side at slow_hot (stage_load bench), at the 0.35 pF budget; at
 *   2.4/4.8, 336 fF

@@ -44,10 +44,12 @@ XM7 OUTP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=9.28 pd=
 *   mdac1_residue (6 units: 0.061 % settling error, ota bench fast_hot, CC 1.25 pF); L=1, gm/gds ~180
 XM8 OUTN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=9.28 pd=64 ps=64
 *   as XM7
-XRZ1 X1 Z1 VSSA sky130_fd_pr__res_high_po w=1.41 l=5.5
-*   nulling resistor ~1.3 kohm ~ 1/gm5 at 80 uA: the Miller zero in the left half plane near p2;
-*   l 6.5 left a doublet that settled to 0.073 % at slow_hot (res high), l 5.5 0.039 % (ota bench)
-XRZ2 X2 Z2 VSSA sky130_fd_pr__res_high_po w=1.41 l=5.5
+XRZ1 X1 Z1 VSSA sky130_fd_pr__res_high_po w=1.41 l=5.0
+*   nulling resistor ~1.2 kohm ~ 1/gm5 at 80 uA: the Miller zero in the left half plane near p2;
+*   the longer, the lower the zero and the slower the doublet: on stage 2's measured input (0.57 pF)
+*   l 5.5 settled to 0.049 % at slow_hot (res high), l 5.0 0.035 %, l 4.5 0.023 % but 67 deg at
+*   fast_hot (ota bench); l 5.0 keeps 68.7 deg there and overshoots 7.1 % in mdac1_residue
+XRZ2 X2 Z2 VSSA sky130_fd_pr__res_high_po w=1.41 l=5.0
 *   as XRZ1
 XCC1 Z1 OUTP sky130_fd_pr__cap_mim_m3_1 w=21 l=25.15
 *   Miller, ~1.06 pF (528 um^2 as 21 x 25.15, the area of 23 x 23, drawn to fit beside RZ): loop crossover 40 to 58 MHz (beta ~0.3), phase margin >= 70 deg with the 80 uA p2;

@@ -273,9 +273,11 @@ output common mode at VCM.
   are clamped to VCM, X1 - X2 keeps the last residue's state for ~100 ns (r_o1 x CC), and M1/M2's
   gate-drain capacitance turns that memory into a residue error of a few mV (doc/failures.md, "MDAC:
   residue memory and unequal slopes").
-- Opamp 1's second stage (2 x 80 uA, M5/M6 W 16 L 0.5, CC 1.06 pF, RZ l 5.5) is sized on the budget's
+- Opamp 1's second stage (2 x 80 uA, M5/M6 W 16 L 0.5, CC 1.06 pF, RZ l 5.0) is sized on the budget's
   0.6 pF: 2 x 60 uA met the `ota` bench's phase margin but overshot 23% in its MDAC (doc/failures.md,
-  "Opamp 1: 2 x 60 uA second stage overshot 23% in its MDAC"). Opamp 1 alone has CN1/CN2, MIM
+  "Opamp 1: 2 x 60 uA second stage overshot 23% in its MDAC"). On stage 2's measured input (0.57 pF)
+  RZ l 5.5 left the `ota` bench's settling at 0.049% at slow_hot, against the 0.05% row: l 5.0 gives
+  0.035% there and 68.7 degrees at fast_hot (l 4.5: 0.023%, 67 degrees). Opamp 1 alone has CN1/CN2, MIM
   capacitors from each input to the opposite first-stage output (SP to X1, SN to X2), just under the
   input pair's gate-drain overlap: they cancel the charge that the overlap takes from the summing node
   through the second stage's finite gain, 0.19% of stage 1's residue gain at fast_hot (section 4).
@@ -318,10 +320,10 @@ the switches of stages 2 to 5 and their opamps' second stages are sized for sett
   parallel, then the summing-node gate) on Cs + Cf stays under a third of the driving opamp's shortest
   1 / (2 pi f_c) in the ota bench, so the opamp's remaining settling error grows by at most ~1.5x
   (tau / (tau - RC)): stage 2 0.51 ns (4/8 input gates, 6/12 summing-node gates, Cs + Cf 0.245 pF at
-  slow_cold) against 0.91 ns of opamp 1's 2.73 ns; stages 3 to 5 0.40 ns (2.4/4.8, 4/8, 0.123 pF)
-  against 0.57 ns of opamp 2's 1.72 ns. The input gates are no wider because their channels are the
-  previous stage's load: at 6/12 and 3/6 the inputs read 615 and 350 fF a side at slow_hot (bench
-  `stage_load`), at or over the budgets of section 5 (0.6 and 0.35 pF).
+  slow_cold) against 0.92 ns of opamp 1's 2.76 ns; stages 3 to 5 0.40 ns (2.4/4.8, 4/8, 0.123 pF)
+  against 0.56 ns of opamp 2's 1.68 ns (ota bench on the measured loads). The input gates are no wider
+  because their channels are the previous stage's load: at 6/12 and 3/6 the inputs read 615 and 350 fF
+  a side at slow_hot (bench `stage_load`), at or over the budgets of section 5 (0.6 and 0.35 pF).
   The feedback and DAC gates (8/16 in stage 2, 4/8 in stages 3 to 5) put the feedback network's pole
   ((R_A + R_D) Cf / 2 ~0.11 ns) ~2 degrees below the loop crossover; the output reset is 2/4. Each device's
   comment in the netlist gives its worst R_on. Each stage's load, the next stage's input as the converter
