@@ -41,10 +41,10 @@ STAGE = dict(
     sw=[('DZ', 2, 4.0, 8.0, 'BS', 'VCM', 'DZ', 'DZB'),        # 8/16: 2 x 4/8
         ('DN', 2, 4.0, 8.0, 'BS', 'DN', 'DN', 'DNB'),         # to VREFN (P) / VREFP (N)
         ('DP', 2, 4.0, 8.0, 'BS', 'DP', 'DP', 'DPB'),         # to VREFP (P) / VREFN (N)
-        ('SS', 2, 2.0, 4.0, 'BS', 'VIN', 'PS', 'PSB'),        # 4/8: 2 x 2/4
-        ('SF', 2, 2.0, 4.0, 'BF', 'VIN', 'PS', 'PSB'),
+        ('SS', 2, 2.5, 5.0, 'BS', 'VIN', 'PS', 'PSB'),        # 5/10: 2 x 2.5/5
+        ('SF', 2, 2.5, 5.0, 'BF', 'VIN', 'PS', 'PSB'),
         ('A', 2, 4.0, 8.0, 'BF', 'VOUT', 'PA', 'PAB')],       # 8/16: 2 x 4/8
-    ep=(3.0, 6.0),           # EP/EN (SP, SN to VCM): 6/12 as 2 fingers of 3/6
+    ep=(1.5, 3.0),           # EP/EN (SP, SN to VCM): 3/6 as 2 fingers of 1.5/3
     rst=(1.0, 2.0),          # output reset 2/4 as 2 fingers of 1/2
     rx=1.0,                  # X1-X2 reset 1/1
     xs=44.5,                 # the side lines' inner edge (clear of the switch row and the Miller caps)
@@ -364,6 +364,15 @@ def route_opamp(st, OP, PSV, L):
     for s in (-1, 1):
         rect('m4', s * 3.1, Y(-57.0), s * 2.5, Y(-35.0), 'VSSA')
         trk('VSSA', T['VSSA'], s * 3.5, s * 2.8)
+    # VSSA met2 shield between the PSE gate buses and the input pair's gate buses under them: SP's
+    # bus is the nearer of the two, and without it PSE coupled 0.072 fF more onto SP than onto SN in
+    # stage 2 (a constant ~0.3 mV in what the stage samples); tied to the met4 shields above
+    ysh = (ym(OP['EP']['PSE']) + ym(OP['M12']['SP'])) / 2
+    xsh = max(abs(OP['EP']['PSE'][0]), abs(OP['EN']['PSE'][2]))
+    hwire('m2', ysh, -xsh, xsh, 0.4, 'VSSA')
+    for s in (-1, 1):
+        vstack(s * 2.8, ysh, 'm2', 'm4', 'VSSA')
+        rect('m4', s * 3.1, ysh - 0.3, s * 2.5, Y(-57.0), 'VSSA')
     # --- summing nodes onto the input pair's gate buses
     M = OP['M12']
     vstack(-1.4, ym(M['SP']), 'm2', 'm4', 'SP')

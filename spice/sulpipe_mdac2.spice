@@ -8,9 +8,9 @@
 * Amplify (PA high): Cf to its own side's output, Cs to the DAC level of DP/DZ/DN (gated with PA
 *   by sulpipe_dacdec). SP (the caps that sampled VINP) drives the opamp's INN: negative feedback.
 * Switches: transmission gates, nfet_01v8_lvt + pfet_01v8_lvt (both L=0.35, W 1:2), sized for
-*   settling (R_on below: the worst over the gate's voltage range at slow_cold, from a DC run of
-*   one 10/20 gate: 1.35 mS at 0.95 V, 1.45 mS at 0.9 V); pfet_01v8 (L 0.15) leaves a dead band
-*   near 1.0 V at slow_cold (0.13 mS for the same gate).
+*   settling (R_on below: the worst over 0.65-1.15 V at slow_cold, near 0.95 V, from a DC run of
+*   each gate size, 10 mV steps, in a development deck not kept in the project); pfet_01v8 (L 0.15)
+*   leaves a dead band near 1.0 V at slow_cold (0.13 mS for a 10/20 gate, against 1.35 mS).
 * See sulpipe design description, section Blocks and ports, MDACs.
 * Drawn by layout/mdac2.py: the extraction carries the wiring, so the schematic has no wire-load estimates.
 .include sulpipe_ota2.spice
@@ -27,41 +27,45 @@ XCSN1 SN BSN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCFN0 SN BFN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCFN1 SN BFN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * ---- sampling: bottom plates track the inputs (PS) ----
-XNSSP VINP PS BSP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
-XPSSP VINP PSB BSP VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
-*   Cs_P bottom plate to VINP: W 4/8, R_on <= 1848 ohm (0.65-1.15 V, slow_cold). The sampling
-*   loop (this gate beside XNSFP, then XNEP) holds (R/2 + R_EP) (Cs + Cf) = 0.51 ns (Cs + Cf
-*   0.245 pF at slow_cold; 0.73 ns with the whole of one gate), under a third of the settling tau
+XNSSP VINP PS BSP VSSA sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 as=0.725 pd=5 ps=5
+XPSSP VINP PSB BSP VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=10 ps=10
+*   Cs_P bottom plate to VINP: W 5/10, R_on <= 1603 ohm (0.65-1.15 V, slow_cold). The sampling
+*   loop (this gate beside XNSFP, then XNEP) holds (R/2 + R_EP) (Cs + Cf) = 0.85 ns (Cs + Cf
+*   0.245 pF at slow_cold; 1.05 ns with the whole of one gate), under a third of the settling tau
 *   of opamp 1, which drives it: 0.92 ns of its shortest 2.76 ns (1 / (2 pi f_c), f_c 57.7 MHz,
 *   ota bench, slow_cold). No wider: their channels are stage 1's load; at 6/12 the stage's input
-*   read 615 fF a side at slow_hot (stage_load bench), over the 0.6 pF budget; at 4/8, 568 fF
-XNSFP VINP PS BFP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
-XPSFP VINP PSB BFP VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
+*   read 615 fF a side at slow_hot (stage_load bench), over the 0.6 pF budget; at 5/10, 592 fF.
+*   No narrower: at 4/8 what the stage holds strayed 0.050 % from stage 1's residue (the hold
+*   row's limit) in 10 mismatch samples at slow_cold, at 5/10 0.045 %
+XNSFP VINP PS BFP VSSA sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 as=0.725 pd=5 ps=5
+XPSFP VINP PSB BFP VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=10 ps=10
 *   Cf_P bottom plate to VINP: as XNSSP
-XNSSN VINN PS BSN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
-XPSSN VINN PSB BSN VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
+XNSSN VINN PS BSN VSSA sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 as=0.725 pd=5 ps=5
+XPSSN VINN PSB BSN VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=10 ps=10
 *   Cs_N bottom plate to VINN: as XNSSP
-XNSFN VINN PS BFN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
-XPSFN VINN PSB BFN VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
+XNSFN VINN PS BFN VSSA sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 as=0.725 pd=5 ps=5
+XPSFN VINN PSB BFN VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=10 ps=10
 *   Cf_N bottom plate to VINN: as XNSSP
 * ---- sampling: summing nodes to VCM (PSE, opens first: the sampling instant) ----
-XNEP SP PSE VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.87 pd=6 ps=6
-XPEP SP PSEB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=1.74 pd=12 ps=12
-*   SP to VCM: W 6/12, R_on 1149 ohm at 0.9 V (slow_cold), in series with the input gates in the
-*   sampling loop (XNSSP); small, so its charge injection stays a CM step; the P and N gates match
-XNEN SN PSE VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.87 pd=6 ps=6
-XPEN SN PSEB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=1.74 pd=12 ps=12
+XNEP SP PSE VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.435 pd=3 ps=3
+XPEP SP PSEB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.87 pd=6 ps=6
+*   SP to VCM: W 3/6, R_on 2681 ohm at 0.9 V (slow_cold), in series with the input gates in the
+*   sampling loop (XNSSP). Its opening takes the sample: the mismatch of its channel charge is a
+*   random offset in what the stage holds (0.22 mV sigma at 6/12, 0.15 mV at 3/6, 10 samples at
+*   slow_cold), so it is as small as the loop's third of tau allows; the P and N gates match
+XNEN SN PSE VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.435 pd=3 ps=3
+XPEN SN PSEB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=0.87 pd=6 ps=6
 *   SN to VCM: as XNEP
 * ---- sampling: output reset (PS) ----
 XNRST VOUTP PS VOUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.29 pd=2 ps=2
 XPRST VOUTP PSB VOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
 *   shorts the outputs while sampling, so each amplify starts from 0 differential: W 2/4,
-*   R_on <= 3695 ohm, under 1 ns into the outputs' ~0.5 pF (the 45 ns phase asks ~5 ns); the opamp resets too
+*   R_on <= 4343 ohm, ~2 ns into the outputs' ~0.5 pF (the 45 ns phase asks ~5 ns); the opamp resets too
 * ---- amplify: Cf bottom plates to the outputs (PA) ----
 XNAP BFP PA VOUTP VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
 XPAP BFP PAB VOUTP VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=2.32 pd=16 ps=16
-*   Cf_P to VOUTP, in the feedback loop: W 8/16, R_on <= 924 ohm over the output swing (slow_cold);
-*   with the DAC gate, (R_A + R_D) Cf/2 = 0.11 ns: a feedback pole ~1.4 GHz, ~2 deg at the
+*   Cf_P to VOUTP, in the feedback loop: W 8/16, R_on <= 952 ohm over the output swing (slow_cold);
+*   with the DAC gate, (R_A + R_D) Cf/2 = 0.12 ns: a feedback pole ~1.3 GHz, ~2.5 deg at the
 *   loop crossover; its channel loads VOUTP, so no larger
 XNAN BFN PA VOUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
 XPAN BFN PAB VOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=2.32 pd=16 ps=16
@@ -69,8 +73,8 @@ XPAN BFN PAB VOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=
 * ---- amplify: DAC (DP / DZ / DN, already gated with PA) ----
 XNDPP BSP DP VREFP VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
 XPDPP BSP DPB VREFP VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=2.32 pd=16 ps=16
-*   Cs_P to VREFP: W 8/16, R_on <= 924 ohm over 0.65-1.15 V (the bottom plate leaves its sample for
-*   the level); R_D Cs = 0.11 ns, inside the loop as XNAP; every DAC gate the same, so the pairs match
+*   Cs_P to VREFP: W 8/16, R_on <= 952 ohm over 0.65-1.15 V (the bottom plate leaves its sample for
+*   the level); R_D Cs = 0.12 ns, inside the loop as XNAP; every DAC gate the same, so the pairs match
 XNDPN BSN DP VREFN VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
 XPDPN BSN DPB VREFN VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=2.32 pd=16 ps=16
 *   Cs_N to VREFN: as XNDPP

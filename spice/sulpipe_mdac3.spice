@@ -8,9 +8,9 @@
 * Amplify (PA high): Cf to its own side's output, Cs to the DAC level of DP/DZ/DN (gated with PA
 *   by sulpipe_dacdec). SP (the caps that sampled VINP) drives the opamp's INN: negative feedback.
 * Switches: transmission gates, nfet_01v8_lvt + pfet_01v8_lvt (both L=0.35, W 1:2), sized for
-*   settling (R_on below: the worst over the gate's voltage range at slow_cold, from a DC run of
-*   one 10/20 gate: 1.35 mS at 0.95 V, 1.45 mS at 0.9 V); pfet_01v8 (L 0.15) leaves a dead band
-*   near 1.0 V at slow_cold (0.13 mS for the same gate).
+*   settling (R_on below: the worst over 0.65-1.15 V at slow_cold, near 0.95 V, from a DC run of
+*   each gate size, 10 mV steps, in a development deck not kept in the project); pfet_01v8 (L 0.15)
+*   leaves a dead band near 1.0 V at slow_cold (0.13 mS for a 10/20 gate, against 1.35 mS).
 * See sulpipe design description, section Blocks and ports, MDACs.
 * Drawn by layout/mdac3.py: the extraction carries the wiring, so the schematic has no wire-load estimates.
 .include sulpipe_ota3.spice
@@ -25,9 +25,9 @@ XCFN0 SN BFN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * ---- sampling: bottom plates track the inputs (PS) ----
 XNSSP VINP PS BSP VSSA sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.35 nf=2 ad=0.348 as=0.348 pd=2.4 ps=2.4
 XPSSP VINP PSB BSP VDDA sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 nf=2 ad=0.696 as=0.696 pd=4.8 ps=4.8
-*   Cs_P bottom plate to VINP: W 2.4/4.8, R_on <= 3080 ohm (0.65-1.15 V, slow_cold). The sampling
-*   loop (this gate beside XNSFP, then XNEP) holds (R/2 + R_EP) (Cs + Cf) = 0.40 ns (Cs + Cf
-*   0.123 pF at slow_cold; 0.59 ns with the whole of one gate), under a third of the settling tau
+*   Cs_P bottom plate to VINP: W 2.4/4.8, R_on <= 3555 ohm (0.65-1.15 V, slow_cold). The sampling
+*   loop (this gate beside XNSFP, then XNEP) holds (R/2 + R_EP) (Cs + Cf) = 0.46 ns (Cs + Cf
+*   0.123 pF at slow_cold; 0.68 ns with the whole of one gate), under a third of the settling tau
 *   of opamp 2 or 3, which drives it: 0.56 ns of its shortest 1.68 ns (1 / (2 pi f_c), f_c 94.5 MHz,
 *   ota bench, opamp 2, slow_cold). No wider: their channels load the stage before; at 3/6 the
 *   stage's input read 350.2 fF a side at slow_hot (stage_load bench), at the 0.35 pF budget; at
@@ -44,7 +44,7 @@ XPSFN VINN PSB BFN VDDA sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 nf=2 ad=0.696 a
 * ---- sampling: summing nodes to VCM (PSE, opens first: the sampling instant) ----
 XNEP SP PSE VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
 XPEP SP PSEB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
-*   SP to VCM: W 4/8, R_on 1724 ohm at 0.9 V (slow_cold), in series with the input gates in the
+*   SP to VCM: W 4/8, R_on 1947 ohm at 0.9 V (slow_cold), in series with the input gates in the
 *   sampling loop (XNSSP); small, so its charge injection stays a CM step; the P and N gates match
 XNEN SN PSE VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
 XPEN SN PSEB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
@@ -53,12 +53,12 @@ XPEN SN PSEB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.1
 XNRST VOUTP PS VOUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.29 pd=2 ps=2
 XPRST VOUTP PSB VOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
 *   shorts the outputs while sampling, so each amplify starts from 0 differential: W 2/4,
-*   R_on <= 3695 ohm, under 1 ns into the outputs' ~0.5 pF (the 45 ns phase asks ~5 ns); the opamp resets too
+*   R_on <= 4343 ohm, ~2 ns into the outputs' ~0.5 pF (the 45 ns phase asks ~5 ns); the opamp resets too
 * ---- amplify: Cf bottom plates to the outputs (PA) ----
 XNAP BFP PA VOUTP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
 XPAP BFP PAB VOUTP VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
-*   Cf_P to VOUTP, in the feedback loop: W 4/8, R_on <= 1848 ohm over the output swing (slow_cold);
-*   with the DAC gate, (R_A + R_D) Cf/2 = 0.11 ns: a feedback pole ~1.4 GHz, ~2 deg at the
+*   Cf_P to VOUTP, in the feedback loop: W 4/8, R_on <= 2035 ohm over the output swing (slow_cold);
+*   with the DAC gate, (R_A + R_D) Cf/2 = 0.13 ns: a feedback pole ~1.2 GHz, ~4.5 deg at the
 *   loop crossover; its channel loads VOUTP, so no larger
 XNAN BFN PA VOUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
 XPAN BFN PAB VOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
@@ -66,8 +66,8 @@ XPAN BFN PAB VOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1
 * ---- amplify: DAC (DP / DZ / DN, already gated with PA) ----
 XNDPP BSP DP VREFP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
 XPDPP BSP DPB VREFP VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
-*   Cs_P to VREFP: W 4/8, R_on <= 1848 ohm over 0.65-1.15 V (the bottom plate leaves its sample for
-*   the level); R_D Cs = 0.11 ns, inside the loop as XNAP; every DAC gate the same, so the pairs match
+*   Cs_P to VREFP: W 4/8, R_on <= 2035 ohm over 0.65-1.15 V (the bottom plate leaves its sample for
+*   the level); R_D Cs = 0.13 ns, inside the loop as XNAP; every DAC gate the same, so the pairs match
 XNDPN BSN DP VREFN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.58 pd=4 ps=4
 XPDPN BSN DPB VREFN VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8 ps=8
 *   Cs_N to VREFN: as XNDPP

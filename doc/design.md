@@ -227,12 +227,12 @@ under 20 mV, inside the source's compliance.
 ### Opamps
 
 `sulpipe_ota1`, `sulpipe_ota2` and `sulpipe_ota3` are one fully differential two-stage Miller opamp with a
-continuous-time CMFB, scaled to their stage: opamp 1 (the specification's opamp) drives the budget for
-stage 2's input, 0.6 pF a side (its sampling network and switches, its comparators and the route), and
-mdac1's own output wiring (~0.13 pF); opamp 2 has half of opamp 1's currents, Miller
+continuous-time CMFB, scaled to their stage: opamp 1 (the specification's opamp) drives stage 2's input,
+0.59 pF a side at its worst corner (its sampling network and switches, its comparators and the route;
+bench `stage_load`, budget 0.6 pF), and mdac1's own output wiring (~0.13 pF); opamp 2 has half of opamp 1's currents, Miller
 capacitor and load (mdac3's sampling network and comparators); opamp 3 (stages 3 to 5) has half of opamp
-2's first stage, but the same load as opamp 2 (the 0.35 pF budget of a stage-3-sized input, section
-Budgets), so its second stage keeps 40 uA a side and its Miller capacitor 0.2 pF. OUTP - OUTN = +A (INP - INN); the inputs sit at VCM (0.9 V) and the CMFB holds the
+2's first stage, but the same load as opamp 2 (a stage-3-sized input, 0.34 pF at its worst, budget
+0.35 pF, section Budgets), so its second stage keeps 40 uA a side and its Miller capacitor 0.2 pF. OUTP - OUTN = +A (INP - INN); the inputs sit at VCM (0.9 V) and the CMFB holds the
 output common mode at VCM.
 
 - Stage 1: nfet pair M1/M2 on the tail MT (VBN units); loads are fixed pfet sources M3/M4 (VBP units;
@@ -261,8 +261,8 @@ output common mode at VCM.
   fast_hot), but each amplify starts from the reset's output CM (~0.7 V, VGS5), so the rising output slews
   ~0.4 V on M7's current: at 30 uA the drawn MDAC's full-scale step overshot 12 % (doc/failures.md,
   "Opamps 2 and 3: a 30 uA second stage overshot the drawn MDAC's full-scale step"); at 40 uA the
-  extracted steps overshoot 4.0 and 3.4 % at fast_hot. The nulling resistors (RZ l 22 and 26) put the zero
-  near the output pole at the budget load.
+  extracted steps overshoot 3.7 and 3.0 % at fast_hot into the measured 0.34 pF. The nulling resistors
+  (RZ l 22 and 26) put the zero near the output pole at that load.
 - Resets, while the stage samples (RST/RSTB, the MDAC's PS/PSB). X1 to OUTP and X2 to OUTN make M5/M6
   diodes at the M7/M8 current, so X1/X2 start every amplify at their operating level (~0.75 V) and the
   outputs within ~0.15 V of VCM. Without it the output CM was free while sampling; after a wake it started
@@ -319,13 +319,20 @@ the switches of stages 2 to 5 and their opamps' second stages are sized for sett
   1 mV, not kept in the project). The RC of the whole sampling loop (the two input gates of a side in
   parallel, then the summing-node gate) on Cs + Cf stays under a third of the driving opamp's shortest
   1 / (2 pi f_c) in the ota bench, so the opamp's remaining settling error grows by at most ~1.5x
-  (tau / (tau - RC)): stage 2 0.51 ns (4/8 input gates, 6/12 summing-node gates, Cs + Cf 0.245 pF at
-  slow_cold) against 0.92 ns of opamp 1's 2.76 ns; stages 3 to 5 0.40 ns (2.4/4.8, 4/8, 0.123 pF)
-  against 0.56 ns of opamp 2's 1.68 ns (ota bench on the measured loads). The input gates are no wider
-  because their channels are the previous stage's load: at 6/12 and 3/6 the inputs read 615 and 350 fF
-  a side at slow_hot (bench `stage_load`), at or over the budgets of section 5 (0.6 and 0.35 pF).
+  (tau / (tau - RC)): stage 2 0.85 ns (5/10 input gates at 1603 ohm, 3/6 summing-node gates at 2681 ohm,
+  Cs + Cf 0.245 pF at slow_cold) against 0.92 ns of opamp 1's 2.76 ns; stages 3 to 5 0.46 ns (2.4/4.8 at
+  3555 ohm, 4/8 at 1947 ohm, 0.123 pF) against 0.56 ns of opamp 2's 1.68 ns (ota bench on the measured
+  loads; each R_on from a DC run of that gate size at slow_cold, 10 mV steps, a development deck not kept
+  in the project). The input gates are no wider because their channels are the previous stage's load: at
+  6/12 and 3/6 the inputs read 615 and 350 fF a side at slow_hot (bench `stage_load`), at or over the
+  budgets of section 5 (0.6 and 0.35 pF). Stage 2's summing-node gates take the sample when they open:
+  their channel charge's mismatch is a random offset in what the stage holds, so they are as small as the
+  third of tau allows, and stage 2's input gates (5/10 rather than 4/8) leave that room; a VSSA met2 line
+  shields SP's gate bus at the opamp's input pair from the PSE bus (without it PSE coupled 0.072 fF more
+  onto SP than onto SN). What stage 2 holds against stage 1's residue is the row `stage2_hold` (section
+  7; doc/failures.md, "Stage 2's held sample: 0.106 % from stage 1's residue in 10 mismatch samples").
   The feedback and DAC gates (8/16 in stage 2, 4/8 in stages 3 to 5) put the feedback network's pole
-  ((R_A + R_D) Cf / 2 ~0.11 ns) ~2 degrees below the loop crossover; the output reset is 2/4. Each device's
+  ((R_A + R_D) Cf / 2, 0.12 and 0.13 ns) 2.5 and 4.5 degrees below the loop crossover; the output reset is 2/4. Each device's
   comment in the netlist gives its worst R_on. Each stage's load, the next stage's input as the converter
   connects it (bench `stage_load`: the extracted MDAC and its sub-ADC's two extracted comparators while
   it samples, PS and PSE high, and the 30 fF route; a differential AC drive about 0.65, 0.9 and 1.15 V a
@@ -405,7 +412,7 @@ day; rerun it for the current ones.
 | item | budget | limit it serves |
 |---|---|---|
 | Opamp gain, every corner | >= 66 dB | 60 dB; gain error 1/(A beta) <= 0.11% with beta ~0.45 |
-| Opamp unity-gain bandwidth with its stage's load (stage 1: the 0.6 pF budget and 0.13 pF of wiring, cap-high) | >= 80 MHz at slow_hot (opamp 1 stands at 73.7 MHz, under it, with its settling row met at 0.039%: open) | residue settled to 2^-11 in 40 ns (F10) |
+| Opamp unity-gain bandwidth with its stage's load (stage 1: stage 2's measured 0.57 pF and 0.13 pF of wiring, cap-high) | >= 80 MHz at slow_hot (opamp 1 stands at 73.4 MHz, under it, with the settling row that this figure serves met at 0.035%: the settling row, not the bandwidth, is what the converter needs) | residue settled to 2^-11 in 40 ns (F10) |
 | Phase margin, differential loop and CMFB loop, every corner | >= 60 deg | 55 deg |
 | Output swing at slow_cold | +-0.3 V a side around 0.9 V | +-0.25 V residue |
 | Stage 1 Cs = Cf | 4 units of ~50 fF a side, 36-unit common-centroid array with dummies | ratio sigma 0.07%; kT/C 0.15 mV rms |
@@ -418,7 +425,8 @@ day; rerun it for the current ones.
 | Comparator's need before its input may collapse, 25 mV overdrive, drawn comparator (R5-1) | <= 0.4 ns at every corner | decisions on a held residue |
 | CK rising to the first opening of P's switches (R5-1) | >= 0.9 ns at every corner: the need and 0.5 ns of CK-to-P skew | decisions on a held residue |
 | Non-overlap, P falling to the other early phase rising | >= 2 ns at every corner | no charge shared between phases |
-| Each stage's load: the next stage's input while it samples (capacitors, the channels of its on sampling switches, wiring), two comparators, 30 fF of route (R5-6) | at most 0.6 pF a side after stage 1 and 0.35 pF after stages 2 to 4 (before stages 2 to 5's switches were sized for settling: 1.71 and 0.92 pF measured); the redrawn extractions' own inputs, 0.55 and 0.29 pF at their worst (slow_hot), with 9 fF of comparators and 30 fF of route 0.59 and 0.33 pF | the stage rows and the opamp bench (on the budget until measured on the final extractions) |
+| Each stage's load: the next stage's input while it samples (capacitors, the channels of its on sampling switches, wiring), two comparators, 30 fF of route (R5-6) | at most 0.6 pF a side after stage 1 and 0.35 pF after stages 2 to 4 (before stages 2 to 5's switches were sized for settling: 1.71 and 0.92 pF measured); bench `stage_load`: 592 and 336 fF at their worst (slow_hot), rows stage2_load and stage3_load | the stage rows and the opamp bench, on the worst corner's load (0.57 pF after stage 1 until stage 2's input gates went to 5/10: the ota bench and mdac1_residue hold 0.57 pF, 22 fF under the 592 fF now measured; 0.34 pF after stages 2 to 4) |
+| What stage 2 holds when its early phase falls, against stage 1's residue (R6-10) | <= 0.05 % of full scale, every sample at every corner | the settling budget, 2^-11 |
 | Residue gain of the drawn stage 2, stage 3 alone into its load (R5-6) | within 1% (stage 2), 2% (stage 3) of 2 | 0.32 LSB at the input each |
 | Switching imbalance of each MDAC, a net and its complement paired (R5-5) | DAC pairs <= 0.1 fF (0.06 LSB), phase pairs <= 0.3 fF (0.17 LSB) | a code-dependent step RSD cannot absorb; a constant offset |
 | Comparator systematic offset, extracted, no mismatch | \|Vos\| <= 2 mV at every corner (a tenth of the random 3 sigma) | the threshold sum |
@@ -426,7 +434,7 @@ day; rerun it for the current ones.
 | Bias: EN, FASTCHG and copies onto each line (R5-4) | VBN <= 0.25 fF, VBP <= 1 fF (0.5 mV, 1 % of the unit current), VBNC, VBPC <= 0.15 fF (20 mV of cascode margin) | wake-up, lines within 1 % at 0.6 us |
 | Static Vref shrink at the pins: ladder <= 16 uA through 2 x 50 ohm (F1) | <= 1.6 mV, 0.2 LSB at full scale | inside the INL line |
 | Static error at the input, reference shrink and opamp offset included | <= 0.75 LSB (0.82 booked, section 4) | ramp codes within 1 LSB |
-| Active power at tt | ~2.7 mW | 8 mW |
+| Active power at tt (R6-3) | <= 1.8 mW (1.72 mW: bench power_split at tt, commit 06cee14) | 8 mW |
 | Power-down current at fast_hot, clocks running: the bench's whole VDDA supply (IP and IBIAS source) | <= 3 uA | 10 uA |
 | Logic's sleep current on VDDD (OpenSTA, sleep activity, fast corner) | <= 1 uA | reported beside the row |
 | Wake-up: bias lines within 1% at 0.6 us, opamps settled 0.9 us, first valid code 1.4 us | 1.4 us | 2 us (stretch 1 us) |
@@ -492,20 +500,22 @@ wrote in its run folder. Benches share no results and write no cache.
 
 | bench | instantiates | prints | rows |
 |---|---|---|---|
-| `ramp` (command, `benches/ramp.py`) | top + `sulpipe_digital` by d_cosim; 128 samples a code apart, or the short ramp of 34 samples 4 codes apart (parameters NS, STEP, C0); then the fit decks of `benches/fit/` at that corner and the model on the same ramp (section 8; R6-2: the shared ramp is simulated once a corner) | max_err_lsb, power_mw, lag (F3), vref_pins_v, end_err_lsb (codes 0-3, 124-127); oor_mismatch, oor_beyond_checked, oor_beyond_missed over the 3 samples beyond each end too (R4-2); dev_lsb, model_lag, tr_max_err_lsb, model_max_err_lsb, the fitted parameters | ramp_codes, active_power, ramp_typical, ramp_lag, ramp_oor_end_codes, ramp_oor_beyond_fs, ramp_oor_beyond_checked, model_matches_transistors, model_lag; on the short ramp ramp_pairing_low and ramp_model_matches_short (R6-5) |
+| `ramp` (command, `benches/ramp.py`) | top + `sulpipe_digital` by d_cosim; 128 samples a code apart, or the short ramp of 34 samples 4 codes apart (parameters NS, STEP, C0); then the fit decks of `benches/fit/` at that corner and the model on the same ramp (section 8; R6-2: the shared ramp is simulated once a corner) | max_err_lsb, power_mw, lag (F3), vref_pins_v, end_err_lsb (codes 0-3, 124-127); oor_mismatch, oor_beyond_checked, oor_beyond_missed over the 3 samples beyond each end too (R4-2); dev_lsb, model_lag, tr_max_err_lsb, model_max_err_lsb, the fitted parameters | ramp_codes, active_power, active_power_budget (tt, R6-3), ramp_typical, ramp_lag, ramp_oor_end_codes, ramp_oor_beyond_fs, ramp_oor_beyond_checked, model_matches_transistors, model_lag; on the short ramp ramp_pairing_low and ramp_model_matches_short (R6-5) |
 | `ramp_short` | `benches/ramp.sp` as a plain deck (no fit, no model) on the short ramp | as `ramp` without the model's figures | ramp_pairing_high |
-| `residue` | `sulpipe_mdac1`, stage 2 as its load; each DAC state over the full residue swing (F2) | gain (worst slope of the three states), offset_z_mv | residue_gain |
+| `residue` | `sulpipe_mdac1`, stage 2 as its load; each DAC state over the full residue swing (F2); what stage 2's capacitors hold at 94.9 ns of each period, after its early phase has fallen (`benches/residue_hold.inc`, R6-10) | gain (worst slope of the three states), offset_z_mv; hold_err_pct (the largest error against stage 1's residue, % of the 1 V full scale), hold_offset_mv (its mean), hold_dev_pct (the largest about that mean) | residue_gain, stage2_hold |
+| `stage_load` | stages 2 and 3's inputs as the converter connects them (extracted MDAC, its sub-ADC, 30 fF of route), sampling phase held at DC, a differential AC drive about 0.65, 0.9 and 1.15 V a side (R6-3) | load2_ff, load3_ff (the largest of the three levels) | stage2_load, stage3_load |
+| `power_split` | the converter's top level with one VDDA source an instance (a copy that tests/test_power_split.py keeps equal to `sulpipe_adc`), a mid-scale input | i_NAME_ua for each block, power_mw | - (the datasheet's supply current by block) |
 | `offset` | `sulpipe_cmp`, 0.5 mV staircase | offset_mv | comparator_offset |
 | `wake` | top + logic; two wakes at the centres of codes 124 and 3 (F9); EN edges off the clock edges | err_lsb, err_1us_lsb, dvalid_err_lsb (F8), settled_err_lsb | wake_up (+ stretch), wake_dvalid, wake_settled, wake_pairing_low, wake_pairing_high, wake_settled_short (fast_hot, VDDD 1.6 V: the run of wake_pairing_low) |
 | `powerdown` | top + logic; 3 active periods, then EN low with phases running; mean over the last 1 us (F6) | idd_ua, raw levels | powerdown_current, powerdown_pairing_low, powerdown_pairing_high |
 | `powerdown_ic` | as powerdown, EN low from t = 0, every comparator latch at VDDA/2 by `.ic` (F6) | idd_ua, idd_quiet_ua, raw levels | powerdown_from_midpoint, powerdown_midpoint_levels |
-| `ota` | each opamp in its stage's feedback network and load | gain_db, ugf_mhz, pm_deg, cm_pm_deg, settle_err_pct, ota1_offset_mv | ota_* rows |
+| `ota` | each opamp in its stage's feedback network and the next stage's measured input (worst corner) | gain_db, ugf_mhz, pm_deg, cm_pm_deg, settle_err_pct, ota1_offset_mv | ota_* rows; ota_gain_budget, ota_phase_margin_budget, ota_cm_phase_margin_budget (R6-3) |
 | `phase_load` | the converter's top level without its clock generator (a copy that tests/test_phase_load.py keeps equal to `sulpipe_adc`), the ten clock nets on ideal sources, one edge at a time | c_NET_pf (rising edge: charge / VDDA), cf_NET_pf (falling) for P1, P1B, P1E, P1EB, P2, P2B, P2E, P2EB, CK1, CK2 | - (the loads of `clkgen`) |
 | `clkgen` | the clock generator with the loads measured by `phase_load` (LOAD_SCALE scales the phase nets) | ck1_delay_ns, ck2_delay_ns, ck1_to_p1_ns, ck2_to_p2_ns (CK rising to P's first opening, R5-1), nonoverlap_ns, early_lead_ns, ck_wake_peak_v | clk_strobe_delay_1, clk_strobe_delay_2 (R3-1), clk_strobe_hold_1, clk_strobe_hold_2, clk_nonoverlap (R5-1), clk_quiet_wake |
 | `strobe` (in `signoff/cmp.toml`) | one drawn `sulpipe_cmp` on an ideal 10 MHz clock, its input crossing the threshold (25 mV each side) at 31 times from 0 to 1.5 ns after the clock; a `sulpipe_subadc` on the clock generator, its input collapsing as P2 falls (R5-1) | t_need_ns, wrong_count, subadc_wrong | strobe_need, strobe_subadc_wrong |
 | `sine` | top + logic, a coherent 128-point sine near Nyquist (63/128 x 10 MHz, -0.5 dBFS); parameter SOLVER picks the solver settings (R5-7) | sndr_db, enob, the codes | sine_sndr |
 | `input_cap` | stage 1 and its sub-ADC at the pins, the phases held at DC, an AC source on VINP | cin_sample_ff, cin_amplify_ff (for the datasheet) | - |
-| `mdacN_residue`, `coupling` (command) | in `signoff/mdacN.toml`: each drawn MDAC alone into its next stage's input (1.71 pF measured after stage 1; the 0.35 pF budget after stages 2 and 3); the capacitors of its extraction | gain, overshoot_pct; n_sp_ff, n_sn_ff, the switching imbalance imb_dac_ff, imb_phase_ff and every term | mdacN_residue_gain, mdac2_overshoot, mdac3_overshoot (R6-10), sn_coupling_sp, sn_coupling_sn, imb_dac, imb_phase |
+| `mdacN_residue`, `coupling` (command) | in `signoff/mdacN.toml`: each drawn MDAC alone into its next stage's input at its worst corner as `stage_load` measures it (0.57 pF after stage 1, 0.34 pF after stages 2 and 3); the capacitors of its extraction | gain, overshoot_pct; n_sp_ff, n_sn_ff, the switching imbalance imb_dac_ff, imb_phase_ff and every term | mdacN_residue_gain, mdac2_overshoot, mdac3_overshoot (R6-10), sn_coupling_sp, sn_coupling_sn, imb_dac, imb_phase |
 | `cmp_vos` | in `signoff/cmp.toml`: the drawn comparator alone, no mismatch, a 0.1 mV staircase up and down | vos_mv (the trip point farther from zero) | cmp_systematic_offset |
 | `line_coupling` (command) | in `signoff/ladder.toml`, `signoff/bias.toml`: the capacitors of each extraction | each switching net's coupling onto each tap or line, the pair differences | ladder_kick_*, ladder_pair_*, bias_kick_* |
 | `logic` (command, no corners) | the RTL testbenches: `sulpipe_digital`, and the model around it (section 9) | failures | logic_failures |

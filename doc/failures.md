@@ -388,3 +388,53 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   17 fingers of 20 um.
 - Fix: none needed: the drawn gate (17 x 10/20 um) on the simulated models peaks at 462 ohm at 1.02 V over
   0.65-1.15 V at slow_cold (a 1 mV DC sweep, 10 mV steps), inside the rule; the device comments give it.
+
+## Stages 2 and 3: inputs over their load budgets at 6/12 and 3/6 sampling gates
+- What: bench `stage_load` on the redrawn extractions (commit 5c4d4ad) read stage 2's input at 615 fF a
+  side and stage 3's at 350.2 fF at slow_hot, against budgets of 600 and 350 fF.
+- Cause: the sampling gates' channels and overlaps, not the capacitors, are the larger part of a stage's
+  input; the gates had been sized from the loop RC alone.
+- Fix (commit 59ae3d5): stage 3's input gates 3/6 -> 2.4/4.8 (336 fF), stage 2's 6/12 -> 4/8 (568 fF),
+  then 5/10 (592 fF) once the held-sample row asked for it (below); each loop RC stays under a third of its
+  opamp's tau.
+
+## Opamp 1: a slower settling doublet on the lighter measured load
+- What: with stage 2's measured input (0.57 pF a side) in place of the 0.6 pF budget, the `ota` bench's
+  settling error of opamp 1 rose from 0.038 to 0.049 % at slow_hot, against the 0.05 % row.
+- Cause: the nulling resistor (l 5.5) put the Miller zero below the output pole that the lighter load
+  moved up: a pole-zero doublet that settles slowly.
+- Fix: RZ l 5.0: 0.035 % at slow_hot, 68.7 degrees at fast_hot, mdac1's overshoot 7.1 % (l 4.5 gave 0.023 %
+  but 67 degrees); mdac1 redrawn (commit 06cee14).
+
+## Switch R_on scaled from one gate, 10 % low for the narrow ones
+- What: the device comments of stages 2 and 3 gave R_on scaled by width from one 10/20 gate (1.35 mS at
+  its worst): 1848 ohm for a 4/8 gate, 3695 ohm for the 2/4 reset.
+- Cause: narrow gates conduct less per um (edge effects in the models): a DC run of each size at
+  slow_cold, 0.65 to 1.15 V in 10 mV steps, read 2035 and 4343 ohm.
+- Fix: each comment gives its own size's measured worst, and the loop RCs are recomputed from them (stage
+  2 0.85 ns against 0.92, stages 3 to 5 0.46 ns against 0.56 ns).
+
+## Stage 2's held sample: 0.106 % from stage 1's residue in 10 mismatch samples
+- What: the residue bench's hold_err_pct (what stage 2 holds when its early phase falls, against stage 1's
+  residue, in % of the 1 V full scale; at most 0.05 %) read 0.060 % at slow_cold on the nominal extraction
+  and 0.046 to 0.106 % over the row's 10 fixed-seed mismatch samples (stage 2's input gates 4/8, summing-node
+  gates 6/12, commit 06cee14).
+- Cause: three parts. A constant 0.28 mV: PSE's met2 gate bus coupled 0.072 fF more onto SP than onto SN
+  (SP's gate bus at the input pair is the nearer one; a mirrored GDS extracted the same, so it is the nets'
+  order and not left against right). A random offset of 0.22 mV sigma: the mismatch of the summing-node
+  gates' channel charge when they open. A part that follows the residue (0.26 to 0.42 mV at slow_cold),
+  larger with narrower input gates.
+- Attempts (each on 10 samples at slow_cold, `signoff sim signoff/sulpipe.toml residue --corner slow_cold
+  --samples 10`, on scratch copies of the tree): (1) 4/8 input, 6/12 summing-node gates: 0.046 to 0.106 %;
+  (2) summing-node gates 3/6: 0.023 to 0.071 % (random part 0.15 mV sigma); (3) with a VSSA met2 shield
+  between the PSE buses and the pair's gate buses (imbalance 0.072 -> 0.002 fF): 0.014 to 0.050 %; (4)
+  summing-node gates 4/4, their nfet and pfet channel charges balanced: 0.033 to 0.057 %; (5) 3/6 with the
+  shield and 5/10 input gates (stage 1's load 592 fF, under 600): 0.009 to 0.045 %. Design (5) is drawn.
+  At the other corners it reads 0.006 to 0.053 % (tt), 0.024 to 0.073 % (slow_hot), 0.008 to 0.056 %
+  (fast_hot): the random offset is 0.16 mV sigma at slow_cold but 0.21 to 0.26 mV at the others, and at
+  slow_hot stage 1's settling tail adds to the part that follows the residue (up to 0.049 %).
+- Not fixed: the random offset is set by the summing-node gates' area, bound by the sampling loop's third
+  of tau, and by Cs + Cf, bound by stage 1's 0.6 pF load; 10 samples reach ~1.6 sigma, 0.4 mV of the row's
+  0.5 mV. The row stays in signoff/pending; the part that follows the residue is held by stage2_hold_dev.
+  The next lever is a switch between SP and SN that opens after the two VCM switches, so that one device
+  takes the differential sample and its charge splits alike onto both sides (a third early phase).
