@@ -35,13 +35,13 @@ VPHI1 phi1 0 pulse(0 {vddd} 0 0.5n 0.5n 44.5n 100n)
 VPHI2 phi2 0 pulse(0 {vddd} 50n 0.5n 0.5n 44.5n 100n)
 VEN en 0 pwl(0 0 130n 0 130.5n {vddd} 780n {vddd} 780.5n 0)
 XCK vdda 0 phi1 phi2 en p1 p1b p1e p1eb p2 p2b p2e p2eb ck1 ck2 sulpipe_clkgen
-* Loads, pF: bench phase_load at slow_cold (ss, 1.7 V, -40 C, cap high), commit 06cee14 (mdac1, mdac2,
+* Loads, pF: bench phase_load at slow_cold (ss, 1.7 V, -40 C, cap high), commit f37d15a (mdac1, mdac2,
 * mdac3 redrawn with stages 2 to 5's switches sized for settling, the comparator, all extracted and
 * finger-merged; the decoder on its schematic), rising edges; at commit 74381b1, before the switches were
 * re-sized, P1 2.02, P1B 1.95, P2 1.51, P2B 1.33 pF. The macro's clock routes between the blocks are not
 * drawn and not in these.
 .param c_p1=1.438 c_p1b=1.420 c_p1e=0.451 c_p1eb=0.372
-.param c_p2=0.686 c_p2b=0.644 c_p2e=0.265 c_p2eb=0.220
+.param c_p2=0.692 c_p2b=0.649 c_p2e=0.258 c_p2eb=0.212
 .param c_ck1=0.021 c_ck2=0.025
 .param load_scale=1
 CL1 p1 0 {load_scale*c_p1*1e-12}

@@ -33,9 +33,9 @@ XA1 vdd 0 vinp vinn vthp vthn ck en pa s1h s1l dp dpb dz dzb dn dnb sulpipe_suba
 X1 vdd 0 vinp vinn o1p o1n vrefp vrefn vcm ps psb pse pseb pa pab dp dpb dz dzb dn dnb
 + vbn vbnc vbp vbpc sulpipe_mdac1
 * stage 2's input as a fixed load on the outputs, its worst corner as bench stage_load measures it
-* (568 fF a side at slow_hot; sulpipe design description, section Budgets)
-CLP o1p 0 0.57p
-CLN o1n 0 0.57p
+* (592 fF a side at slow_hot, commit f37d15a; sulpipe design description, section Budgets)
+CLP o1p 0 0.59p
+CLN o1n 0 0.59p
 IBN vdd vbn 10u
 XDN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 IBNC vdd vbnc 10u

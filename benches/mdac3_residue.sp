@@ -3,7 +3,7 @@ mdac3_residue: the drawn stage-3 MDAC alone, residue gain into stage 4's input
 * CLOAD a side, stage 4's input while it samples (its sampling network with its switches' channels,
 * its sub-ADC's two comparators and the 30 fF route between the stages) at its worst corner: bench
 * stage_load measures it on the extractions, the same block as stage 3's, 336 fF at slow_hot (commit
-* 59ae3d5; 301 to 329 fF at the other corners), within the budget of 0.35 pF a side (sulpipe design
+* f37d15a; 301 to 329 fF at the other corners), within the budget of 0.35 pF a side (sulpipe design
 * description, section Budgets). Stage 5 drives the flash's three comparators, lighter.
 * Stimulus, references, bias and the fit as in benches/residue.sp, with stage 1's phases (a lone
 * stage sees only its own PS, PSE, PA; the converter runs stages 2 and 4 half a period later):

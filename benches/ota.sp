@@ -36,9 +36,9 @@ IBP vbp 0 10u
 XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1
 IBPC vbpc 0 10u
 XDPC vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
-* ================= opamp 1: Cs = Cf = 4 units, load 0.57 pF a side
-* Opamp 1's load is stage 2's input, 568 fF a side at slow_hot (bench stage_load, commit 59ae3d5;
-* 498 to 557 fF at the other corners; budget 0.6 pF, sulpipe design description, section Budgets), and
+* ================= opamp 1: Cs = Cf = 4 units, load 0.59 pF a side
+* Opamp 1's load is stage 2's input, 592 fF a side at slow_hot (bench stage_load, commit f37d15a;
+* 521 to 578 fF at the other corners; budget 0.6 pF, sulpipe design description, section Budgets), and
 * mdac1's own output wiring, 0.13 pF a side (the extraction of sulpipe_mdac1 gives ~0.10 pF from each
 * output to VSSA, VDDA and VCM).
 VDDA1 vdd vdda1 0
@@ -58,7 +58,7 @@ XCSP1_2 sp1 dp1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCSP1_3 sp1 dp1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 CWSP1 sp1 0 20f
 CWOP1 op1 0 0.13p
-CXP1 op1 0 0.57p
+CXP1 op1 0 0.59p
 RFP1 fbP1 sp1 1G
 RSP1 sp1 dp1 1G
 XCFN1_0 sn1 on1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -71,7 +71,7 @@ XCSN1_2 sn1 dn1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCSN1_3 sn1 dn1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 CWSN1 sn1 0 20f
 CWON1 on1 0 0.13p
-CXN1 on1 0 0.57p
+CXN1 on1 0 0.59p
 RFN1 fbN1 sn1 1G
 RSN1 sn1 dn1 1G
 EFP1 fbP1 vcm op1 on1 0.5
@@ -79,7 +79,7 @@ EFN1 fbN1 vcm on1 op1 0.5
 VDP1 dp1 0 dc 0.9 pwl(0 0.9 5n 0.9 5.5n 0.675 300n 0.675 300.5n 0.6)
 VDN1 dn1 0 dc 0.9 pwl(0 0.9 5n 0.9 5.5n 1.125 300n 1.125 300.5n 1.2)
 * ================= opamp 2: Cs = Cf = 2 units, load 0.34 pF a side
-* Opamp 2's load is stage 3's input, 336 fF a side at slow_hot (bench stage_load, commit 59ae3d5; 301 to
+* Opamp 2's load is stage 3's input, 336 fF a side at slow_hot (bench stage_load, commit f37d15a; 301 to
 * 329 fF at the other corners; budget 0.35 pF), and its output wiring ~0.13 pF a side (131 fF on VOUTP
 * in the extraction of the redrawn sulpipe_mdac2).
 VDDA2 vdd vdda2 0
@@ -113,7 +113,7 @@ VDP2 dp2 0 dc 0.9 pwl(0 0.9 5n 0.9 5.5n 0.675 300n 0.675 300.5n 0.6)
 VDN2 dn2 0 dc 0.9 pwl(0 0.9 5n 0.9 5.5n 1.125 300n 1.125 300.5n 1.2)
 * ================= opamp 3: Cs = Cf = 1 units, load 0.34 pF a side
 * Opamp 3's load is stage 4's input, the same block as stage 3's: 336 fF a side at slow_hot (bench
-* stage_load, commit 59ae3d5); stage 5 drives the flash's three comparators, lighter. Its output wiring
+* stage_load, commit f37d15a); stage 5 drives the flash's three comparators, lighter. Its output wiring
 * ~0.13 pF a side (115 fF on VOUTP in the extraction of the redrawn sulpipe_mdac3).
 VDDA3 vdd vdda3 0
 VCMO3 vcmo3 0 dc 0.9 ac 0

@@ -61,9 +61,9 @@ VPHI1 phi1 0 pulse(0 {vddd} 0 0.5n 0.5n 44.5n 100n)
 VPHI2 phi2 0 pulse(0 {vddd} 50n 0.5n 0.5n 44.5n 100n)
 VEND  end 0 PWL(0 0 20n 0 20.5n {vddd})
 XCK vdda 0 phi1 phi2 end p1 p1b p1e p1eb p2 p2b p2e p2eb ck1 ck2 sulpipe_clkgen
-* the loads of benches/clkgen.sp: bench phase_load at slow_cold (cap high), commit 06cee14, pF
+* the loads of benches/clkgen.sp: bench phase_load at slow_cold (cap high), commit f37d15a, pF
 .param c_p1=1.438 c_p1b=1.420 c_p1e=0.451 c_p1eb=0.372
-.param c_p2=0.686 c_p2b=0.644 c_p2e=0.265 c_p2eb=0.220
+.param c_p2=0.692 c_p2b=0.649 c_p2e=0.258 c_p2eb=0.212
 .param c_ck1=0.021 c_ck2=0.025
 .param load_scale=1
 CL1 p1 0 {load_scale*c_p1*1e-12}

@@ -145,10 +145,11 @@ EN low, one `sulpipe_subadc` and one `sulpipe_flash` together drew 25 nA at fast
   comparators read a residue that holds only while the stage before still amplifies: with CKx 1.38 ns after
   PxE at tt (later than Px), the ramp at tt gave 8 LSB (doc/failures.md, "Clock generator: comparator
   clock delayed past the end of the residue"). With the delay inverters at L = 0.55, bench `clkgen`
-  (50 % points, the measured loads below, commit 446d142) gives CKx rising 0.67 to 0.70 ns after PxE at
-  tt, 0.57 to 0.59 ns at fast_hot, 0.87 to 0.89 ns at slow_cold and 0.86 to 0.89 ns at slow_hot, and Px's
-  switches starting to open 0.95 to 1.75 ns after that (rows `clk_strobe_hold_1`, `_2`; 0.95 ns at
-  fast_hot, 48 ps of margin); CKx rises 5.05 to 5.4 ns before the amplify phase (4.96 ns at slow_cold with
+  (50 % points, the loads measured on the final extractions below) gives CKx rising 0.67 to 0.69 ns after
+  PxE at tt, 0.56 to 0.59 ns at fast_hot, 0.86 to 0.89 ns at slow_cold and 0.85 to 0.88 ns at slow_hot,
+  and Px's switches starting to open 0.93 to 1.72 ns after that (rows `clk_strobe_hold_1`, `_2`; 0.934
+  and 0.969 ns at fast_hot, 34 and 69 ps of margin; `signoff sim signoff/sulpipe.toml clkgen` at the four
+  corners on the loads of commit f37d15a); CKx rises 5.05 to 5.4 ns before the amplify phase (4.96 ns at slow_cold with
   0.3x of the loads), against a 1 mV decision of 3.2 ns (slow_cold, drawn comparator).
 - Px and PxB come from two branches of one slow node with matched delay (three and two inversions, the
   two-inversion branch's first stage sized as slow as the other's two), so that PxB starts to rise within
@@ -167,15 +168,13 @@ EN low, one `sulpipe_subadc` and one `sulpipe_flash` together drew 25 nA at fast
   (doc/failures.md, "Clock generator: 9.4 uA in power-down at fast_hot").
 - Loads: bench `phase_load` drives the converter's phase nets (the clock generator taken out) with ideal
   sources and reads the charge that each net takes over its full 0-to-VDDA edge, divided by VDDA, on the
-  drawn blocks' extractions. At slow_cold (cap high), commit 74381b1: P1 2.02, P1B 1.95, P2 1.51, P2B
-  1.33, P1E 0.47, P1EB 0.38, P2E 0.30, P2EB 0.24 pF, CK1 21 fF, CK2 25 fF (falling edges within 10 %;
-  at fast_hot 4 to 20 % more, the switches' channels). The macro's clock routes are not in them. The early
-  phases are four fifths wiring. With stages 2 to 5's smaller switches (then 6/12 and 3/6 um sampling gates,
-  pfet_01v8_lvt) the gate share of their nets falls to a tenth to a half; with their wiring halved too, P1
-  falls to ~0.65x, P1B ~0.7x, P2 ~0.38x, P2B ~0.44x, P2E ~0.5x (an estimate by gate area, not a run).
-  `benches/clkgen.sp` takes the measured loads as parameters and LOAD_SCALE scales the eight phase nets;
-  every clkgen row is met at the four corners at 1x and 0.3x, and at fast_hot and slow_cold at 0.6x and
-  1.2x (the fast_hot loads).
+  drawn blocks' extractions. At slow_cold (cap high), commit f37d15a, with stages 2 to 5's switches sized
+  for settling: P1 1.44, P1B 1.42, P1E 0.45, P1EB 0.37, P2 0.69, P2B 0.65, P2E 0.26, P2EB 0.21 pF, CK1
+  21 fF, CK2 25 fF (falling edges within 5 %); at commit 74381b1, before, P1 2.02, P1B 1.95, P2 1.51,
+  P2B 1.33 pF. The macro's clock routes are not in them. `benches/clkgen.sp` takes the measured loads as
+  parameters and LOAD_SCALE scales the eight phase nets; every clkgen row is met at the four corners at 1x
+  of the final loads, and was met at 0.3x to 1.2x of the loads of 74381b1 when the tapers were re-sized
+  (commit 446d142).
 - Sizes: the unit inverter is Wn = 0.42, Wp = 0.84 (L = 0.25; FO4 ~50 ps at tt from `make tables`); the
   phase drivers (Wn = 24, Wp = 48) fall in 0.33 ns into the measured 2 pF (16/32 saved 4 uA of 180 and
   cost the window 12 ps); the early-phase drivers are Wn = 8, Wp = 16; the delay cells are L = 1 inverters,
@@ -275,7 +274,7 @@ output common mode at VCM.
   residue memory and unequal slopes").
 - Opamp 1's second stage (2 x 80 uA, M5/M6 W 16 L 0.5, CC 1.06 pF, RZ l 5.0) is sized on the budget's
   0.6 pF: 2 x 60 uA met the `ota` bench's phase margin but overshot 23% in its MDAC (doc/failures.md,
-  "Opamp 1: 2 x 60 uA second stage overshot 23% in its MDAC"). On stage 2's measured input (0.57 pF)
+  "Opamp 1: 2 x 60 uA second stage overshot 23% in its MDAC"). On stage 2's input as measured before its gates went to 5/10 (0.57 pF)
   RZ l 5.5 left the `ota` bench's settling at 0.049% at slow_hot, against the 0.05% row: l 5.0 gives
   0.035% there and 68.7 degrees at fast_hot (l 4.5: 0.023%, 67 degrees). Opamp 1 alone has CN1/CN2, MIM
   capacitors from each input to the opposite first-stage output (SP to X1, SN to X2), just under the
@@ -412,7 +411,7 @@ day; rerun it for the current ones.
 | item | budget | limit it serves |
 |---|---|---|
 | Opamp gain, every corner | >= 66 dB | 60 dB; gain error 1/(A beta) <= 0.11% with beta ~0.45 |
-| Opamp unity-gain bandwidth with its stage's load (stage 1: stage 2's measured 0.57 pF and 0.13 pF of wiring, cap-high) | >= 80 MHz at slow_hot (opamp 1 stands at 73.4 MHz, under it, with the settling row that this figure serves met at 0.035%: the settling row, not the bandwidth, is what the converter needs) | residue settled to 2^-11 in 40 ns (F10) |
+| Opamp unity-gain bandwidth with its stage's load (stage 1: stage 2's measured 0.59 pF and 0.13 pF of wiring, cap-high) | >= 80 MHz at slow_hot (opamp 1 stands at 73.1 MHz, under it, with the settling row that this figure serves met at 0.032%: the settling row, not the bandwidth, is what the converter needs) | residue settled to 2^-11 in 40 ns (F10) |
 | Phase margin, differential loop and CMFB loop, every corner | >= 60 deg | 55 deg |
 | Output swing at slow_cold | +-0.3 V a side around 0.9 V | +-0.25 V residue |
 | Stage 1 Cs = Cf | 4 units of ~50 fF a side, 36-unit common-centroid array with dummies | ratio sigma 0.07%; kT/C 0.15 mV rms |
@@ -425,7 +424,7 @@ day; rerun it for the current ones.
 | Comparator's need before its input may collapse, 25 mV overdrive, drawn comparator (R5-1) | <= 0.4 ns at every corner | decisions on a held residue |
 | CK rising to the first opening of P's switches (R5-1) | >= 0.9 ns at every corner: the need and 0.5 ns of CK-to-P skew | decisions on a held residue |
 | Non-overlap, P falling to the other early phase rising | >= 2 ns at every corner | no charge shared between phases |
-| Each stage's load: the next stage's input while it samples (capacitors, the channels of its on sampling switches, wiring), two comparators, 30 fF of route (R5-6) | at most 0.6 pF a side after stage 1 and 0.35 pF after stages 2 to 4 (before stages 2 to 5's switches were sized for settling: 1.71 and 0.92 pF measured); bench `stage_load`: 592 and 336 fF at their worst (slow_hot), rows stage2_load and stage3_load | the stage rows and the opamp bench, on the worst corner's load (0.57 pF after stage 1 until stage 2's input gates went to 5/10: the ota bench and mdac1_residue hold 0.57 pF, 22 fF under the 592 fF now measured; 0.34 pF after stages 2 to 4) |
+| Each stage's load: the next stage's input while it samples (capacitors, the channels of its on sampling switches, wiring), two comparators, 30 fF of route (R5-6) | at most 0.6 pF a side after stage 1 and 0.35 pF after stages 2 to 4 (before stages 2 to 5's switches were sized for settling: 1.71 and 0.92 pF measured); bench `stage_load`: 592 and 336 fF at their worst (slow_hot), rows stage2_load and stage3_load | the stage rows and the opamp bench, on the worst corner's load (0.59 pF after stage 1, 0.34 pF after stages 2 to 4) |
 | What stage 2 holds when its early phase falls, against stage 1's residue (R6-10) | <= 0.05 % of full scale, every sample at every corner | the settling budget, 2^-11 |
 | Residue gain of the drawn stage 2, stage 3 alone into its load (R5-6) | within 1% (stage 2), 2% (stage 3) of 2 | 0.32 LSB at the input each |
 | Switching imbalance of each MDAC, a net and its complement paired (R5-5) | DAC pairs <= 0.1 fF (0.06 LSB), phase pairs <= 0.3 fF (0.17 LSB) | a code-dependent step RSD cannot absorb; a constant offset |
@@ -515,7 +514,7 @@ wrote in its run folder. Benches share no results and write no cache.
 | `strobe` (in `signoff/cmp.toml`) | one drawn `sulpipe_cmp` on an ideal 10 MHz clock, its input crossing the threshold (25 mV each side) at 31 times from 0 to 1.5 ns after the clock; a `sulpipe_subadc` on the clock generator, its input collapsing as P2 falls (R5-1) | t_need_ns, wrong_count, subadc_wrong | strobe_need, strobe_subadc_wrong |
 | `sine` | top + logic, a coherent 128-point sine near Nyquist (63/128 x 10 MHz, -0.5 dBFS); parameter SOLVER picks the solver settings (R5-7) | sndr_db, enob, the codes | sine_sndr |
 | `input_cap` | stage 1 and its sub-ADC at the pins, the phases held at DC, an AC source on VINP | cin_sample_ff, cin_amplify_ff (for the datasheet) | - |
-| `mdacN_residue`, `coupling` (command) | in `signoff/mdacN.toml`: each drawn MDAC alone into its next stage's input at its worst corner as `stage_load` measures it (0.57 pF after stage 1, 0.34 pF after stages 2 and 3); the capacitors of its extraction | gain, overshoot_pct; n_sp_ff, n_sn_ff, the switching imbalance imb_dac_ff, imb_phase_ff and every term | mdacN_residue_gain, mdac2_overshoot, mdac3_overshoot (R6-10), sn_coupling_sp, sn_coupling_sn, imb_dac, imb_phase |
+| `mdacN_residue`, `coupling` (command) | in `signoff/mdacN.toml`: each drawn MDAC alone into its next stage's input at its worst corner as `stage_load` measures it (0.59 pF after stage 1, 0.34 pF after stages 2 and 3); the capacitors of its extraction | gain, overshoot_pct; n_sp_ff, n_sn_ff, the switching imbalance imb_dac_ff, imb_phase_ff and every term | mdacN_residue_gain, mdac2_overshoot, mdac3_overshoot (R6-10), sn_coupling_sp, sn_coupling_sn, imb_dac, imb_phase |
 | `cmp_vos` | in `signoff/cmp.toml`: the drawn comparator alone, no mismatch, a 0.1 mV staircase up and down | vos_mv (the trip point farther from zero) | cmp_systematic_offset |
 | `line_coupling` (command) | in `signoff/ladder.toml`, `signoff/bias.toml`: the capacitors of each extraction | each switching net's coupling onto each tap or line, the pair differences | ladder_kick_*, ladder_pair_*, bias_kick_* |
 | `logic` (command, no corners) | the RTL testbenches: `sulpipe_digital`, and the model around it (section 9) | failures | logic_failures |
