@@ -1,5 +1,6 @@
 * sulpipe_ota1: two-stage Miller opamp with CMFB, stage 1
-* Load: the budget for stage 2's input, 0.6 pF a side, and mdac1's own output wiring, ~0.13 pF.
+* Load: stage 2's input, 0.59 pF a side at its worst corner (bench stage_load; budget 0.6 pF), and
+* mdac1's own output wiring, ~0.13 pF.
 * OUTP - OUTN = +A (INP - INN); inputs at VCM, output CM held at VCM by the CMFB.
 * Stage 1: nfet pair M1/M2, tail MT; loads M3/M4 (VBP units) beside the CMFB-controlled M3C/M4C.
 * Stage 2: nfet common source M5/M6, pfet sources M7/M8; Miller CC1/CC2 with nulling RZ1/RZ2.

@@ -117,9 +117,15 @@ def main(argv=None):
         ("stage 1 noise (uV rms)", "model", "s1_sigma_uv", "{:.0f}"),
         ("stage threshold (mV)", "model", "th_s_hi_mv", "{:.2f}"),
         ("flash threshold (mV)", "model", "th_f_hi_mv", "{:.2f}")]))
-    t.append(table(conv, "First stage (bench residue: stages 1 and 2 extracted and finger-merged, 10 fixed-seed mismatch samples)", [
+    t.append(table(conv, "First stage and what stage 2 holds of it (bench residue: stages 1 and 2 extracted and finger-merged, 10 fixed-seed mismatch samples)", [
         ("residue gain", "residue", "gain", "{:.4f}"),
-        ("input-referred offset, D = 0 (mV)", "residue", "offset_z_mv", "{:.2f}")]))
+        ("input-referred offset, D = 0 (mV)", "residue", "offset_z_mv", "{:.2f}"),
+        ("held by stage 2, largest error (% of FS)", "residue", "hold_err_pct", "{:.3f}"),
+        ("its mean (mV)", "residue", "hold_offset_mv", "{:.2f}"),
+        ("its largest deviation about the mean (% of FS)", "residue", "hold_dev_pct", "{:.3f}")]))
+    t.append(table(conv, "Each stage's load: the next stage's input a side while it samples (bench stage_load: extracted MDAC and comparators, 30 fF of route; the largest over 0.65, 0.9 and 1.15 V)", [
+        ("after stage 1: stage 2's input (fF)", "stage_load", "load2_ff", "{:.1f}"),
+        ("after stages 2 to 4: stage 3's input (fF)", "stage_load", "load3_ff", "{:.1f}")]))
     t.append(table(conv, "Converter on a coherent sine near Nyquist, transistors, beside the model (benches sine and model)", [
         ("transistors: SNDR (dB), 128 points, 63/128 x 10 MHz", "sine", "sndr_db", "{:.2f}"),
         ("ENOB", "sine", "enob", "{:.2f}"),
@@ -127,7 +133,7 @@ def main(argv=None):
     t.append(table(conv, "Interfaces: mean charge each reference source gives per conversion, on the ramp (bench ramp; negative: the converter returns charge into the source)", [
         ("VREFP (pC)", "ramp", "q_vrefp_pc", "{:.3f}"),
         ("VREFN (pC)", "ramp", "q_vrefn_pc", "{:.3f}")]))
-    for b, load in (("mdac1", "1.71"), ("mdac2", "0.92"), ("mdac3", "0.92")):
+    for b, load in (("mdac1", "0.59"), ("mdac2", "0.34"), ("mdac3", "0.34")):
         t.append(table(blocks / b / "spec", f"Drawn sulpipe_{b} alone into {load} pF a side, its next stage's input (signoff/{b}.toml)", [
             ("residue gain", f"{b}_residue", "gain", "{:.4f}"),
             ("overshoot of a full-scale step (%)", f"{b}_residue", "overshoot_pct", "{:.2f}"),
@@ -154,13 +160,14 @@ def main(argv=None):
         ("CK2 to P2's first opening (ns)", "clkgen", "ck2_to_p2_ns", "{:.2f}"),
         ("non-overlap (ns)", "clkgen", "nonoverlap_ns", "{:.2f}"),
         ("CK1 peak when EN rises in phase 1 (V)", "clkgen", "ck_wake_peak_v", "{:.1e}")]))
-    t.append(table(conv, "Opamps in their stages, ota1 / ota2 / ota3 (bench ota, schematics)", [
-        ("DC gain ota1 (dB)", "ota", "ota1_gain_db", "{:.1f}"),
-        ("ota2", "ota", "ota2_gain_db", "{:.1f}"),
-        ("ota3", "ota", "ota3_gain_db", "{:.1f}"),
-        ("phase margin, three opamps (deg)", "ota", "pm_deg", "{:.1f}"),
-        ("CM phase margin (deg)", "ota", "cm_pm_deg", "{:.1f}"),
-        ("error 40 ns after a full step (%)", "ota", "settle_err_pct", "{:.4f}")]))
+    for k, load in ((1, "0.59"), (2, "0.34"), (3, "0.34")):
+        t.append(table(conv, f"Opamp {k} in its stage's network, into {load} pF a side and 0.13 pF of wiring (bench ota, schematic)", [
+            ("supply current (uA)", "ota", f"ota{k}_idd_ua", "{:.1f}"),
+            ("DC gain (dB)", "ota", f"ota{k}_gain_db", "{:.1f}"),
+            ("loop crossover (MHz)", "ota", f"ota{k}_fc_mhz", "{:.1f}"),
+            ("phase margin (deg)", "ota", f"ota{k}_pm_deg", "{:.1f}"),
+            ("CM phase margin (deg)", "ota", f"ota{k}_cm_pm_deg", "{:.1f}"),
+            ("error 40 ns after a full step (%)", "ota", f"ota{k}_settle_err_pct", "{:.4f}")]))
     print("\n".join(t))
 
 
