@@ -287,10 +287,14 @@ but a limit still holds; *low*, the project's own form or cost.
      - Stages 2 to 5's sampling switches are sized by stage 1's tracking rule though they sample a held residue:
        1.71 pF a side loads stage 1 for 0.2 pF of Cs + Cf, and opamps 2 and 3 were raised to drive it.
      - medium
-     - Switches sized from settling (the whole sampling loop's R_on (Cs + Cf) at most a third of tau), loads
-       re-measured, opamps re-sized (``doc/design.md``, section 11).
-     - The loads by AC analysis at every corner; the ota bench and the MDAC rows on them; a power row.
-     - open: the next work (later stages' switches and power).
+     - Switches sized from settling: the whole sampling loop's R_on (Cs + Cf) at most a third of the driving
+       opamp's tau (stage 2 0.85 ns against 0.92, stages 3 to 5 0.46 against 0.56); opamps 2 and 3 at 2 x 40 uA,
+       opamp 1 at 2 x 80 uA (``doc/design.md``, sections Opamps and MDACs).
+     - Bench ``stage_load`` at every corner, rows ``stage2_load`` (at most 600 fF: 592 at slow_hot) and
+       ``stage3_load`` (350 fF: 336); the ``ota`` bench and the MDAC rows on those loads, with the budget rows
+       ``ota_gain_budget``, ``ota_phase_margin_budget``, ``ota_cm_phase_margin_budget``; ``active_power_budget``
+       (at most 1.8 mW at tt).
+     - closed: every row met at every corner in the clean-clone CI run of the README's results.
    * - R6-4
      - The strobe window's second side holds 0.9 ns with a 0.5 ns allowance for the CK-to-P skew along the clock
        spine, which nothing has measured (fast_hot 0.915 ns).
@@ -329,8 +333,10 @@ but a limit still holds; *low*, the project's own form or cost.
      - Stage 1's residue gain stands at 1.9919 at fast_hot (0.40%) against the budget's 0.31%.
      - medium
      - The error broken down on the extraction, then the static lever that the overrunning share calls for.
-     - The breakdown in ``doc/design.md`` beside the row's figure.
-     - open: the next work (later stages' switches and power); the locked row (at least 1.99) is met.
+     - The breakdown in ``doc/design.md``, section 4 (the input pair's gate-drain overlap through the second
+       stage's gain, 0.19%, the overrunning share); the lever: CN1/CN2 neutralisation; ``mdac1_residue_gain``
+       and ``residue_gain``.
+     - closed: ``mdac1_residue_gain`` 1.9946 at fast_hot (0.27% low), ``residue_gain`` met on every sample.
    * - R6-9
      - The CI figures did not add up: the merge's gain was assumed from device counts, the fit would run in all
        eight ramp runs, and 400 core-minutes is 200 minutes on 2 cores.
@@ -338,29 +344,38 @@ but a limit still holds; *low*, the project's own form or cost.
      - The merged ramp timed before the budget was set; the fit runs only in ramp runs that a ``dev_lsb`` row
        reads; CI at most 75 minutes on 8 cores and 300 core-minutes.
      - The run table in the README.
-     - partly: the clean-clone CI run of a7a0380 (2026-12-24, 8 cores, one low-priority run outside CI beside it) took 49.2 minutes and 298.7 core-minutes (wall-clock minutes of each run folder, summed), within the 75 minutes and 300 core-minutes; that of eaa59ba, with three low-priority runs beside it and the two faults still at four corners, 52.6 minutes and 318.8. Not yet within 220 core-minutes or the specification's 30 minutes (on 2 cores the same core-minutes are about 150 minutes); the run table is in the README.
+     - partly: the clean-clone CI run of dd82541 (2026-12-24, 8 cores) took 46.7 minutes and 282.1 core-minutes; that of a7a0380 (one low-priority run outside CI beside it) 49.2 minutes and 298.7 core-minutes (wall-clock minutes of each run folder, summed), within the 75 minutes and 300 core-minutes; that of eaa59ba, with three low-priority runs beside it and the two faults still at four corners, 52.6 minutes and 318.8. Not yet within 220 core-minutes or the specification's 30 minutes (on 2 cores 282 core-minutes are about 141 minutes); the run table is in the README.
    * - R6-10
      - The later stages' switches would be judged only on benches that leave them out (ideal network in ``ota``,
        the MDAC rows reading the driving opamp's output).
      - high
      - A row on what stage 2 holds at its early phase's fall against stage 1's settled residue (at most 0.05%);
        each drawn MDAC's full-scale step overshoot at most 10% at every corner.
-     - Both rows at every corner.
-     - open: the next work (later stages' switches and power).
+     - Both rows at every corner: ``mdac1_overshoot``, ``mdac2_overshoot``, ``mdac3_overshoot`` (at most 10%;
+       7.3, 3.7 and 3.0% at fast_hot); ``stage2_hold`` on the ``residue`` bench's 10 samples, beside it
+       ``stage2_hold_dev``, the part that follows the residue.
+     - open: ``stage2_hold`` unmet (0.045 to 0.073% at the corners' worst samples, against 0.05%) after five
+       recorded attempts (``doc/failures.md``, "Stage 2's held sample"), in ``signoff/pending``: a random
+       offset from the summing-node gates' charge mismatch, bound by the loop's third of tau and stage 1's
+       load; ``stage2_hold_dev`` and the overshoot rows met.
    * - R6-11
      - ``benches/clkgen.sp`` loads each phase with a fixed 3.5 pF; lighter switches would shrink the strobe
        window's second side unseen.
      - high
      - Each phase's load set to its gate and wiring capacitance measured on the redrawn extractions before the
        tapers are re-sized.
-     - The clkgen rows on the measured loads.
-     - open: the next work (later stages' switches and power).
+     - The clkgen rows on the loads that bench ``phase_load`` measures on the final extractions (commit
+       f37d15a); the second side 0.934 and 0.969 ns at fast_hot (34 and 69 ps over 0.9 ns).
+     - closed: every clkgen row met at every corner.
    * - R6-12
      - Re-sizing opamp 1 breaks mdac1's LVS, and a gain near 66 dB would spend the residue row's margin.
      - medium
      - The residue-gain breakdown first, opamp 1's gain bounded by the residue row, the three MDACs redrawn once.
-     - The three block configurations; the areas before and after.
-     - open: the next work (later stages' switches and power).
+     - The three block configurations; the areas before and after: mdac1 48,690 um^2 (unchanged), mdac2
+       38,427 -> 33,718, mdac3 33,598 -> 30,312.
+     - closed: opamp 1's gain bound stated (at least 60.5 dB over the swing; 73.3 dB at fast_hot); the three
+       configurations SIGNOFF PASS. Each MDAC was redrawn after its switches and opamp were sized, and once
+       more on what the measured loads showed: mdac1 for opamp 1's RZ (l 5.0), mdac2 for the held sample.
    * - R6-13
      - No planted fault moved a figure of the model once stage 2's circuit fault moved to the top level.
      - high

@@ -21,10 +21,12 @@ hand-written SPICE, the correction and wake logic in synthesisable SystemVerilog
 ## Results
 
 The specification table of `signoff run signoff/sulpipe.toml`, as `.ci/run` ran it on a clean clone of commit
-a7a0380 on 2026-12-24, with an empty HOME and CI=true, on 8 cores (beside one low-priority ngspice run outside
-CI, the sine bench's tight reference): `.ci/run` took 49 min 11 s in all. Its verdicts: SIGNOFF PASS mdac1;
-SIGNOFF PASS mdac2; SIGNOFF PASS mdac3; SIGNOFF PASS cmp; SIGNOFF PASS ladder; SIGNOFF PASS bias; SIGNOFF PASS
-sulpipe. The faults caught: `slow_bias_start` fails `wake_settled_short`, `adc_stage3_input_crossed` fails
+dd82541 on 2026-12-24, with an empty HOME and CI=true, on 8 cores: `.ci/run` took 46 min 41 s in all (282.1
+core-minutes in the run table below). Its verdicts: SIGNOFF PASS mdac1; SIGNOFF PASS mdac2; SIGNOFF PASS mdac3;
+SIGNOFF PASS cmp; SIGNOFF PASS ladder; SIGNOFF PASS bias; SIGNOFF OPEN sulpipe: every row of the
+specification is met at every corner, and one project row, `stage2_hold` (design review R6-10: what stage 2
+holds of stage 1's residue, at most 0.05 % of full scale on every mismatch sample), is missed at 0.0727 %
+and stands in `signoff/pending` with its reason. The faults caught: `slow_bias_start` fails `wake_settled_short`, `adc_stage3_input_crossed` fails
 `ramp_model_matches_short`, `mdac1_vout_met5_over_summing_nodes` (a layout slip in the drawn stage-1 MDAC,
 built through `make layout-mdac1` and its merge) fails `model_sndr_short`, `logic_stage4_weight` fails
 `logic_failures` (signoff/sulpipe.toml); the layout slips `sn_strap_unshielded`, `mdac2_dp_strap_beside_sp`,
@@ -40,40 +42,48 @@ names the corner of the worst value; Least and Greatest span every corner and sa
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Transistors, first stage extracted: largest \|corrected code - ideal code\| on the 128-sample full-scale ramp | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| First MDAC residue gain, extracted, fixed-seed mismatch, every sample at every corner | at least 1.99, at most 2.01 | 1.9922 |  | fast_hot sample 1 | 1.9922 | 2.0006 | met |
+| First MDAC residue gain, extracted, fixed-seed mismatch, every sample at every corner | at least 1.99, at most 2.01 | 1.9952 |  | fast_hot sample 6 | 1.9952 | 2.0033 | met |
 | Comparator offset before any trim, schematic mismatch: mean +- 3 sigma | at least -60, at most 60 | -28.391 | mV | slow_cold, 3sigma of 40 samples | -28.391 | 21.674 | met |
 | Transistors: every code from 2 us after EN rises lies within 1 LSB of the settled code | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Active power, transistors, 10 MS/s | at most 8 | 2.5346 | mW | tt | 2.5346 | 2.5346 | met on the schematic |
-| Supply current with EN low and the clock phases still running, transistors | at most 10 | 0.19296 | uA | fast_hot | 0.12449 | 0.19296 | met on the schematic |
-| Model SNDR at 10 MS/s, input near Nyquist, model fitted at that corner | at least 40 | 43.173 | dB | fast_hot | 43.173 | 43.426 | met on the schematic |
+| Active power, transistors, 10 MS/s | at most 8 | 1.7213 | mW | tt | 1.7213 | 1.7213 | met on the schematic |
+| Supply current with EN low and the clock phases still running, transistors | at most 10 | 0.14705 | uA | fast_hot | 0.0776 | 0.14705 | met on the schematic |
+| Model SNDR at 10 MS/s, input near Nyquist, model fitted at that corner | at least 40 | 43.324 | dB | fast_hot | 43.324 | 43.449 | met on the schematic |
 | Largest \|model code - transistor code\| on the shared 128-sample ramp | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Stretch: model SNDR near Nyquist | at least 42 | 43.173 | dB | fast_hot | 43.173 | 43.426 | met on the schematic (stretch) |
+| Stretch: model SNDR near Nyquist | at least 42 | 43.324 | dB | fast_hot | 43.324 | 43.449 | met on the schematic (stretch) |
 | Stretch: every code from 1 us after EN rises lies within 1 LSB of the settled code | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic (stretch) |
 | Transistors, first stage extracted: largest \|corrected code - ideal code\| on the 128-sample ramp at tt | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Design review F3: the latency that fits the ramp best is 4 periods, by edges | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met on the schematic |
-| Each opamp's DC gain in its stage's feedback network and load (specification: at least 60 dB) | at least 60 | 73.345 | dB | fast_hot | 73.345 | 79.812 | met |
-| Each opamp's differential-loop phase margin (specification: at least 55 degrees) | at least 55 | 55.836 | deg | fast_hot | 55.836 | 81.058 | met |
-| Each opamp's common-mode loop phase margin (specification: at least 55 degrees) | at least 55 | 74.724 | deg | fast_hot | 74.724 | 94.389 | met |
-| Design review F10: error 40 ns after a full-scale residue step, each opamp in its stage | at most 0.05 | 0.0060561 | % | slow_hot | 2.2265e-05 | 0.0060561 | met |
-| Design review R5-7: transistors, SNDR on a coherent 128-point sine near Nyquist (63/128 x 10 MHz, -0.5 dBFS), at the specification's model level | at least 40 | 42.406 | dB | slow_hot | 42.406 | 43.435 | met on the schematic |
+| Each opamp's DC gain in its stage's feedback network and load (specification: at least 60 dB) | at least 60 | 71.713 | dB | fast_hot | 71.713 | 79.28 | met |
+| Each opamp's differential-loop phase margin (specification: at least 55 degrees) | at least 55 | 68.363 | deg | fast_hot | 68.363 | 92.019 | met |
+| Each opamp's common-mode loop phase margin (specification: at least 55 degrees) | at least 55 | 75.804 | deg | fast_hot | 75.804 | 100.42 | met |
+| Design review F10: error 40 ns after a full-scale residue step, each opamp in its stage | at most 0.05 | 0.032249 | % | slow_hot | 0.0012265 | 0.032249 | met |
+| Design review R6-3: each opamp's DC gain against the budget of the design description, section Budgets (at least 66 dB, against the specification's 60 dB) | at least 66 | 71.713 | dB | fast_hot | 71.713 | 79.28 | met |
+| Design review R6-3: each opamp's differential-loop phase margin on its stage's measured load against the budget (at least 60 degrees, against the specification's 55) | at least 60 | 68.363 | deg | fast_hot | 68.363 | 92.019 | met |
+| Design review R6-3: each opamp's common-mode loop phase margin against the budget (at least 60 degrees, against the specification's 55) | at least 60 | 75.804 | deg | fast_hot | 75.804 | 100.42 | met |
+| Design review R6-10: what stage 2's capacitors hold once its early phase has fallen, against stage 1's residue at that instant, % of the 1 V full scale; the largest over both branches and 21 periods, every fixed-seed mismatch sample at every corner (the runs of residue_gain) | at most 0.05 | 0.07272 | % | slow_hot sample 8 | 0.00583 | 0.07272 | missed |
+| Design review R6-10, beside stage2_hold: the part of that error that follows the residue (its largest deviation about the sample's mean error over the 21 periods), in the same runs; the mean itself is an offset of the converter's input | at most 0.05 | 0.048806 | % | slow_hot sample 1 | 0.0043292 | 0.048806 | met |
+| Design review R6-3: stage 2's input a side while it samples (extracted MDAC, its sub-ADC's two extracted comparators, the 30 fF route), the load on opamp 1; budget of the design description, section Budgets | at most 600 | 591.83 | fF | slow_hot | 521.43 | 591.83 | met on the schematic |
+| Design review R6-3: stage 3's input a side while it samples, the load on opamps 2 and 3 (stages 4 and 5 are the same block); budget of the design description, section Budgets | at most 350 | 335.95 | fF | slow_hot | 301.03 | 335.95 | met on the schematic |
+| Design review R6-3: active power at 10 MS/s, transistors, against the budget of the design description, section Budgets | at most 1.8 | 1.7213 | mW | tt | 1.7213 | 1.7213 | met on the schematic |
+| Design review R5-7: transistors, SNDR on a coherent 128-point sine near Nyquist (63/128 x 10 MHz, -0.5 dBFS), at the specification's model level | at least 40 | 42.847 | dB | fast_hot | 42.847 | 43.27 | met on the schematic |
 | Design review F8: worst \|code - ideal\| of every code read with DVALID high | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | The RTL testbenches: sulpipe_digital on every digit pattern, latency by edges and EN case; the model around it on ideal ramps beyond both ends (codes, OOR), no X or Z on any output after power-up or EN falling | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Second review, case 1: stage-1 opamp input-referred offset, mean +- 3 sigma (budget: 1.1 x 3 mV = 0.42 LSB of the static error) | at least -3, at most 3 | -2.876 | mV | tt, 3sigma of 30 samples | -2.876 | 2.4963 | met |
-| Design review F12, R2-2: power-down supply current with VDDD 1.6 V under VDDA 1.9 V | at most 10 | 0.19135 | uA | fast_hot vddd=1.6 | 0.19135 | 0.19135 | met on the schematic |
-| Design review F12, R2-2: power-down supply current with VDDD 1.95 V over VDDA 1.7 V | at most 10 | 0.15038 | uA | slow_hot vddd=1.95 | 0.12933 | 0.15038 | met on the schematic |
+| Second review, case 1: stage-1 opamp input-referred offset, mean +- 3 sigma (budget: 1.1 x 3 mV = 0.42 LSB of the static error) | at least -3, at most 3 | -2.8766 | mV | tt, 3sigma of 30 samples | -2.8766 | 2.4962 | met |
+| Design review F12, R2-2: power-down supply current with VDDD 1.6 V under VDDA 1.9 V | at most 10 | 0.14544 | uA | fast_hot vddd=1.6 | 0.14544 | 0.14544 | met on the schematic |
+| Design review F12, R2-2: power-down supply current with VDDD 1.95 V over VDDA 1.7 V | at most 10 | 0.12766 | uA | slow_hot vddd=1.95 | 0.072559 | 0.12766 | met on the schematic |
 | Design review F12, R2-2: the wake bench (two wakes, codes 124 and 3) with VDDD 1.6 V under VDDA 1.9 V: an active crossing check | at most 1 | 0 | LSB | fast_hot vddd=1.6 | 0 | 0 | met on the schematic |
 | Design review F12, R2-2: the wake bench (two wakes, codes 124 and 3) with VDDD 1.95 V over VDDA 1.7 V: an active crossing check | at most 1 | 0 | LSB | slow_cold vddd=1.95 | 0 | 0 | met on the schematic |
 | Design review F12, R2-2: the short ramp with VDDD 1.6 V under VDDA 1.9 V, every code within 1 LSB of ideal | at most 1 | 0 | LSB | fast_hot c0=-1 ns=34 step=4 vddd=1.6 | 0 | 0 | met on the schematic |
 | Design review F12, R2-2: the short ramp with VDDD 1.95 V over VDDA 1.7 V, every code within 1 LSB of ideal | at most 1 | 0 | LSB | slow_cold c0=-1 ns=34 step=4 vddd=1.95 | 0 | 0 | met on the schematic |
 | Design review F9: each wake settles to within 1 LSB of the ideal code of its input (codes 124 and 3) | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Design review F9: each wake settles to within 1 LSB of the ideal code of its input, at fast_hot with VDDD 1.6 V | at most 1 | 0 | LSB | fast_hot vddd=1.6 | 0 | 0 | met on the schematic |
-| Design review R3-1: CK1 rises at least 0.5 ns after P1E falls (50% points), so the comparators' kickback is not sampled | at least 0.5 | 0.5537 | ns | fast_hot | 0.5537 | 0.9294 | met on the schematic |
-| Design review R3-1: CK2 rises at least 0.5 ns after P2E falls (50% points) | at least 0.5 | 0.5537 | ns | fast_hot | 0.5537 | 0.9294 | met on the schematic |
-| Design review R5-1: P1's switches start to open (P1 at 90 % falling, P1B at 10 % rising) at least 0.9 ns after CK1 rises: the drawn comparator's need (signoff/cmp.toml, strobe_need: at most 0.4 ns) and 0.5 ns for the clock spine's skew between CK and P | at least 0.9 | 0.915 | ns | fast_hot | 0.915 | 1.5258 | met on the schematic |
-| Design review R5-1: P2's switches start to open at least 0.9 ns after CK2 rises | at least 0.9 | 0.915 | ns | fast_hot | 0.915 | 1.5258 | met on the schematic |
-| Design review R5-1: the other phase's early phase rises at least 2 ns after a phase falls (50 % points), with P's fall moved later | at least 2 | 2.2482 | ns | slow_cold | 2.2482 | 3.1158 | met on the schematic |
-| CK1 stays low (under 0.1 V) when EN rises inside phase 1: no comparator decision while the stage samples | at most 0.1 | 1.5389e-05 | V | fast_hot | 8.0536e-06 | 1.5389e-05 | met on the schematic |
-| Design review F6: power-down VDDA current with the 13 comparator latches started at VDDA/2 by .ic, EN low from t = 0 (mean at the 20 instants midway between phase edges) | at most 10 | 0.072193 | uA | fast_hot | 0.0025206 | 0.072193 | met on the schematic |
+| Design review R3-1: CK1 rises at least 0.5 ns after P1E falls (50% points), so the comparators' kickback is not sampled | at least 0.5 | 0.5868 | ns | fast_hot | 0.5868 | 0.8871 | met on the schematic |
+| Design review R3-1: CK2 rises at least 0.5 ns after P2E falls (50% points) | at least 0.5 | 0.563 | ns | fast_hot | 0.563 | 0.8581 | met on the schematic |
+| Design review R5-1: P1's switches start to open (P1 at 90 % falling, P1B at 10 % rising) at least 0.9 ns after CK1 rises: the drawn comparator's need (signoff/cmp.toml, strobe_need: at most 0.4 ns) and 0.5 ns for the clock spine's skew between CK and P | at least 0.9 | 0.9343 | ns | fast_hot | 0.9343 | 1.6809 | met on the schematic |
+| Design review R5-1: P2's switches start to open at least 0.9 ns after CK2 rises | at least 0.9 | 0.9692 | ns | fast_hot | 0.9692 | 1.7173 | met on the schematic |
+| Design review R5-1: the other phase's early phase rises at least 2 ns after a phase falls (50 % points), with P's fall moved later | at least 2 | 2.1147 | ns | slow_cold | 2.1147 | 3.1203 | met on the schematic |
+| CK1 stays low (under 0.1 V) when EN rises inside phase 1: no comparator decision while the stage samples | at most 0.1 | 7.929e-06 | V | fast_hot | 5.6941e-06 | 7.929e-06 | met on the schematic |
+| Design review F6: power-down VDDA current with the 13 comparator latches started at VDDA/2 by .ic, EN low from t = 0 (mean at the 20 instants midway between phase edges) | at most 10 | 0.061684 | uA | fast_hot | 0.0019966 | 0.061684 | met on the schematic |
 | Design review F6: every raw bit within 10% of a rail after a start from the latch midpoint | at most 10 | 4.6288e-06 | % | fast_hot | 1.565e-07 | 4.6288e-06 | met on the schematic |
 | Design review R4-2: on every sample of the ramp, the 3 beyond each end included, OOR equals (DOUT is 0 or 127) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Design review R4-2: OOR is high on every ramp sample beyond full scale | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -81,24 +91,27 @@ names the corner of the worst value; Least and Greatest span every corner and sa
 | Design review R4-1: the model's record on the ramp bench's own ramp fits it best at latency 4, by edges, as the transistors' does (ramp_lag) | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met on the schematic |
 | Design review R6-5: largest \|model code - transistor code\| on the short ramp (34 samples, 4 codes apart) at fast_hot with VDDD 1.6 V, the model fitted at that corner | at most 1 | 0 | LSB | fast_hot c0=-1 ns=34 step=4 vddd=1.6 | 0 | 0 | met on the schematic |
 | No missing code on the model's long ramp (64 samples a code, fitted at that corner) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Model SNDR at 10 MS/s, input near Nyquist, model fitted at fast_hot | at least 40 | 43.173 | dB | fast_hot | 43.173 | 43.173 | met on the schematic |
+| Model SNDR at 10 MS/s, input near Nyquist, model fitted at fast_hot | at least 40 | 43.324 | dB | fast_hot | 43.324 | 43.324 | met on the schematic |
 | sulpipe_digital routed, OpenSTA at ss_n40C_1v60, max RC, 5% derates: worst setup-side slack over every path group (setup, recovery, clock gating, EN and FASTCHG bounds, ports) | at least 0 | 3.343 | ns | tt | 3.343 | 3.343 | met |
 | sulpipe_digital routed, OpenSTA at ff_100C_1v95, min RC, 5% derates: worst setup-side slack over every path group | at least 0 | 4.507 | ns | tt | 4.507 | 4.507 | met |
 | sulpipe_digital routed, OpenSTA at ss_n40C_1v60, max RC, 5% derates: worst hold-side slack over every path group (hold, clock gating, ports) | at least 0 | 0.703 | ns | tt | 0.703 | 0.703 | met |
 | sulpipe_digital routed, OpenSTA at ff_100C_1v95, min RC, 5% derates: worst hold-side slack over every path group | at least 0 | 0.193 | ns | tt | 0.193 | 0.193 | met |
 | sulpipe_digital: the detailed router's final count of DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | sulpipe_digital: nets that break the antenna rule in OpenROAD's check_antennas on the routed design | at most 0 | 0 |  | tt | 0 | 0 | met |
-| The drawn core alone, extracted: residue gain (worst slope of the three DAC states) into a fixed 1.71 pF a side, stage 2's measured input | at least 1.99, at most 2.01 | 1.9921 |  | fast_hot | 1.9921 | 1.9986 | met |
+| The drawn core alone, extracted: residue gain (worst slope of the three DAC states) into a fixed 0.59 pF a side, stage 2's input at its worst corner (bench stage_load of signoff/sulpipe.toml: 592 fF at slow_hot; budget 0.6 pF) | at least 1.99, at most 2.01 | 1.9946 |  | fast_hot | 1.9946 | 2.0013 | met |
+| Design review R6-10: the drawn core's largest overshoot on its full-scale residue steps, its switches in the loop (about 60 degrees of phase margin) | at most 10 | 7.2992 | % | fast_hot | 1.5824 | 7.2992 | met |
 | Design review F11, R4-5: signed net coupling of summing node SP from the extraction (1 fF moves the gain 0.25%) | at least -0.4, at most 0.4 | 0.03548 | fF | tt | 0.03548 | 0.03548 | met |
 | Design review F11, R4-5: signed net coupling of summing node SN from the extraction | at least -0.4, at most 0.4 | 0.02327 | fF | tt | 0.02327 | 0.02327 | met |
 | Design review R5-5: switching imbalance of the DAC pairs DP, DZ, DN onto the summing nodes, the largest \|[C(X,SP) - C(X,SN)] - [C(XB,SP) - C(XB,SN)]\| (0.1 fF is 0.06 LSB at the input, a step at the stage's transitions) | at most 0.1 | 0 | fF | tt | 0 | 0 | met |
-| Design review R5-5: switching imbalance of the phase pairs PS, PSE, PA onto the summing nodes (0.3 fF is 0.17 LSB at the input, a constant offset) | at most 0.3 | 0.10408 | fF | tt | 0.10408 | 0.10408 | met |
-| Design review R5-6: the drawn block alone, extracted: residue gain (worst slope of the three DAC states) into a fixed 0.92 pF a side, stage 3's input (benches/mdac2_residue.sp); 1% is 0.32 LSB at the converter's input | at least 1.98, at most 2.02 | 1.9933 |  | fast_hot | 1.9933 | 1.9968 | met |
+| Design review R5-5: switching imbalance of the phase pairs PS, PSE, PA onto the summing nodes (0.3 fF is 0.17 LSB at the input, a constant offset) | at most 0.3 | 0.10002 | fF | tt | 0.10002 | 0.10002 | met |
+| Design review R5-6: the drawn block alone, extracted: residue gain (worst slope of the three DAC states) into a fixed 0.34 pF a side, stage 3's input at its worst corner (bench stage_load of signoff/sulpipe.toml: 336 fF at slow_hot; budget 0.35 pF; benches/mdac2_residue.sp); 1% is 0.32 LSB at the converter's input | at least 1.98, at most 2.02 | 1.9923 |  | fast_hot | 1.9923 | 1.9962 | met |
+| Design review R6-10: the drawn block alone, extracted, with its switches in place: the largest overshoot of the full-scale residue steps (benches/residue_step.inc) into the fixed 0.34 pF a side; 10% is about 60 degrees of phase margin | at most 10 | 3.7455 | % | fast_hot | 0.00015585 | 3.7455 | met |
 | Design review F11, R4-5: signed net coupling of summing node SP from the extraction | at least -0.4, at most 0.4 | -0.02328 | fF | tt | -0.02328 | -0.02328 | met |
 | Design review F11, R4-5: signed net coupling of summing node SN from the extraction | at least -0.4, at most 0.4 | -0.00465 | fF | tt | -0.00465 | -0.00465 | met |
 | Design review R5-5: switching imbalance of the DAC pairs DP, DZ, DN onto SP against SN (0.1 fF is 0.06 LSB at the input, a step at the stage's transitions) | at most 0.1 | 0 | fF | tt | 0 | 0 | met |
-| Design review R5-5: switching imbalance of the phase pairs PS, PSE, PA onto SP against SN (0.3 fF is 0.17 LSB at the input, a constant offset) | at most 0.3 | 0.07208 | fF | tt | 0.07208 | 0.07208 | met |
-| Design review R5-6: the drawn block alone, extracted: residue gain (worst slope of the three DAC states) into a fixed 0.92 pF a side, stage 4's input (benches/mdac3_residue.sp); 2% is 0.32 LSB at the converter's input | at least 1.96, at most 2.04 | 1.9895 |  | fast_hot | 1.9895 | 1.9931 | met |
+| Design review R5-5: switching imbalance of the phase pairs PS, PSE, PA onto SP against SN (0.3 fF is 0.17 LSB at the input, a constant offset) | at most 0.3 | 0.00229 | fF | tt | 0.00229 | 0.00229 | met |
+| Design review R5-6: the drawn block alone, extracted: residue gain (worst slope of the three DAC states) into a fixed 0.34 pF a side, stage 4's input at its worst corner (bench stage_load of signoff/sulpipe.toml: 336 fF at slow_hot; budget 0.35 pF; benches/mdac3_residue.sp); 2% is 0.32 LSB at the converter's input | at least 1.96, at most 2.04 | 1.9884 |  | fast_hot | 1.9884 | 1.9933 | met |
+| Design review R6-10: the drawn block alone, extracted, with its switches in place: the largest overshoot of the full-scale residue steps (benches/residue_step.inc) into the fixed 0.34 pF a side; 10% is about 60 degrees of phase margin | at most 10 | 3.0415 | % | fast_hot | 0.0044886 | 3.0415 | met |
 | Design review F11, R4-5: signed net coupling of summing node SP from the extraction | at least -0.4, at most 0.4 | -0.19515 | fF | tt | -0.19515 | -0.19515 | met |
 | Design review F11, R4-5: signed net coupling of summing node SN from the extraction | at least -0.4, at most 0.4 | -0.19515 | fF | tt | -0.19515 | -0.19515 | met |
 | Design review R5-5: switching imbalance of the DAC pairs DP, DZ, DN onto SP against SN (0.1 fF is 0.06 LSB at the input, a step at the stage's transitions) | at most 0.1 | 0 | fF | tt | 0 | 0 | met |
@@ -140,7 +153,7 @@ decks and the model alone; each fault reruns its row's bench at that row's one c
 | sulpipe | faults/adc_stage3_input_crossed/run/cells/sulpipe_mdac1 | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/adc_stage3_input_crossed/run/cells/sulpipe_mdac2 | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/adc_stage3_input_crossed/run/cells/sulpipe_mdac3 | given | 1 | 0.0 | 0.0 |
-| sulpipe | faults/adc_stage3_input_crossed/run/spec/ramp | c0_-1_ns_34_step_4_vddd_1.6 | 1 | 5.4 | 5.4 |
+| sulpipe | faults/adc_stage3_input_crossed/run/spec/ramp | c0_-1_ns_34_step_4_vddd_1.6 | 1 | 5.9 | 5.9 |
 | sulpipe | faults/logic_stage4_weight/run/spec/logic | plain | 1 | 0.0 | 0.0 |
 | sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/cells/sulpipe_bias | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/cells/sulpipe_cmp | given | 1 | 0.0 | 0.0 |
@@ -148,33 +161,34 @@ decks and the model alone; each fault reruns its row's bench at that row's one c
 | sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/cells/sulpipe_mdac1 | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/cells/sulpipe_mdac2 | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/cells/sulpipe_mdac3 | given | 1 | 0.0 | 0.0 |
-| sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/spec/model | plain | 1 | 2.5 | 2.5 |
+| sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/spec/model | plain | 1 | 2.8 | 2.8 |
 | sulpipe | faults/slow_bias_start/run/cells/sulpipe_bias | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/slow_bias_start/run/cells/sulpipe_cmp | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/slow_bias_start/run/cells/sulpipe_ladder | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/slow_bias_start/run/cells/sulpipe_mdac1 | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/slow_bias_start/run/cells/sulpipe_mdac2 | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/slow_bias_start/run/cells/sulpipe_mdac3 | given | 1 | 0.0 | 0.0 |
-| sulpipe | faults/slow_bias_start/run/spec/wake | vddd_1.6 | 1 | 4.4 | 4.4 |
-| sulpipe | spec/clkgen | plain | 4 | 0.6 to 0.8 | 2.7 |
-| sulpipe | spec/flow | plain | 1 | 1.3 | 1.3 |
+| sulpipe | faults/slow_bias_start/run/spec/wake | vddd_1.6 | 1 | 4.3 | 4.3 |
+| sulpipe | spec/clkgen | plain | 4 | 0.7 to 0.9 | 3.1 |
+| sulpipe | spec/flow | plain | 1 | 1.5 | 1.5 |
 | sulpipe | spec/logic | plain | 1 | 0.0 | 0.0 |
-| sulpipe | spec/model | plain | 4 | 2.6 to 3.5 | 12.1 |
-| sulpipe | spec/offset | samples | 160 | 0.1 to 0.3 | 27.2 |
-| sulpipe | spec/ota | plain | 4 | 0.2 to 0.2 | 0.8 |
-| sulpipe | spec/ota | samples | 30 | 0.1 to 0.3 | 5.5 |
-| sulpipe | spec/powerdown | plain | 4 | 1.9 to 2.3 | 7.9 |
-| sulpipe | spec/powerdown | vddd_1.6 | 1 | 1.5 | 1.5 |
-| sulpipe | spec/powerdown | vddd_1.95 | 2 | 1.3 to 1.5 | 2.8 |
-| sulpipe | spec/powerdown_ic | plain | 4 | 0.9 to 1.3 | 4.2 |
-| sulpipe | spec/ramp | c0_-1_ns_34_step_4_vddd_1.6 | 1 | 6.7 | 6.7 |
-| sulpipe | spec/ramp | plain | 4 | 12.8 to 14.5 | 54.8 |
-| sulpipe | spec/ramp_short | c0_-1_ns_34_step_4_vddd_1.95 | 2 | 4.3 to 5.3 | 9.7 |
-| sulpipe | spec/residue | samples | 40 | 0.3 to 0.5 | 15.4 |
-| sulpipe | spec/sine | plain | 4 | 11.6 to 15.2 | 54.5 |
-| sulpipe | spec/wake | plain | 4 | 5.3 to 6.5 | 24.2 |
+| sulpipe | spec/model | plain | 4 | 2.7 to 2.8 | 11.1 |
+| sulpipe | spec/offset | samples | 160 | 0.1 to 0.2 | 26.2 |
+| sulpipe | spec/ota | plain | 4 | 0.1 | 0.6 |
+| sulpipe | spec/ota | samples | 30 | 0.2 to 0.3 | 5.8 |
+| sulpipe | spec/powerdown | plain | 4 | 1.6 to 1.8 | 7.0 |
+| sulpipe | spec/powerdown | vddd_1.6 | 1 | 2.0 | 2.0 |
+| sulpipe | spec/powerdown | vddd_1.95 | 2 | 2.0 to 2.5 | 4.5 |
+| sulpipe | spec/powerdown_ic | plain | 4 | 0.9 to 1.1 | 3.9 |
+| sulpipe | spec/ramp | c0_-1_ns_34_step_4_vddd_1.6 | 1 | 6.5 | 6.5 |
+| sulpipe | spec/ramp | plain | 4 | 11.7 to 12.0 | 47.6 |
+| sulpipe | spec/ramp_short | c0_-1_ns_34_step_4_vddd_1.95 | 2 | 4.7 to 4.8 | 9.5 |
+| sulpipe | spec/residue | samples | 40 | 0.3 to 0.5 | 15.5 |
+| sulpipe | spec/sine | plain | 4 | 12.1 to 13.9 | 50.9 |
+| sulpipe | spec/stage_load | plain | 4 | 0.0 | 0.1 |
+| sulpipe | spec/wake | plain | 4 | 4.5 to 5.1 | 19.6 |
 | sulpipe | spec/wake | vddd_1.6 | 1 | 4.8 | 4.8 |
-| sulpipe | spec/wake | vddd_1.95 | 2 | 4.8 to 5.6 | 10.4 |
+| sulpipe | spec/wake | vddd_1.95 | 2 | 4.8 to 5.1 | 9.9 |
 | mdac1 | cells | sulpipe_mdac1 | 1 | 0.1 | 0.1 |
 | mdac1 | faults/sn_strap_unshielded/run/cells | sulpipe_mdac1 | 1 | 0.1 | 0.1 |
 | mdac1 | faults/sn_strap_unshielded/run/spec/coupling | plain | 4 | 0.0 | 0.0 |
@@ -184,15 +198,15 @@ decks and the model alone; each fault reruns its row's bench at that row's one c
 | mdac2 | faults/mdac2_dp_strap_beside_sp/run/cells | sulpipe_mdac2 | 1 | 0.0 | 0.0 |
 | mdac2 | faults/mdac2_dp_strap_beside_sp/run/spec/coupling | plain | 4 | 0.0 | 0.0 |
 | mdac2 | spec/coupling | plain | 4 | 0.0 | 0.0 |
-| mdac2 | spec/mdac2_residue | plain | 4 | 0.6 to 0.6 | 2.3 |
+| mdac2 | spec/mdac2_residue | plain | 4 | 0.3 | 1.2 |
 | mdac3 | cells | sulpipe_mdac3 | 1 | 0.0 | 0.0 |
 | mdac3 | spec/coupling | plain | 4 | 0.0 | 0.0 |
-| mdac3 | spec/mdac3_residue | plain | 4 | 0.4 to 0.4 | 1.7 |
+| mdac3 | spec/mdac3_residue | plain | 4 | 0.3 | 1.2 |
 | cmp | cells | sulpipe_cmp | 1 | 0.0 | 0.0 |
 | cmp | faults/cmp_san_stub/run/cells | sulpipe_cmp | 1 | 0.0 | 0.0 |
-| cmp | faults/cmp_san_stub/run/spec/cmp_vos | plain | 4 | 0.3 | 1.4 |
-| cmp | spec/cmp_vos | plain | 4 | 0.4 to 0.4 | 1.6 |
-| cmp | spec/strobe | plain | 4 | 6.8 to 7.5 | 28.8 |
+| cmp | faults/cmp_san_stub/run/spec/cmp_vos | plain | 4 | 0.4 to 0.5 | 1.9 |
+| cmp | spec/cmp_vos | plain | 4 | 0.4 | 1.5 |
+| cmp | spec/strobe | plain | 4 | 7.1 to 7.6 | 29.1 |
 | ladder | cells | sulpipe_ladder | 1 | 0.0 | 0.0 |
 | ladder | faults/ladder_ena_over_vthp/run/cells | sulpipe_ladder | 1 | 0.0 | 0.0 |
 | ladder | faults/ladder_ena_over_vthp/run/spec/line_coupling | plain | 4 | 0.0 | 0.0 |
@@ -201,14 +215,7 @@ decks and the model alone; each fault reruns its row's bench at that row's one c
 | bias | faults/bias_fc_over_vbp/run/cells | sulpipe_bias | 1 | 0.0 | 0.0 |
 | bias | faults/bias_fc_over_vbp/run/spec/line_coupling | plain | 4 | 0.0 | 0.0 |
 | bias | spec/line_coupling | plain | 4 | 0.0 | 0.0 |
-| all | | | 372 | | 298.7 |
-
-The run took 49.2 minutes and 298.7 core-minutes (the figure above, wall-clock minutes of runs that shared the
-cores, one low-priority run outside CI among them): the blocks' own configurations took the first 11 minutes,
-most of it the comparator's rows (451 s, the `strobe` bench above all), the converter's rows 32 minutes and its four faults 6.
-Signoff runs the faults after the specification rows, so the wall-clock time is longer than the core-minutes
-over 8; on a machine with 2 cores the same core-minutes would take about 150 minutes, over CI's 120. No row,
-corner or bench was dropped for time.
+| all | | | 376 | | 282.1 |
 
 ## Set-up on a fresh machine
 

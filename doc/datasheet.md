@@ -6,7 +6,8 @@ current for a digital control loop, sleeps between bursts, and gives a valid cod
 
 - 7 bits, offset binary, 10 MS/s; latency 4 clock periods, counted in PHI1 edges.
 - Differential input, full scale +-0.5 V (1 V peak-to-peak), on a 0.9 V common mode.
-- Active power 2.5 mW at 1.8 V (typical corner); power-down current under 0.2 uA at every corner.
+- Active power 1.72 mW at 1.8 V (typical corner), a Walden figure of merit of 1.5 pJ a conversion step;
+  power-down current under 0.15 uA at every corner.
 - Wake-up: codes are within 1 LSB of their settled value 1 us after EN rises; DVALID rises 1.4 us after EN.
 - Supplies: VDDA 1.7 to 1.9 V for the analog part, VDDD 1.6 to 1.95 V for the logic, in any pairing.
 - Temperature: -40 to 125 C.
@@ -25,7 +26,7 @@ through the kit's OpenROAD flow on sky130hd.
 |---|---|---|---|
 | VDDA, VSSA | supply | 1.7 to 1.9 V | analog supply and ground |
 | VDDD | supply (logic) | 1.6 to 1.95 V | supply of `sulpipe_digital` and swing of PHI1, PHI2, EN and the outputs |
-| VINP, VINN | input | 0.9 +- 0.25 V each | differential input; full scale VINP - VINN = +-Vref = +-0.5 V |
+| VINP, VINN | input | VICM +- 0.25 V each, VICM 0.8 to 1.0 V | differential input; full scale VINP - VINN = +-Vref = +-0.5 V; input common mode VICM = (VINP + VINN) / 2, characterised at 0.9 V |
 | VREFP, VREFN, VCM | input | 1.15, 0.65, 0.9 V | references: Vref = VREFP - VREFN = 0.5 V; characterised with 50 ohm source impedance each |
 | IBIAS | input | 20 uA | bias current into the pin, from a source returned to VDDA; parked at VDDA while EN is low |
 | PHI1, PHI2 | input | VDDD swing | two non-overlapping phases of one 10 MHz clock: PHI1 high 0 to 45 ns, PHI2 high 50 to 95 ns of each 100 ns period |
@@ -86,13 +87,17 @@ The sampling phase's figure is the sampling capacitors (0.4 pF a side) and, most
 sampling switches to their gates; size the input drivers for it, settling to a fraction of an LSB within the
 45 ns of PHI1.
 
+**Input common mode.** The rows are signed off with the input at a 0.9 V common mode. Every code of a
+full-scale staircase stays within 1 LSB of ideal at every corner for an input common mode from 0.80 to
+1.00 V; slow_cold sets both edges (section "Input common-mode range" below).
+
 **Bias.** Give IBIAS 20 uA from a current source returned to VDDA (a mirror output). While EN is low the
 IP parks the pin at VDDA, so the source's current falls to zero.
 
 ## Results
 
 Every figure below comes from one run unless it says otherwise: `.ci/run` (`signoff run signoff/BLOCK.toml` for
-each drawn leaf, then `signoff run signoff/sulpipe.toml`) on a clean clone of commit a7a0380, 2026-12-24, with an
+each drawn leaf, then `signoff run signoff/sulpipe.toml`) on a clean clone of commit dd82541, 2026-12-24, with an
 empty HOME, on 8 cores. Each table says where its figures come from:
 
 - **extracted**: transistors; the six drawn leaves (the three MDACs, each with its opamp, the comparator, the
@@ -112,9 +117,9 @@ The specification's table of that run, row by row, is in the README. The tables 
 
 | block | area (um^2) | extracted wiring (fF) |
 |---|---|---|
-| sulpipe_mdac1 | 48,690 | 2750 |
-| sulpipe_mdac2 | 38,427 | 1971 |
-| sulpipe_mdac3 | 33,598 | 1574 |
+| sulpipe_mdac1 | 48,690 | 2761 |
+| sulpipe_mdac2 | 33,718 | 1460 |
+| sulpipe_mdac3 | 30,312 | 1253 |
 | sulpipe_cmp | 889 | 134 |
 | sulpipe_ladder | 11,166 | 539 |
 | sulpipe_bias | 6,361 | 413 |
@@ -123,10 +128,10 @@ The specification's table of that run, row by row, is in the README. The tables 
 
 | corner | max code error (LSB) | end codes (LSB) | best lag | OOR mismatches | OOR low beyond FS (of 6) | Vref at the pins (V) | power (mW) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 4 | 0 | 0 | 0.49901 | 2.535 |
-| slow_cold | 0 | 0 | 4 | 0 | 0 | 0.49906 | 2.288 |
-| slow_hot | 0 | 0 | 4 | 0 | 0 | 0.49913 | 2.379 |
-| fast_hot | 0 | 0 | 4 | 0 | 0 | 0.49896 | 2.812 |
+| tt | 0 | 0 | 4 | 0 | 0 | 0.49903 | 1.721 |
+| slow_cold | 0 | 0 | 4 | 0 | 0 | 0.49908 | 1.559 |
+| slow_hot | 0 | 0 | 4 | 0 | 0 | 0.49915 | 1.614 |
+| fast_hot | 0 | 0 | 4 | 0 | 0 | 0.49898 | 1.908 |
 
 **Model against transistors on the same ramp (model fitted at the corner; bench ramp)**
 
@@ -141,73 +146,82 @@ The specification's table of that run, row by row, is in the README. The tables 
 
 | corner | SNDR (dB) | ENOB | DNL max (LSB) | INL max (LSB) | missing codes |
 |---|---|---|---|---|---|
-| tt | 43.38 | 6.91 | 0.063 | 0.077 | 0 |
-| slow_cold | 43.43 | 6.92 | 0.063 | 0.051 | 0 |
-| slow_hot | 43.25 | 6.89 | 0.143 | 0.110 | 0 |
-| fast_hot | 43.17 | 6.88 | 0.159 | 0.134 | 0 |
+| tt | 43.40 | 6.92 | 0.063 | 0.065 | 0 |
+| slow_cold | 43.45 | 6.92 | 0.078 | 0.062 | 0 |
+| slow_hot | 43.45 | 6.92 | 0.078 | 0.077 | 0 |
+| fast_hot | 43.32 | 6.90 | 0.065 | 0.116 | 0 |
 
 **Fitted stage parameters (bench model; the six drawn leaves extracted and finger-merged)**
 
 | corner | stage 1 gain, D = 0 | stage 2 gain | stages 3-5 gain | stage 1 tau (ns) | stage 1 slew (V/ns) | stage 1 noise (uV rms) | stage threshold (mV) | flash threshold (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.9983 | 1.9969 | 1.9929 | 5.75 | 1.11 | 174 | 125.25 | 248.75 |
-| slow_cold | 1.9998 | 1.9978 | 1.9938 | 5.37 | 0.70 | 145 | 125.75 | 250.25 |
-| slow_hot | 1.9976 | 1.9970 | 1.9932 | 7.17 | 0.99 | 190 | 125.25 | 249.75 |
-| fast_hot | 1.9959 | 1.9955 | 1.9914 | 6.57 | 1.17 | 213 | 125.25 | 249.25 |
+| tt | 2.0013 | 1.9955 | 1.9920 | 6.35 | 1.03 | 177 | 125.25 | 248.75 |
+| slow_cold | 2.0013 | 1.9973 | 1.9939 | 4.34 | 0.70 | 149 | 125.75 | 250.25 |
+| slow_hot | 2.0075 | 1.9952 | 1.9923 | 7.65 | 0.90 | 194 | 125.25 | 249.75 |
+| fast_hot | 2.0013 | 1.9928 | 1.9890 | 7.44 | 1.08 | 215 | 125.25 | 249.25 |
 
-**First stage (bench residue: stages 1 and 2 extracted and finger-merged, 10 fixed-seed mismatch samples)**
+**First stage and what stage 2 holds of it (bench residue: stages 1 and 2 extracted and finger-merged, 10 fixed-seed mismatch samples)**
 
-| corner | residue gain | input-referred offset, D = 0 (mV) |
+| corner | residue gain | input-referred offset, D = 0 (mV) | held by stage 2, largest error (% of FS) | its mean (mV) | its largest deviation about the mean (% of FS) |
+|---|---|---|---|---|---|
+| tt | 1.9984 to 2.0005 | -1.79 to 3.17 | 0.006 to 0.053 | -0.46 to 0.30 | 0.004 to 0.011 |
+| slow_cold | 1.9996 to 2.0028 | -1.80 to 3.06 | 0.009 to 0.045 | -0.29 to 0.20 | 0.009 to 0.019 |
+| slow_hot | 2.0006 to 2.0033 | -1.73 to 3.06 | 0.024 to 0.073 | -0.42 to 0.28 | 0.023 to 0.049 |
+| fast_hot | 1.9952 to 1.9980 | -1.84 to 3.47 | 0.008 to 0.056 | -0.51 to 0.35 | 0.006 to 0.011 |
+
+**Each stage's load: the next stage's input a side while it samples (bench stage_load: extracted MDAC and comparators, 30 fF of route; the largest over 0.65, 0.9 and 1.15 V)**
+
+| corner | after stage 1: stage 2's input (fF) | after stages 2 to 4: stage 3's input (fF) |
 |---|---|---|
-| tt | 1.9970 to 1.9980 | -1.85 to 2.19 |
-| slow_cold | 1.9989 to 2.0006 | -1.96 to 2.08 |
-| slow_hot | 1.9928 to 1.9952 | -1.81 to 2.12 |
-| fast_hot | 1.9922 to 1.9941 | -1.88 to 2.49 |
+| tt | 550.9 | 315.3 |
+| slow_cold | 578.1 | 328.9 |
+| slow_hot | 591.8 | 335.9 |
+| fast_hot | 521.4 | 301.0 |
 
 **Converter on a coherent sine near Nyquist, transistors, beside the model (benches sine and model)**
 
 | corner | transistors: SNDR (dB), 128 points, 63/128 x 10 MHz | ENOB | model: SNDR (dB), 2048 points, 1021/2048 x 10 MHz |
 |---|---|---|---|
-| tt | 42.69 | 6.80 | 43.38 |
-| slow_cold | 43.44 | 6.92 | 43.43 |
-| slow_hot | 42.41 | 6.75 | 43.25 |
-| fast_hot | 42.62 | 6.79 | 43.17 |
+| tt | 42.94 | 6.84 | 43.40 |
+| slow_cold | 43.27 | 6.90 | 43.45 |
+| slow_hot | 42.95 | 6.84 | 43.45 |
+| fast_hot | 42.85 | 6.83 | 43.32 |
 
 **Interfaces: mean charge each reference source gives per conversion, on the ramp (bench ramp; negative: the converter returns charge into the source)**
 
 | corner | VREFP (pC) | VREFN (pC) |
 |---|---|---|
-| tt | 1.129 | -0.849 |
-| slow_cold | 1.043 | -0.840 |
-| slow_hot | 0.964 | -0.782 |
-| fast_hot | 1.193 | -0.882 |
+| tt | 1.040 | -0.895 |
+| slow_cold | 0.975 | -0.867 |
+| slow_hot | 0.895 | -0.798 |
+| fast_hot | 1.105 | -0.937 |
 
-**Drawn sulpipe_mdac1 alone into 1.71 pF a side, its next stage's input (signoff/mdac1.toml)**
-
-| corner | residue gain | overshoot of a full-scale step (%) | N(SP) (fF) | N(SN) (fF) | imbalance, DAC pairs (fF) | imbalance, phase pairs (fF) |
-|---|---|---|---|---|---|---|
-| tt | 1.9967 | 8.18 | 0.035 | 0.023 | 0.000 | 0.104 |
-| slow_cold | 1.9986 | 5.50 | 0.035 | 0.023 | 0.000 | 0.104 |
-| slow_hot | 1.9931 | 7.06 | 0.035 | 0.023 | 0.000 | 0.104 |
-| fast_hot | 1.9921 | 11.76 | 0.035 | 0.023 | 0.000 | 0.104 |
-
-**Drawn sulpipe_mdac2 alone into 0.92 pF a side, its next stage's input (signoff/mdac2.toml)**
+**Drawn sulpipe_mdac1 alone into 0.59 pF a side, its next stage's input (signoff/mdac1.toml)**
 
 | corner | residue gain | overshoot of a full-scale step (%) | N(SP) (fF) | N(SN) (fF) | imbalance, DAC pairs (fF) | imbalance, phase pairs (fF) |
 |---|---|---|---|---|---|---|
-| tt | 1.9957 | 3.55 | -0.023 | -0.005 | 0.000 | 0.072 |
-| slow_cold | 1.9968 | 1.65 | -0.023 | -0.005 | 0.000 | 0.072 |
-| slow_hot | 1.9956 | 2.13 | -0.023 | -0.005 | 0.000 | 0.072 |
-| fast_hot | 1.9933 | 7.44 | -0.023 | -0.005 | 0.000 | 0.072 |
+| tt | 1.9990 | 4.10 | 0.035 | 0.023 | 0.000 | 0.100 |
+| slow_cold | 2.0013 | 1.58 | 0.035 | 0.023 | 0.000 | 0.100 |
+| slow_hot | 2.0010 | 2.98 | 0.035 | 0.023 | 0.000 | 0.100 |
+| fast_hot | 1.9946 | 7.30 | 0.035 | 0.023 | 0.000 | 0.100 |
 
-**Drawn sulpipe_mdac3 alone into 0.92 pF a side, its next stage's input (signoff/mdac3.toml)**
+**Drawn sulpipe_mdac2 alone into 0.34 pF a side, its next stage's input (signoff/mdac2.toml)**
 
 | corner | residue gain | overshoot of a full-scale step (%) | N(SP) (fF) | N(SN) (fF) | imbalance, DAC pairs (fF) | imbalance, phase pairs (fF) |
 |---|---|---|---|---|---|---|
-| tt | 1.9922 | 2.07 | -0.195 | -0.195 | 0.000 | 0.000 |
-| slow_cold | 1.9931 | 0.31 | -0.195 | -0.195 | 0.000 | 0.000 |
-| slow_hot | 1.9930 | 0.71 | -0.195 | -0.195 | 0.000 | 0.000 |
-| fast_hot | 1.9895 | 4.73 | -0.195 | -0.195 | 0.000 | 0.000 |
+| tt | 1.9949 | 0.86 | -0.023 | -0.005 | 0.000 | 0.002 |
+| slow_cold | 1.9962 | 0.00 | -0.023 | -0.005 | 0.000 | 0.002 |
+| slow_hot | 1.9951 | 0.08 | -0.023 | -0.005 | 0.000 | 0.002 |
+| fast_hot | 1.9923 | 3.75 | -0.023 | -0.005 | 0.000 | 0.002 |
+
+**Drawn sulpipe_mdac3 alone into 0.34 pF a side, its next stage's input (signoff/mdac3.toml)**
+
+| corner | residue gain | overshoot of a full-scale step (%) | N(SP) (fF) | N(SN) (fF) | imbalance, DAC pairs (fF) | imbalance, phase pairs (fF) |
+|---|---|---|---|---|---|---|
+| tt | 1.9914 | 0.58 | -0.195 | -0.195 | 0.000 | 0.000 |
+| slow_cold | 1.9933 | 0.00 | -0.195 | -0.195 | 0.000 | 0.000 |
+| slow_hot | 1.9922 | 0.05 | -0.195 | -0.195 | 0.000 | 0.000 |
+| fast_hot | 1.9884 | 3.04 | -0.195 | -0.195 | 0.000 | 0.000 |
 
 **Drawn comparator alone, no mismatch (signoff/cmp.toml, benches cmp_vos and strobe)**
 
@@ -222,28 +236,74 @@ The specification's table of that run, row by row, is in the README. The tables 
 
 | corner | worst code from 2 us (LSB) | from 1 us (LSB) | settled vs ideal (LSB) | DVALID after EN (us) | worst code with DVALID (LSB) | power-down VDDA current (uA) | from a latch midpoint (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 1.44 | 0 | 0.124 | 0.005 |
-| slow_cold | 0 | 0 | 0 | 1.44 | 0 | 0.134 | 0.003 |
-| slow_hot | 0 | 0 | 0 | 1.44 | 0 | 0.148 | 0.035 |
-| fast_hot | 0 | 0 | 0 | 1.44 | 0 | 0.193 | 0.072 |
+| tt | 0 | 0 | 0 | 1.44 | 0 | 0.082 | 0.003 |
+| slow_cold | 0 | 0 | 0 | 1.44 | 0 | 0.078 | 0.002 |
+| slow_hot | 0 | 0 | 0 | 1.44 | 0 | 0.125 | 0.025 |
+| fast_hot | 0 | 0 | 0 | 1.44 | 0 | 0.147 | 0.062 |
 
 **Clock generator and the strobe window's two sides (bench clkgen, schematic)**
 
 | corner | CK1 after P1E falls (ns) | CK2 after P2E falls (ns) | CK1 to P1's first opening (ns) | CK2 to P2's first opening (ns) | non-overlap (ns) | CK1 peak when EN rises in phase 1 (V) |
 |---|---|---|---|---|---|---|
-| tt | 0.69 | 0.69 | 1.14 | 1.14 | 2.80 | 1.1e-05 |
-| slow_cold | 0.93 | 0.93 | 1.53 | 1.53 | 2.25 | 8.1e-06 |
-| slow_hot | 0.84 | 0.84 | 1.45 | 1.45 | 2.29 | 1.1e-05 |
-| fast_hot | 0.55 | 0.55 | 0.92 | 0.92 | 3.12 | 1.5e-05 |
+| tt | 0.69 | 0.67 | 1.22 | 1.26 | 2.76 | 6.5e-06 |
+| slow_cold | 0.89 | 0.86 | 1.68 | 1.72 | 2.11 | 6.7e-06 |
+| slow_hot | 0.88 | 0.85 | 1.52 | 1.57 | 2.26 | 5.7e-06 |
+| fast_hot | 0.59 | 0.56 | 0.93 | 0.97 | 3.12 | 7.9e-06 |
 
-**Opamps in their stages, ota1 / ota2 / ota3 (bench ota, schematics)**
+**Opamp 1 in its stage's network, into 0.59 pF a side and 0.13 pF of wiring (bench ota, schematic)**
 
-| corner | DC gain ota1 (dB) | ota2 | ota3 | phase margin, three opamps (deg) | CM phase margin (deg) | error 40 ns after a full step (%) |
+| corner | supply current (uA) | DC gain (dB) | loop crossover (MHz) | phase margin (deg) | CM phase margin (deg) | error 40 ns after a full step (%) |
 |---|---|---|---|---|---|---|
-| tt | 77.7 | 77.2 | 77.2 | 61.0 to 72.7 | 81.7 to 83.6 | 0.0000 to 0.0009 |
-| slow_cold | 79.8 | 79.3 | 79.3 | 67.9 to 81.1 | 90.6 to 94.4 | 0.0002 to 0.0014 |
-| slow_hot | 75.7 | 75.2 | 75.2 | 63.7 to 76.0 | 86.5 to 91.6 | 0.0020 to 0.0061 |
-| fast_hot | 73.9 | 73.3 | 73.4 | 55.8 to 66.9 | 74.7 to 76.0 | 0.0005 to 0.0016 |
+| tt | 251.4 | 77.1 | 53.8 | 75.4 | 91.0 | 0.0026 |
+| slow_cold | 249.4 | 79.3 | 57.5 | 84.3 | 100.4 | 0.0073 |
+| slow_hot | 253.3 | 75.2 | 39.8 | 77.4 | 95.4 | 0.0322 |
+| fast_hot | 253.4 | 73.3 | 48.4 | 68.4 | 85.4 | 0.0021 |
+
+**Opamp 2 in its stage's network, into 0.34 pF a side and 0.13 pF of wiring (bench ota, schematic)**
+
+| corner | supply current (uA) | DC gain (dB) | loop crossover (MHz) | phase margin (deg) | CM phase margin (deg) | error 40 ns after a full step (%) |
+|---|---|---|---|---|---|---|
+| tt | 134.6 | 75.6 | 73.7 | 82.2 | 85.3 | 0.0019 |
+| slow_cold | 133.3 | 77.9 | 94.5 | 92.0 | 96.0 | 0.0067 |
+| slow_hot | 135.5 | 73.7 | 55.3 | 85.6 | 91.6 | 0.0232 |
+| fast_hot | 135.9 | 71.7 | 60.5 | 72.1 | 77.4 | 0.0012 |
+
+**Opamp 3 in its stage's network, into 0.34 pF a side and 0.13 pF of wiring (bench ota, schematic)**
+
+| corner | supply current (uA) | DC gain (dB) | loop crossover (MHz) | phase margin (deg) | CM phase margin (deg) | error 40 ns after a full step (%) |
+|---|---|---|---|---|---|---|
+| tt | 116.0 | 75.6 | 61.2 | 76.6 | 84.8 | 0.0016 |
+| slow_cold | 114.8 | 77.9 | 68.0 | 85.2 | 95.8 | 0.0031 |
+| slow_hot | 116.4 | 73.8 | 45.9 | 79.9 | 92.8 | 0.0150 |
+| fast_hot | 117.1 | 71.7 | 53.3 | 69.7 | 75.8 | 0.0019 |
+
+Areas before stages 2 to 5's switches were sized for settling (the clean-clone CI run of a7a0380):
+sulpipe_mdac1 48,690 um^2 (unchanged: its opamp was re-sized inside the same outline), sulpipe_mdac2 38,427
+and sulpipe_mdac3 33,598 um^2.
+
+### Power by block and figure of merit
+
+Supply current by block at tt, the mean over 20 periods of a full-scale ramp after the wake (`signoff sim
+signoff/sulpipe.toml power_split --corner tt` on commit dd82541, the six drawn leaves extracted and
+finger-merged; the logic on VDDD is not in it):
+
+| block | VDDA current (uA) |
+|---|---|
+| stage 1 MDAC with opamp 1 | 244.7 |
+| stage 2 MDAC with opamp 2 | 129.4 |
+| stages 3, 4, 5 MDACs with opamp 3, each | 111.3, 111.2, 111.2 |
+| clock generator | 149.0 |
+| bias distributor | 29.6 |
+| IBIAS source (returned to VDDA) | 20.1 |
+| sub-ADCs of stages 1 to 5 (two comparators and the DAC decoder each) | 9.1, 7.9, 7.4, 7.5, 7.7 |
+| flash | 7.0 |
+| threshold ladder (from VDDA) | 0.0 |
+| all of VDDA | 953.2 |
+
+With the 6.6 uW that the three reference sources deliver, 1.722 mW; the ramp bench of the same commit reads
+1.721 mW at tt (table above), against the design's budget of 1.8 mW and the specification's 8 mW. The opamps
+draw 708 uA of the 953 (74 %). Walden figure of merit, P / (2^ENOB fs), from the sine bench's SNDR at tt
+(42.94 dB, ENOB 6.84) and the ramp's 1.721 mW at 10 MS/s: 1.50 pJ a conversion step.
 
 ### Plots
 
@@ -273,6 +333,39 @@ Codes read every period after EN rises, at slow_cold (two wakes, inputs at the c
 The six drawn leaves (`layout/BLOCK.py`; the picture by `python3 layout/layouts_png.py`), each at its own
 scale; every one DRC clean in KLayout and Magic and LVS clean in its own configuration
 (`signoff/BLOCK.toml`). Their areas, and each one's own figures, are in the tables above.
+
+### Input common-mode range
+
+`python3 -m sulpipe.cm_range` runs the converter's short ramp (34 samples 4 codes apart, codes -1 to 131,
+transistors with every drawn leaf extracted, no mismatch; `signoff sim signoff/sulpipe.toml ramp_short --at
+vicm=...` at each corner's own VDDD) with VINP and VINN moved together, and bisects each side to 25 mV. A
+trial passes when every code is within 1 LSB of ideal. Runs of 2026-12-24 on commit 06cee14, whose stage 1,
+comparators and references are those of the release (later commits changed stage 2's sampling switches,
+which see stage 1's outputs at their own common mode); every trial is listed in `doc/cm_range.md`
+(generated).
+
+| corner | largest passing shift above 0.9 V | first failing (worst code error) | largest passing shift below | first failing (worst code error) |
+|---|---|---|---|---|
+| tt | +0.150 V | +0.175 V (5 LSB) | -0.125 V | -0.150 V (5 LSB) |
+| slow_cold | +0.100 V | +0.125 V (4 LSB) | -0.100 V | -0.125 V (5 LSB) |
+| slow_hot | +0.175 V | +0.200 V (4 LSB) | -0.150 V | -0.175 V (8 LSB) |
+| fast_hot | +0.225 V | +0.250 V (5 LSB) | -0.175 V | -0.200 V (8 LSB) |
+
+The band at every corner is 0.80 to 1.00 V. What limits the edges, from runs of the blocks alone with the
+input common mode moved (scratch copies of `benches/cmp_vos.sp` and `benches/mdac1_residue.sp` with a
+common-mode parameter, not kept in the project; tt and slow_cold, no mismatch):
+
+- Both edges: the stage-1 sub-ADC's comparators. Each compares its input pair, at the input common mode,
+  against its reference pair at 0.9 V, and its threshold moves with the difference: at tt -38, -52 and
+  -62 mV at +0.10, +0.15 and +0.20 V, +96 mV at -0.10 V and past the 100 mV that the bench searched at
+  -0.15 V; at slow_cold -50, -66 and -76 mV above, past 100 mV already at -0.10 V. RSD absorbs 125 mV of
+  threshold error, of which the error budget books up to 100 mV (design description, section 5), so the
+  side below, where the shift is larger, ends first.
+- Above: opamp 1's input common mode. With bottom-plate sampling the summing nodes fall by about 0.8 of the
+  shift when each amplify begins, and the input pair's tail leaves saturation: its lowest voltage during
+  the residue steps is 0.14 V at 0.9 V (tt), 0.08 V at +0.15 V and 0.04 V at +0.20 V; at slow_cold 0.12,
+  0.07 V at +0.10 V and 0.02 V at +0.15 V, where stage 1's residue gain falls from 2.0013 to 1.9936 (1.944
+  at +0.20 V).
 
 ### The logic
 
@@ -315,6 +408,11 @@ the measured slew rate, reaches 1% of a 0.45 V step when the transistor waveform
 ### Where the converter stands
 
 Every row of the specification is met at every corner; the sign-off verdict of the run is in the README.
+One project row is not met: `stage2_hold`, what stage 2 holds of stage 1's residue, at most 0.05 % of full
+scale on every mismatch sample, reads up to 0.073 % (slow_hot); most of it is a random offset of the
+sampled value, 0.16 to 0.26 mV sigma, which adds half of that to the converter's input offset (under
+0.02 LSB, the LSB being 7.8 mV); the part that follows the residue stays under 0.05 % (row `stage2_hold_dev`). It stands
+in `signoff/pending` (design description, section 11, for the next lever).
 What is not characterised: corners outside the signed-off four (see `doc/crossings.md`, made by
 `make crossings`, for the crossings of process, temperature, supply and RC), mismatch in the model (the
 model is fitted at nominal devices; the stage-1 residue and offset rows carry fixed-seed mismatch), and

@@ -401,7 +401,9 @@ lower phase margin (6.8% overshoot against 4.9% on the schematic) leaves the rea
 gain 1/(A beta) 0.077% (A 4520 over the swing); the rest of the overlap charge and the extraction 0.034%.
 Settling now overruns its 0.05% share, inside the 0.31% total: 9% more CC moves the fast_hot read to
 1.99746 (a trial on the extracted netlist), but CC 24 x 24 (+9%) leaves 0.102% in the `ota` bench's
-settling at slow_hot, past its 0.05% row; it is left for the next pass with opamp 1's current.
+settling at slow_hot, past its 0.05% row; it is left for the next pass with opamp 1's current. On stage
+2's measured input (0.59 pF) and with RZ l 5.0 the row reads 1.99455 at fast_hot, 0.27% low (`signoff run
+signoff/mdac1.toml` on commit d3310b7), still inside the 0.31% total.
 
 These figures are those printed by `make budget` on 2026-12-23 from tables made by `make tables` the same
 day; rerun it for the current ones.
@@ -433,7 +435,7 @@ day; rerun it for the current ones.
 | Bias: EN, FASTCHG and copies onto each line (R5-4) | VBN <= 0.25 fF, VBP <= 1 fF (0.5 mV, 1 % of the unit current), VBNC, VBPC <= 0.15 fF (20 mV of cascode margin) | wake-up, lines within 1 % at 0.6 us |
 | Static Vref shrink at the pins: ladder <= 16 uA through 2 x 50 ohm (F1) | <= 1.6 mV, 0.2 LSB at full scale | inside the INL line |
 | Static error at the input, reference shrink and opamp offset included | <= 0.75 LSB (0.82 booked, section 4) | ramp codes within 1 LSB |
-| Active power at tt (R6-3) | <= 1.8 mW (1.72 mW: bench power_split at tt, commit 06cee14) | 8 mW |
+| Active power at tt (R6-3) | <= 1.8 mW (1.721 mW: bench ramp at tt, CI run of dd82541; row active_power_budget) | 8 mW |
 | Power-down current at fast_hot, clocks running: the bench's whole VDDA supply (IP and IBIAS source) | <= 3 uA | 10 uA |
 | Logic's sleep current on VDDD (OpenSTA, sleep activity, fast corner) | <= 1 uA | reported beside the row |
 | Wake-up: bias lines within 1% at 0.6 us, opamps settled 0.9 us, first valid code 1.4 us | 1.4 us | 2 us (stretch 1 us) |
@@ -728,19 +730,25 @@ same ramp, 0 LSB from ideal on all 128 codes and 0 between model and transistors
 A trial of a 2 ns time-step cap made the short ramp slower (doc/failures.md).
 
 The run table (bench x corners x samples x at -> runs x minutes) of the latest CI run is in the README's
-results. Clean-clone `.ci/run` of a7a0380 (2026-12-24, 8 cores): 49.2 minutes and 298.7 core-minutes, within
-the 75 minutes and 300 core-minutes; the blocks' own configurations 11 minutes (the comparator's rows 451 s,
-its `strobe` bench 6.8 to 7.5 minutes a corner), the converter's rows 32 minutes, its four faults 6. The
-largest items: the 128-sample ramp with its fit and model (54.8 core-minutes), the sine (54.5), the
-comparator's 160 offset samples (27.2), `strobe` (28.8), the wake bench at its seven runs (39.4). The
-clean-clone run of eaa59ba, its `slow_bias_start` and `mdac1_vout_met5_over_summing_nodes` aimed at
-four-corner rows, took 52.6 minutes and 318.8 core-minutes. What would close the gap to 30 minutes, not
-done: the blocks' configurations run beside the converter's instead of before it (11 minutes of wall
-time), and each of the four items above made shorter without weakening its row.
+results. Clean-clone `.ci/run` of dd82541 (2026-12-24, 8 cores): 46.7 minutes and 282.1 core-minutes, within
+the 75 minutes and 300 core-minutes; the converter's rows took 29.7 minutes of it (`spec`, 1779 s) and its
+four faults 6.1. The largest items: the 128-sample ramp with its fit and model (47.6 core-minutes), the
+sine (50.9), the comparator's 160 offset samples (26.2), `strobe` (29.1), the wake bench at its seven runs
+(34.3); the rows added for the held residue and the loads run on runs made anyway (`residue`'s 40 samples,
+15.5) or cost little (`stage_load`, 0.1). The clean-clone run of a7a0380 took 49.2 minutes and 298.7
+core-minutes; that of eaa59ba, its `slow_bias_start` and `mdac1_vout_met5_over_summing_nodes` aimed at
+four-corner rows, 52.6 minutes and 318.8 core-minutes. What would close the gap to 30 minutes, not done:
+the blocks' configurations run beside the converter's instead of before it, and each of the four items
+above made shorter without weakening its row.
 
 ## 11. Later work
 
-Stages 2 to 5's sampling switches sized for a held residue, the loads re-measured and the opamps re-sized for
-power (design review R6-3, R6-8, R6-10 to R6-12); the clock generator and the DAC decoder drawn; the macro with
+What stage 2 holds of stage 1's residue (row `stage2_hold`, in `signoff/pending`): a switch between SP and
+SN that opens after the two VCM switches would take the differential sample with one device, whose charge
+splits alike onto both sides, in place of two devices whose mismatch is the random offset that the row
+sees (a third early phase from the clock generator). The input common-mode range (0.8 to 1.0 V, set by
+the stage-1 comparators' threshold shift and opamp 1's tail at slow_cold; datasheet, "Input common-mode
+range"): a comparator whose reference pair follows the input common mode would widen it. The clock
+generator and the DAC decoder drawn; the macro with
 its abstract view and its measured clock skew (R6-4); the specification's later modes: foreground stage-gain
 calibration and an eighth bit.
