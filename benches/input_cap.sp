@@ -36,14 +36,8 @@ X1 vdd 0 vinp vinn o1p o1n vrefp vrefn vcm ps psb pse pseb pa pab dp dpb dz dzb 
 * (592 fF a side at slow_hot, commit f37d15a; sulpipe design description, section Budgets)
 CLP o1p 0 0.59p
 CLN o1n 0 0.59p
-IBN vdd vbn 10u
-XDN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
-IBNC vdd vbnc 10u
-XDNC vbnc vbnc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
-IBP vbp 0 10u
-XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1
-IBPC vbpc 0 10u
-XDPC vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+* bias lines (benches/bias_lines.inc)
+.include bias_lines.inc
 .control
 ac lin 1 1meg 1meg
 let c_s = -imag(i(vip)) / (2 * pi * 1e6) * 1e15

@@ -28,14 +28,7 @@ ota: the three opamps, each in its stage's amplify network and load
 VDD vdd 0 {vdd}
 VCMB vcm 0 0.9
 * ---- bias lines (unit diodes at 10 uA, as sulpipe_bias makes them) ----
-IBN vdd vbn 10u
-XDN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
-IBNC vdd vbnc 10u
-XDNC vbnc vbnc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
-IBP vbp 0 10u
-XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1
-IBPC vbpc 0 10u
-XDPC vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+.include bias_lines.inc
 * ================= opamp 1: Cs = Cf = 4 units, load 0.59 pF a side
 * Opamp 1's load is stage 2's input, 592 fF a side at slow_hot (bench stage_load, commit f37d15a;
 * 521 to 578 fF at the other corners; budget 0.6 pF, sulpipe design description, section Budgets), and

@@ -2,8 +2,6 @@
 .control
 let hs = (v(x2.bsp) - v(x2.sp)) - (v(x2.bsn) - v(x2.sn))
 let hf = (v(x2.bfp) - v(x2.sp)) - (v(x2.bfn) - v(x2.sn))
-let herr = 0
-let esum = 0
 let eh = vector(42)
 let n = 0
 repeat 21
@@ -13,17 +11,9 @@ repeat 21
   meas tran hf1 find hf at=$&th
   let eh[2*n] = hs1 - hr1
   let eh[2*n+1] = hf1 - hr1
-  let e1 = abs(hs1 - hr1)
-  let e2 = abs(hf1 - hr1)
-  if e1 > herr
-    let herr = e1
-  end
-  if e2 > herr
-    let herr = e2
-  end
   let n = n + 1
 end
-let hold_err_pct = 100*herr/(2*(1.15 - 0.65))
+let hold_err_pct = 100*maximum(abs(eh))/(2*(1.15 - 0.65))
 let hold_offset_mv = 1000*mean(eh)
 let hold_dev_pct = 100*maximum(abs(eh - mean(eh)))/(2*(1.15 - 0.65))
 echo "hold_err_pct = $&hold_err_pct"

@@ -4,7 +4,7 @@ stage_load: the load that stages 2 and 3 put on the opamp before them, while the
 * configuration), its sub-ADC (sulpipe_subadc: two sulpipe_cmp, extracted, and the DAC decoder)
 * and the 30 fF route estimate between the stages. Sampling phase held at DC: PS, PSE high, PA low,
 * the comparators' clock low (in reset). Supplies and references as the converter's benches, the
-* bias lines from unit diodes at 10 uA (as benches/residue_bench.inc).
+* bias lines from unit diodes at 10 uA (benches/bias_lines.inc).
 * The previous opamp drives its two outputs in opposite directions, so the inputs get a
 * differential AC drive, +0.5 V on VINP and -0.5 V on VINN at 1 MHz, about DC levels VINP = VDC,
 * VINN = 1.8 - VDC: C = Im(I(VINP)) / (2 pi f 0.5), the capacitance a side in the differential mode.
@@ -49,14 +49,7 @@ CW3N i3n 0 30f
 CO3P o3p 0 0.35p
 CO3N o3n 0 0.35p
 * ---- bias lines ----
-IBN vdd vbn 10u
-XDN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
-IBNC vdd vbnc 10u
-XDNC vbnc vbnc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
-IBP vbp 0 10u
-XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1
-IBPC vbpc 0 10u
-XDPC vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+.include bias_lines.inc
 .control
 let l2 = vector(3)
 let l3 = vector(3)

@@ -81,6 +81,8 @@ def areas(blocks):
 
 
 BLOCKS = ["mdac1", "mdac2", "mdac3", "cmp", "ladder", "bias"]
+# each MDAC k and its opamp k drive the next stage's input at its worst corner, pF a side (bench stage_load)
+LOADS = {1: "0.59", 2: "0.34", 3: "0.34"}
 
 
 def main(argv=None):
@@ -133,7 +135,8 @@ def main(argv=None):
     t.append(table(conv, "Interfaces: mean charge each reference source gives per conversion, on the ramp (bench ramp; negative: the converter returns charge into the source)", [
         ("VREFP (pC)", "ramp", "q_vrefp_pc", "{:.3f}"),
         ("VREFN (pC)", "ramp", "q_vrefn_pc", "{:.3f}")]))
-    for b, load in (("mdac1", "0.59"), ("mdac2", "0.34"), ("mdac3", "0.34")):
+    for k, load in LOADS.items():
+        b = f"mdac{k}"
         t.append(table(blocks / b / "spec", f"Drawn sulpipe_{b} alone into {load} pF a side, its next stage's input (signoff/{b}.toml)", [
             ("residue gain", f"{b}_residue", "gain", "{:.4f}"),
             ("overshoot of a full-scale step (%)", f"{b}_residue", "overshoot_pct", "{:.2f}"),
@@ -160,7 +163,7 @@ def main(argv=None):
         ("CK2 to P2's first opening (ns)", "clkgen", "ck2_to_p2_ns", "{:.2f}"),
         ("non-overlap (ns)", "clkgen", "nonoverlap_ns", "{:.2f}"),
         ("CK1 peak when EN rises in phase 1 (V)", "clkgen", "ck_wake_peak_v", "{:.1e}")]))
-    for k, load in ((1, "0.59"), (2, "0.34"), (3, "0.34")):
+    for k, load in LOADS.items():
         t.append(table(conv, f"Opamp {k} in its stage's network, into {load} pF a side and 0.13 pF of wiring (bench ota, schematic)", [
             ("supply current (uA)", "ota", f"ota{k}_idd_ua", "{:.1f}"),
             ("DC gain (dB)", "ota", f"ota{k}_gain_db", "{:.1f}"),
