@@ -94,7 +94,7 @@ BLOCKS := $(LAYOUTS)
 signoff: layout         ## every sign-off run; only SIGNOFF PASS is signed off
 	@echo "make signoff: signoff run signoff/BLOCK.toml for $(BLOCKS) (each drawn leaf: a few minutes each), then"
 	@echo "              signoff run $(CONFIG) (every bench at every corner, the model and flow benches and the faults:"
-	@echo "              about 50 minutes on 8 cores: 47 on a clean clone of dd82541); signoff prints each check as it ends;"
+	@echo "              about 50 minutes on 8 cores: 47 and 53 on clean clones of dd82541 and cd9918a); signoff prints each check as it ends;"
 	@echo "              reports in build/signoff/"
 	for b in $(BLOCKS); do $(SIGNOFF) run signoff/$$b.toml || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
@@ -109,7 +109,7 @@ pending:
 
 test: pytest logic layout  ## pytest, the RTL benches, the layouts, every sign-off run, then the open items
 	@echo "make test: signoff run signoff/BLOCK.toml for $(BLOCKS), then signoff run $(CONFIG) (about 50 minutes on"
-	@echo "           8 cores in all: 47 on a clean clone of dd82541); signoff prints each check as it ends;"
+	@echo "           8 cores in all: 47 and 53 on clean clones of dd82541 and cd9918a); signoff prints each check as it ends;"
 	@echo "           reports in build/signoff/"
 	s=0; for b in $(BLOCKS); do $(SIGNOFF) run signoff/$$b.toml || s=1; done; \
 	$(SIGNOFF) run $(CONFIG) || s=1; \

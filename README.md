@@ -21,8 +21,10 @@ hand-written SPICE, the correction and wake logic in synthesisable SystemVerilog
 ## Results
 
 The specification table of `signoff run signoff/sulpipe.toml`, as `.ci/run` ran it on a clean clone of commit
-dd82541 on 2026-12-24, with an empty HOME and CI=true, on 8 cores: `.ci/run` took 46 min 41 s in all (282.1
-core-minutes in the run table below). Its verdicts: SIGNOFF PASS mdac1; SIGNOFF PASS mdac2; SIGNOFF PASS mdac3;
+cd9918a on 2026-12-24, with an empty HOME and CI=true, on 8 cores: `.ci/run` took 52 min 50 s in all (323.3
+core-minutes in the run table below, over the 300 of the CI budget; the run of dd82541 two hours before,
+with the same benches and every figure the same, took 46 min 41 s and 282.1 core-minutes: design
+description, section 10). Its verdicts: SIGNOFF PASS mdac1; SIGNOFF PASS mdac2; SIGNOFF PASS mdac3;
 SIGNOFF PASS cmp; SIGNOFF PASS ladder; SIGNOFF PASS bias; SIGNOFF OPEN sulpipe: every row of the
 specification is met at every corner, and one project row, `stage2_hold` (design review R6-10: what stage 2
 holds of stage 1's residue, at most 0.05 % of full scale on every mismatch sample), is missed at 0.0727 %
@@ -153,7 +155,7 @@ decks and the model alone; each fault reruns its row's bench at that row's one c
 | sulpipe | faults/adc_stage3_input_crossed/run/cells/sulpipe_mdac1 | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/adc_stage3_input_crossed/run/cells/sulpipe_mdac2 | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/adc_stage3_input_crossed/run/cells/sulpipe_mdac3 | given | 1 | 0.0 | 0.0 |
-| sulpipe | faults/adc_stage3_input_crossed/run/spec/ramp | c0_-1_ns_34_step_4_vddd_1.6 | 1 | 5.9 | 5.9 |
+| sulpipe | faults/adc_stage3_input_crossed/run/spec/ramp | c0_-1_ns_34_step_4_vddd_1.6 | 1 | 6.8 | 6.8 |
 | sulpipe | faults/logic_stage4_weight/run/spec/logic | plain | 1 | 0.0 | 0.0 |
 | sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/cells/sulpipe_bias | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/cells/sulpipe_cmp | given | 1 | 0.0 | 0.0 |
@@ -161,52 +163,52 @@ decks and the model alone; each fault reruns its row's bench at that row's one c
 | sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/cells/sulpipe_mdac1 | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/cells/sulpipe_mdac2 | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/cells/sulpipe_mdac3 | given | 1 | 0.0 | 0.0 |
-| sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/spec/model | plain | 1 | 2.8 | 2.8 |
+| sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/spec/model | plain | 1 | 3.0 | 3.0 |
 | sulpipe | faults/slow_bias_start/run/cells/sulpipe_bias | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/slow_bias_start/run/cells/sulpipe_cmp | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/slow_bias_start/run/cells/sulpipe_ladder | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/slow_bias_start/run/cells/sulpipe_mdac1 | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/slow_bias_start/run/cells/sulpipe_mdac2 | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/slow_bias_start/run/cells/sulpipe_mdac3 | given | 1 | 0.0 | 0.0 |
-| sulpipe | faults/slow_bias_start/run/spec/wake | vddd_1.6 | 1 | 4.3 | 4.3 |
-| sulpipe | spec/clkgen | plain | 4 | 0.7 to 0.9 | 3.1 |
-| sulpipe | spec/flow | plain | 1 | 1.5 | 1.5 |
+| sulpipe | faults/slow_bias_start/run/spec/wake | vddd_1.6 | 1 | 5.2 | 5.2 |
+| sulpipe | spec/clkgen | plain | 4 | 0.7 to 0.8 | 2.9 |
+| sulpipe | spec/flow | plain | 1 | 1.6 | 1.6 |
 | sulpipe | spec/logic | plain | 1 | 0.0 | 0.0 |
-| sulpipe | spec/model | plain | 4 | 2.7 to 2.8 | 11.1 |
-| sulpipe | spec/offset | samples | 160 | 0.1 to 0.2 | 26.2 |
-| sulpipe | spec/ota | plain | 4 | 0.1 | 0.6 |
-| sulpipe | spec/ota | samples | 30 | 0.2 to 0.3 | 5.8 |
-| sulpipe | spec/powerdown | plain | 4 | 1.6 to 1.8 | 7.0 |
-| sulpipe | spec/powerdown | vddd_1.6 | 1 | 2.0 | 2.0 |
-| sulpipe | spec/powerdown | vddd_1.95 | 2 | 2.0 to 2.5 | 4.5 |
-| sulpipe | spec/powerdown_ic | plain | 4 | 0.9 to 1.1 | 3.9 |
-| sulpipe | spec/ramp | c0_-1_ns_34_step_4_vddd_1.6 | 1 | 6.5 | 6.5 |
-| sulpipe | spec/ramp | plain | 4 | 11.7 to 12.0 | 47.6 |
-| sulpipe | spec/ramp_short | c0_-1_ns_34_step_4_vddd_1.95 | 2 | 4.7 to 4.8 | 9.5 |
-| sulpipe | spec/residue | samples | 40 | 0.3 to 0.5 | 15.5 |
-| sulpipe | spec/sine | plain | 4 | 12.1 to 13.9 | 50.9 |
-| sulpipe | spec/stage_load | plain | 4 | 0.0 | 0.1 |
-| sulpipe | spec/wake | plain | 4 | 4.5 to 5.1 | 19.6 |
-| sulpipe | spec/wake | vddd_1.6 | 1 | 4.8 | 4.8 |
-| sulpipe | spec/wake | vddd_1.95 | 2 | 4.8 to 5.1 | 9.9 |
+| sulpipe | spec/model | plain | 4 | 2.9 to 3.3 | 12.2 |
+| sulpipe | spec/offset | samples | 160 | 0.1 to 0.3 | 30.6 |
+| sulpipe | spec/ota | plain | 4 | 0.2 | 0.7 |
+| sulpipe | spec/ota | samples | 30 | 0.1 to 0.2 | 5.0 |
+| sulpipe | spec/powerdown | plain | 4 | 1.8 to 2.5 | 8.7 |
+| sulpipe | spec/powerdown | vddd_1.6 | 1 | 1.6 | 1.6 |
+| sulpipe | spec/powerdown | vddd_1.95 | 2 | 2.1 to 2.3 | 4.3 |
+| sulpipe | spec/powerdown_ic | plain | 4 | 0.7 to 1.2 | 4.2 |
+| sulpipe | spec/ramp | c0_-1_ns_34_step_4_vddd_1.6 | 1 | 6.4 | 6.4 |
+| sulpipe | spec/ramp | plain | 4 | 15.1 to 16.6 | 63.7 |
+| sulpipe | spec/ramp_short | c0_-1_ns_34_step_4_vddd_1.95 | 2 | 4.9 to 5.9 | 10.8 |
+| sulpipe | spec/residue | samples | 40 | 0.4 to 0.6 | 18.8 |
+| sulpipe | spec/sine | plain | 4 | 12.5 to 14.3 | 52.9 |
+| sulpipe | spec/stage_load | plain | 4 | 0.0 | 0.2 |
+| sulpipe | spec/wake | plain | 4 | 5.4 to 6.9 | 24.7 |
+| sulpipe | spec/wake | vddd_1.6 | 1 | 5.3 | 5.3 |
+| sulpipe | spec/wake | vddd_1.95 | 2 | 4.9 to 5.9 | 10.8 |
 | mdac1 | cells | sulpipe_mdac1 | 1 | 0.1 | 0.1 |
 | mdac1 | faults/sn_strap_unshielded/run/cells | sulpipe_mdac1 | 1 | 0.1 | 0.1 |
 | mdac1 | faults/sn_strap_unshielded/run/spec/coupling | plain | 4 | 0.0 | 0.0 |
 | mdac1 | spec/coupling | plain | 4 | 0.0 | 0.0 |
-| mdac1 | spec/mdac1_residue | plain | 4 | 0.8 to 0.9 | 3.4 |
+| mdac1 | spec/mdac1_residue | plain | 4 | 0.9 | 3.7 |
 | mdac2 | cells | sulpipe_mdac2 | 1 | 0.0 | 0.0 |
 | mdac2 | faults/mdac2_dp_strap_beside_sp/run/cells | sulpipe_mdac2 | 1 | 0.0 | 0.0 |
 | mdac2 | faults/mdac2_dp_strap_beside_sp/run/spec/coupling | plain | 4 | 0.0 | 0.0 |
 | mdac2 | spec/coupling | plain | 4 | 0.0 | 0.0 |
-| mdac2 | spec/mdac2_residue | plain | 4 | 0.3 | 1.2 |
+| mdac2 | spec/mdac2_residue | plain | 4 | 0.3 to 0.4 | 1.4 |
 | mdac3 | cells | sulpipe_mdac3 | 1 | 0.0 | 0.0 |
 | mdac3 | spec/coupling | plain | 4 | 0.0 | 0.0 |
-| mdac3 | spec/mdac3_residue | plain | 4 | 0.3 | 1.2 |
+| mdac3 | spec/mdac3_residue | plain | 4 | 0.3 to 0.3 | 1.2 |
 | cmp | cells | sulpipe_cmp | 1 | 0.0 | 0.0 |
 | cmp | faults/cmp_san_stub/run/cells | sulpipe_cmp | 1 | 0.0 | 0.0 |
-| cmp | faults/cmp_san_stub/run/spec/cmp_vos | plain | 4 | 0.4 to 0.5 | 1.9 |
-| cmp | spec/cmp_vos | plain | 4 | 0.4 | 1.5 |
-| cmp | spec/strobe | plain | 4 | 7.1 to 7.6 | 29.1 |
+| cmp | faults/cmp_san_stub/run/spec/cmp_vos | plain | 4 | 0.4 | 1.6 |
+| cmp | spec/cmp_vos | plain | 4 | 0.5 to 0.6 | 2.0 |
+| cmp | spec/strobe | plain | 4 | 8.0 to 8.2 | 32.4 |
 | ladder | cells | sulpipe_ladder | 1 | 0.0 | 0.0 |
 | ladder | faults/ladder_ena_over_vthp/run/cells | sulpipe_ladder | 1 | 0.0 | 0.0 |
 | ladder | faults/ladder_ena_over_vthp/run/spec/line_coupling | plain | 4 | 0.0 | 0.0 |
@@ -215,7 +217,7 @@ decks and the model alone; each fault reruns its row's bench at that row's one c
 | bias | faults/bias_fc_over_vbp/run/cells | sulpipe_bias | 1 | 0.0 | 0.0 |
 | bias | faults/bias_fc_over_vbp/run/spec/line_coupling | plain | 4 | 0.0 | 0.0 |
 | bias | spec/line_coupling | plain | 4 | 0.0 | 0.0 |
-| all | | | 376 | | 282.1 |
+| all | | | 376 | | 323.3 |
 
 ## Set-up on a fresh machine
 

@@ -730,8 +730,12 @@ same ramp, 0 LSB from ideal on all 128 codes and 0 between model and transistors
 A trial of a 2 ns time-step cap made the short ramp slower (doc/failures.md).
 
 The run table (bench x corners x samples x at -> runs x minutes) of the latest CI run is in the README's
-results. Clean-clone `.ci/run` of dd82541 (2026-12-24, 8 cores): 46.7 minutes and 282.1 core-minutes, within
-the 75 minutes and 300 core-minutes; the converter's rows took 29.7 minutes of it (`spec`, 1779 s) and its
+results. Clean-clone `.ci/run` of cd9918a (2026-12-24, 8 cores, nothing else running): 52.8 minutes and 323.3
+core-minutes, over the 300 core-minutes (within the 75 minutes). That of dd82541 two hours before, the same
+simulations on the same circuits (between them the benches only took their bias lines from one include and the hold measurement was rewritten, printing the same) with every
+figure the same: 46.7 minutes and 282.1 core-minutes, within both; the difference is the machine's speed
+(the ramp's four runs 11.7 to 12.0 against 15.1 to 16.6 minutes a run), so the 300 core-minutes are not
+held with margin. Of the dd82541 run: the converter's rows took 29.7 minutes (`spec`, 1779 s) and its
 four faults 6.1. The largest items: the 128-sample ramp with its fit and model (47.6 core-minutes), the
 sine (50.9), the comparator's 160 offset samples (26.2), `strobe` (29.1), the wake bench at its seven runs
 (34.3); the rows added for the held residue and the loads run on runs made anyway (`residue`'s 40 samples,

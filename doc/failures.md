@@ -430,6 +430,9 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   between the PSE buses and the pair's gate buses (imbalance 0.072 -> 0.002 fF): 0.014 to 0.050 %; (4)
   summing-node gates 4/4, their nfet and pfet channel charges balanced: 0.033 to 0.057 %; (5) 3/6 with the
   shield and 5/10 input gates (stage 1's load 592 fF, under 600): 0.009 to 0.045 %. Design (5) is drawn.
+  A gate with a shorter nfet (nfet_01v8_lvt 3/0.15 beside a 3/0.35 pfet, for less channel area) read
+  5.2 kohm at 0.9 V at slow_cold (a DC run, against 2.7 kohm for 3/6), past the loop's third of tau, and
+  was not simulated further.
   At the other corners it reads 0.006 to 0.053 % (tt), 0.024 to 0.073 % (slow_hot), 0.008 to 0.056 %
   (fast_hot): the random offset is 0.16 mV sigma at slow_cold but 0.21 to 0.26 mV at the others, and at
   slow_hot stage 1's settling tail adds to the part that follows the residue (up to 0.049 %).
