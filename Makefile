@@ -100,7 +100,7 @@ signoff: layout         ## every sign-off run; only SIGNOFF PASS is signed off
 	$(SIGNOFF) run $(CONFIG)
 
 crossings: layout       ## each block's shortest bench at the corner crossings -> doc/crossings.md (outside CI)
-	@echo "make crossings: one signoff sim a crossing of ota, residue, cmp_speed, clkgen and support (about 15 minutes"
+	@echo "make crossings: one signoff sim a crossing of ota, cm_loop, residue, cmp_speed, clkgen and support (about 15 minutes"
 	@echo "                on 4 cores); it prints each command as it starts; runs under build/crossings/"
 	$(PYTHON) -m sulpipe.crossings --jobs 4
 

@@ -1,4 +1,6 @@
 ota: the three opamps, each in its stage's amplify network and load
+* Run by benches/ota.py (command bench ota), which adds the cells sulpipe_otaK_cmbrk: each opamp of
+* spice/ with its CMFB sense gate split off its node VCMS (below, cm_pm_deg).
 * Each opamp k (1, 2, 3) sits in its stage's flip-around network in the amplify phase:
 * Cf (N units of 50 fF) from OUTP to the summing node SP, Cs (N units) from SP to the DAC
 * node DP, and likewise on the N side; SP drives INN, SN drives INP (negative feedback).
@@ -15,7 +17,11 @@ ota: the three opamps, each in its stage's amplify network and load
 * gain_db: |vod/vid| of the opamp in place at 10 Hz. ugf_mhz: frequency where that ratio is 1,
 *   i.e. the opamp's unity-gain frequency with its stage's network and load. fc_mhz: loop-gain
 *   crossover; pm_deg: 180 deg + phase of T there.
-* cm_pm_deg: CMFB loop: H = v(out CM)/v(VCM pin) (VCM pin driven alone), Tcm = H/(1-H).
+* cm_pm_deg: CMFB loop, broken at the gate of the sense device M9 (benches/ota.py runs this deck with
+*   each opamp as SULPIPE_OTAk_cmbrk, python/sulpipe/loopbreak.py: its node VCMS split, the sense
+*   network on port 14 and M9's gate on port 15): VJk from the network to the gate, then IJk into the
+*   gate, 200 points a decade; ota.py takes Middlebrook's return ratio and its phase margin at the
+*   single unity crossing (python/sulpipe/loopgain.py) and prints otaK_cm_fc_mhz, otaK_cm_pm_deg.
 * settle_err_pct: DP/DN step (0.5 ns edge) that moves the output by +0.45 V differential
 *   from its reset value; error 40 ns after the step relative to the value at 295 ns, in %.
 * swing_err_pct: at 300 ns a further step takes the output to +0.6 V differential (+-0.3 V a side);
@@ -36,7 +42,9 @@ VCMB vcm 0 0.9
 * output to VSSA, VDDA and VCM).
 VDDA1 vdd vdda1 0
 VCMO1 vcmo1 0 dc 0.9 ac 0
-X1 vdda1 0 ip1 in1 op1 on1 vcmo1 vbn vbnc vbp vbpc 0 vdd sulpipe_ota1
+X1 vdda1 0 ip1 in1 op1 on1 vcmo1 vbn vbnc vbp vbpc 0 vdd cmn1 cmg1 sulpipe_ota1_cmbrk
+VJ1 cmg1 cmn1 dc 0 ac 0
+IJ1 0 cmg1 dc 0 ac 0
 VVP1 in1 sp1 dc 0 ac 0
 VVN1 ip1 sn1 dc 0 ac 0
 IIP1 0 in1 dc 0 ac 0
@@ -77,7 +85,9 @@ VDN1 dn1 0 dc 0.9 pwl(0 0.9 5n 0.9 5.5n 1.125 300n 1.125 300.5n 1.2)
 * in the extraction of the redrawn sulpipe_mdac2).
 VDDA2 vdd vdda2 0
 VCMO2 vcmo2 0 dc 0.9 ac 0
-X2 vdda2 0 ip2 in2 op2 on2 vcmo2 vbn vbnc vbp vbpc 0 vdd sulpipe_ota2
+X2 vdda2 0 ip2 in2 op2 on2 vcmo2 vbn vbnc vbp vbpc 0 vdd cmn2 cmg2 sulpipe_ota2_cmbrk
+VJ2 cmg2 cmn2 dc 0 ac 0
+IJ2 0 cmg2 dc 0 ac 0
 VVP2 in2 sp2 dc 0 ac 0
 VVN2 ip2 sn2 dc 0 ac 0
 IIP2 0 in2 dc 0 ac 0
@@ -110,7 +120,9 @@ VDN2 dn2 0 dc 0.9 pwl(0 0.9 5n 0.9 5.5n 1.125 300n 1.125 300.5n 1.2)
 * ~0.13 pF a side (115 fF on VOUTP in the extraction of the redrawn sulpipe_mdac3).
 VDDA3 vdd vdda3 0
 VCMO3 vcmo3 0 dc 0.9 ac 0
-X3 vdda3 0 ip3 in3 op3 on3 vcmo3 vbn vbnc vbp vbpc 0 vdd sulpipe_ota3
+X3 vdda3 0 ip3 in3 op3 on3 vcmo3 vbn vbnc vbp vbpc 0 vdd cmn3 cmg3 sulpipe_ota3_cmbrk
+VJ3 cmg3 cmn3 dc 0 ac 0
+IJ3 0 cmg3 dc 0 ac 0
 VVP3 in3 sp3 dc 0 ac 0
 VVN3 ip3 sn3 dc 0 ac 0
 IIP3 0 in3 dc 0 ac 0
@@ -139,7 +151,7 @@ VDN3 dn3 0 dc 0.9 pwl(0 0.9 5n 0.9 5.5n 1.125 300n 1.125 300.5n 1.2)
 .nodeset v(op3)=0.9 v(on3)=0.9 v(sp3)=0.9 v(sn3)=0.9 v(in3)=0.9 v(ip3)=0.9 v(x3.x1)=0.75 v(x3.x2)=0.75 v(x3.tail)=0.25
 .control
 pre_set noaskquit
-save v(in1) v(ip1) v(sp1) v(sn1) v(op1) v(on1) v(vcmo1) i(vdda1) i(vvp1) i(vvn1) v(in2) v(ip2) v(sp2) v(sn2) v(op2) v(on2) v(vcmo2) i(vdda2) i(vvp2) i(vvn2) v(in3) v(ip3) v(sp3) v(sn3) v(op3) v(on3) v(vcmo3) i(vdda3) i(vvp3) i(vvn3)
+save v(in1) v(ip1) v(sp1) v(sn1) v(op1) v(on1) v(vcmo1) i(vdda1) i(vvp1) i(vvn1) v(in2) v(ip2) v(sp2) v(sn2) v(op2) v(on2) v(vcmo2) i(vdda2) i(vvp2) i(vvn2) v(in3) v(ip3) v(sp3) v(sn3) v(op3) v(on3) v(vcmo3) i(vdda3) i(vvp3) i(vvn3) v(cmn1) v(cmg1) i(vj1) v(cmn2) v(cmg2) i(vj2) v(cmn3) v(cmg3) i(vj3)
 op
 let os1 = 1000*(v(in1)-v(ip1))
 let iq1 = 1e6*i(vdda1)
@@ -241,47 +253,37 @@ echo "ota3_pm_deg = $&pm3"
 echo "pm_deg = $&pm3"
 alter IIP1 ac=0
 alter IIN1 ac=0
-alter VCMO1 ac=1
 alter IIP2 ac=0
 alter IIN2 ac=0
-alter VCMO2 ac=1
 alter IIP3 ac=0
 alter IIN3 ac=0
-alter VCMO3 ac=1
-ac dec 40 1 3e9
-let h1 = (v(op1)+v(on1))/2/v(vcmo1)
-let tc1 = h1/(1-h1)
-let tcm1 = mag(tc1)
-let tcp1 = 180/pi*cph(tc1)
-meas ac fcm1 when tcm1=1 fall=1
-meas ac phc1 find tcp1 at=fcm1
-let cpm1 = 180 + phc1
-let fcmm1 = fcm1/1e6
-echo "ota1_cm_fc_mhz = $&fcmm1"
-echo "ota1_cm_pm_deg = $&cpm1"
-echo "cm_pm_deg = $&cpm1"
-let h2 = (v(op2)+v(on2))/2/v(vcmo2)
-let tc2 = h2/(1-h2)
-let tcm2 = mag(tc2)
-let tcp2 = 180/pi*cph(tc2)
-meas ac fcm2 when tcm2=1 fall=1
-meas ac phc2 find tcp2 at=fcm2
-let cpm2 = 180 + phc2
-let fcmm2 = fcm2/1e6
-echo "ota2_cm_fc_mhz = $&fcmm2"
-echo "ota2_cm_pm_deg = $&cpm2"
-echo "cm_pm_deg = $&cpm2"
-let h3 = (v(op3)+v(on3))/2/v(vcmo3)
-let tc3 = h3/(1-h3)
-let tcm3 = mag(tc3)
-let tcp3 = 180/pi*cph(tc3)
-meas ac fcm3 when tcm3=1 fall=1
-meas ac phc3 find tcp3 at=fcm3
-let cpm3 = 180 + phc3
-let fcmm3 = fcm3/1e6
-echo "ota3_cm_fc_mhz = $&fcmm3"
-echo "ota3_cm_pm_deg = $&cpm3"
-echo "cm_pm_deg = $&cpm3"
+alter VJ1 ac=1
+alter VJ2 ac=1
+alter VJ3 ac=1
+ac dec 200 1k 1g
+let cmtv1 = -v(cmn1)/v(cmg1)
+let cmtv2 = -v(cmn2)/v(cmg2)
+let cmtv3 = -v(cmn3)/v(cmg3)
+alter VJ1 ac=0
+alter VJ2 ac=0
+alter VJ3 ac=0
+alter IJ1 ac=1
+alter IJ2 ac=1
+alter IJ3 ac=1
+ac dec 200 1k 1g
+* Ti: the current that IJ sends through VJ into the sense network over the rest, into M9's gate
+let cmti1 = i(vj1)/(1 - i(vj1))
+let cmti2 = i(vj2)/(1 - i(vj2))
+let cmti3 = i(vj3)/(1 - i(vj3))
+set wr_singlescale
+set wr_vecnames
+foreach k 1 2 3
+  let tvr = real(ac3.cmtv{$k})
+  let tvi = imag(ac3.cmtv{$k})
+  let tir = real(cmti{$k})
+  let tii = imag(cmti{$k})
+  wrdata ota_cm{$k}.txt tvr tvi tir tii
+end
 tran 0.02n 600n
 let vo1 = v(op1)-v(on1)
 meas tran vs1 find vo1 at=45n

@@ -34,6 +34,8 @@ CROSSINGS = [
 BENCHES = [
     ("ota", "sulpipe_ota1, ota2, ota3 in their stages",
      ["gain_db", "pm_deg", "cm_pm_deg", "settle_err_pct"], "0"),
+    ("cm_loop", "sulpipe_mdac1, mdac2, mdac3: the CM loop of stages 1, 2, 3 and 5 in their stages",
+     ["s1_cm_pm_deg", "s2_cm_pm_deg", "s3_cm_pm_deg", "s5_cm_pm_deg"], None),
     ("residue", "sulpipe_mdac1 (stage 2 as its load)", ["gain", "offset_z_mv"], "2"),
     ("cmp_speed", "sulpipe_cmp", ["t_decide_ns", "i_avg_ua", "i_off_na"], None),
     ("clkgen", "sulpipe_clkgen", ["ck1_delay_ns", "ck2_delay_ns", "early_lead_ns"], None),

@@ -119,24 +119,36 @@ def _header_wins(lines, given):
     return out
 
 
-def assemble(deck, header, netlist, out, root):
+def assemble(deck, header, netlist, out, root, extra=()):
     """Write a runnable deck: the deck's title, the corner's header and the configured cells
-    ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), then the deck with its includes inlined, its own copies of
-    the configured cells left out, and its own values of the header's parameters taken out (as
-    signoff does for a deck bench, where its values come last)."""
+    ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and any `extra` netlist files, then the deck with its includes
+    inlined, its own copies of the configured cells left out, and its own values of the header's
+    parameters taken out (as signoff does for a deck bench, where its values come last)."""
     deck = Path(deck)
     title = deck.read_text().splitlines()[0]
     body = _header_wins(_inline(deck, subckt_names(netlist), root, set())[1:], header_params(header))
-    text = [title, f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"] + body
+    text = ([title, f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
+            + [f".include {Path(e).resolve()}" for e in extra] + body)
     Path(out).write_text("\n".join(text) + "\n")
     return Path(out)
 
 
-def run_ngspice(deck, timeout_s=3600):
-    """Run ngspice in batch mode in the deck's folder (one thread: .spiceinit there). Returns the
-    log text; raises when ngspice fails, times out or reports an error."""
+def run_ngspice(deck, timeout_s=3600, signoff_init=False):
+    """Run ngspice in batch mode in the deck's folder. Returns the log text; raises when ngspice
+    fails, times out or reports an error. By default a .spiceinit there sets one thread, and ngspice
+    reads no other start-up file. With signoff_init, no file is written there, and ngspice reads the
+    one that signoff gives its plain decks ($SPICE_USERINIT_DIR/.spiceinit: one thread and the kit's
+    compatibility mode), so that the deck simulates as a plain deck bench would; without that file it
+    raises."""
     deck = Path(deck)
-    (deck.parent / ".spiceinit").write_text("set num_threads=1\n")
+    if signoff_init:
+        init = Path(os.environ.get("SPICE_USERINIT_DIR", "/nonexistent")) / ".spiceinit"
+        if not init.is_file():
+            raise RuntimeError(f"{deck}: signoff's start-up file ($SPICE_USERINIT_DIR/.spiceinit) is not there")
+        if (deck.parent / ".spiceinit").exists():
+            raise RuntimeError(f"{deck}: a .spiceinit in the run folder would take the place of signoff's")
+    else:
+        (deck.parent / ".spiceinit").write_text("set num_threads=1\n")
     log = deck.with_suffix(".log")
     with open(log, "w") as f:
         rc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=f,

@@ -48,12 +48,14 @@ def runs(spec, bench, corner, suffix=""):
 
 
 def value(spec, bench, corner, name, fmt, suffix=""):
+    """The value (or the range of the values) printed under `name`, or under each of a tuple of names."""
     vals = []
     for r in runs(spec, bench, corner, suffix):
         f = figures(r)
-        if name not in f:
-            raise SystemExit(f"results: {r} printed no {name}")
-        vals += f[name]
+        for n in (name if isinstance(name, tuple) else (name,)):
+            if n not in f:
+                raise SystemExit(f"results: {r} printed no {n}")
+            vals += f[n]
     lo, hi = min(vals), max(vals)
     return fmt.format(lo) if lo == hi else f"{fmt.format(lo)} to {fmt.format(hi)}"
 
@@ -83,6 +85,8 @@ def areas(blocks):
 BLOCKS = ["mdac1", "mdac2", "mdac3", "cmp", "ladder", "bias"]
 # each MDAC k and its opamp k drive the next stage's input at its worst corner, pF a side (bench stage_load)
 LOADS = {1: "0.59", 2: "0.34", 3: "0.34"}
+# the stages whose CM loop bench cm_loop measures with opamp k inside (opamp 3: stages 3 and 5)
+CM_STAGES = {1: ("s1_cm_pm_deg",), 2: ("s2_cm_pm_deg",), 3: ("s3_cm_pm_deg", "s5_cm_pm_deg")}
 
 
 def main(argv=None):
@@ -164,12 +168,14 @@ def main(argv=None):
         ("non-overlap (ns)", "clkgen", "nonoverlap_ns", "{:.2f}"),
         ("CK1 peak when EN rises in phase 1 (V)", "clkgen", "ck_wake_peak_v", "{:.1e}")]))
     for k, load in LOADS.items():
-        t.append(table(conv, f"Opamp {k} in its stage's network, into {load} pF a side and 0.13 pF of wiring (bench ota, schematic)", [
+        t.append(table(conv, f"Opamp {k} in its stage's network, into {load} pF a side and 0.13 pF of wiring (bench ota, schematic), and its CM loop in its drawn stage (bench cm_loop, the MDACs extracted and finger-merged)", [
             ("supply current (uA)", "ota", f"ota{k}_idd_ua", "{:.1f}"),
             ("DC gain (dB)", "ota", f"ota{k}_gain_db", "{:.1f}"),
             ("loop crossover (MHz)", "ota", f"ota{k}_fc_mhz", "{:.1f}"),
             ("phase margin (deg)", "ota", f"ota{k}_pm_deg", "{:.1f}"),
-            ("CM phase margin (deg)", "ota", f"ota{k}_cm_pm_deg", "{:.1f}"),
+            ("CM phase margin, this network (deg)", "ota", f"ota{k}_cm_pm_deg", "{:.1f}"),
+            (f"CM phase margin in its drawn stage{'s 3 and 5' if k == 3 else ' ' + str(k)} (deg)", "cm_loop",
+             CM_STAGES[k], "{:.1f}"),
             ("error 40 ns after a full step (%)", "ota", f"ota{k}_settle_err_pct", "{:.4f}")]))
     print("\n".join(t))
 
