@@ -1,7 +1,7 @@
 sulpipe design review table
 ===========================
 
-Each fault of the design review, every round (F1 to F12, R2-1 and R2-2, R3-1 to R3-5, R4-1 to R4-5, R5-1 to R5-7, R6-1 to R6-14): the
+Each fault of the design review, every round (F1 to F12, R2-1 and R2-2, R3-1 to R3-5, R4-1 to R4-5, R5-1 to R5-7, R6-1 to R6-14), and one found since (CM loop): the
 failing case, its severity, the fix (or the reason for none), the test or run that shows it gone, and its
 state today. A run is named by its bench and corner in ``signoff run signoff/sulpipe.toml`` (or a drawn
 block's ``signoff/BLOCK.toml``) as ``.ci/run`` ran it; the README's results name that run's commit and date.
@@ -390,3 +390,9 @@ but a limit still holds; *low*, the project's own form or cost.
      - The done-when names that exception.
      - ``signoff/pending`` at the landing.
      - fixed: the tight reference finished at tt (42.82 dB, 99.3 CPU-minutes; its deck run by ngspice directly after signoff's own run of it was stopped by hand, ``doc/design.md``, section 7), and ``sine_solver_reference`` left ``signoff/pending``.
+   * - CM loop
+     - Opamp 3's CM loop, drawn stage 3: 54.5 deg at fast_hot; H/(1 - H) had read 75.8.
+     - medium
+     - CS 24.5 -> 72 fF.
+     - ``cm_loop``, row ``cm_loop_phase_margin``.
+     - fixed: 68.1 deg at fast_hot.

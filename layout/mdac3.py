@@ -44,7 +44,7 @@ STAGE = dict(
         # (a dummy beside either would be a device on X1 or X2)
         load=(['CMFB', 'CMFB'], ['X1', 'VDDA', 'X2']),
         cc=10.0,             # Miller 10 x 10
-        cs=3.5,              # CMFB sense 3.5 x 3.5
+        cs=6.0,              # CMFB sense 6 x 6
         rz=26.0,             # nulling resistor l (w 1.41), one straight segment up past the output line
         rdg=(17.0, 2),       # l 34 as two straight segments of 17 in series
         # the load's X drops are the pair's (the load bus runs out to them on met2)

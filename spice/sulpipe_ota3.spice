@@ -62,9 +62,14 @@ XRS1 OUTP VCMS VSSA sky130_fd_pr__res_high_po w=0.35 l=400
 *   stage-2 output resistance at 40 uA (~100 kohm), so the differential gain loses about 2 dB
 XRS2 OUTN VCMS VSSA sky130_fd_pr__res_high_po w=0.35 l=400
 *   as XRS1
-XCS1 OUTP VCMS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-*   ~25 fF across XRS1: the sense stays an average above the resistors' corner (~10 MHz)
-XCS2 OUTN VCMS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCS1 OUTP VCMS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+*   ~72 fF across XRS1. VCMS also carries M9's gate and ~20 fF of drawn wiring (C_VCMS), so the
+*   sense network is a pole and a zero (CS1 + CS2 + C_VCMS) / (CS1 + CS2) apart, near the CM loop's
+*   9 to 16 MHz crossover; the larger CS keeps their phase out of it: the CM loop's margin in the
+*   drawn stage 3 is 68.1 deg at fast_hot, 65.2 at the worst crossing, x_ss_hot_lowrc (bench cm_loop).
+*   Each CS also loads its output (VCMS is quiet to a differential signal): the ota bench's margin at
+*   fast_hot is 68.2 deg
+XCS2 OUTN VCMS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 *   as XCS1
 XMT9 S9 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 *   CMFB amplifier tail, sense side: one VBN unit, 10 uA
@@ -76,7 +81,8 @@ XM10 CMR VCM S10 VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.
 *   CMFB pair, reference side (VCM)
 XRDG S9 S10 VSSA sky130_fd_pr__res_high_po w=0.35 l=34
 *   degeneration ~32 kohm: sets the CM loop gain (pair transconductance 1/(2/gm + R)), so the CM loop
-*   crosses over below the poles of the sense network and the CMFB node
+*   crosses over below the pole at the CMFB node; the sense network's pole and zero lie under the
+*   crossover (XCS1)
 XM11 CMFB CMFB VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 *   CMFB diode, 10 uA at the VBP unit density: low-impedance node; M3C/M4C mirror it 1:1
 XM12 CMR CMR VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

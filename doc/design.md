@@ -245,6 +245,20 @@ output common mode at VCM.
   fully at +-0.2 V a side, the CM loop loses its gain and the CM runs away (doc/failures.md, "Opamp:
   common-mode runaway at slow_cold"). The degeneration sets the CM loop gain, and so its phase margin
   (doc/failures.md, "Opamp 3: CM phase margin 55 degrees").
+- The CM loop's phase margin is that of its return ratio at M9's gate: the node VCMS split between the
+  sense network and that gate (python/sulpipe/loopbreak.py), Middlebrook's voltage and current injection
+  there, and the angle between T(fc) and -1 at its single unity crossing (python/sulpipe/loopgain.py).
+  Bench `cm_loop` measures it on each drawn MDAC in its stage, in amplify with the next stage's extraction
+  as its load (row cm_loop_phase_margin, the specification's 55 degrees); bench `ota` on its lumped
+  network (rows ota_cm_phase_margin and ota_cm_phase_margin_budget). In amplify the summing nodes float,
+  so the output CM also returns to the opamp's inputs through Cf: T is negative at low frequency (phase
+  about 180 deg at 1 kHz, 24 to 31 dB), which is why the margin is read against -1 at fc and not from
+  T's phase at low frequency.
+- The sense network, RS a side with CS across it into VCMS, which also carries M9's gate and ~20 fF of
+  drawn wiring (C_VCMS), is a pole and a zero (CS1 + CS2 + C_VCMS) / (CS1 + CS2) apart, the nearer
+  the larger CS. Opamp 3's CS of 72 fF (6 x 6 um MIM) puts the pair under its CM crossover (12.4 MHz at
+  fast_hot, bench `cm_loop`); with 24.5 fF it sat on it (doc/failures.md, "Opamp 3: the CM loop in its
+  drawn stage"). Opamps 1 and 2 keep 50 and 32 fF, at CM crossovers of 5.0 and 9.5 MHz there.
 - 10 uA a side of the stage-1 load is CMFB-controlled (the rest, if any, fixed at VBP), which keeps the CM
   loop crossover (~A_err gm3c / 2 pi CC) below the pole at the CMFB node (gm11 / C_CMFB). Mirrors use the
   bias units' finger widths (pfet 8 um, nfet 4 um): narrow pfet fingers carry more current per um in this
@@ -414,7 +428,7 @@ day; rerun it for the current ones.
 |---|---|---|
 | Opamp gain, every corner | >= 66 dB | 60 dB; gain error 1/(A beta) <= 0.11% with beta ~0.45 |
 | Opamp unity-gain bandwidth with its stage's load (stage 1: stage 2's measured 0.59 pF and 0.13 pF of wiring, cap-high) | >= 80 MHz at slow_hot (opamp 1 stands at 73.1 MHz, under it, with the settling row that this figure serves met at 0.032%: the settling row, not the bandwidth, is what the converter needs) | residue settled to 2^-11 in 40 ns (F10) |
-| Phase margin, differential loop and CMFB loop, every corner | >= 60 deg | 55 deg |
+| Phase margin, differential loop and CMFB loop, every corner | >= 60 deg on the `ota` bench's networks; the CM loop in its drawn stage (bench `cm_loop`) keeps it in stages 1, 3 and 5, and stage 2 (opamp 2) stands at 57.5 deg at fast_hot, under it | 55 deg |
 | Output swing at slow_cold | +-0.3 V a side around 0.9 V | +-0.25 V residue |
 | Stage 1 Cs = Cf | 4 units of ~50 fF a side, 36-unit common-centroid array with dummies | ratio sigma 0.07%; kT/C 0.15 mV rms |
 | Residue gain error, stage 1: finite gain 0.11 + settling 0.05 + mismatch 0.05 + extraction 0.10 | <= 0.31% | 0.5% |
@@ -510,7 +524,8 @@ wrote in its run folder. Benches share no results and write no cache.
 | `wake` | top + logic; two wakes at the centres of codes 124 and 3 (F9); EN edges off the clock edges | err_lsb, err_1us_lsb, dvalid_err_lsb (F8), settled_err_lsb | wake_up (+ stretch), wake_dvalid, wake_settled, wake_pairing_low, wake_pairing_high, wake_settled_short (fast_hot, VDDD 1.6 V: the run of wake_pairing_low) |
 | `powerdown` | top + logic; 3 active periods, then EN low with phases running; mean over the last 1 us (F6) | idd_ua, raw levels | powerdown_current, powerdown_pairing_low, powerdown_pairing_high |
 | `powerdown_ic` | as powerdown, EN low from t = 0, every comparator latch at VDDA/2 by `.ic` (F6) | idd_ua, idd_quiet_ua, raw levels | powerdown_from_midpoint, powerdown_midpoint_levels |
-| `ota` | each opamp in its stage's feedback network and the next stage's measured input (worst corner) | gain_db, ugf_mhz, pm_deg, cm_pm_deg, settle_err_pct, ota1_offset_mv | ota_* rows; ota_gain_budget, ota_phase_margin_budget, ota_cm_phase_margin_budget (R6-3) |
+| `ota` (command, `benches/ota.py`) | each opamp in its stage's feedback network and the next stage's measured input (worst corner), lumped; the command splits each opamp's CMFB sense gate for the CM loop's return ratio | gain_db, ugf_mhz, pm_deg, cm_pm_deg, settle_err_pct, ota1_offset_mv | ota_* rows; ota_gain_budget, ota_phase_margin_budget, ota_cm_phase_margin_budget (R6-3) |
+| `cm_loop` (command, `benches/cm_loop.py`) | stages 1, 2, 3 and 5 in amplify (D = 0), each drawn MDAC extracted and its CM loop broken at M9's gate, loaded by its next stage as `sulpipe_adc` connects it (the next MDAC sampling, its sub-ADC's comparators in reset, the 30 fF routes; the flash after stage 5), the real `sulpipe_bias` on 20 uA, references through 50 ohm | sK_cm_pm_deg, sK_cm_fc_mhz, sK_cm_dc_db, the operating point; cm_pm_deg for each stage | cm_loop_phase_margin |
 | `phase_load` | the converter's top level without its clock generator (a copy that tests/test_phase_load.py keeps equal to `sulpipe_adc`), the ten clock nets on ideal sources, one edge at a time | c_NET_pf (rising edge: charge / VDDA), cf_NET_pf (falling) for P1, P1B, P1E, P1EB, P2, P2B, P2E, P2EB, CK1, CK2 | - (the loads of `clkgen`) |
 | `clkgen` | the clock generator with the loads measured by `phase_load` (LOAD_SCALE scales the phase nets) | ck1_delay_ns, ck2_delay_ns, ck1_to_p1_ns, ck2_to_p2_ns (CK rising to P's first opening, R5-1), nonoverlap_ns, early_lead_ns, ck_wake_peak_v | clk_strobe_delay_1, clk_strobe_delay_2 (R3-1), clk_strobe_hold_1, clk_strobe_hold_2, clk_nonoverlap (R5-1), clk_quiet_wake |
 | `strobe` (in `signoff/cmp.toml`) | one drawn `sulpipe_cmp` on an ideal 10 MHz clock, its input crossing the threshold (25 mV each side) at 31 times from 0 to 1.5 ns after the clock; a `sulpipe_subadc` on the clock generator, its input collapsing as P2 falls (R5-1) | t_need_ns, wrong_count, subadc_wrong | strobe_need, strobe_subadc_wrong |

@@ -441,3 +441,20 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   0.5 mV. The row stays in signoff/pending; the part that follows the residue is held by stage2_hold_dev.
   The next lever is a switch between SP and SN that opens after the two VCM switches, so that one device
   takes the differential sample and its charge splits alike onto both sides (a third early phase).
+
+## Opamp 3: the CM loop in its drawn stage
+- What: the CM loop's return ratio at M9's gate (bench cm_loop, commit 0ec454c) gave stage 3 54.46 deg at
+  fast_hot (11.65 MHz) against 55, stage 5 57.41; 51.34 deg at the crossing x_ss_hot_lowrc. The ota bench
+  had read opamp 3 at 75.8 deg, from H/(1 - H) with H the output CM over the VCM pin, which is the loop
+  gain only where the sense path to M9's gate is flat.
+- Cause: the sense network (RS ~185 kohm for the CM, the two 24.5 fF CS) against M9's gate and ~20 fF of
+  drawn wiring on VCMS (14.5 fF of it to VSSA) is a pole and a zero nearly a factor of 2 apart, at the CM
+  crossover.
+- Attempts, each on a copy of the run's deck with the extracted mdac3 edited and run by ngspice (fast_hot,
+  stage 3 / stage 5): the 14.5 fF to VSSA taken out 58.40 / 61.57; degeneration l 34 -> 50 56.88 / 59.44;
+  CS 50 fF 63.97 / 67.04 (61.11 at x_ss_hot_lowrc); CS 72 fF 67.90 / 71.08 (65.02), CS 98 fF 70.06 /
+  73.36. CS 72 fF cost the ota bench's differential margin 69.7 -> 68.2 deg at fast_hot (50 fF: 68.9).
+- Fix: CS 6 x 6 um (72 fF) in sulpipe_ota3, mdac3 redrawn in the same outline (30,312 um^2; signoff run
+  signoff/mdac3.toml SIGNOFF PASS): stage 3 68.07 deg and stage 5 71.25 at fast_hot, 65.20 at
+  x_ss_hot_lowrc (signoff sim, cm_loop). Opamp 2 (32 fF) is not changed: 57.54 deg at fast_hot and
+  54.86 at x_ss_hot_lowrc, listed in signoff/pending.
