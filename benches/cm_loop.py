@@ -17,7 +17,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from sulpipe import fit, loopbreak, loopgain, measure  # noqa: E402
+from sulpipe import fit, loopbreak, loopgain  # noqa: E402
 
 STAGES = (1, 2, 3, 5)
 CELLS = ("sulpipe_mdac1", "sulpipe_mdac2", "sulpipe_mdac3")
@@ -27,10 +27,8 @@ def margins(run):
     """{stage: loopgain.Margin} from the deck's wrdata files in `run`."""
     out = {}
     for k in STAGES:
-        f, d = measure.read_wrdata(run / f"cm_loop_s{k}.txt", ["tvr", "tvi", "tir", "tii"])
-        t = loopgain.return_ratio(d["tvr"] + 1j * d["tvi"], d["tir"] + 1j * d["tii"])
         try:
-            out[k] = loopgain.phase_margin(f, t)
+            out[k] = loopgain.margin_of_run(run / f"cm_loop_s{k}.txt")
         except ValueError as e:
             raise SystemExit(f"cm_loop: stage {k}: {e}")
     return out

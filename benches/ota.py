@@ -16,7 +16,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from sulpipe import fit, loopbreak, loopgain, measure  # noqa: E402
+from sulpipe import fit, loopbreak, loopgain  # noqa: E402
 
 OPAMPS = (1, 2, 3)
 FIGURE = re.compile(rf"^\w+ = {fit.NUM}$")
@@ -35,10 +35,8 @@ def main():
             print(line.strip())
     pms = []
     for k in OPAMPS:
-        f, d = measure.read_wrdata(run / f"ota_cm{k}.txt", ["tvr", "tvi", "tir", "tii"])
         try:
-            m = loopgain.phase_margin(f, loopgain.return_ratio(d["tvr"] + 1j * d["tvi"],
-                                                                d["tir"] + 1j * d["tii"]))
+            m = loopgain.margin_of_run(run / f"ota_cm{k}.txt")
         except ValueError as e:
             raise SystemExit(f"ota: opamp {k}: {e}")
         print(f"ota{k}_cm_fc_mhz = {m.fc_hz / 1e6:.4f}")

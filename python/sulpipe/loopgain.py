@@ -1,4 +1,4 @@
-"""Return ratio from Middlebrook's voltage and current injection, and its phase margin (numpy only).
+"""Return ratio from Middlebrook's voltage and current injection, and its phase margin (numpy).
 
 At the break, a voltage source v_z in series (its + side on the receiving node y, its - side on the
 driving node x) and, in a second analysis, a current source i_z into y give
@@ -17,11 +17,16 @@ The phase margin is the angle between T(fc) and -1 at T's single unity crossing 
 magnitude of T's phase there (taken in -180..180 deg): the phase that the loop may lose at fc before
 1 + T = 0 there. It does not ask T to be positive at the lowest frequency: in an MDAC's amplify phase
 the output common mode also returns to the opamp's inputs through Cf (the summing nodes float), and
-that inner loop can make T negative below the crossover without moving the margin at fc.
+that inner loop can make T negative below the crossover. margin_of_run reads the two injections as a
+deck writes them (wrdata, measure.read_wrdata).
 """
 from typing import NamedTuple
 
 import numpy as np
+
+from .measure import read_wrdata
+
+INJECTIONS = ["tvr", "tvi", "tir", "tii"]   # a deck's wrdata of one break: Tv and Ti, real and imaginary
 
 
 def return_ratio(tv, ti):
@@ -61,3 +66,9 @@ def phase_margin(freq, t):
     step = (np.angle(t[i + 1], deg=True) - p0 + 180) % 360 - 180
     phase = (p0 + w * step + 180) % 360 - 180
     return Margin(float(180 - abs(phase)), float(fc), float(mag_db[0]), float(np.angle(t[0], deg=True)))
+
+
+def margin_of_run(path):
+    """The Margin of the break whose Tv and Ti a deck wrote to `path` (wrdata of INJECTIONS)."""
+    f, d = read_wrdata(path, INJECTIONS)
+    return phase_margin(f, return_ratio(d["tvr"] + 1j * d["tvi"], d["tir"] + 1j * d["tii"]))
