@@ -61,15 +61,15 @@ def write_config(out):
 
 
 def figures(folder):
-    """Every 'name = number' line of each run.log under folder, by run folder name."""
+    """Every 'name = number' line of each run's logs under folder (run.log of a deck, command.log of a
+    command bench), by run folder name."""
     found = {}
-    for log in sorted(folder.glob("*/run.log")):
-        vals = {}
+    for log in sorted(folder.glob("*/run.log")) + sorted(folder.glob("*/command.log")):
+        vals = found.setdefault(log.parent.name, {})
         for line in log.read_text(errors="replace").splitlines():
             m = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", line)
             if m:
                 vals[m.group(1)] = m.group(2)
-        found[log.parent.name] = vals
     return found
 
 
