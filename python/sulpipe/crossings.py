@@ -99,7 +99,7 @@ def main():
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
                            capture_output=True, text=True).stdout.strip()
     rows = []
-    failed = 0
+    failed = missed = 0
     for bench, blocks, names, samples in BENCHES:
         for name, *_rest, what in CROSSINGS:
             # one crossing a run, so that signoff's table gives that crossing's own verdicts
@@ -113,10 +113,14 @@ def main():
             (out / f"{bench}.{name}.log").write_text(res.stdout + res.stderr)
             runs = figures(run_dir / "spec" / bench)
             judged = verdicts(run_dir / "spec" / "table.md")
-            if res.returncode != 0 or not runs:
+            # signoff sim exits non-zero when a row is missed as well as when a run fails: a run failed
+            # when it printed no figure or left a row not measured; a missed row is shown as missed
+            if not any(runs.values()) or any("not measured" in st for _r, _w, st in judged) or \
+                    (res.returncode != 0 and not any("missed" in st for _r, _w, st in judged)):
                 rows.append((blocks, bench, name, "no figures: the run failed (see its log)", "FAILED"))
                 failed += 1
                 continue
+            missed += sum("missed" in st for _r, _w, st in judged)
             shown = []
             for n in names:
                 vals = [v[n] for v in runs.values() if n in v]
@@ -148,7 +152,7 @@ def main():
     Path(args.table).write_text("\n".join(head + body) + "\n")
     with open(out / "crossings.csv", "w", newline="") as f:
         csv.writer(f).writerows([("block", "bench", "crossing", "figures", "verdict")] + rows)
-    print(f"crossings: wrote {args.table}; {failed} run(s) failed")
+    print(f"crossings: wrote {args.table}; {failed} run(s) failed, {missed} row verdict(s) missed")
     return 1 if failed else 0
 
 
