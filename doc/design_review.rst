@@ -344,7 +344,7 @@ but a limit still holds; *low*, the project's own form or cost.
      - The merged ramp timed before the budget was set; the fit runs only in ramp runs that a ``dev_lsb`` row
        reads; CI at most 75 minutes on 8 cores and 300 core-minutes.
      - The run table in the README.
-     - partly: the clean-clone CI run of dd82541 (2026-12-24, 8 cores) took 46.7 minutes and 282.1 core-minutes, that of cd9918a (the same benches and figures) 52.8 minutes and 323.3 core-minutes, over the 300; that of a7a0380 (one low-priority run outside CI beside it) 49.2 minutes and 298.7 core-minutes (wall-clock minutes of each run folder, summed), within the 75 minutes and 300 core-minutes; that of eaa59ba, with three low-priority runs beside it and the two faults still at four corners, 52.6 minutes and 318.8. Not yet within 220 core-minutes or the specification's 30 minutes (on 2 cores 282 core-minutes are about 141 minutes); the run table is in the README.
+     - partly: the clean-clone CI run of 3090ef4 (2026-12-25, 8 cores) took 62.6 minutes and 385.8 core-minutes, over the 300 (the circuits' own CPU time unchanged, ``doc/design.md``, section 10); that of dd82541 (2026-12-24, 8 cores) took 46.7 minutes and 282.1 core-minutes, that of cd9918a (the same benches and figures) 52.8 minutes and 323.3 core-minutes, over the 300; that of a7a0380 (one low-priority run outside CI beside it) 49.2 minutes and 298.7 core-minutes (wall-clock minutes of each run folder, summed), within the 75 minutes and 300 core-minutes; that of eaa59ba, with three low-priority runs beside it and the two faults still at four corners, 52.6 minutes and 318.8. Not yet within 220 core-minutes or the specification's 30 minutes (on 2 cores 282 core-minutes are about 141 minutes); the run table is in the README.
    * - R6-10
      - The later stages' switches would be judged only on benches that leave them out (ideal network in ``ota``,
        the MDAC rows reading the driving opamp's output).

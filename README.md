@@ -21,18 +21,21 @@ hand-written SPICE, the correction and wake logic in synthesisable SystemVerilog
 ## Results
 
 The specification table of `signoff run signoff/sulpipe.toml`, as `.ci/run` ran it on a clean clone of commit
-cd9918a on 2026-12-24, with an empty HOME and CI=true, on 8 cores: `.ci/run` took 52 min 50 s in all (323.3
-core-minutes in the run table below, over the 300 of the CI budget; the run of dd82541 two hours before,
-with the same benches and every figure the same, took 46 min 41 s and 282.1 core-minutes: design
-description, section 10). Its verdicts: SIGNOFF PASS mdac1; SIGNOFF PASS mdac2; SIGNOFF PASS mdac3;
-SIGNOFF PASS cmp; SIGNOFF PASS ladder; SIGNOFF PASS bias; SIGNOFF OPEN sulpipe: every row of the
-specification is met at every corner, and one project row, `stage2_hold` (design review R6-10: what stage 2
-holds of stage 1's residue, at most 0.05 % of full scale on every mismatch sample), is missed at 0.0727 %
+3090ef4 on 2026-12-25, with an empty HOME and CI=true, on 8 cores: `.ci/run` took 62 min 34 s in all (385.8
+core-minutes in the run table below, over the 300 of the CI budget; design description, section 10). Its
+verdicts: SIGNOFF PASS mdac1; SIGNOFF PASS mdac2; SIGNOFF PASS mdac3; SIGNOFF PASS cmp; SIGNOFF PASS
+ladder; SIGNOFF PASS bias; SIGNOFF OPEN sulpipe: every row of the specification is met at every corner,
+and one project row, `stage2_hold` (design review R6-10: what stage 2 holds of stage 1's residue, at most
+0.05 % of full scale on every mismatch sample), is missed at 0.0727 %
 and stands in `signoff/pending` with its reason. The faults caught: `slow_bias_start` fails `wake_settled_short`, `adc_stage3_input_crossed` fails
 `ramp_model_matches_short`, `mdac1_vout_met5_over_summing_nodes` (a layout slip in the drawn stage-1 MDAC,
 built through `make layout-mdac1` and its merge) fails `model_sndr_short`, `logic_stage4_weight` fails
 `logic_failures` (signoff/sulpipe.toml); the layout slips `sn_strap_unshielded`, `mdac2_dp_strap_beside_sp`,
-`cmp_san_stub`, `ladder_ena_over_vthp` and `bias_fc_over_vbp` fail their blocks' own rows. Six leaves are
+`cmp_san_stub`, `ladder_ena_over_vthp` and `bias_fc_over_vbp` fail their blocks' own rows. The CM-loop rows
+read Middlebrook's return ratio at each opamp's CMFB sense gate: `cm_loop_phase_margin` on the drawn MDACs in
+their stages (bench `cm_loop`), the `ota` rows on the lumped networks. Two misses at corner crossings outside
+the signed-off corners (`make crossings`, `doc/crossings.md`: opamp 2's CM loop in stage 2 at x_ss_hot_lowrc,
+opamp 1's settling at x_ff_hot_highrc) stand in `signoff/pending` too. Six leaves are
 drawn; every converter bench simulates the C-only extractions of all six, finger-merged
 (`python/sulpipe/merge.py`), and the schematics of the clock generator and the DAC decoder, so signoff's
 Status column reads "met on the schematic" wherever a bench also carries schematic blocks. The model rows
@@ -47,32 +50,33 @@ names the corner of the worst value; Least and Greatest span every corner and sa
 | First MDAC residue gain, extracted, fixed-seed mismatch, every sample at every corner | at least 1.99, at most 2.01 | 1.9952 |  | fast_hot sample 6 | 1.9952 | 2.0033 | met |
 | Comparator offset before any trim, schematic mismatch: mean +- 3 sigma | at least -60, at most 60 | -28.391 | mV | slow_cold, 3sigma of 40 samples | -28.391 | 21.674 | met |
 | Transistors: every code from 2 us after EN rises lies within 1 LSB of the settled code | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Active power, transistors, 10 MS/s | at most 8 | 1.7213 | mW | tt | 1.7213 | 1.7213 | met on the schematic |
-| Supply current with EN low and the clock phases still running, transistors | at most 10 | 0.14705 | uA | fast_hot | 0.0776 | 0.14705 | met on the schematic |
-| Model SNDR at 10 MS/s, input near Nyquist, model fitted at that corner | at least 40 | 43.324 | dB | fast_hot | 43.324 | 43.449 | met on the schematic |
+| Active power, transistors, 10 MS/s | at most 8 | 1.7186 | mW | tt | 1.7186 | 1.7186 | met on the schematic |
+| Supply current with EN low and the clock phases still running, transistors | at most 10 | 0.1469 | uA | fast_hot | 0.078262 | 0.1469 | met on the schematic |
+| Model SNDR at 10 MS/s, input near Nyquist, model fitted at that corner | at least 40 | 43.323 | dB | fast_hot | 43.323 | 43.449 | met on the schematic |
 | Largest \|model code - transistor code\| on the shared 128-sample ramp | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Stretch: model SNDR near Nyquist | at least 42 | 43.324 | dB | fast_hot | 43.324 | 43.449 | met on the schematic (stretch) |
+| Stretch: model SNDR near Nyquist | at least 42 | 43.323 | dB | fast_hot | 43.323 | 43.449 | met on the schematic (stretch) |
 | Stretch: every code from 1 us after EN rises lies within 1 LSB of the settled code | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic (stretch) |
 | Transistors, first stage extracted: largest \|corrected code - ideal code\| on the 128-sample ramp at tt | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Design review F3: the latency that fits the ramp best is 4 periods, by edges | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met on the schematic |
 | Each opamp's DC gain in its stage's feedback network and load (specification: at least 60 dB) | at least 60 | 71.713 | dB | fast_hot | 71.713 | 79.28 | met |
-| Each opamp's differential-loop phase margin (specification: at least 55 degrees) | at least 55 | 68.363 | deg | fast_hot | 68.363 | 92.019 | met |
-| Each opamp's common-mode loop phase margin (specification: at least 55 degrees) | at least 55 | 75.804 | deg | fast_hot | 75.804 | 100.42 | met |
+| Each opamp's differential-loop phase margin (specification: at least 55 degrees) | at least 55 | 68.18 | deg | fast_hot | 68.18 | 92.019 | met |
+| Each opamp's common-mode loop phase margin in its stage's lumped network (bench ota): Middlebrook's return ratio at the CMFB sense gate (specification: at least 55 degrees; the drawn stages: cm_loop_phase_margin) | at least 55 | 65.461 | deg | fast_hot | 65.461 | 77.786 | met |
+| Each drawn MDAC's common-mode loop in its stage (stages 1, 2, 3 and 5 in amplify, each loaded by the next stage's extraction as the converter connects it): phase margin of Middlebrook's return ratio at the CMFB sense gate (specification: at least 55 degrees) | at least 55 | 57.541 | deg | fast_hot | 57.541 | 77.75 | met on the schematic |
 | Design review F10: error 40 ns after a full-scale residue step, each opamp in its stage | at most 0.05 | 0.032249 | % | slow_hot | 0.0012265 | 0.032249 | met |
 | Design review R6-3: each opamp's DC gain against the budget of the design description, section Budgets (at least 66 dB, against the specification's 60 dB) | at least 66 | 71.713 | dB | fast_hot | 71.713 | 79.28 | met |
-| Design review R6-3: each opamp's differential-loop phase margin on its stage's measured load against the budget (at least 60 degrees, against the specification's 55) | at least 60 | 68.363 | deg | fast_hot | 68.363 | 92.019 | met |
-| Design review R6-3: each opamp's common-mode loop phase margin against the budget (at least 60 degrees, against the specification's 55) | at least 60 | 75.804 | deg | fast_hot | 75.804 | 100.42 | met |
+| Design review R6-3: each opamp's differential-loop phase margin on its stage's measured load against the budget (at least 60 degrees, against the specification's 55) | at least 60 | 68.18 | deg | fast_hot | 68.18 | 92.019 | met |
+| Design review R6-3: each opamp's common-mode loop phase margin in its stage's lumped network (bench ota) against the budget (at least 60 degrees, against the specification's 55) | at least 60 | 65.461 | deg | fast_hot | 65.461 | 77.786 | met |
 | Design review R6-10: what stage 2's capacitors hold once its early phase has fallen, against stage 1's residue at that instant, % of the 1 V full scale; the largest over both branches and 21 periods, every fixed-seed mismatch sample at every corner (the runs of residue_gain) | at most 0.05 | 0.07272 | % | slow_hot sample 8 | 0.00583 | 0.07272 | missed |
 | Design review R6-10, beside stage2_hold: the part of that error that follows the residue (its largest deviation about the sample's mean error over the 21 periods), in the same runs; the mean itself is an offset of the converter's input | at most 0.05 | 0.048806 | % | slow_hot sample 1 | 0.0043292 | 0.048806 | met |
 | Design review R6-3: stage 2's input a side while it samples (extracted MDAC, its sub-ADC's two extracted comparators, the 30 fF route), the load on opamp 1; budget of the design description, section Budgets | at most 600 | 591.83 | fF | slow_hot | 521.43 | 591.83 | met on the schematic |
 | Design review R6-3: stage 3's input a side while it samples, the load on opamps 2 and 3 (stages 4 and 5 are the same block); budget of the design description, section Budgets | at most 350 | 335.95 | fF | slow_hot | 301.03 | 335.95 | met on the schematic |
-| Design review R6-3: active power at 10 MS/s, transistors, against the budget of the design description, section Budgets | at most 1.8 | 1.7213 | mW | tt | 1.7213 | 1.7213 | met on the schematic |
-| Design review R5-7: transistors, SNDR on a coherent 128-point sine near Nyquist (63/128 x 10 MHz, -0.5 dBFS), at the specification's model level | at least 40 | 42.847 | dB | fast_hot | 42.847 | 43.27 | met on the schematic |
+| Design review R6-3: active power at 10 MS/s, transistors, against the budget of the design description, section Budgets | at most 1.8 | 1.7186 | mW | tt | 1.7186 | 1.7186 | met on the schematic |
+| Design review R5-7: transistors, SNDR on a coherent 128-point sine near Nyquist (63/128 x 10 MHz, -0.5 dBFS), at the specification's model level | at least 40 | 42.886 | dB | fast_hot | 42.886 | 43.435 | met on the schematic |
 | Design review F8: worst \|code - ideal\| of every code read with DVALID high | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | The RTL testbenches: sulpipe_digital on every digit pattern, latency by edges and EN case; the model around it on ideal ramps beyond both ends (codes, OOR), no X or Z on any output after power-up or EN falling | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Second review, case 1: stage-1 opamp input-referred offset, mean +- 3 sigma (budget: 1.1 x 3 mV = 0.42 LSB of the static error) | at least -3, at most 3 | -2.8766 | mV | tt, 3sigma of 30 samples | -2.8766 | 2.4962 | met |
-| Design review F12, R2-2: power-down supply current with VDDD 1.6 V under VDDA 1.9 V | at most 10 | 0.14544 | uA | fast_hot vddd=1.6 | 0.14544 | 0.14544 | met on the schematic |
-| Design review F12, R2-2: power-down supply current with VDDD 1.95 V over VDDA 1.7 V | at most 10 | 0.12766 | uA | slow_hot vddd=1.95 | 0.072559 | 0.12766 | met on the schematic |
+| Design review F12, R2-2: power-down supply current with VDDD 1.6 V under VDDA 1.9 V | at most 10 | 0.14529 | uA | fast_hot vddd=1.6 | 0.14529 | 0.14529 | met on the schematic |
+| Design review F12, R2-2: power-down supply current with VDDD 1.95 V over VDDA 1.7 V | at most 10 | 0.12843 | uA | slow_hot vddd=1.95 | 0.072496 | 0.12843 | met on the schematic |
 | Design review F12, R2-2: the wake bench (two wakes, codes 124 and 3) with VDDD 1.6 V under VDDA 1.9 V: an active crossing check | at most 1 | 0 | LSB | fast_hot vddd=1.6 | 0 | 0 | met on the schematic |
 | Design review F12, R2-2: the wake bench (two wakes, codes 124 and 3) with VDDD 1.95 V over VDDA 1.7 V: an active crossing check | at most 1 | 0 | LSB | slow_cold vddd=1.95 | 0 | 0 | met on the schematic |
 | Design review F12, R2-2: the short ramp with VDDD 1.6 V under VDDA 1.9 V, every code within 1 LSB of ideal | at most 1 | 0 | LSB | fast_hot c0=-1 ns=34 step=4 vddd=1.6 | 0 | 0 | met on the schematic |
@@ -85,7 +89,7 @@ names the corner of the worst value; Least and Greatest span every corner and sa
 | Design review R5-1: P2's switches start to open at least 0.9 ns after CK2 rises | at least 0.9 | 0.9692 | ns | fast_hot | 0.9692 | 1.7173 | met on the schematic |
 | Design review R5-1: the other phase's early phase rises at least 2 ns after a phase falls (50 % points), with P's fall moved later | at least 2 | 2.1147 | ns | slow_cold | 2.1147 | 3.1203 | met on the schematic |
 | CK1 stays low (under 0.1 V) when EN rises inside phase 1: no comparator decision while the stage samples | at most 0.1 | 7.929e-06 | V | fast_hot | 5.6941e-06 | 7.929e-06 | met on the schematic |
-| Design review F6: power-down VDDA current with the 13 comparator latches started at VDDA/2 by .ic, EN low from t = 0 (mean at the 20 instants midway between phase edges) | at most 10 | 0.061684 | uA | fast_hot | 0.0019966 | 0.061684 | met on the schematic |
+| Design review F6: power-down VDDA current with the 13 comparator latches started at VDDA/2 by .ic, EN low from t = 0 (mean at the 20 instants midway between phase edges) | at most 10 | 0.061683 | uA | fast_hot | 0.0020004 | 0.061683 | met on the schematic |
 | Design review F6: every raw bit within 10% of a rail after a start from the latch midpoint | at most 10 | 4.6288e-06 | % | fast_hot | 1.565e-07 | 4.6288e-06 | met on the schematic |
 | Design review R4-2: on every sample of the ramp, the 3 beyond each end included, OOR equals (DOUT is 0 or 127) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Design review R4-2: OOR is high on every ramp sample beyond full scale | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -93,7 +97,7 @@ names the corner of the worst value; Least and Greatest span every corner and sa
 | Design review R4-1: the model's record on the ramp bench's own ramp fits it best at latency 4, by edges, as the transistors' does (ramp_lag) | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met on the schematic |
 | Design review R6-5: largest \|model code - transistor code\| on the short ramp (34 samples, 4 codes apart) at fast_hot with VDDD 1.6 V, the model fitted at that corner | at most 1 | 0 | LSB | fast_hot c0=-1 ns=34 step=4 vddd=1.6 | 0 | 0 | met on the schematic |
 | No missing code on the model's long ramp (64 samples a code, fitted at that corner) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Model SNDR at 10 MS/s, input near Nyquist, model fitted at fast_hot | at least 40 | 43.324 | dB | fast_hot | 43.324 | 43.324 | met on the schematic |
+| Model SNDR at 10 MS/s, input near Nyquist, model fitted at fast_hot | at least 40 | 43.323 | dB | fast_hot | 43.323 | 43.323 | met on the schematic |
 | sulpipe_digital routed, OpenSTA at ss_n40C_1v60, max RC, 5% derates: worst setup-side slack over every path group (setup, recovery, clock gating, EN and FASTCHG bounds, ports) | at least 0 | 3.343 | ns | tt | 3.343 | 3.343 | met |
 | sulpipe_digital routed, OpenSTA at ff_100C_1v95, min RC, 5% derates: worst setup-side slack over every path group | at least 0 | 4.507 | ns | tt | 4.507 | 4.507 | met |
 | sulpipe_digital routed, OpenSTA at ss_n40C_1v60, max RC, 5% derates: worst hold-side slack over every path group (hold, clock gating, ports) | at least 0 | 0.703 | ns | tt | 0.703 | 0.703 | met |
@@ -112,8 +116,8 @@ names the corner of the worst value; Least and Greatest span every corner and sa
 | Design review F11, R4-5: signed net coupling of summing node SN from the extraction | at least -0.4, at most 0.4 | -0.00465 | fF | tt | -0.00465 | -0.00465 | met |
 | Design review R5-5: switching imbalance of the DAC pairs DP, DZ, DN onto SP against SN (0.1 fF is 0.06 LSB at the input, a step at the stage's transitions) | at most 0.1 | 0 | fF | tt | 0 | 0 | met |
 | Design review R5-5: switching imbalance of the phase pairs PS, PSE, PA onto SP against SN (0.3 fF is 0.17 LSB at the input, a constant offset) | at most 0.3 | 0.00229 | fF | tt | 0.00229 | 0.00229 | met |
-| Design review R5-6: the drawn block alone, extracted: residue gain (worst slope of the three DAC states) into a fixed 0.34 pF a side, stage 4's input at its worst corner (bench stage_load of signoff/sulpipe.toml: 336 fF at slow_hot; budget 0.35 pF; benches/mdac3_residue.sp); 2% is 0.32 LSB at the converter's input | at least 1.96, at most 2.04 | 1.9884 |  | fast_hot | 1.9884 | 1.9933 | met |
-| Design review R6-10: the drawn block alone, extracted, with its switches in place: the largest overshoot of the full-scale residue steps (benches/residue_step.inc) into the fixed 0.34 pF a side; 10% is about 60 degrees of phase margin | at most 10 | 3.0415 | % | fast_hot | 0.0044886 | 3.0415 | met |
+| Design review R5-6: the drawn block alone, extracted: residue gain (worst slope of the three DAC states) into a fixed 0.34 pF a side, stage 4's input at its worst corner (bench stage_load of signoff/sulpipe.toml: 336 fF at slow_hot; budget 0.35 pF; benches/mdac3_residue.sp); 2% is 0.32 LSB at the converter's input | at least 1.96, at most 2.04 | 1.9885 |  | fast_hot | 1.9885 | 1.9933 | met |
+| Design review R6-10: the drawn block alone, extracted, with its switches in place: the largest overshoot of the full-scale residue steps (benches/residue_step.inc) into the fixed 0.34 pF a side; 10% is about 60 degrees of phase margin | at most 10 | 2.8895 | % | fast_hot | 0.0010049 | 2.8895 | met |
 | Design review F11, R4-5: signed net coupling of summing node SP from the extraction | at least -0.4, at most 0.4 | -0.19515 | fF | tt | -0.19515 | -0.19515 | met |
 | Design review F11, R4-5: signed net coupling of summing node SN from the extraction | at least -0.4, at most 0.4 | -0.19515 | fF | tt | -0.19515 | -0.19515 | met |
 | Design review R5-5: switching imbalance of the DAC pairs DP, DZ, DN onto SP against SN (0.1 fF is 0.06 LSB at the input, a step at the stage's transitions) | at most 0.1 | 0 | fF | tt | 0 | 0 | met |
@@ -155,7 +159,7 @@ decks and the model alone; each fault reruns its row's bench at that row's one c
 | sulpipe | faults/adc_stage3_input_crossed/run/cells/sulpipe_mdac1 | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/adc_stage3_input_crossed/run/cells/sulpipe_mdac2 | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/adc_stage3_input_crossed/run/cells/sulpipe_mdac3 | given | 1 | 0.0 | 0.0 |
-| sulpipe | faults/adc_stage3_input_crossed/run/spec/ramp | c0_-1_ns_34_step_4_vddd_1.6 | 1 | 6.8 | 6.8 |
+| sulpipe | faults/adc_stage3_input_crossed/run/spec/ramp | c0_-1_ns_34_step_4_vddd_1.6 | 1 | 8.1 | 8.1 |
 | sulpipe | faults/logic_stage4_weight/run/spec/logic | plain | 1 | 0.0 | 0.0 |
 | sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/cells/sulpipe_bias | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/cells/sulpipe_cmp | given | 1 | 0.0 | 0.0 |
@@ -163,52 +167,53 @@ decks and the model alone; each fault reruns its row's bench at that row's one c
 | sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/cells/sulpipe_mdac1 | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/cells/sulpipe_mdac2 | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/cells/sulpipe_mdac3 | given | 1 | 0.0 | 0.0 |
-| sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/spec/model | plain | 1 | 3.0 | 3.0 |
+| sulpipe | faults/mdac1_vout_met5_over_summing_nodes/run/spec/model | plain | 1 | 2.6 | 2.6 |
 | sulpipe | faults/slow_bias_start/run/cells/sulpipe_bias | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/slow_bias_start/run/cells/sulpipe_cmp | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/slow_bias_start/run/cells/sulpipe_ladder | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/slow_bias_start/run/cells/sulpipe_mdac1 | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/slow_bias_start/run/cells/sulpipe_mdac2 | given | 1 | 0.0 | 0.0 |
 | sulpipe | faults/slow_bias_start/run/cells/sulpipe_mdac3 | given | 1 | 0.0 | 0.0 |
-| sulpipe | faults/slow_bias_start/run/spec/wake | vddd_1.6 | 1 | 5.2 | 5.2 |
+| sulpipe | faults/slow_bias_start/run/spec/wake | vddd_1.6 | 1 | 7.3 | 7.3 |
 | sulpipe | spec/clkgen | plain | 4 | 0.7 to 0.8 | 2.9 |
-| sulpipe | spec/flow | plain | 1 | 1.6 | 1.6 |
+| sulpipe | spec/cm_loop | plain | 4 | 0.4 to 0.7 | 2.1 |
+| sulpipe | spec/flow | plain | 1 | 1.5 | 1.5 |
 | sulpipe | spec/logic | plain | 1 | 0.0 | 0.0 |
-| sulpipe | spec/model | plain | 4 | 2.9 to 3.3 | 12.2 |
-| sulpipe | spec/offset | samples | 160 | 0.1 to 0.3 | 30.6 |
-| sulpipe | spec/ota | plain | 4 | 0.2 | 0.7 |
-| sulpipe | spec/ota | samples | 30 | 0.1 to 0.2 | 5.0 |
-| sulpipe | spec/powerdown | plain | 4 | 1.8 to 2.5 | 8.7 |
-| sulpipe | spec/powerdown | vddd_1.6 | 1 | 1.6 | 1.6 |
-| sulpipe | spec/powerdown | vddd_1.95 | 2 | 2.1 to 2.3 | 4.3 |
-| sulpipe | spec/powerdown_ic | plain | 4 | 0.7 to 1.2 | 4.2 |
-| sulpipe | spec/ramp | c0_-1_ns_34_step_4_vddd_1.6 | 1 | 6.4 | 6.4 |
-| sulpipe | spec/ramp | plain | 4 | 15.1 to 16.6 | 63.7 |
-| sulpipe | spec/ramp_short | c0_-1_ns_34_step_4_vddd_1.95 | 2 | 4.9 to 5.9 | 10.8 |
-| sulpipe | spec/residue | samples | 40 | 0.4 to 0.6 | 18.8 |
-| sulpipe | spec/sine | plain | 4 | 12.5 to 14.3 | 52.9 |
-| sulpipe | spec/stage_load | plain | 4 | 0.0 | 0.2 |
-| sulpipe | spec/wake | plain | 4 | 5.4 to 6.9 | 24.7 |
-| sulpipe | spec/wake | vddd_1.6 | 1 | 5.3 | 5.3 |
-| sulpipe | spec/wake | vddd_1.95 | 2 | 4.9 to 5.9 | 10.8 |
+| sulpipe | spec/model | plain | 4 | 2.9 to 3.3 | 12.4 |
+| sulpipe | spec/offset | samples | 160 | 0.1 to 0.2 | 24.0 |
+| sulpipe | spec/ota | plain | 4 | 0.2 | 0.8 |
+| sulpipe | spec/ota | samples | 30 | 0.2 to 0.2 | 5.8 |
+| sulpipe | spec/powerdown | plain | 4 | 2.5 to 2.9 | 10.8 |
+| sulpipe | spec/powerdown | vddd_1.6 | 1 | 2.5 | 2.5 |
+| sulpipe | spec/powerdown | vddd_1.95 | 2 | 2.6 to 2.8 | 5.4 |
+| sulpipe | spec/powerdown_ic | plain | 4 | 1.2 to 1.5 | 5.4 |
+| sulpipe | spec/ramp | c0_-1_ns_34_step_4_vddd_1.6 | 1 | 9.3 | 9.3 |
+| sulpipe | spec/ramp | plain | 4 | 15.8 to 18.5 | 70.2 |
+| sulpipe | spec/ramp_short | c0_-1_ns_34_step_4_vddd_1.95 | 2 | 7.9 to 8.8 | 16.8 |
+| sulpipe | spec/residue | samples | 40 | 0.3 to 0.4 | 12.5 |
+| sulpipe | spec/sine | plain | 4 | 19.9 to 23.2 | 87.6 |
+| sulpipe | spec/stage_load | plain | 4 | 0.0 | 0.1 |
+| sulpipe | spec/wake | plain | 4 | 8.0 to 9.5 | 35.3 |
+| sulpipe | spec/wake | vddd_1.6 | 1 | 8.2 | 8.2 |
+| sulpipe | spec/wake | vddd_1.95 | 2 | 8.5 to 8.9 | 17.4 |
 | mdac1 | cells | sulpipe_mdac1 | 1 | 0.1 | 0.1 |
 | mdac1 | faults/sn_strap_unshielded/run/cells | sulpipe_mdac1 | 1 | 0.1 | 0.1 |
 | mdac1 | faults/sn_strap_unshielded/run/spec/coupling | plain | 4 | 0.0 | 0.0 |
 | mdac1 | spec/coupling | plain | 4 | 0.0 | 0.0 |
-| mdac1 | spec/mdac1_residue | plain | 4 | 0.9 | 3.7 |
+| mdac1 | spec/mdac1_residue | plain | 4 | 0.7 to 0.7 | 2.8 |
 | mdac2 | cells | sulpipe_mdac2 | 1 | 0.0 | 0.0 |
 | mdac2 | faults/mdac2_dp_strap_beside_sp/run/cells | sulpipe_mdac2 | 1 | 0.0 | 0.0 |
 | mdac2 | faults/mdac2_dp_strap_beside_sp/run/spec/coupling | plain | 4 | 0.0 | 0.0 |
 | mdac2 | spec/coupling | plain | 4 | 0.0 | 0.0 |
-| mdac2 | spec/mdac2_residue | plain | 4 | 0.3 to 0.4 | 1.4 |
+| mdac2 | spec/mdac2_residue | plain | 4 | 0.2 | 1.0 |
 | mdac3 | cells | sulpipe_mdac3 | 1 | 0.0 | 0.0 |
 | mdac3 | spec/coupling | plain | 4 | 0.0 | 0.0 |
-| mdac3 | spec/mdac3_residue | plain | 4 | 0.3 to 0.3 | 1.2 |
+| mdac3 | spec/mdac3_residue | plain | 4 | 0.2 | 1.0 |
 | cmp | cells | sulpipe_cmp | 1 | 0.0 | 0.0 |
 | cmp | faults/cmp_san_stub/run/cells | sulpipe_cmp | 1 | 0.0 | 0.0 |
-| cmp | faults/cmp_san_stub/run/spec/cmp_vos | plain | 4 | 0.4 | 1.6 |
-| cmp | spec/cmp_vos | plain | 4 | 0.5 to 0.6 | 2.0 |
-| cmp | spec/strobe | plain | 4 | 8.0 to 8.2 | 32.4 |
+| cmp | faults/cmp_san_stub/run/spec/cmp_vos | plain | 4 | 0.3 | 1.3 |
+| cmp | spec/cmp_vos | plain | 4 | 0.3 | 1.3 |
+| cmp | spec/strobe | plain | 4 | 6.8 to 7.8 | 29.0 |
 | ladder | cells | sulpipe_ladder | 1 | 0.0 | 0.0 |
 | ladder | faults/ladder_ena_over_vthp/run/cells | sulpipe_ladder | 1 | 0.0 | 0.0 |
 | ladder | faults/ladder_ena_over_vthp/run/spec/line_coupling | plain | 4 | 0.0 | 0.0 |
@@ -217,7 +222,7 @@ decks and the model alone; each fault reruns its row's bench at that row's one c
 | bias | faults/bias_fc_over_vbp/run/cells | sulpipe_bias | 1 | 0.0 | 0.0 |
 | bias | faults/bias_fc_over_vbp/run/spec/line_coupling | plain | 4 | 0.0 | 0.0 |
 | bias | spec/line_coupling | plain | 4 | 0.0 | 0.0 |
-| all | | | 376 | | 323.3 |
+| all | | | 380 | | 385.8 |
 
 ## Set-up on a fresh machine
 
@@ -239,7 +244,7 @@ Two commands, from the repository's root:
 | `make sndr CORNER=ss TEMP=-40` | the model with those parameters on the 2048-point coherent sine (fin = 1021/2048 x 10 MHz, -0.5 dBFS); prints SNDR and ENOB and records them in `doc/model_sndr.csv` (seconds) |
 | `make flow` | the kit's stock OpenROAD flow on `sulpipe_digital` (sky130hd, slow and fast corners, 5% derates), then OpenSTA one corner a session: slacks, violations, sleep current (about 70 s on 2 cores) |
 | `make logic` | the RTL testbenches (Icarus): `sulpipe_digital` on every digit pattern and EN case, and the model around it; prints `failures = N` |
-| `make pytest` | the known-answer tests of the measurements (histogram, FFT SNDR, pairing by edges), the model, the post scripts, the coupling reader and the d_cosim pattern deck |
+| `make pytest` | the known-answer tests of the measurements (histogram, FFT SNDR, pairing by edges, the CM loop's return ratio and its break), the model, the post scripts, the coupling reader and the d_cosim pattern deck |
 | `make crossings` | each block's shortest bench at the corner crossings, outside the signed-off corners; writes `doc/crossings.md` (about 15 minutes on 4 cores) |
 | `make signoff` | `signoff run signoff/BLOCK.toml` for each drawn leaf (DRC, LVS, extraction, its own rows and planted slip) and `signoff run signoff/sulpipe.toml` (the converter) |
 | `make test` | pytest, the RTL benches, the layouts, every sign-off run (the `model` and `flow` benches included), then prints `signoff/pending` |

@@ -97,7 +97,7 @@ IP parks the pin at VDDA, so the source's current falls to zero.
 ## Results
 
 Every figure below comes from one run unless it says otherwise: `.ci/run` (`signoff run signoff/BLOCK.toml` for
-each drawn leaf, then `signoff run signoff/sulpipe.toml`) on a clean clone of commit dd82541, 2026-12-24, with an
+each drawn leaf, then `signoff run signoff/sulpipe.toml`) on a clean clone of commit 3090ef4, 2026-12-25, with an
 empty HOME, on 8 cores. Each table says where its figures come from:
 
 - **extracted**: transistors; the six drawn leaves (the three MDACs, each with its opamp, the comparator, the
@@ -119,7 +119,7 @@ The specification's table of that run, row by row, is in the README. The tables 
 |---|---|---|
 | sulpipe_mdac1 | 48,690 | 2761 |
 | sulpipe_mdac2 | 33,718 | 1460 |
-| sulpipe_mdac3 | 30,312 | 1253 |
+| sulpipe_mdac3 | 30,312 | 1259 |
 | sulpipe_cmp | 889 | 134 |
 | sulpipe_ladder | 11,166 | 539 |
 | sulpipe_bias | 6,361 | 413 |
@@ -128,10 +128,10 @@ The specification's table of that run, row by row, is in the README. The tables 
 
 | corner | max code error (LSB) | end codes (LSB) | best lag | OOR mismatches | OOR low beyond FS (of 6) | Vref at the pins (V) | power (mW) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 4 | 0 | 0 | 0.49903 | 1.721 |
-| slow_cold | 0 | 0 | 4 | 0 | 0 | 0.49908 | 1.559 |
-| slow_hot | 0 | 0 | 4 | 0 | 0 | 0.49915 | 1.614 |
-| fast_hot | 0 | 0 | 4 | 0 | 0 | 0.49898 | 1.908 |
+| tt | 0 | 0 | 4 | 0 | 0 | 0.49903 | 1.719 |
+| slow_cold | 0 | 0 | 4 | 0 | 0 | 0.49908 | 1.557 |
+| slow_hot | 0 | 0 | 4 | 0 | 0 | 0.49915 | 1.612 |
+| fast_hot | 0 | 0 | 4 | 0 | 0 | 0.49898 | 1.905 |
 
 **Model against transistors on the same ramp (model fitted at the corner; bench ramp)**
 
@@ -155,10 +155,10 @@ The specification's table of that run, row by row, is in the README. The tables 
 
 | corner | stage 1 gain, D = 0 | stage 2 gain | stages 3-5 gain | stage 1 tau (ns) | stage 1 slew (V/ns) | stage 1 noise (uV rms) | stage threshold (mV) | flash threshold (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.0013 | 1.9955 | 1.9920 | 6.35 | 1.03 | 177 | 125.25 | 248.75 |
+| tt | 2.0013 | 1.9954 | 1.9921 | 6.35 | 1.03 | 177 | 125.25 | 248.75 |
 | slow_cold | 2.0013 | 1.9973 | 1.9939 | 4.34 | 0.70 | 149 | 125.75 | 250.25 |
 | slow_hot | 2.0075 | 1.9952 | 1.9923 | 7.65 | 0.90 | 194 | 125.25 | 249.75 |
-| fast_hot | 2.0013 | 1.9928 | 1.9890 | 7.44 | 1.08 | 215 | 125.25 | 249.25 |
+| fast_hot | 2.0013 | 1.9928 | 1.9891 | 7.44 | 1.08 | 215 | 125.25 | 249.25 |
 
 **First stage and what stage 2 holds of it (bench residue: stages 1 and 2 extracted and finger-merged, 10 fixed-seed mismatch samples)**
 
@@ -182,18 +182,18 @@ The specification's table of that run, row by row, is in the README. The tables 
 
 | corner | transistors: SNDR (dB), 128 points, 63/128 x 10 MHz | ENOB | model: SNDR (dB), 2048 points, 1021/2048 x 10 MHz |
 |---|---|---|---|
-| tt | 42.94 | 6.84 | 43.40 |
-| slow_cold | 43.27 | 6.90 | 43.45 |
-| slow_hot | 42.95 | 6.84 | 43.45 |
-| fast_hot | 42.85 | 6.83 | 43.32 |
+| tt | 42.89 | 6.83 | 43.40 |
+| slow_cold | 43.44 | 6.92 | 43.45 |
+| slow_hot | 42.91 | 6.84 | 43.45 |
+| fast_hot | 42.89 | 6.83 | 43.32 |
 
 **Interfaces: mean charge each reference source gives per conversion, on the ramp (bench ramp; negative: the converter returns charge into the source)**
 
 | corner | VREFP (pC) | VREFN (pC) |
 |---|---|---|
-| tt | 1.040 | -0.895 |
-| slow_cold | 0.975 | -0.867 |
-| slow_hot | 0.895 | -0.798 |
+| tt | 1.040 | -0.894 |
+| slow_cold | 0.976 | -0.865 |
+| slow_hot | 0.897 | -0.796 |
 | fast_hot | 1.105 | -0.937 |
 
 **Drawn sulpipe_mdac1 alone into 0.59 pF a side, its next stage's input (signoff/mdac1.toml)**
@@ -218,10 +218,10 @@ The specification's table of that run, row by row, is in the README. The tables 
 
 | corner | residue gain | overshoot of a full-scale step (%) | N(SP) (fF) | N(SN) (fF) | imbalance, DAC pairs (fF) | imbalance, phase pairs (fF) |
 |---|---|---|---|---|---|---|
-| tt | 1.9914 | 0.58 | -0.195 | -0.195 | 0.000 | 0.000 |
+| tt | 1.9916 | 0.80 | -0.195 | -0.195 | 0.000 | 0.000 |
 | slow_cold | 1.9933 | 0.00 | -0.195 | -0.195 | 0.000 | 0.000 |
-| slow_hot | 1.9922 | 0.05 | -0.195 | -0.195 | 0.000 | 0.000 |
-| fast_hot | 1.9884 | 3.04 | -0.195 | -0.195 | 0.000 | 0.000 |
+| slow_hot | 1.9921 | 0.22 | -0.195 | -0.195 | 0.000 | 0.000 |
+| fast_hot | 1.9885 | 2.89 | -0.195 | -0.195 | 0.000 | 0.000 |
 
 **Drawn comparator alone, no mismatch (signoff/cmp.toml, benches cmp_vos and strobe)**
 
@@ -238,7 +238,7 @@ The specification's table of that run, row by row, is in the README. The tables 
 |---|---|---|---|---|---|---|---|
 | tt | 0 | 0 | 0 | 1.44 | 0 | 0.082 | 0.003 |
 | slow_cold | 0 | 0 | 0 | 1.44 | 0 | 0.078 | 0.002 |
-| slow_hot | 0 | 0 | 0 | 1.44 | 0 | 0.125 | 0.025 |
+| slow_hot | 0 | 0 | 0 | 1.44 | 0 | 0.126 | 0.025 |
 | fast_hot | 0 | 0 | 0 | 1.44 | 0 | 0.147 | 0.062 |
 
 **Clock generator and the strobe window's two sides (bench clkgen, schematic)**
@@ -250,32 +250,32 @@ The specification's table of that run, row by row, is in the README. The tables 
 | slow_hot | 0.88 | 0.85 | 1.52 | 1.57 | 2.26 | 5.7e-06 |
 | fast_hot | 0.59 | 0.56 | 0.93 | 0.97 | 3.12 | 7.9e-06 |
 
-**Opamp 1 in its stage's network, into 0.59 pF a side and 0.13 pF of wiring (bench ota, schematic)**
+**Opamp 1 in its stage's network, into 0.59 pF a side and 0.13 pF of wiring (bench ota, schematic), and its CM loop in its drawn stage (bench cm_loop, the MDACs extracted and finger-merged)**
 
-| corner | supply current (uA) | DC gain (dB) | loop crossover (MHz) | phase margin (deg) | CM phase margin (deg) | error 40 ns after a full step (%) |
-|---|---|---|---|---|---|---|
-| tt | 251.4 | 77.1 | 53.8 | 75.4 | 91.0 | 0.0026 |
-| slow_cold | 249.4 | 79.3 | 57.5 | 84.3 | 100.4 | 0.0073 |
-| slow_hot | 253.3 | 75.2 | 39.8 | 77.4 | 95.4 | 0.0322 |
-| fast_hot | 253.4 | 73.3 | 48.4 | 68.4 | 85.4 | 0.0021 |
+| corner | supply current (uA) | DC gain (dB) | loop crossover (MHz) | phase margin (deg) | CM phase margin, this network (deg) | CM phase margin in its drawn stage 1 (deg) | error 40 ns after a full step (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 251.4 | 77.1 | 53.8 | 75.4 | 71.1 | 64.4 | 0.0026 |
+| slow_cold | 249.4 | 79.3 | 57.5 | 84.3 | 70.6 | 64.9 | 0.0073 |
+| slow_hot | 253.3 | 75.2 | 39.8 | 77.4 | 71.9 | 65.3 | 0.0322 |
+| fast_hot | 253.4 | 73.3 | 48.4 | 68.4 | 70.6 | 62.8 | 0.0021 |
 
-**Opamp 2 in its stage's network, into 0.34 pF a side and 0.13 pF of wiring (bench ota, schematic)**
+**Opamp 2 in its stage's network, into 0.34 pF a side and 0.13 pF of wiring (bench ota, schematic), and its CM loop in its drawn stage (bench cm_loop, the MDACs extracted and finger-merged)**
 
-| corner | supply current (uA) | DC gain (dB) | loop crossover (MHz) | phase margin (deg) | CM phase margin (deg) | error 40 ns after a full step (%) |
-|---|---|---|---|---|---|---|
-| tt | 134.6 | 75.6 | 73.7 | 82.2 | 85.3 | 0.0019 |
-| slow_cold | 133.3 | 77.9 | 94.5 | 92.0 | 96.0 | 0.0067 |
-| slow_hot | 135.5 | 73.7 | 55.3 | 85.6 | 91.6 | 0.0232 |
-| fast_hot | 135.9 | 71.7 | 60.5 | 72.1 | 77.4 | 0.0012 |
+| corner | supply current (uA) | DC gain (dB) | loop crossover (MHz) | phase margin (deg) | CM phase margin, this network (deg) | CM phase margin in its drawn stage 2 (deg) | error 40 ns after a full step (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 134.6 | 75.6 | 73.7 | 82.2 | 68.4 | 61.4 | 0.0020 |
+| slow_cold | 133.3 | 77.9 | 94.5 | 92.0 | 70.3 | 64.4 | 0.0067 |
+| slow_hot | 135.5 | 73.7 | 55.3 | 85.6 | 69.9 | 63.2 | 0.0232 |
+| fast_hot | 135.9 | 71.7 | 60.5 | 72.1 | 65.5 | 57.5 | 0.0012 |
 
-**Opamp 3 in its stage's network, into 0.34 pF a side and 0.13 pF of wiring (bench ota, schematic)**
+**Opamp 3 in its stage's network, into 0.34 pF a side and 0.13 pF of wiring (bench ota, schematic), and its CM loop in its drawn stage (bench cm_loop, the MDACs extracted and finger-merged)**
 
-| corner | supply current (uA) | DC gain (dB) | loop crossover (MHz) | phase margin (deg) | CM phase margin (deg) | error 40 ns after a full step (%) |
-|---|---|---|---|---|---|---|
-| tt | 116.0 | 75.6 | 61.2 | 76.6 | 84.8 | 0.0016 |
-| slow_cold | 114.8 | 77.9 | 68.0 | 85.2 | 95.8 | 0.0031 |
-| slow_hot | 116.4 | 73.8 | 45.9 | 79.9 | 92.8 | 0.0150 |
-| fast_hot | 117.1 | 71.7 | 53.3 | 69.7 | 75.8 | 0.0019 |
+| corner | supply current (uA) | DC gain (dB) | loop crossover (MHz) | phase margin (deg) | CM phase margin, this network (deg) | CM phase margin in its drawn stages 3 and 5 (deg) | error 40 ns after a full step (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 116.0 | 75.6 | 60.2 | 74.8 | 75.1 | 72.2 to 75.0 | 0.0013 |
+| slow_cold | 114.8 | 77.9 | 66.7 | 83.0 | 77.8 | 75.2 to 77.7 | 0.0023 |
+| slow_hot | 116.4 | 73.8 | 45.1 | 77.9 | 76.4 | 73.5 to 76.4 | 0.0094 |
+| fast_hot | 117.1 | 71.7 | 52.5 | 68.2 | 70.9 | 68.1 to 71.3 | 0.0018 |
 
 Areas before stages 2 to 5's switches were sized for settling (the clean-clone CI run of a7a0380):
 sulpipe_mdac1 48,690 um^2 (unchanged: its opamp was re-sized inside the same outline), sulpipe_mdac2 38,427
@@ -300,10 +300,11 @@ finger-merged; the logic on VDDD is not in it):
 | threshold ladder (from VDDA) | 0.0 |
 | all of VDDA | 953.2 |
 
-With the 6.6 uW that the three reference sources deliver, 1.722 mW; the ramp bench of the same commit reads
-1.721 mW at tt (table above), against the design's budget of 1.8 mW and the specification's 8 mW. The opamps
-draw 708 uA of the 953 (74 %). Walden figure of merit, P / (2^ENOB fs), from the sine bench's SNDR at tt
-(42.94 dB, ENOB 6.84) and the ramp's 1.721 mW at 10 MS/s: 1.50 pJ a conversion step.
+With the 6.6 uW that the three reference sources deliver, 1.722 mW; the ramp bench of the same commit read
+1.721 mW at tt (its CI run), against the design's budget of 1.8 mW and the specification's 8 mW; 1.719 mW in
+the table above. The opamps draw 708 uA of the 953 (74 %). Walden figure of merit, P / (2^ENOB fs), from the
+sine bench's SNDR at tt (42.89 dB, ENOB 6.83) and the ramp's 1.719 mW at 10 MS/s (tables above): 1.51 pJ a
+conversion step.
 
 ### Plots
 

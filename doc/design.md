@@ -745,7 +745,13 @@ same ramp, 0 LSB from ideal on all 128 codes and 0 between model and transistors
 A trial of a 2 ns time-step cap made the short ramp slower (doc/failures.md).
 
 The run table (bench x corners x samples x at -> runs x minutes) of the latest CI run is in the README's
-results. Clean-clone `.ci/run` of cd9918a (2026-12-24, 8 cores, nothing else running): 52.8 minutes and 323.3
+results. Clean-clone `.ci/run` of 3090ef4 (2026-12-25, 8 cores, nothing else running): 62.6 minutes and
+385.8 core-minutes, over the 300 core-minutes (within the 75 minutes). The benches added for the CM loop
+cost 2.1 core-minutes (`cm_loop`, four runs) and 0.9 more for `ota` as a command (6.6 against 5.7); the
+rest is slower runs of the converter benches (the sine 19.9 to 23.2 minutes a run against 12.5 to 14.3,
+while the comparator's `strobe` and `offset` ran faster than before). The circuits themselves simulate in
+the same time: the short ramp at tt (34 samples, `signoff sim signoff/sulpipe.toml ramp_short -j 1`) took
+467 CPU-seconds on a worktree of 6c2f0fc and 463 on 3090ef4, run side by side. Clean-clone `.ci/run` of cd9918a (2026-12-24, 8 cores, nothing else running): 52.8 minutes and 323.3
 core-minutes, over the 300 core-minutes (within the 75 minutes). That of dd82541 two hours before, the same
 simulations on the same circuits (between them the benches only took their bias lines from one include and the hold measurement was rewritten, printing the same) with every
 figure the same: 46.7 minutes and 282.1 core-minutes, within both; the difference is the machine's speed
@@ -762,6 +768,10 @@ above made shorter without weakening its row.
 
 ## 11. Later work
 
+Two misses at corner crossings, outside the signed-off corners (`doc/crossings.md`, `signoff/pending`):
+opamp 2's CM loop in its drawn stage, 54.86 deg at x_ss_hot_lowrc (57.54 at fast_hot, under the budget's
+60), whose lever is its CS (32 fF) as opamp 3's was; and opamp 1's settling at x_ff_hot_highrc, 0.0508 %
+against 0.05 %.
 What stage 2 holds of stage 1's residue (row `stage2_hold`, in `signoff/pending`): a switch between SP and
 SN that opens after the two VCM switches would take the differential sample with one device, whose charge
 splits alike onto both sides, in place of two devices whose mismatch is the random offset that the row
