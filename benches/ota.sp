@@ -12,13 +12,19 @@ ota: the three opamps, each in its stage's amplify network and load
 * mirrored), close the differential loop at DC with beta = 1/2, so the operating point holds
 * with mismatch, and leave the CM at DC alone (a plain resistor from OUT would close a
 * positive CM loop and admit a latched state); all are open circuits above ~1 Hz.
-* Loop gain T: Middlebrook's voltage and current injection at the opamp inputs (differential),
-*   T = (Ti Tv - 1) / (1 + Ti), Tv = -v(S)/v(IN), Ti = i(into network)/i(into opamp).
+* Loop gain T: voltage and current injection at the opamp inputs (differential),
+*   T = (Ti Tv - 1) / (1 + Ti), Tv = -v(S)/v(IN), Ti = i(into network)/i(into opamp). With the network
+*   side a source A v(IN) behind Zs into the opamp's input Zl (Tv = A + Zs/Zl, Ti = (1 + A) Zl/Zs),
+*   this T is A, the network side's open-circuit gain, not Middlebrook's loaded return ratio
+*   A Zl/(Zs + Zl) (python/sulpipe/loopgain.py): it leaves out the opamp's input capacitance from the
+*   divider. At fast_hot (a copy of this deck that wrote Tv and Ti, run by hand) the return ratio
+*   crosses at 29.1, 36.1 and 33.6 MHz with 76.3, 79.0 and 76.0 deg, against this T's 48.3, 60.5 and
+*   52.5 MHz and 68.4, 72.1 and 68.2 deg (opamps 1, 2, 3): pm_deg is the lower.
 * gain_db: |vod/vid| of the opamp in place at 10 Hz. ugf_mhz: frequency where that ratio is 1,
 *   i.e. the opamp's unity-gain frequency with its stage's network and load. fc_mhz: loop-gain
 *   crossover; pm_deg: 180 deg + phase of T there.
 * cm_pm_deg: CMFB loop, broken at the gate of the sense device M9 (benches/ota.py runs this deck with
-*   each opamp as SULPIPE_OTAk_cmbrk, python/sulpipe/loopbreak.py: its node VCMS split, the sense
+*   each opamp as sulpipe_otaK_cmbrk, python/sulpipe/loopbreak.py: its node VCMS split, the sense
 *   network on port 14 and M9's gate on port 15): VJk from the network to the gate, then IJk into the
 *   gate, 200 points a decade; ota.py takes Middlebrook's return ratio and its phase margin at the
 *   single unity crossing (python/sulpipe/loopgain.py) and prints otaK_cm_fc_mhz, otaK_cm_pm_deg.
